@@ -1,0 +1,39 @@
+# ----------------------------------------------------------------------------
+# Makefile   netlists, typical run and checks of derivedladder
+# ----------------------------------------------------------------------------
+
+CELLS   := gm_cell bias_gen
+NETLIST := build/netlist
+CONFIG  := signoff/derivedladder.toml
+SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
+
+.PHONY: all netlists typical check test ladder-check signoff clean
+
+all: typical
+
+# xschem netlists, plain for LVS and with estimated wire loads for simulation
+netlists: $(CELLS:%=$(NETLIST)/%.wl.spice)
+
+$(NETLIST)/%.spice: $(SCHEMATICS) scripts/netlist.tcl
+	tclsh scripts/netlist.tcl $*
+
+$(NETLIST)/%.wl.spice: $(NETLIST)/%.spice scripts/wireload.tcl
+	tclsh scripts/wireload.tcl $<
+
+# whole filter at typical, one bench after another
+typical: netlists
+	tclsh scripts/typical.tcl
+
+check: test ladder-check signoff
+
+test:
+	tclsh tests/all.tcl
+
+ladder-check:
+	tclsh ladder/check.tcl
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,64 @@
+* derivedladder ac bench
+* ----------------------------------------------------------------------------
+* ac.sp   cut-off, ripple and stop band at the four settings
+* ----------------------------------------------------------------------------
+
+.include spice/derivedladder.spice
+.include benches/settings.inc
+
+* bench supplies and bias currents
+Vdd   vdd  0   {vdd}
+Vbias bsup 0   3.3
+Iit   bsup itune {itune_hi}
+Iref  bsup iref  10u
+Vrng  rng  0   0
+
+* 2 kohm differential source at the filter's common mode
+Vsp sp vcm dc 0 ac 0.5
+Vsn sn vcm dc 0 ac -0.5
+Rsp sp inp 1k
+Rsn sn inn 1k
+
+* filter and ADC sampling load
+XF  inp inn outp outn itune iref rng vcm vdd 0 derivedladder
+Clp outp 0 1p
+Cln outn 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save outp outn
+
+* tuning endpoints, one pair for every corner
+let it_lo = itune_lo
+let it_hi = itune_hi
+let range_hi = 1.8
+set settings = ( lo_min lo_max hi_min hi_max )
+let it_set = vector(4) * 0
+let it_set[0] = it_lo
+let it_set[1] = it_hi
+let it_set[2] = it_lo
+let it_set[3] = it_hi
+let rng_set = vector(4) * 0
+let rng_set[2] = range_hi
+let rng_set[3] = range_hi
+
+let k = 0
+foreach name $settings
+  let itv = it_set[k]
+  let rngv = rng_set[k]
+  alter iit dc = $&itv
+  alter vrng dc = $&rngv
+  ac dec 100 10k 1g
+  let gain_db = db(v(outp) - v(outn))
+  wrdata ac_{$name}.dat gain_db
+  destroy all
+  let k = k + 1
+end
+
+let span = it_hi / it_lo
+echo "tune_span_lo = $&span"
+echo "tune_span_hi = $&span"
+.endc
+.end

@@ -1,0 +1,108 @@
+* derivedladder cell bench
+* ----------------------------------------------------------------------------
+* cell.sp   one Gm cell, CM loop, DC gain and operating point
+* ----------------------------------------------------------------------------
+
+.include benches/settings.inc
+
+* one cell with its own bias generator, loaded per side by a lead resistor
+* of length rl and a MIM of width wc, as in the ladder
+.subckt cellrig dd loop itune rng vdd wc=34.42 rl=4.5
+Vbias bsup 0 3.3
+Iit   bsup itune {itune_hi}
+Iref  bsup iref  10u
+XB iref itune vcm vbpc vbnc it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 bias_gen
+XMl2 it2 it2 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
+XMl3 it3 it3 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
+XMl4 it4 it4 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
+XMl5 it5 it5 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
+XMm2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+XMm3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+XMm4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+XMm5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+Esp inp vcm dd 0 0.5
+Esn inn vcm dd 0 -0.5
+Vloop cmc cmo dc 0 ac 0
+Eloop loop 0 cmo cmc 1
+XDUT inp inn vcm vcm outp outn cmo cmc it1 ib1 rng vcm vbpc vbnc vdd 0 gm_cell
+XRp outp cp sky130_fd_pr__res_generic_po W=2 L={rl} m=1
+XRn outn cn sky130_fd_pr__res_generic_po W=2 L={rl} m=1
+XCp cp 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1 m=1
+XCn cn 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1 m=1
+.ends
+
+Vdd vdd 0 {vdd}
+Vrng rng 0 0
+Vd  dd 0 dc 0 ac 1
+
+* light: node 1 share (2.39 pF); heavy: node 3 (5.93 pF); unit: 2 C0 (3.6 pF)
+Xlight dd loopl itl rng vdd cellrig wc=34.42 rl=4.5
+Xheavy dd looph ith rng vdd cellrig wc=54.30 rl=1.74
+Xunit  dd loopu itu rng vdd cellrig wc=42.28 rl=2.47
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+set settings = ( lo_min hi_max )
+let it_set = vector(2) * 0
+let it_set[0] = itune_lo
+let it_set[1] = itune_hi
+let rng_set = vector(2) * 0
+let rng_set[1] = 1.8
+
+let k = 0
+foreach name $settings
+  let itv = it_set[k]
+  let rngv = rng_set[k]
+  alter @i.xlight.iit[dc] = $&itv
+  alter @i.xheavy.iit[dc] = $&itv
+  alter @i.xunit.iit[dc] = $&itv
+  alter vrng dc = $&rngv
+
+  * operating point: branch current and least saturation margin
+  op
+  let branch = @m.xheavy.xdut.x1.xmncp.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
+  echo "branch_{$name}_ua = $&branch"
+  let m1 = @m.xheavy.xdut.x1.xmtaa.msky130_fd_pr__nfet_01v8[vds] - @m.xheavy.xdut.x1.xmtaa.msky130_fd_pr__nfet_01v8[vdsat]
+  let m2 = @m.xheavy.xdut.x3.xmrt.msky130_fd_pr__nfet_01v8[vds] - @m.xheavy.xdut.x3.xmrt.msky130_fd_pr__nfet_01v8[vdsat]
+  let m3 = @m.xheavy.xdut.x3.xmri.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xheavy.xdut.x3.xmri.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin = 1e3 * min(min(m1, m2), m3)
+  echo "sat_margin_{$name}_mv = $&margin"
+  destroy all
+
+  * CM loop gain T = -v(cmo)/v(cmc), the loop opened by Vloop
+  alter vd acmag = 0
+  alter @v.xlight.vloop[acmag] = 1
+  alter @v.xheavy.vloop[acmag] = 1
+  ac dec 50 1k 1g
+  let tl = -v(xlight.cmo) / v(xlight.cmc)
+  let th = -v(xheavy.cmo) / v(xheavy.cmc)
+  let loop_db = db(tl)
+  let loop_deg = 180 / pi * cph(tl)
+  wrdata cell_loop_{$name}_light.dat loop_db loop_deg
+  let loop_db = db(th)
+  let loop_deg = 180 / pi * cph(th)
+  wrdata cell_loop_{$name}_heavy.dat loop_db loop_deg
+  destroy all
+
+  * differential gain of input a, loop closed
+  alter vd acmag = 1
+  alter @v.xlight.vloop[acmag] = 0
+  alter @v.xheavy.vloop[acmag] = 0
+  ac dec 50 10 1g
+  let gain_db = db(v(xlight.outp) - v(xlight.outn))
+  wrdata cell_gain_{$name}_light.dat gain_db
+  let gain_db = db(v(xheavy.outp) - v(xheavy.outn))
+  wrdata cell_gain_{$name}_heavy.dat gain_db
+  let gain_db = db(v(xunit.outp) - v(xunit.outn))
+  let phase_deg = 180 / pi * cph(v(xunit.outp) - v(xunit.outn))
+  if k = 1
+    wrdata cell_integ.dat gain_db phase_deg
+  end
+  destroy all
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,95 @@
+* derivedladder im3 bench
+* ----------------------------------------------------------------------------
+* im3.sp   two-tone intermodulation at the highest settings
+* ----------------------------------------------------------------------------
+
+.include spice/derivedladder.spice
+.include benches/settings.inc
+
+* bench supplies and bias currents
+Vdd   vdd  0   {vdd}
+Vbias bsup 0   3.3
+Iit   bsup itune {itune_hi}
+Iref  bsup iref  10u
+Vrng  rng  0   1.8
+
+* two 50 mV peak tones at 5 and 6 MHz, 2 kohm differential source
+Vt1 dd mid dc 0 ac 1 sin(0 0.05 5meg)
+Vt2 mid 0  dc 0 sin(0 0.05 6meg)
+Esp sp vcm dd 0 0.5
+Esn sn vcm dd 0 -0.5
+Rsp sp inp 1k
+Rsn sn inn 1k
+
+* filter and ADC sampling load
+XF  inp inn outp outn itune iref rng vcm vdd 0 derivedladder
+Clp outp 0 1p
+Cln outn 0 1p
+
+.options reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+let it_lo = itune_lo
+let it_hi = itune_hi
+let f_target = 14meg
+
+* tuning current for a 14 MHz cut-off, by bisection in log(ITUNE)
+let lo = ln(it_lo)
+let hi = ln(it_hi)
+alter iit dc = $&it_hi
+ac dec 50 1meg 100meg
+let g = db(v(outp) - v(outn))
+let gref = g[0] - 3
+meas ac fc_top when g=gref cross=1
+set fc_top_value = "$&fc_top"
+destroy all
+let it_14 = it_hi
+if $fc_top_value > 14e6
+  let n = 0
+  while n < 10
+    let mid = (lo + hi) / 2
+    let itm = exp(mid)
+    alter iit dc = $&itm
+    ac dec 50 1meg 100meg
+    let g = db(v(outp) - v(outn))
+    let gref = g[0] - 3
+    meas ac fcm when g=gref cross=1
+    set fcm_value = "$&fcm"
+    destroy all
+    if $fcm_value > 14e6
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let n = n + 1
+  end
+  let it_14 = exp((lo + hi) / 2)
+end
+let fc_top_mhz = $fc_top_value / 1e6
+echo "fc_top_mhz = $&fc_top_mhz"
+let it_14_ua = it_14 * 1e6
+echo "it_14mhz_ua = $&it_14_ua"
+
+* two-tone runs, the last microsecond of each is kept
+save outp outn
+set runs = ( top fc14 )
+let it_run = vector(2) * 0
+let it_run[0] = it_hi
+let it_run[1] = it_14
+let k = 0
+foreach run $runs
+  let itv = it_run[k]
+  alter iit dc = $&itv
+  tran 0.5n 3u 2u 0.5n
+  linearize outp outn
+  let vout = v(outp) - v(outn)
+  wrdata im3_{$run}.dat vout
+  destroy all
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,72 @@
+* derivedladder noise bench
+* ----------------------------------------------------------------------------
+* noise.sp   input-referred noise at the lowest and highest settings
+* ----------------------------------------------------------------------------
+
+.include spice/derivedladder.spice
+.include benches/settings.inc
+
+* bench supplies and bias currents
+Vdd   vdd  0   {vdd}
+Vbias bsup 0   3.3
+Iit   bsup itune {itune_hi}
+Iref  bsup iref  10u
+Vrng  rng  0   0
+
+* differential source, its 2 kohm noiseless as the source's own noise is excluded
+Vd  dd 0 dc 0 ac 1
+Esp sp vcm dd 0 0.5
+Esn sn vcm dd 0 -0.5
+Rsp sp inp 1k noisy=0
+Rsn sn inn 1k noisy=0
+
+* filter and ADC sampling load
+XF  inp inn outp outn itune iref rng vcm vdd 0 derivedladder
+Clp outp 0 1p
+Cln outn 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* tuning endpoints, one pair for every corner
+let it_lo = itune_lo
+let it_hi = itune_hi
+let range_hi = 1.8
+set settings = ( lo_min hi_max )
+let it_set = vector(2) * 0
+let it_set[0] = it_lo
+let it_set[1] = it_hi
+let rng_set = vector(2) * 0
+let rng_set[1] = range_hi
+
+let k = 0
+foreach name $settings
+  let itv = it_set[k]
+  let rngv = rng_set[k]
+  alter iit dc = $&itv
+  alter vrng dc = $&rngv
+
+  * cut-off of this run, the noise band ends there
+  ac dec 100 10k 100meg
+  let gain_db = db(v(outp) - v(outn))
+  let gain_ref = gain_db[0] - 3
+  meas ac fc when gain_db=gain_ref cross=1
+  if length(fc) = 0
+    echo "error: no cut-off found at $name"
+    quit 1
+  end
+  set fc_value = "$&fc"
+  destroy all
+
+  noise v(outp,outn) vd dec 50 10k $fc_value 1
+  setplot noise1
+  wrdata noise_{$name}.dat inoise_spectrum
+  setplot noise2
+  wrdata noise_{$name}_share.dat all
+  destroy all
+  let k = k + 1
+end
+.endc
+.end

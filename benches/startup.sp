@@ -1,0 +1,39 @@
+* derivedladder startup bench
+* ----------------------------------------------------------------------------
+* startup.sp   supply ramp from 0 V to a settled output
+* ----------------------------------------------------------------------------
+
+.include spice/derivedladder.spice
+.include benches/settings.inc
+
+* supply ramps in 1 us, bench currents ramp with it
+Vdd   vdd  0   pwl(0 0 1u {vdd})
+Vbias bsup 0   pwl(0 0 1u 3.3)
+Iit   bsup itune {itune_hi}
+Iref  bsup iref  10u
+Vrng  rng  0   0
+
+* in-band tone, 50 mV peak, from t = 0
+Vt1 dd 0 dc 0 sin(0 0.05 1meg)
+Esp sp vcm dd 0 0.5
+Esn sn vcm dd 0 -0.5
+Rsp sp inp 1k
+Rsn sn inn 1k
+
+* filter and ADC sampling load
+XF  inp inn outp outn itune iref rng vcm vdd 0 derivedladder
+Clp outp 0 1p
+Cln outn 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save outp outn
+tran 2n 24u 0 2n uic
+linearize outp outn
+let vout = v(outp) - v(outn)
+let vcm = (v(outp) + v(outn)) / 2
+wrdata startup.dat vout vcm
+.endc
+.end

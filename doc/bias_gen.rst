@@ -1,0 +1,172 @@
+2 Bias generator
+================
+
+2.1 Design
+----------
+
+bias_gen turns the two bench currents into the bias of the five Gm cells. It
+is drawn in xschem from the kit's sky130_fd_pr symbols and holds no feedback
+loop, so every branch follows IREF and there is no start-up state to break.
+With IREF missing every output stops, including the ITUNE copies, because
+their NMOS cascodes hang on VBNC.
+
+IREF (10 uA) flows into two self-cascode NMOS diodes. Each unit is an
+nfet_01v8 with an nfet_01v8_lvt on top whose gate is tied to the same node.
+The low Vgs of the top device holds the lower device saturated, which gives
+the sinks a cascode-like output resistance without a cascode bias. One sink
+unit feeds the VBPC stack and one feeds the PMOS reference of the IBIAS
+copies.
+
+VBPC comes from a diode replica of the cell's PMOS cascode under a triode
+pfet_01v8_lvt (L = 1 um, like the cell's PMOS source). VDD - VBPC is the
+replica's Vsg plus the triode drop, so it follows the PMOS threshold over
+process and temperature. VBNC is built the same way from one IBIAS copy into
+a diode replica of the cell's NMOS cascode above a triode nfet_01v8 (L = 2
+um, like the cell's sink).
+
+ITUNE flows into four NMOS units cascoded at VBNC. A fifth unit sinks ITUNE/4
+from a PMOS reference, which is copied five times into ITUNE1 to ITUNE5. The
+PMOS cascode gates (VBPT) sit below the reference gate (GIT) by the drop over
+RT, so the cascode bias scales with ITUNE. The reference cascode and the five
+output cascodes see the same gate and the same current, so the drains of the
+reference and output sources sit at the same voltage at every setting. The
+reference branch is the only part of the ITUNE path that draws supply
+current.
+
+VCM is taken from five equal res_high_po units at 3/5 of VDD and is decoupled
+by a 2 pF cap_mim_m3_1.
+
+2.2 Ports
+---------
+
+The ports of bias_gen are listed below in subcircuit order.
+
+==================  =========  ===============================================
+Port                Direction  Function
+==================  =========  ===============================================
+IREF                input      10 uA into the pin (NMOS diode, 0.71 to 0.78 V)
+ITUNE               input      2 to 60 uA into the pin (NMOS diode, 0.45 to
+                               0.74 V)
+VCM                 output     0.6 VDD, about 43 kohm with 2 pF to VSS
+VBPC                output     PMOS cascode gate, VDD - 0.95 V at typical
+VBNC                output     NMOS cascode gate, 0.9 V at typical
+ITUNE1 to ITUNE5    output     ITUNE/4 each, sourced into a cell node between
+                               0.45 and 0.8 V
+IBIAS1 to IBIAS5    output     5 uA each (IREF/2), sourced into a cell node
+                               between 0.45 and 0.8 V
+VDD, VSS            supply     1.62 to 1.98 V
+==================  =========  ===============================================
+
+2.3 Device sizes
+----------------
+
+The sizes are in um with nf = 1 and no multiplier, and matched units are
+separate instances. The bench reads device quantities by hierarchical name
+(for example x2.xmpt1), so instance names must not change. The schematic
+carries the same reason beside each device.
+
+==========================  =============  ===========  ======================================================
+Devices                     Model          W / L        Reason
+==========================  =============  ===========  ======================================================
+MNREF1, MNREF2, MNBP, MNIB  nfet_01v8      4 / 4        5 uA a unit, W/L = 1 for a high Vgs so that the lvt top
+                                                        device leaves 0.24 V of Vds
+MNREFC1, MNREFC2, MNBPC,    nfet_01v8_lvt  20 / 0.5     self-cascode top, low Vgs, keeps the IREF copies within
+MNIBC                                                   0.5 % without a cascode bias
+MPBP1                       pfet_01v8_lvt  0.88 / 1     triode drop, L of the cell's PMOS source, W sets VDD -
+                                                        VBPC = 0.95 V at typical
+MPBP2                       pfet_01v8_lvt  2.5 / 0.5    diode replica of the cell's PMOS cascode at 2 uA/um
+MPIB0 to MPIB5, MPNB        pfet_01v8_lvt  24 / 4       IBIAS mirror, W/L = 6 at 5 uA, L = 4 for output
+                                                        resistance and matching
+MPIBC0 to MPIBC5, MPNBC     pfet_01v8_lvt  16 / 1       cascodes on VBPC, low Vsg leaves the mirror 0.3 V
+MNBN2                       nfet_01v8_lvt  1.5 / 0.5    diode replica of the cell's NMOS cascode at 3.3 uA/um
+MNBN1                       nfet_01v8      0.9 / 2      triode drop, L of the cell's sink, W sets VBNC = 0.9 V
+                                                        at typical
+MNTI1 to MNTI4, MNTO        nfet_01v8      10 / 2       ITUNE diode (four units) and ITUNE/4 sink (one unit),
+                                                        ratio within 0.2 % at typical
+MNTIC1 to MNTIC4, MNTOC     nfet_01v8_lvt  5 / 0.5      cascodes on VBNC, 3 uA/um at the top
+MPT0 to MPT5                pfet_01v8_lvt  40 / 8       ITUNE/4 mirror, L = 8 holds the copy error under 1 % at
+                                                        0.5 uA, 320 um2 a device for matching
+MPTC0 to MPTC5              pfet_01v8_lvt  80 / 0.5     cascodes, 32 times the W/L of the mirror so that the
+                                                        mirror keeps 0.2 V at 0.5 uA
+RT                          res_high_po    0.69 / 17.5  8.6 kohm, VBPT is 0.13 V below GIT at 15 uA and keeps
+                                                        the mirror saturated at the top
+RCM1 to RCM5                res_high_po    0.69 / 77    36 kohm units, 10 uA at 1.8 V
+CCM                         cap_mim_m3_1   31.5 / 31.5  2 pF, pole at 1.8 MHz with the divider
+==========================  =============  ===========  ======================================================
+
+An L = 2 mirror for the ITUNE copies gave a copy error of 1.4 % or more at
+0.5 uA at typical, because the drain-induced threshold shift dominates there.
+The long mirror is the reason for the large area of the ITUNE path.
+
+2.4 Operating point
+-------------------
+
+benches/bias_gen_op.sp runs two copies of bias_gen at ITUNE = 2, 20 and 60
+uA. The first copy is loaded as in the filter, with an nfet_01v8 diode (W =
+10, L = 1) on every current output and 3.2 pF on VBPC and VBNC. The second
+copy holds all ten outputs at 0.5 V and then at 0.8 V and reports the worst
+copy error against ITUNE/4 and against 5 uA, and the least Vds - Vdsat of
+the twenty PMOS output devices. Two replica cascodes of the cell (pfet_01v8_lvt
+20/0.5 at 20 and 80 uA, nfet_01v8_lvt 10/0.5 at 10 and 80 uA) report the
+room left for the cell's sources and sinks. Supply current excludes the ten
+output currents. The netlist is built and the bench run from the top folder
+as follows::
+
+    tclsh scripts/netlist.tcl bias_gen
+    tclsh scripts/wireload.tcl bias_gen
+    ngspice -b benches/bias_gen_op.sp
+
+The corner is chosen by editing the three lines under the Corner title of
+the deck: the section of the combined library (tt, ss or ff), the supply
+parameter and the .temp line.
+
+The results below come from the schematic with estimated wire loads. The
+error and margin columns are the worst over the three ITUNE settings and
+both output voltages.
+
+======  ====  ===  =========  =========  =====  ==========  =====  ======  ==========  ============
+Corner  VDD   T    ITUNEk     IBIASk     VCM    VDD - VBPC  VBNC   Supply  ITUNE path  Least margin
+        (V)   (C)  error (%)  error (%)  (V)    (V)         (V)    (uA)    (uA)        (mV)
+======  ====  ===  =========  =========  =====  ==========  =====  ======  ==========  ============
+tt      1.80  27   0.48       0.30       1.080  0.947       0.904  39.8    15.00       137
+ss      1.62  -20  0.29       0.08       0.972  1.075       0.936  39.1    14.99       121
+ss      1.62  85   0.51       0.22       0.972  0.980       0.934  38.7    15.00       122
+ff      1.98  -20  0.56       0.38       1.188  0.908       0.878  40.9    15.01       137
+ff      1.62  85   0.79       0.46       0.972  0.810       0.868  38.4    15.01       135
+======  ====  ===  =========  =========  =====  ==========  =====  ======  ==========  ============
+
+Supply current and ITUNE path current are given at ITUNE = 60 uA. At 2 uA
+the supply current is 23.9 to 26.3 uA. The room left under the cell
+cascodes is listed below.
+
+======  ====  ===  ===========  ===========  =========  =========
+Corner  VDD   T    PMOS source  PMOS source  NMOS sink  NMOS sink
+        (V)   (C)  20 uA (V)    80 uA (V)    10 uA (V)  80 uA (V)
+======  ====  ===  ===========  ===========  =========  =========
+tt      1.80  27   0.347        0.227        0.320      0.204
+ss      1.62  -20  0.303        0.200        0.302      0.196
+ss      1.62  85   0.368        0.237        0.352      0.221
+ff      1.98  -20  0.331        0.221        0.294      0.190
+ff      1.62  85   0.377        0.237        0.338      0.210
+======  ====  ===  ===========  ===========  =========  =========
+
+VDD - VBPC moves by 0.27 V over the corners, while the room under the
+cascodes moves by less than 75 mV, because VBPC and VBNC track the
+thresholds. At 80 uA the cell cascodes run at 4 and 8 uA/um, twice and more
+the density of the replicas, and leave only 0.19 to 0.24 V. The cell's PMOS
+sources and NMOS sinks must be wide enough to stay saturated there.
+
+2.5 Runs made
+-------------
+
+The bench was run by hand at the five corners in the table above. The ss and
+ff sections of the combined library keep nominal resistors and capacitors,
+so the resistor corners were not run. VCM is a ratio and does not depend on
+them, while RT sets the ITUNE cascode drop and moves with the sheet
+resistance.
+
+A mismatch run with the tt_mm section and 12 seeds (ITUNE at 2 and 60 uA,
+outputs at 0.5 V) was made once from a copy of the bench outside the
+project. The spread of the ITUNE copies about their own mean was 0.80 % (one
+sigma) at 2 uA and 0.24 % at 60 uA, and 0.81 % for the IBIAS copies. This
+run is not part of CI.

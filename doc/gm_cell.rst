@@ -1,0 +1,139 @@
+1 Gm cell
+=========
+
+1.1 Design
+----------
+
+gm_cell is the dual-input folded-cascode transconductor of the filter. It
+holds one gm_ota (X1), one cmfb_dda (X2) and one gm_ctrl (X3), each drawn in
+xschem from the kit's sky130_fd_pr symbols. Every device keeps the symbol's
+default junction expressions (ad, as, pd, ps), which the wire-load step
+requires.
+
+In gm_ota each input (a and b) drives two NMOS lvt pairs, unit A and unit B,
+whose drains meet at the folding nodes fn and fp. Each unit has its own PMOS
+folding sources, mirrored from the share diode in gm_ctrl, and a PMOS trim
+pair on CMC adds the common-mode correction. The output branch runs through
+the PMOS cascodes (VBPC) and the NMOS cascodes (VBNC) into the NMOS sinks,
+which set the branch current.
+
+gm_ctrl sinks ITUNE through a replica half circuit, an input device with its
+gate at VCM above four of the sixteen tail units. The unit A tail gates are
+tied to ITUNE. The same gate drives the copies that set the folding share
+(SHAREA) and the tuned part of the sink (SINKA), and a floor derived from
+IBIAS is added to the sink. Unit B receives the share and the sink bias
+through switches. With RANGE high, unit B is biased like unit A and the
+cut-off doubles at the same ITUNE. With RANGE low, its tail and sink gates are
+pulled to VSS and its share gates to VDD, so it carries no current.
+
+cmfb_dda compares OUTP and OUTN with VCM in two NMOS pairs and drives CMO.
+CMO is not connected to CMC inside the cell. The ladder ties the two, and the
+cell bench breaks the loop there.
+
+1.2 Ports
+---------
+
+The ports of gm_cell are listed below in subcircuit order.
+
+==============  =========  ===================================================
+Port            Direction  Function
+==============  =========  ===================================================
+INAP, INAN      input      differential input a, common mode at VCM
+INBP, INBN      input      differential input b, common mode at VCM
+OUTP, OUTN      output     differential output current into the capacitors
+CMO             output     CMFB amplifier output
+CMC             input      gate of the CMFB trim sources, tied to CMO outside
+                           the cell
+ITUNE           input      tuning current, sunk by the replica branch
+IBIAS           input      5 uA bias current for the CMFB tails and the sink
+                           floor
+RANGE           input      CMOS level, 1 enables unit B (upper range)
+VCM             input      common-mode reference
+VBPC            input      PMOS cascode gate bias
+VBNC            input      NMOS cascode gate bias
+VDD, VSS        supply     supply and ground
+==============  =========  ===================================================
+
+1.3 Device sizes
+----------------
+
+The sizes below are per finger, in um, with nf = 1 for every device. The
+netlist names each device with an X prefix (Maap becomes XMaap). Instance
+names must not change, because the benches read device quantities by
+hierarchical name (for example x1.xmncp and x3.xmrt).
+
+The devices of gm_ota are listed below.
+
+======================  =============  ========  ====  ==========================================================
+Devices                 Model          W / L     mult  Reason
+======================  =============  ========  ====  ==========================================================
+Maap, Maan, Mbap, Mban  nfet_01v8_lvt  1.5/0.5   2     unit A input devices, gm/Id about 9 at the highest setting
+                                                       for IM3
+Mabp, Mabn, Mbbp, Mbbn  nfet_01v8_lvt  1.5/0.5   2     unit B input devices, as unit A
+Mtaa, Mtba              nfet_01v8      2.5/1     16    unit A tails, four times the replica tail, Vdsat below
+                                                       0.12 V
+Mtab, Mtbb              nfet_01v8      2.5/1     16    unit B tails, as unit A
+Msap, Msan              pfet_01v8_lvt  10/1      4     unit A folding share, four times the share diode (tail
+                                                       half plus tuned sink)
+Msbp, Msbn              pfet_01v8_lvt  10/1      4     unit B folding share, as unit A
+Mtrp, Mtrn              pfet_01v8_lvt  10/1      1     CMFB trim, 1:1 with the DDA load, 0 to 20 uA
+Mpcp, Mpcn              pfet_01v8_lvt  5/0.5     4     PMOS cascodes, four times the control cascodes at the
+                                                       same density
+Mncp, Mncn              nfet_01v8_lvt  2.5/0.5   8     NMOS cascodes, eight times the sink diode cascode
+Mkap, Mkan              nfet_01v8      2.5/4     4     unit A sinks, long L for low gm and flicker, four times
+                                                       the sink diode
+Mkbp, Mkbn              nfet_01v8      2.5/4     4     unit B sinks, four times their own diode
+======================  =============  ========  ====  ==========================================================
+
+The devices of cmfb_dda are listed below.
+
+======================  =============  ========  ====  ==========================================================
+Devices                 Model          W / L     mult  Reason
+======================  =============  ========  ====  ==========================================================
+Md1, Md3                nfet_01v8_lvt  1/0.5     2     sense devices on OUTP and OUTN, lvt for the VCM input
+                                                       range
+Md2, Md4                nfet_01v8_lvt  1/0.5     2     reference devices at VCM, on the CMO side
+Mt1, Mt2                nfet_01v8      2/2       2     tails, two units of the IBIAS diode (10 uA)
+Mla                     pfet_01v8_lvt  10/1      1     diode load of the sense side
+Mlb                     pfet_01v8_lvt  10/1      1     diode load that sets CMO for the trim mirror
+======================  =============  ========  ====  ==========================================================
+
+The devices of gm_ctrl are listed below.
+
+======================  =============  ========  ====  ==========================================================
+Devices                 Model          W / L     mult  Reason
+======================  =============  ========  ====  ==========================================================
+Mri                     nfet_01v8_lvt  1.5/0.5   1     replica input, half of one input device, gate at VCM
+Mrt                     nfet_01v8      2.5/1     4     replica tail, 4 of the 16 tail units
+Msc                     nfet_01v8      2.5/1     7     share copy, half a tail plus 0.75 tail for the tuned sink
+Mscc                    nfet_01v8_lvt  1/0.5     2     cascode at VCM, copies the tail drain voltage
+Msdc                    pfet_01v8_lvt  5/0.5     1     share diode cascode, matches the folding node voltage
+Msd                     pfet_01v8_lvt  10/1      1     share diode, a quarter of a folding share
+Mkc                     nfet_01v8      2.5/1     3     tuned sink copy, 0.75 of the replica
+Mkcc                    nfet_01v8_lvt  1/0.5     1     cascode at VCM for the tuned copy
+Mkpdc                   pfet_01v8_lvt  5/0.5     1     cascode of the tuned copy diode
+Mkpd                    pfet_01v8_lvt  4/1       1     PMOS diode of the tuned copy
+Mkp                     pfet_01v8_lvt  4/1       1     tuned part of sink A, 1:1
+Mfp                     pfet_01v8_lvt  4/1       1     floor of sink A, half of IBIAS, 10 uA at the OTA sink
+Mkpc                    pfet_01v8_lvt  5/0.5     1     cascode of the sink A feed
+Mkdc                    nfet_01v8_lvt  2.5/0.5   1     sink A diode cascode, same density as the OTA cascode
+Mkd                     nfet_01v8      2.5/4     1     sink A diode, a quarter of an OTA sink
+Mbd                     nfet_01v8      2/2       1     IBIAS diode, 5 uA
+Mfn                     nfet_01v8      2/2       1     floor mirror, 1:1 with IBIAS
+Mfd                     pfet_01v8_lvt  4/1       2     floor PMOS diode, two units
+Mkpb                    pfet_01v8_lvt  4/1       1     tuned part of sink B, 1:1
+Mkpbc                   pfet_01v8_lvt  5/0.5     1     cascode of the sink B feed
+Mkdbc                   nfet_01v8_lvt  2.5/0.5   1     sink B diode cascode
+Mkdb                    nfet_01v8      2.5/4     1     sink B diode, a quarter of an OTA sink
+Mip                     pfet_01v8      1/0.15    1     RANGE inverter
+Min                     nfet_01v8      0.5/0.15  1     RANGE inverter
+Mtgtn                   nfet_01v8      1/0.15    1     unit B tail switch, carries no signal, minimum size
+Mtgtp                   pfet_01v8      1/0.15    1     unit B tail switch, carries no signal, minimum size
+Mtoff                   nfet_01v8      1/0.15    1     holds the unit B tail off in the low range
+Mtgsn                   nfet_01v8      1/0.15    1     unit B share switch, minimum size
+Mtgsp                   pfet_01v8      1/0.15    1     unit B share switch, minimum size
+Msoff                   pfet_01v8      1/0.15    1     holds the unit B share off in the low range
+Mtgkn                   nfet_01v8      1/0.15    1     unit B sink switch, minimum size
+Mtgkp                   pfet_01v8      1/0.15    1     unit B sink switch, minimum size
+Mkoff                   nfet_01v8      1/0.15    1     holds the unit B sink off in the low range
+======================  =============  ========  ====  ==========================================================

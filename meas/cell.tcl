@@ -1,0 +1,104 @@
+# ----------------------------------------------------------------------------
+# cell.tcl   Gm cell loop margin, gain and integrator phase
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+set settings {lo_min hi_max}
+set loads    {light heavy}
+
+# Phase margin at the first 0 dB crossing of the loop gain
+proc phase_margin {path} {
+    set table [measure::read_table $path {frequency loop_db loop_deg} 3]
+    set frequencies [measure::column $table frequency]
+    set gains [measure::column $table loop_db]
+    measure::check_frequencies $frequencies $path
+
+    if {[lindex $gains 0] <= 0} {
+        measure::fail "$path: loop gain [lindex $gains 0] dB at the first\
+                       point, no 0 dB crossing"
+    }
+    set crossing [measure::crossing_down $frequencies $gains 0.0]
+    if {$crossing eq ""} {
+        measure::fail "$path: loop gain never falls to 0 dB"
+    }
+
+    set phases [measure::unwrap_degrees [measure::column $table loop_deg]]
+    if {abs([lindex $phases 0]) > 90} {
+        measure::note [format "%s: loop phase %.1f deg at the first point,\
+                               not negative feedback" \
+                           [file tail $path] [lindex $phases 0]]
+    }
+    set phase [measure::interp_log $frequencies $phases $crossing $path]
+    return [expr {180.0 + $phase}]
+}
+
+# Cut-off that an integrator on a unit load sets: the prototype's -3 dB
+# frequency over its ripple edge times the unity-gain frequency
+set cutoff_ratio 1.0882
+
+proc integrator_cutoff {table path} {
+    if {![dict exists $table column gain_db]} {
+        measure::fail "$path: no gain_db column and DL_FC is not set"
+    }
+    set unity [measure::crossing_down [measure::column $table frequency] \
+                   [measure::column $table gain_db] 0.0]
+    if {$unity eq ""} {
+        measure::fail "$path: the integrator gain never falls to 0 dB"
+    }
+    return [expr {$::cutoff_ratio * $unity}]
+}
+
+proc dc_gain {path} {
+    set table [measure::read_table $path {frequency gain_db} 2]
+    measure::check_frequencies [measure::column $table frequency] $path
+    return [lindex [measure::column $table gain_db] 0]
+}
+
+measure::main {
+    set folder [measure::run_folder]
+
+    # CM loop and DC gain per load
+    foreach setting $settings {
+        foreach load $loads {
+            set margin($setting,$load) [phase_margin \
+                [file join $folder cell_loop_${setting}_${load}.dat]]
+            set gain($setting,$load) [dc_gain \
+                [file join $folder cell_gain_${setting}_${load}.dat]]
+        }
+    }
+
+    # integrator phase at the cut-off
+    set path [file join $folder cell_integ.dat]
+    set table [measure::read_table $path {frequency phase_deg} 2]
+    set frequencies [measure::column $table frequency]
+    measure::check_frequencies $frequencies $path
+    if {[info exists ::env(DL_FC)]} {
+        lassign [measure::env_numbers DL_FC "" 1] cutoff
+    } else {
+        set cutoff [integrator_cutoff $table $path]
+    }
+    set phases [measure::unwrap_degrees [measure::column $table phase_deg]]
+    set integ_phase [measure::interp_log $frequencies $phases $cutoff "$path at DL_FC"]
+
+    # figures
+    foreach setting $settings {
+        measure::figure cm_pm_${setting}_deg \
+            [expr {min($margin($setting,light), $margin($setting,heavy))}]
+    }
+    foreach setting $settings {
+        measure::figure gain_${setting}_db \
+            [expr {min($gain($setting,light), $gain($setting,heavy))}]
+    }
+    foreach setting $settings {
+        foreach load $loads {
+            measure::figure cm_pm_${setting}_${load}_deg $margin($setting,$load)
+        }
+    }
+    foreach setting $settings {
+        foreach load $loads {
+            measure::figure gain_${setting}_${load}_db $gain($setting,$load)
+        }
+    }
+    measure::figure integ_excess_deg [expr {-90.0 - $integ_phase}]
+}

@@ -1,0 +1,165 @@
+# ----------------------------------------------------------------------------
+# func.test   tests of meas/func.tcl
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+# ============================================================================
+# Synthetic run across the RANGE edge
+# ============================================================================
+
+# Input tones of 50 mV at 1 MHz and 30 mV at 40 MHz.  The gains switch at
+# the edge, and the output CM carries a bump of known height after it.
+# Glitches outside the CM windows must not count: one 40 mV glitch at
+# edge - 0.8 us and one 30 mV glitch at edge + 3.5 us.
+set input_pass   0.05
+set input_reject 0.03
+
+proc bump {time start height width} {
+    if {$time < $start} {
+        return 0.0
+    }
+    set x [expr {($time - $start) / $width}]
+    return [expr {$height * $x * exp(1.0 - $x)}]
+}
+
+proc glitch {time center height} {
+    return [expr {$height * exp(-((($time - $center) / 20e-9) ** 2))}]
+}
+
+# gains: {pass_lo reject_lo pass_hi reject_hi} as linear output/input ratios
+proc write_run {folder gains cm_height {edge 5e-6} {stop 10e-6}} {
+    global input_pass input_reject helpers::pi
+    lassign $gains pass_lo leak_lo pass_hi leak_hi
+    set times [helpers::time_grid 0.0 $stop 1e-9]
+    foreach column {vin vout vcm} {
+        set $column {}
+    }
+    foreach time $times {
+        set tone_pass [expr {sin(2.0 * $pi * 1e6 * $time)}]
+        set tone_reject [expr {sin(2.0 * $pi * 40e6 * $time)}]
+        lappend vin [expr {$input_pass * $tone_pass + $input_reject * $tone_reject}]
+        if {$time < $edge} {
+            set pass $pass_lo
+            set leak $leak_lo
+        } else {
+            set pass $pass_hi
+            set leak $leak_hi
+        }
+        lappend vout [expr {0.004
+            + $pass * $input_pass * sin(2.0 * $pi * 1e6 * $time - 0.6)
+            + $leak * $input_reject * sin(2.0 * $pi * 40e6 * $time + 2.1)}]
+        lappend vcm [expr {0.9
+            + [bump $time $edge $cm_height 0.2e-6]
+            + [glitch $time [expr {$edge - 0.8e-6}] 0.04]
+            + [glitch $time [expr {$edge + 3.5e-6}] 0.03]}]
+    }
+    helpers::write_columns [file join $folder func.dat] {time vin vout vcm} \
+        [list $times $vin $vout $vcm]
+    return $folder
+}
+
+proc expected_figures {gains cm_height} {
+    lassign $gains pass_lo leak_lo pass_hi leak_hi
+    set pass_lo_db [helpers::db $pass_lo]
+    set pass_hi_db [helpers::db $pass_hi]
+    set reject_lo_db [expr {$pass_lo_db - [helpers::db $leak_lo]}]
+    set reject_hi_db [expr {$pass_hi_db - [helpers::db $leak_hi]}]
+    return [list \
+        [list pass_db      [expr {min($pass_lo_db, $pass_hi_db)}] 0.005] \
+        [list reject_db    [expr {min($reject_lo_db, $reject_hi_db)}] 0.01] \
+        [list pass_lo_db   $pass_lo_db 0.005] \
+        [list pass_hi_db   $pass_hi_db 0.005] \
+        [list reject_lo_db $reject_lo_db 0.01] \
+        [list reject_hi_db $reject_hi_db 0.01] \
+        [list cm_step_mv   [expr {abs($cm_height) * 1e3}] 0.01]]
+}
+
+# Pass worse in range 1 and reject worse in range 0, then the reverse
+set gains_a {0.95 0.012 0.80 0.004}
+set gains_b {0.80 0.004 0.95 0.012}
+
+# ============================================================================
+# Known answers
+# ============================================================================
+
+test func-1.1 {pass worse after the edge, reject worse before it} -body {
+    set folder [write_run [helpers::folder func_a] $gains_a 0.012]
+    helpers::check [helpers::run func.tcl $folder] [expected_figures $gains_a 0.012]
+} -result {}
+
+test func-1.2 {pass worse before the edge, reject worse after it, CM step down} -body {
+    set folder [write_run [helpers::folder func_b] $gains_b -0.020]
+    helpers::check [helpers::run func.tcl $folder] [expected_figures $gains_b -0.020]
+} -result {}
+
+test func-1.3 {edge and windows from the environment} -body {
+    # With the default edge the glitch at 5.2 us would read as a 40 mV step
+    set folder [write_run [helpers::folder func_env] $gains_a 0.012 6e-6]
+    helpers::check [helpers::run func.tcl $folder \
+                        {DL_EDGE 6e-6 DL_WIN0 "4e-6 5e-6" DL_WIN1 "7e-6 9e-6"}] \
+        [expected_figures $gains_a 0.012]
+} -result {}
+
+test func-1.4 {the default edge reads the moved run wrongly} -body {
+    set folder [write_run [helpers::folder func_env_default] $gains_a 0.012 6e-6]
+    set figures [helpers::figures [helpers::run func.tcl $folder]]
+    expr {abs([dict get $figures cm_step_mv] - 40.0) < 0.5}
+} -result 1
+
+# ============================================================================
+# Bad input
+# ============================================================================
+
+test func-2.1 {a window that is not whole microseconds fails} -body {
+    set folder [write_run [helpers::folder func_half] $gains_a 0.012]
+    helpers::failure [helpers::run func.tcl $folder {DL_WIN0 "3.5e-6 4e-6"}] \
+        "*not a whole number of microseconds*"
+} -result failed
+
+test func-2.2 {a window past the end of the data fails} -body {
+    set folder [write_run [helpers::folder func_past] $gains_a 0.012]
+    helpers::failure [helpers::run func.tcl $folder {DL_WIN1 "9e-6 11e-6"}] \
+        "*outside the data*"
+} -result failed
+
+test func-2.3 {a window across the RANGE edge fails} -body {
+    set folder [write_run [helpers::folder func_across] $gains_a 0.012]
+    helpers::failure [helpers::run func.tcl $folder {DL_WIN0 "4e-6 6e-6"}] \
+        "*before and after the RANGE edge*"
+} -result failed
+
+test func-2.4 {CM windows past the end of the data fail} -body {
+    set folder [write_run [helpers::folder func_cm_past] $gains_a 0.012 5e-6 7e-6]
+    helpers::failure [helpers::run func.tcl $folder {DL_WIN1 "5e-6 6e-6"}] \
+        "*CM windows*outside the data*"
+} -result failed
+
+test func-2.5 {a missing vcm column fails} -body {
+    set folder [write_run [helpers::folder func_column] $gains_a 0.012]
+    helpers::replace_line [file join $folder func.dat] 1 \
+        " time            vin             vout            vcmo"
+    helpers::failure [helpers::run func.tcl $folder] "*column 'vcm' missing*"
+} -result failed
+
+test func-2.6 {a missing file fails} -body {
+    set folder [helpers::folder func_none]
+    helpers::failure [helpers::run func.tcl $folder] "*missing data file*func.dat*"
+} -result failed
+
+test func-2.7 {a garbled window setting fails} -body {
+    set folder [write_run [helpers::folder func_setting] $gains_a 0.012]
+    helpers::failure [helpers::run func.tcl $folder {DL_WIN1 "8e-6"}] \
+        "*DL_WIN1 must hold 2 number*"
+} -result failed
+
+test func-2.8 {a missing 40 MHz input tone fails} -setup {
+    set input_reject 0.0
+} -body {
+    set folder [write_run [helpers::folder func_silent] $gains_a 0.012]
+    helpers::failure [helpers::run func.tcl $folder] "*no 40 MHz tone at the input*"
+} -cleanup {
+    set input_reject 0.03
+} -result failed
+
+cleanupTests

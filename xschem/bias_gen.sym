@@ -1,0 +1,67 @@
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------------
+* bias_gen.sym   symbol of the bias generator
+* ----------------------------------------------------------------------------
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -120 -20 120 -20 120 280 -120 280 -120 -20 {}
+B 5 -142.5 -2.5 -137.5 2.5 {name=IREF dir=in}
+L 4 -140 0 -120 0 {}
+T {IREF} -115 -6 0 0 0.2 0.2 {}
+B 5 -142.5 17.5 -137.5 22.5 {name=ITUNE dir=in}
+L 4 -140 20 -120 20 {}
+T {ITUNE} -115 14 0 0 0.2 0.2 {}
+B 5 137.5 -2.5 142.5 2.5 {name=VCM dir=out}
+L 4 120 0 140 0 {}
+T {VCM} 115 -6 0 1 0.2 0.2 {}
+B 5 137.5 17.5 142.5 22.5 {name=VBPC dir=out}
+L 4 120 20 140 20 {}
+T {VBPC} 115 14 0 1 0.2 0.2 {}
+B 5 137.5 37.5 142.5 42.5 {name=VBNC dir=out}
+L 4 120 40 140 40 {}
+T {VBNC} 115 34 0 1 0.2 0.2 {}
+B 5 137.5 57.5 142.5 62.5 {name=ITUNE1 dir=out}
+L 4 120 60 140 60 {}
+T {ITUNE1} 115 54 0 1 0.2 0.2 {}
+B 5 137.5 77.5 142.5 82.5 {name=ITUNE2 dir=out}
+L 4 120 80 140 80 {}
+T {ITUNE2} 115 74 0 1 0.2 0.2 {}
+B 5 137.5 97.5 142.5 102.5 {name=ITUNE3 dir=out}
+L 4 120 100 140 100 {}
+T {ITUNE3} 115 94 0 1 0.2 0.2 {}
+B 5 137.5 117.5 142.5 122.5 {name=ITUNE4 dir=out}
+L 4 120 120 140 120 {}
+T {ITUNE4} 115 114 0 1 0.2 0.2 {}
+B 5 137.5 137.5 142.5 142.5 {name=ITUNE5 dir=out}
+L 4 120 140 140 140 {}
+T {ITUNE5} 115 134 0 1 0.2 0.2 {}
+B 5 137.5 157.5 142.5 162.5 {name=IBIAS1 dir=out}
+L 4 120 160 140 160 {}
+T {IBIAS1} 115 154 0 1 0.2 0.2 {}
+B 5 137.5 177.5 142.5 182.5 {name=IBIAS2 dir=out}
+L 4 120 180 140 180 {}
+T {IBIAS2} 115 174 0 1 0.2 0.2 {}
+B 5 137.5 197.5 142.5 202.5 {name=IBIAS3 dir=out}
+L 4 120 200 140 200 {}
+T {IBIAS3} 115 194 0 1 0.2 0.2 {}
+B 5 137.5 217.5 142.5 222.5 {name=IBIAS4 dir=out}
+L 4 120 220 140 220 {}
+T {IBIAS4} 115 214 0 1 0.2 0.2 {}
+B 5 137.5 237.5 142.5 242.5 {name=IBIAS5 dir=out}
+L 4 120 240 140 240 {}
+T {IBIAS5} 115 234 0 1 0.2 0.2 {}
+B 5 -142.5 217.5 -137.5 222.5 {name=VDD dir=inout}
+L 4 -140 220 -120 220 {}
+T {VDD} -115 214 0 0 0.2 0.2 {}
+B 5 -142.5 237.5 -137.5 242.5 {name=VSS dir=inout}
+L 4 -140 240 -120 240 {}
+T {VSS} -115 234 0 0 0.2 0.2 {}
+T {@symname} -60 -45 0 0 0.3 0.3 {}
+T {@name} 120 -45 0 1 0.25 0.25 {}
