@@ -9,18 +9,24 @@
 * bench supplies and bias currents
 Vdd   vdd  0   {vdd}
 Vbias bsup 0   3.3
-Iit   bsup itune {itune_hi}
+.param itv={itune_hi} rngv=0 cmoff=0
+Iit   bsup itune {itv}
 Iref  bsup iref  10u
-Vrng  rng  0   0
+Vrng  rng  0   {rngv}
 
-* 2 kohm differential source at the filter's common mode
-Vsp sp vcm dc 0 ac 0.5
-Vsn sn vcm dc 0 ac -0.5
+* 2 kohm differential source at the filter's common mode, which Vcmo can move
+Vcmo vcms vcm dc {cmoff}
+Vsp sp vcms dc 0 ac 0.5
+Vsn sn vcms dc 0 ac -0.5
 Rsp sp inp 1k
 Rsn sn inn 1k
 
 * filter and ADC sampling load
 XF  inp inn outp outn itune iref rng vcm vdd 0 derivedladder
+* Seed every state node at the common mode, so that the operating point
+* search starts on the working branch of the ladder.
+.nodeset v(outp)={0.6*vdd} v(outn)={0.6*vdd} v(xf.v1p)={0.6*vdd} v(xf.v1n)={0.6*vdd}
+.nodeset v(xf.i2p)={0.6*vdd} v(xf.i2n)={0.6*vdd} v(xf.v3p)={0.6*vdd} v(xf.v3n)={0.6*vdd}
 Clp outp 0 1p
 Cln outn 0 1p
 
@@ -48,14 +54,83 @@ let k = 0
 foreach name $settings
   let itv = it_set[k]
   let rngv = rng_set[k]
-  alter iit dc = $&itv
-  alter vrng dc = $&rngv
+  alterparam itv = $&itv
+  alterparam rngv = $&rngv
+  reset
   ac dec 100 10k 1g
   let gain_db = db(v(outp) - v(outn))
   wrdata ac_{$name}.dat gain_db
   destroy all
   let k = k + 1
 end
+
+* branch current of every cell at the highest setting
+op
+let branches = vector(5) * 0
+let branches[0] = @m.xf.xg1.x1.xmncp.msky130_fd_pr__nfet_01v8_lvt[id]
+let branches[1] = @m.xf.xg2.x1.xmncp.msky130_fd_pr__nfet_01v8_lvt[id]
+let branches[2] = @m.xf.xg3.x1.xmncp.msky130_fd_pr__nfet_01v8_lvt[id]
+let branches[3] = @m.xf.xg4.x1.xmncp.msky130_fd_pr__nfet_01v8_lvt[id]
+let branches[4] = @m.xf.xg5.x1.xmncp.msky130_fd_pr__nfet_01v8_lvt[id]
+let k = 0
+while k < 5
+  let branch_ua = branches[k] * 1e6
+  let cell_number = k + 1
+  set cell_name = "$&cell_number"
+  echo "branch_g{$cell_name}_ua = $&branch_ua"
+  let k = k + 1
+end
+let deviations = abs(branches - mean(branches)) / mean(branches)
+let deviation = 100 * vecmax(deviations)
+echo "branch_dev_pct = $&deviation"
+destroy all
+
+* source common mode moved by 20 mV each way at the highest setting; a run
+* whose gain is lost, or that never falls 3 dB, counts as a 100 % shift
+let fc_cm = vector(3) * 0
+let offsets = vector(3) * 0
+let offsets[1] = 0.02
+let offsets[2] = -0.02
+let k = 0
+while k < 3
+  let offset = offsets[k]
+  alterparam cmoff = $&offset
+  reset
+  ac dec 100 1meg 100meg
+  let g = db(v(outp) - v(outn))
+  let f = frequency
+  let gref = g[0] - 3
+  let n = length(g)
+  let i = 1
+  let fc_found = 0
+  while i < n
+    if g[i] < gref
+      let ratio = (gref - g[i-1]) / (g[i] - g[i-1])
+      let fc_found = real(f[i-1]) * exp(ratio * ln(real(f[i]) / real(f[i-1])))
+      let i = n
+    end
+    let i = i + 1
+  end
+  if g[0] < -6
+    let fc_found = 0
+  end
+  set fc_value = "$&fc_found"
+  destroy all
+  let fc_cm[k] = $fc_value
+  let k = k + 1
+end
+alterparam cmoff = 0
+reset
+let shift = 100
+if fc_cm[0] > 0
+  if fc_cm[1] > 0
+    if fc_cm[2] > 0
+      let shifts = abs(fc_cm - fc_cm[0]) / fc_cm[0]
+      let shift = 100 * vecmax(shifts)
+    end
+  end
+end
+echo "fc_cm_shift_pct = $&shift"
 
 let span = it_hi / it_lo
 echo "tune_span_lo = $&span"

@@ -4,12 +4,13 @@
 * ----------------------------------------------------------------------------
 
 .include benches/settings.inc
+.param itv={itune_hi} rngv=0
 
 * one cell with its own bias generator, loaded per side by a lead resistor
 * of length rl and a MIM of width wc, as in the ladder
-.subckt cellrig dd loop itune rng vdd wc=34.42 rl=4.5
+.subckt cellrig dd rng vdd wc=34.42 rl=4.5
 Vbias bsup 0 3.3
-Iit   bsup itune {itune_hi}
+Iit   bsup itune {itv}
 Iref  bsup iref  10u
 XB iref itune vcm vbpc vbnc it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 bias_gen
 XMl2 it2 it2 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
@@ -23,7 +24,6 @@ XMm5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 Esp inp vcm dd 0 0.5
 Esn inn vcm dd 0 -0.5
 Vloop cmc cmo dc 0 ac 0
-Eloop loop 0 cmo cmc 1
 XDUT inp inn vcm vcm outp outn cmo cmc it1 ib1 rng vcm vbpc vbnc vdd 0 gm_cell
 XRp outp cp sky130_fd_pr__res_generic_po W=2 L={rl} m=1
 XRn outn cn sky130_fd_pr__res_generic_po W=2 L={rl} m=1
@@ -31,14 +31,42 @@ XCp cp 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1 m=1
 XCn cn 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1 m=1
 .ends
 
+* node 1 as in the ladder: the input cell and the termination cell on C1
+* and the bridging pair, their CMFB outputs and trim gates tied, so one
+* loop holds the node
+.subckt noderig dd rng vdd
+Vbias bsup 0 3.3
+Iit   bsup itune {itv}
+Iref  bsup iref  10u
+XB iref itune vcm vbpc vbnc it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 bias_gen
+XMl3 it3 it3 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
+XMl4 it4 it4 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
+XMl5 it5 it5 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
+XMm3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+XMm4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+XMm5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+Esp inp vcm dd 0 0.5
+Esn inn vcm dd 0 -0.5
+Vloop cmc cmo dc 0 ac 0
+XDUT  inp inn inp inn outp outn cmo cmc it1 ib1 rng vcm vbpc vbnc vdd 0 gm_cell
+XDUT2 outn outp vcm vcm outp outn cmo cmc it2 ib2 rng vcm vbpc vbnc vdd 0 gm_cell
+XRp outp cp sky130_fd_pr__res_generic_po W=2 L=2.25 m=1
+XRn outn cn sky130_fd_pr__res_generic_po W=2 L=2.25 m=1
+XCp cp 0 sky130_fd_pr__cap_mim_m3_1 W=44.33 L=44.33 MF=1 m=1
+XCn cn 0 sky130_fd_pr__cap_mim_m3_1 W=44.33 L=44.33 MF=1 m=1
+XCbp outp 0 sky130_fd_pr__cap_mim_m3_1 W=20.21 L=20.21 MF=1 m=1
+XCbn outn 0 sky130_fd_pr__cap_mim_m3_1 W=20.21 L=20.21 MF=1 m=1
+.ends
+
 Vdd vdd 0 {vdd}
-Vrng rng 0 0
+Vrng rng 0 {rngv}
 Vd  dd 0 dc 0 ac 1
 
 * light: node 1 share (2.39 pF); heavy: node 3 (5.93 pF); unit: 2 C0 (3.6 pF)
-Xlight dd loopl itl rng vdd cellrig wc=34.42 rl=4.5
-Xheavy dd looph ith rng vdd cellrig wc=54.30 rl=1.74
-Xunit  dd loopu itu rng vdd cellrig wc=42.28 rl=2.47
+Xlight dd rng vdd cellrig wc=34.42 rl=4.5
+Xheavy dd rng vdd cellrig wc=54.30 rl=1.74
+Xunit  dd rng vdd cellrig wc=42.28 rl=2.47
+Xnode1 dd rng vdd noderig
 
 .control
 set num_threads=1
@@ -56,10 +84,9 @@ let k = 0
 foreach name $settings
   let itv = it_set[k]
   let rngv = rng_set[k]
-  alter @i.xlight.iit[dc] = $&itv
-  alter @i.xheavy.iit[dc] = $&itv
-  alter @i.xunit.iit[dc] = $&itv
-  alter vrng dc = $&rngv
+  alterparam itv = $&itv
+  alterparam rngv = $&rngv
+  reset
 
   * operating point: branch current and least saturation margin
   op
@@ -76,6 +103,7 @@ foreach name $settings
   alter vd acmag = 0
   alter @v.xlight.vloop[acmag] = 1
   alter @v.xheavy.vloop[acmag] = 1
+  alter @v.xnode1.vloop[acmag] = 1
   ac dec 50 1k 1g
   let tl = -v(xlight.cmo) / v(xlight.cmc)
   let th = -v(xheavy.cmo) / v(xheavy.cmc)
@@ -85,12 +113,17 @@ foreach name $settings
   let loop_db = db(th)
   let loop_deg = 180 / pi * cph(th)
   wrdata cell_loop_{$name}_heavy.dat loop_db loop_deg
+  let t1 = -v(xnode1.cmo) / v(xnode1.cmc)
+  let loop_db = db(t1)
+  let loop_deg = 180 / pi * cph(t1)
+  wrdata cell_loop_{$name}_node1.dat loop_db loop_deg
   destroy all
 
   * differential gain of input a, loop closed
   alter vd acmag = 1
   alter @v.xlight.vloop[acmag] = 0
   alter @v.xheavy.vloop[acmag] = 0
+  alter @v.xnode1.vloop[acmag] = 0
   ac dec 50 10 1g
   let gain_db = db(v(xlight.outp) - v(xlight.outn))
   wrdata cell_gain_{$name}_light.dat gain_db

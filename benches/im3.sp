@@ -9,7 +9,8 @@
 * bench supplies and bias currents
 Vdd   vdd  0   {vdd}
 Vbias bsup 0   3.3
-Iit   bsup itune {itune_hi}
+.param itv={itune_hi}
+Iit   bsup itune {itv}
 Iref  bsup iref  10u
 Vrng  rng  0   1.8
 
@@ -23,6 +24,10 @@ Rsn sn inn 1k
 
 * filter and ADC sampling load
 XF  inp inn outp outn itune iref rng vcm vdd 0 derivedladder
+* Seed every state node at the common mode, so that the operating point
+* search starts on the working branch of the ladder.
+.nodeset v(outp)={0.6*vdd} v(outn)={0.6*vdd} v(xf.v1p)={0.6*vdd} v(xf.v1n)={0.6*vdd}
+.nodeset v(xf.i2p)={0.6*vdd} v(xf.i2n)={0.6*vdd} v(xf.v3p)={0.6*vdd} v(xf.v3n)={0.6*vdd}
 Clp outp 0 1p
 Cln outn 0 1p
 
@@ -40,7 +45,8 @@ let f_target = 14meg
 * tuning current for a 14 MHz cut-off, by bisection in log(ITUNE)
 let lo = ln(it_lo)
 let hi = ln(it_hi)
-alter iit dc = $&it_hi
+alterparam itv = $&it_hi
+reset
 ac dec 50 1meg 100meg
 let g = db(v(outp) - v(outn))
 let gref = g[0] - 3
@@ -53,7 +59,8 @@ if $fc_top_value > 14e6
   while n < 10
     let mid = (lo + hi) / 2
     let itm = exp(mid)
-    alter iit dc = $&itm
+    alterparam itv = $&itm
+    reset
     ac dec 50 1meg 100meg
     let g = db(v(outp) - v(outn))
     let gref = g[0] - 3
@@ -74,21 +81,37 @@ echo "fc_top_mhz = $&fc_top_mhz"
 let it_14_ua = it_14 * 1e6
 echo "it_14mhz_ua = $&it_14_ua"
 
-* two-tone runs, the last microsecond of each is kept
+* branch current of the input cell at the 14 MHz setting
+alterparam itv = $&it_14
+reset
+op
+let branch_fc14 = @m.xf.xg1.x1.xmncp.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
+echo "branch_fc14_ua = $&branch_fc14"
+destroy all
+
+* two-tone runs, the last microsecond of each is kept; the 14 MHz run is
+* left out where the top setting itself is at or below 14 MHz
 save outp outn
 set runs = ( top fc14 )
 let it_run = vector(2) * 0
 let it_run[0] = it_hi
 let it_run[1] = it_14
+let run_count = 2
+if it_14 >= it_hi
+  let run_count = 1
+end
 let k = 0
 foreach run $runs
-  let itv = it_run[k]
-  alter iit dc = $&itv
-  tran 0.5n 3u 2u 0.5n
-  linearize outp outn
-  let vout = v(outp) - v(outn)
-  wrdata im3_{$run}.dat vout
-  destroy all
+  if k < run_count
+    let itv = it_run[k]
+    alterparam itv = $&itv
+    reset
+    tran 0.5n 3u 2u 0.5n
+    linearize outp outn
+    let vout = v(outp) - v(outn)
+    wrdata im3_{$run}.dat vout
+    destroy all
+  end
   let k = k + 1
 end
 .endc

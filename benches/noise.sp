@@ -9,9 +9,10 @@
 * bench supplies and bias currents
 Vdd   vdd  0   {vdd}
 Vbias bsup 0   3.3
-Iit   bsup itune {itune_hi}
+.param itv={itune_hi} rngv=0
+Iit   bsup itune {itv}
 Iref  bsup iref  10u
-Vrng  rng  0   0
+Vrng  rng  0   {rngv}
 
 * differential source, its 2 kohm noiseless as the source's own noise is excluded
 Vd  dd 0 dc 0 ac 1
@@ -22,6 +23,10 @@ Rsn sn inn 1k noisy=0
 
 * filter and ADC sampling load
 XF  inp inn outp outn itune iref rng vcm vdd 0 derivedladder
+* Seed every state node at the common mode, so that the operating point
+* search starts on the working branch of the ladder.
+.nodeset v(outp)={0.6*vdd} v(outn)={0.6*vdd} v(xf.v1p)={0.6*vdd} v(xf.v1n)={0.6*vdd}
+.nodeset v(xf.i2p)={0.6*vdd} v(xf.i2n)={0.6*vdd} v(xf.v3p)={0.6*vdd} v(xf.v3n)={0.6*vdd}
 Clp outp 0 1p
 Cln outn 0 1p
 
@@ -45,8 +50,9 @@ let k = 0
 foreach name $settings
   let itv = it_set[k]
   let rngv = rng_set[k]
-  alter iit dc = $&itv
-  alter vrng dc = $&rngv
+  alterparam itv = $&itv
+  alterparam rngv = $&rngv
+  reset
 
   * cut-off of this run, the noise band ends there
   ac dec 100 10k 100meg

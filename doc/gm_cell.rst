@@ -21,8 +21,9 @@ gm_ctrl sinks ITUNE through a replica half circuit, an input device with its
 gate at VCM above four of the sixteen tail units. The unit A tail gates are
 tied to ITUNE. The same gate drives the copies that set the folding share
 (SHAREA) and the tuned part of the sink (SINKA), and a floor derived from
-IBIAS is added to the sink. Unit B receives the share and the sink bias
-through switches. With RANGE high, unit B is biased like unit A and the
+IBIAS is added to the sink. Unit B receives its tail and sink bias through
+switches, and has a share diode of its own whose copy current follows the
+unit B tail gate. With RANGE high, unit B is biased like unit A and the
 cut-off doubles at the same ITUNE. With RANGE low, its tail and sink gates are
 pulled to VSS and its share gates to VDD, so it carries no current.
 
@@ -70,19 +71,20 @@ Devices                 Model          W / L     mult  Reason
 Maap, Maan, Mbap, Mban  nfet_01v8_lvt  1.5/0.5   2     unit A input devices, gm/Id about 9 at the highest setting
                                                        for IM3
 Mabp, Mabn, Mbbp, Mbbn  nfet_01v8_lvt  1.5/0.5   2     unit B input devices, as unit A
-Mtaa, Mtba              nfet_01v8      2.5/1     16    unit A tails, four times the replica tail, Vdsat below
-                                                       0.12 V
-Mtab, Mtbb              nfet_01v8      2.5/1     16    unit B tails, as unit A
-Msap, Msan              pfet_01v8_lvt  10/1      4     unit A folding share, four times the share diode (tail
-                                                       half plus tuned sink)
-Msbp, Msbn              pfet_01v8_lvt  10/1      4     unit B folding share, as unit A
+Mtaa, Mtba              nfet_01v8      5/2       16    unit A tails, four times the replica tail, Vdsat below
+                                                       0.12 V, long L so that a high input common mode
+                                                       cannot raise the tail current
+Mtab, Mtbb              nfet_01v8      5/2       16    unit B tails, as unit A
+Msap, Msan              pfet_01v8_lvt  40/2      4     unit A folding share, four times the share diode (tail
+                                                       half plus tuned sink), long L for output resistance
+Msbp, Msbn              pfet_01v8_lvt  40/2      4     unit B folding share, as unit A
 Mtrp, Mtrn              pfet_01v8_lvt  10/1      1     CMFB trim, 1:1 with the DDA load, 0 to 20 uA
-Mpcp, Mpcn              pfet_01v8_lvt  5/0.5     4     PMOS cascodes, four times the control cascodes at the
-                                                       same density
+Mpcp, Mpcn              pfet_01v8_lvt  24/0.5    4     PMOS cascodes, wide for a low Vsg at the top current,
+                                                       four times the share diode cascode
 Mncp, Mncn              nfet_01v8_lvt  2.5/0.5   8     NMOS cascodes, eight times the sink diode cascode
-Mkap, Mkan              nfet_01v8      2.5/4     4     unit A sinks, long L for low gm and flicker, four times
+Mkap, Mkan              nfet_01v8      5/4       4     unit A sinks, long L for low gm and flicker, four times
                                                        the sink diode
-Mkbp, Mkbn              nfet_01v8      2.5/4     4     unit B sinks, four times their own diode
+Mkbp, Mkbn              nfet_01v8      5/4       4     unit B sinks, four times their own diode
 ======================  =============  ========  ====  ==========================================================
 
 The devices of cmfb_dda are listed below.
@@ -104,35 +106,38 @@ The devices of gm_ctrl are listed below.
 Devices                 Model          W / L     mult  Reason
 ======================  =============  ========  ====  ==========================================================
 Mri                     nfet_01v8_lvt  1.5/0.5   1     replica input, half of one input device, gate at VCM
-Mrt                     nfet_01v8      2.5/1     4     replica tail, 4 of the 16 tail units
-Msc                     nfet_01v8      2.5/1     7     share copy, half a tail plus 0.75 tail for the tuned sink
+Mrt                     nfet_01v8      5/2       4     replica tail, 4 of the 16 tail units
+Msc                     nfet_01v8      5/2       7     share copy, half a tail plus 0.75 tail for the tuned sink
 Mscc                    nfet_01v8_lvt  1/0.5     2     cascode at VCM, copies the tail drain voltage
-Msdc                    pfet_01v8_lvt  5/0.5     1     share diode cascode, matches the folding node voltage
-Msd                     pfet_01v8_lvt  10/1      1     share diode, a quarter of a folding share
-Mkc                     nfet_01v8      2.5/1     3     tuned sink copy, 0.75 of the replica
+Msdc                    pfet_01v8_lvt  24/0.5    1     share diode cascode, matches the folding node voltage
+Msd                     pfet_01v8_lvt  40/2      1     share diode, a quarter of a folding share
+Mkc                     nfet_01v8      5/2       3     tuned sink copy, 0.75 of the replica
 Mkcc                    nfet_01v8_lvt  1/0.5     1     cascode at VCM for the tuned copy
 Mkpdc                   pfet_01v8_lvt  5/0.5     1     cascode of the tuned copy diode
-Mkpd                    pfet_01v8_lvt  4/1       1     PMOS diode of the tuned copy
-Mkp                     pfet_01v8_lvt  4/1       1     tuned part of sink A, 1:1
-Mfp                     pfet_01v8_lvt  4/1       1     floor of sink A, half of IBIAS, 10 uA at the OTA sink
+Mkpd                    pfet_01v8_lvt  8/2       1     PMOS diode of the tuned copy
+Mkp                     pfet_01v8_lvt  8/2       1     tuned part of sink A, 1:1
+Mfp                     pfet_01v8_lvt  8/2       1     floor of sink A, half of IBIAS, 10 uA at the OTA sink
 Mkpc                    pfet_01v8_lvt  5/0.5     1     cascode of the sink A feed
 Mkdc                    nfet_01v8_lvt  2.5/0.5   1     sink A diode cascode, same density as the OTA cascode
-Mkd                     nfet_01v8      2.5/4     1     sink A diode, a quarter of an OTA sink
+Mkd                     nfet_01v8      5/4       1     sink A diode, a quarter of an OTA sink
 Mbd                     nfet_01v8      2/2       1     IBIAS diode, 5 uA
 Mfn                     nfet_01v8      2/2       1     floor mirror, 1:1 with IBIAS
-Mfd                     pfet_01v8_lvt  4/1       2     floor PMOS diode, two units
-Mkpb                    pfet_01v8_lvt  4/1       1     tuned part of sink B, 1:1
+Mfd                     pfet_01v8_lvt  8/2       2     floor PMOS diode, two units
+Mkpb                    pfet_01v8_lvt  8/2       1     tuned part of sink B, 1:1
 Mkpbc                   pfet_01v8_lvt  5/0.5     1     cascode of the sink B feed
 Mkdbc                   nfet_01v8_lvt  2.5/0.5   1     sink B diode cascode
-Mkdb                    nfet_01v8      2.5/4     1     sink B diode, a quarter of an OTA sink
+Mkdb                    nfet_01v8      5/4       1     sink B diode, a quarter of an OTA sink
 Mip                     pfet_01v8      1/0.15    1     RANGE inverter
 Min                     nfet_01v8      0.5/0.15  1     RANGE inverter
 Mtgtn                   nfet_01v8      1/0.15    1     unit B tail switch, carries no signal, minimum size
 Mtgtp                   pfet_01v8      1/0.15    1     unit B tail switch, carries no signal, minimum size
 Mtoff                   nfet_01v8      1/0.15    1     holds the unit B tail off in the low range
-Mtgsn                   nfet_01v8      1/0.15    1     unit B share switch, minimum size
-Mtgsp                   pfet_01v8      1/0.15    1     unit B share switch, minimum size
 Msoff                   pfet_01v8      1/0.15    1     holds the unit B share off in the low range
+Mscb                    nfet_01v8      5/2       7     unit B share copy, gate on the unit B tail gate
+Msccb                   nfet_01v8_lvt  1/0.5     2     cascode at VCM, as for unit A
+Msdcb                   pfet_01v8_lvt  24/0.5    1     unit B share diode cascode
+Msdb                    pfet_01v8_lvt  40/2      1     unit B share diode, its own, so that switching unit B
+                                                       shares no charge with SHAREA
 Mtgkn                   nfet_01v8      1/0.15    1     unit B sink switch, minimum size
 Mtgkp                   pfet_01v8      1/0.15    1     unit B sink switch, minimum size
 Mkoff                   nfet_01v8      1/0.15    1     holds the unit B sink off in the low range

@@ -68,6 +68,25 @@ measure::main {
         }
     }
 
+    # node 1 with both of its cells on one CM loop, when the bench runs it;
+    # it joins the margin rows but not the gain rows, because the
+    # termination cell closes a DC loop around that node
+    set node1 {}
+    foreach setting $settings {
+        set path [file join $folder cell_loop_${setting}_node1.dat]
+        if {[file exists $path]} {
+            set margin($setting,node1) [phase_margin $path]
+            lappend node1 $setting
+        }
+    }
+    if {[llength $node1] != 0 && [llength $node1] != [llength $settings]} {
+        measure::fail "node 1 loop files exist for $node1 only"
+    }
+    set margin_loads $loads
+    if {[llength $node1] != 0} {
+        lappend margin_loads node1
+    }
+
     # integrator phase at the cut-off
     set path [file join $folder cell_integ.dat]
     set table [measure::read_table $path {frequency phase_deg} 2]
@@ -83,15 +102,15 @@ measure::main {
 
     # figures
     foreach setting $settings {
-        measure::figure cm_pm_${setting}_deg \
-            [expr {min($margin($setting,light), $margin($setting,heavy))}]
+        set worst [lmap load $margin_loads {set margin($setting,$load)}]
+        measure::figure cm_pm_${setting}_deg [tcl::mathfunc::min {*}$worst]
     }
     foreach setting $settings {
         measure::figure gain_${setting}_db \
             [expr {min($gain($setting,light), $gain($setting,heavy))}]
     }
     foreach setting $settings {
-        foreach load $loads {
+        foreach load $margin_loads {
             measure::figure cm_pm_${setting}_${load}_deg $margin($setting,$load)
         }
     }

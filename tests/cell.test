@@ -234,6 +234,26 @@ test cell-1.6 {without DL_FC the cut-off follows the integrator's unity gain} -b
     expr {abs([dict get $figures integ_excess_deg] - $expected) < 0.01}
 } -result 1
 
+test cell-1.7 {node 1 loops join the margin rows, worst taken in both orders} -body {
+    # node 1 worse than both loads at lo_min, better than the worse load at hi_max
+    set folder [write_cell [helpers::folder cell_node1]]
+    write_loop [file join $folder cell_loop_lo_min_node1.dat] 300 {20e3 3e6 2e9}
+    write_loop [file join $folder cell_loop_hi_max_node1.dat] 500 {15e3 60e6 1.5e9}
+    set figures [helpers::figures [helpers::run cell.tcl $folder {DL_FC 14e6}]]
+    set node1_lo [expected_margin 300 {20e3 3e6 2e9}]
+    set light_hi [expected_margin 500 {15e3 6e6 1.5e9}]
+    list [expr {abs([dict get $figures cm_pm_lo_min_deg] - $node1_lo) < 0.1}] \
+         [expr {abs([dict get $figures cm_pm_hi_max_deg] - $light_hi) < 0.1}] \
+         [expr {abs([dict get $figures cm_pm_lo_min_node1_deg] - $node1_lo) < 0.1}] \
+         [expr {$node1_lo < [dict get $figures cm_pm_lo_min_light_deg] - 5}]
+} -result {1 1 1 1}
+
+test cell-1.8 {a node 1 loop file for one setting only fails} -body {
+    set folder [write_cell [helpers::folder cell_node1_one]]
+    write_loop [file join $folder cell_loop_lo_min_node1.dat] 300 {20e3 3e6 2e9}
+    helpers::failure [helpers::run cell.tcl $folder {DL_FC 14e6}] "*node 1 loop files exist*"
+} -result failed
+
 test cell-2.4 {DL_FC unset fails} -body {
     set folder [write_cell [helpers::folder cell_no_fc]]
     helpers::failure [helpers::run cell.tcl $folder] "*DL_FC is not set*"

@@ -47,8 +47,8 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=rt}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {replica input, half an input device, gate at VCM} -100 45 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mrt
-W=2.5
-L=1
+W=5
+L=2
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -65,8 +65,8 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {replica tail, 4 of the 16 tail units} -100 245 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=Msc
-W=2.5
-L=1
+W=5
+L=2
 nf=1
 mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -137,8 +137,8 @@ C {devices/lab_pin.sym} 420 -370 0 1 {name=l23 sig_type=std_logic lab=sdm}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {share diode, a quarter of a folding share} 300 -355 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=Mkc
-W=2.5
-L=1
+W=5
+L=2
 nf=1
 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -191,8 +191,8 @@ C {devices/lab_pin.sym} 820 -170 0 1 {name=l35 sig_type=std_logic lab=kpc}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l36 sig_type=std_logic lab=VDD}
 T {cascode of the tuned copy diode} 700 -155 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=Mkpd
-W=4
-L=1
+W=8
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -209,8 +209,8 @@ C {devices/lab_pin.sym} 820 -370 0 1 {name=l39 sig_type=std_logic lab=kpdm}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {PMOS diode of the tuned copy} 700 -355 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=Mkp
-W=4
-L=1
+W=8
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -227,8 +227,8 @@ C {devices/lab_pin.sym} 1220 -370 0 1 {name=l43 sig_type=std_logic lab=kpm}
 C {devices/lab_pin.sym} 1220 -400 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {tuned part of sink A, 1:1} 1100 -355 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -400 0 0 {name=Mfp
-W=4
-L=1
+W=8
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -335,8 +335,8 @@ C {devices/lab_pin.sym} 2020 230 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 200 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {floor mirror, 1:1 with IBIAS} 1900 245 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -400 0 0 {name=Mfd
-W=4
-L=1
+W=8
+L=2
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -353,8 +353,8 @@ C {devices/lab_pin.sym} 2020 -370 0 1 {name=l71 sig_type=std_logic lab=pf}
 C {devices/lab_pin.sym} 2020 -400 0 1 {name=l72 sig_type=std_logic lab=VDD}
 T {floor PMOS diode, 2 units} 1900 -355 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -400 0 0 {name=Mkpb
-W=4
-L=1
+W=8
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -514,42 +514,6 @@ C {devices/lab_pin.sym} 3580 200 0 0 {name=l106 sig_type=std_logic lab=rb}
 C {devices/lab_pin.sym} 3620 230 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3620 200 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {holds the unit B tail off in the low range} 3500 245 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=Mtgsn
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 4020 -30 0 1 {name=l109 sig_type=std_logic lab=SHAREB}
-C {devices/lab_pin.sym} 3980 0 0 0 {name=l110 sig_type=std_logic lab=RANGE}
-C {devices/lab_pin.sym} 4020 30 0 1 {name=l111 sig_type=std_logic lab=SHAREA}
-C {devices/lab_pin.sym} 4020 0 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {share switch, minimum size} 3900 45 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -200 0 0 {name=Mtgsp
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 4020 -230 0 1 {name=l113 sig_type=std_logic lab=SHAREA}
-C {devices/lab_pin.sym} 3980 -200 0 0 {name=l114 sig_type=std_logic lab=rb}
-C {devices/lab_pin.sym} 4020 -170 0 1 {name=l115 sig_type=std_logic lab=SHAREB}
-C {devices/lab_pin.sym} 4020 -200 0 1 {name=l116 sig_type=std_logic lab=VDD}
-T {share switch, minimum size} 3900 -155 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 -400 0 0 {name=Msoff
 W=1
 L=0.15
@@ -622,3 +586,77 @@ C {devices/lab_pin.sym} 4380 200 0 0 {name=l130 sig_type=std_logic lab=rb}
 C {devices/lab_pin.sym} 4420 230 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4420 200 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {holds the unit B sink off in the low range} 4300 245 0 0 0.2 0.2 {layer=8}
+T {unit B share diode} 5100 -800 0 0 0.4 0.4 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 200 0 0 {name=Mscb
+W=5
+L=2
+nf=1
+mult=7
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 5220 170 0 1 {name=l901 sig_type=std_logic lab=scb}
+C {devices/lab_pin.sym} 5180 200 0 0 {name=l902 sig_type=std_logic lab=TAILB}
+C {devices/lab_pin.sym} 5220 230 0 1 {name=l903 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5220 200 0 1 {name=l904 sig_type=std_logic lab=VSS}
+T {unit B share copy, on only with the unit B tail gate} 5100 245 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5200 0 0 0 {name=Msccb
+W=1
+L=0.5
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 5220 -30 0 1 {name=l905 sig_type=std_logic lab=SHAREB}
+C {devices/lab_pin.sym} 5180 0 0 0 {name=l906 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 5220 30 0 1 {name=l907 sig_type=std_logic lab=scb}
+C {devices/lab_pin.sym} 5220 0 0 1 {name=l908 sig_type=std_logic lab=VSS}
+T {cascode at VCM, as for unit A} 5100 45 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5200 -200 0 0 {name=Msdcb
+W=24
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 5220 -230 0 1 {name=l909 sig_type=std_logic lab=sdmb}
+C {devices/lab_pin.sym} 5180 -200 0 0 {name=l910 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 5220 -170 0 1 {name=l911 sig_type=std_logic lab=SHAREB}
+C {devices/lab_pin.sym} 5220 -200 0 1 {name=l912 sig_type=std_logic lab=VDD}
+T {share diode cascode, matches the folding node} 5100 -155 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5200 -400 0 0 {name=Msdb
+W=40
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 5220 -430 0 1 {name=l913 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5180 -400 0 0 {name=l914 sig_type=std_logic lab=SHAREB}
+C {devices/lab_pin.sym} 5220 -370 0 1 {name=l915 sig_type=std_logic lab=sdmb}
+C {devices/lab_pin.sym} 5220 -400 0 1 {name=l916 sig_type=std_logic lab=VDD}
+T {unit B share diode, its own so that switching
+unit B shares no charge with SHAREA} 5100 -355 0 0 0.2 0.2 {layer=8}

@@ -67,8 +67,8 @@ C {devices/lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=taa}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {input device, gm/Id near 9 at the highest setting (IM3)} 300 45 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=Mtaa
-W=2.5
-L=1
+W=5
+L=2
 nf=1
 mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -83,7 +83,8 @@ C {devices/lab_pin.sym} 220 170 0 1 {name=l9 sig_type=std_logic lab=taa}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l10 sig_type=std_logic lab=TAILA}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {tail, 16 units of 2.5 um, 4x the replica tail, Vdsat under 0.12 V} 100 245 0 0 0.2 0.2 {layer=8}
+T {tail, 16 units, 4x the replica tail, Vdsat under 0.12 V,
+long L so a high input common mode cannot raise its current} 100 245 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=Mabp
 W=1.5
 L=0.5
@@ -121,8 +122,8 @@ C {devices/lab_pin.sym} 1220 30 0 1 {name=l19 sig_type=std_logic lab=tab}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {unit B input device, as unit A} 1100 45 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=Mtab
-W=2.5
-L=1
+W=5
+L=2
 nf=1
 mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -175,8 +176,8 @@ C {devices/lab_pin.sym} 2020 30 0 1 {name=l31 sig_type=std_logic lab=tba}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {input device, gm/Id near 9 at the highest setting (IM3)} 1900 45 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=Mtba
-W=2.5
-L=1
+W=5
+L=2
 nf=1
 mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -229,8 +230,8 @@ C {devices/lab_pin.sym} 2820 30 0 1 {name=l43 sig_type=std_logic lab=tbb}
 C {devices/lab_pin.sym} 2820 0 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {unit B input device, as unit A} 2700 45 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 200 0 0 {name=Mtbb
-W=2.5
-L=1
+W=5
+L=2
 nf=1
 mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -263,7 +264,8 @@ C {devices/lab_pin.sym} 20 -630 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l50 sig_type=std_logic lab=SHAREA}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l51 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {folding share, 4x the share diode (tail half and tuned sink)} -100 -555 0 0 0.2 0.2 {layer=8}
+T {folding share, 4x the share diode (tail half and tuned sink),
+long L for output resistance at the hot corners} -100 -555 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=Msan
 W=40
 L=2
@@ -371,7 +373,8 @@ C {devices/lab_pin.sym} 3420 -630 0 1 {name=l73 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 3380 -600 0 0 {name=l74 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 3420 -570 0 1 {name=l75 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 3420 -600 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {PMOS cascode, 4x the control cascodes at equal density} 3300 -555 0 0 0.2 0.2 {layer=8}
+T {PMOS cascode, wide for a low Vsg at the top current,
+4x the share diode cascode at equal density} 3300 -555 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 -600 0 0 {name=Mpcn
 W=24
 L=0.5

@@ -1,0 +1,166 @@
+=====================================
+derivedladder design notes
+=====================================
+
+Each note below is a design failure met while the first transistor-level
+filter was built, with its cause and its fix. Figures are from
+``signoff sim signoff/derivedladder.toml BENCH --corner C --samples 0`` on
+the schematic view with estimated wire loads, unless a note says otherwise.
+
+1. Mirror ratios set by finger count
+====================================
+
+The first sink diode (W = 2.5 um, nf = 1) drove an OTA sink drawn as
+W = 10 um, nf = 4. The OTA sink carried 10 % more than four times the diode
+current at equal bias. The kit's models apply width-dependent threshold and
+diffusion terms to the total W of an instance, so an instance with four
+fingers is not four copies of a one-finger device. Every mirror is now built
+from one unit device per pair (equal W, L and nf), and ratios are set by the
+multiplier alone.
+
+2. Share current lost to channel-length modulation
+==================================================
+
+The folding share mirrored a plain PMOS diode (Vsd about 0.75 V) into
+devices at Vsd about 0.3 V. The share came out 10 % low, which the 0 to
+20 uA CMFB trim could not make up at the top setting, and the outputs sat at
+0.2 V. The share diode and the sink feeds are now cascoded from VBPC and VBNC
+(low-voltage cascode mirrors), so each copy sees the drain voltage of the
+device it sets. The share now lands within 1 % of its design value at tt.
+
+3. Sinks in triode from a low NMOS cascode bias
+===============================================
+
+With VBNC at 0.9 V the NMOS sinks (L = 2 um, later 4 um) sat at 0.2 V, in
+triode. The low range at the highest tuning current lost its DC gain and the
+cut-off read 89 MHz. VBNC was raised to 1.05 V in bias_gen (MNBN1 to
+W = 0.85 um, L = 4 um), which keeps the sinks saturated with 0.1 V to spare.
+
+4. RANGE at 1 V in the ac bench
+===============================
+
+ngspice's ``vector(4)`` holds 0, 1, 2, 3, not zeros, so the low range at the
+highest current ran with RANGE at 1 V. Both range inverters sat mid-rail and
+the response was broken. Every settings vector in the benches is now
+``vector(n) * 0``.
+
+5. Reach at the slow corners
+============================
+
+With C0 = 2.0 pF the high range reached only 13.3 MHz at ss_cold and 13.6 MHz
+at ss_hot at the top tuning current (limit 14 MHz). C0 was reduced to
+1.8 pF (3.6 pF per side for a unit coefficient), and the tuning span set to
+5.5 to 50 uA so that the lowest settings stay below 4.0 and 7.0 MHz at
+ff_cold. The input-referred noise rose by about 5 % with it.
+
+6. DC gain at the hot corners
+=============================
+
+At 1.62 V and 85 C the folding shares (L = 1 um, 40 um a side) and the PMOS
+cascodes (5 um per unit) sat at their saturation edge, and the cell's DC gain
+fell to 29 dB at the highest setting. The shares were made W = 40 um,
+L = 2 um per unit and the PMOS cascodes 24 um per unit, with the control
+branch devices scaled to keep equal current density. The sinks became
+W = 5 um, L = 4 um per unit. The least DC gain over the corners is now above
+41 dB.
+
+7. Excess phase after the larger shares
+=======================================
+
+The larger shares put about 2.0 degrees of excess phase on every integrator
+at the highest cut-off (tt) and raised the high-range ripple to 2.18 dB at
+ff_cold. A kit poly resistor (res_generic_po, W = 2 um) was placed in series
+with every grounded integrating capacitor, each sized for one time constant
+of 0.227 ns (the folding pole at the highest setting). On the output node the
+resistor is sized for the MIM part of the node capacitance. The excess phase
+is now 0.18 degrees at tt and 0.48 degrees at ff_cold, and the ripple is
+below 1.1 dB at every corner.
+
+8. ngspice control traps in the benches
+=======================================
+
+``max(a, b)`` is no ngspice function and voided the first ac bench with the
+common-mode runs; ``vecmax`` over a vector is used. A run named ``14mhz`` was
+read as 14 milli and wrote ``im3_0.014.dat``; the run is now named ``fc14``.
+
+9. IM3 at the 14 MHz setting
+============================
+
+The im3 bench runs every corner at the top tuning current and at the current
+that gives a 14 MHz cut-off, and prints the worse product. At the 14 MHz
+setting the input pairs run at gm/Id of about 15 (tt) to 17 (ff_cold), in
+moderate inversion, and the products rise well above the specification's
+-36 dBc. The attempts so far:
+
+.. list-table:: Attempts at im3_hi_max
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Worse product at tt
+     - Worse product at ff_cold
+     - Outcome
+   * - 1
+     - input devices W/L = 6 (1.5/0.5 um, two units), ITUNE 5.5 to 50 uA
+     - -28.4 dBc (-41.7 dBc at the top)
+     - -23.7 dBc
+     - every other row met; kept
+   * - 2
+     - input devices W/L = 4 (1/0.5 um, two units), ITUNE 6 to 60 uA
+     - -34.3 dBc
+     - -27.7 dBc
+     - the high range collapsed at 60 uA at ss_cold (tails in triode)
+   * - 3
+     - as 2, with the tuned sink part raised from 0.5 to 1.0 of the tail
+     - not run
+     - -28.1 dBc
+     - no change, so the branch current is not what limits
+   * - 4
+     - as 2, ITUNE 6 to 55 uA, tuned sink part 0.75
+     - -34.9 dBc at the best corner
+     - not recorded (the whole run gave +1.0 dBc at ss_hot)
+     - noise 276 uV at ss_hot, DC gain 39.6 dB at ff_hot and a collapse at
+       ss_hot; reverted to attempt 1
+
+A pair in moderate inversion at gm/Id near 16 gives about -28 dBc for two
+50 mV tones. Meeting -36 dBc at the 14 MHz setting of ff_cold needs gm/Id
+near 9 there, which needs about twice the tail current and a third of the
+input W/L. The slow corners then need about twice that current again to
+reach 14 MHz, more than the tail headroom at 1.62 V (design review finding 6)
+and the supply budget allow. The row stays open until the input stage is
+linearized in another way (a degenerated pair whose degeneration tracks the
+tuning current is the next candidate).
+
+10. Output common mode through the RANGE change
+===============================================
+
+The first circuit switched unit B's share gates onto SHAREA through a
+transmission gate. SHAREB rested at VDD in the low range, and the switch
+shared its charge with SHAREA, so unit A's shares dropped out for about
+0.3 us and the output common mode fell by 206 mV at tt (the plan allows
+50 mV). Unit B now has a share diode of its own, whose NMOS copy sits on the
+unit B tail gate, so the charge no longer lands on SHAREA. The step fell to
+93 mV. What remains is the slew of unit B's share gates (about 15 pF, 0.8 V
+on 22 uA), which lags the tails and sinks. Slower tail and sink switches
+(L = 4 um) made no difference (90 mV) and were not kept. The row stays open.
+
+11. A second DC state of the ladder
+===================================
+
+At ss_cold, with the source common mode 20 mV below VCM, and later in two of
+the 20 mismatch samples and in the noise bench at ss_cold, ngspice's
+operating point landed in a latched state with the gain lost, each time
+after dynamic gmin stepping had failed from the previous setting's
+solution. In that state node 3 sits near 0.3 V, which cuts off the pairs of
+cell 3's input b, while their folding shares, set by the replica and not by
+the pairs, stay on. Cell 3's output (node 2) rises to about 1.5 V, which
+drives cell 4's input devices into triode, collapses its folding node and
+holds node 3 low. The 20 uA CMFB trim cannot pull either cell out. A fresh
+operating point at the same setting lands on the working state, and the
+start-up bench from 0 V settles at every corner.
+
+The ladder benches now seed every state node at the common mode with
+.nodeset, so each operating point starts on the working branch. That is a
+help to the solver, not a fix: the state exists and a large disturbance
+could reach it. It stays open until the loop is broken in the circuit (a
+share that follows its pair's own current, or a CMFB with more authority).

@@ -1,0 +1,96 @@
+# derivedladder
+
+derivedladder is a fourth-order elliptic Gm-C low-pass channel filter for the
+zero-IF baseband of a GNSS receiver, in SKY130 (sky130A) at 1.8 V. It tunes
+continuously over two ranges, 4.0 to 7.5 MHz and 7.0 to 14 MHz, chosen by the
+RANGE pin, from one tuning current ITUNE. The filter simulates an equally
+terminated LC ladder with five identical dual-input folded-cascode Gm cells on
+fixed cap_mim_m3_1 capacitors. A replica gm control branch in every cell moves
+each input pair's tail, its folding share and the output branch together with
+ITUNE, and the upper range switches only the bias of a second input unit, so
+no switch sits in the signal path.
+
+This is the first transistor-level cut. Every block is on transistors and the
+whole filter is judged by the project's sign-off at five corners and on 20
+mismatch seeds. Nothing is drawn yet, and the real-number model is not built.
+The open items are listed in section 4 and in `signoff/pending`.
+
+## 1. Block diagram
+
+The ladder states V1, I2, V3 and I4 are each held on a grounded MIM pair with
+a poly lead resistor; C2 is the floating bridging pair between V1 and V3.
+
+```
+  IN --> G1 (a: IN,  b: IN)  --+
+                               +--> V1 --> G3 (a: V1, b: -V3) --> I2 --> G4 (a: I2, b: -I4) --> V3 --> G5 (a: V3, b: -I4) --> I4 = OUT
+         G2 (a: -V1, b: -I2) --+
+
+  V1: C1    I2: L2    V3: C3    I4: L4 and the 1 pF ADC load    C2: floating pair between V1 and V3
+  bias_gen: IREF, ITUNE --> ITUNE1..5, IBIAS1..5 (one each per cell), VBPC, VBNC, VCM
+```
+
+Each Gm cell (`gm_cell`) holds the transconductor `gm_ota` (NMOS lvt input
+pairs, two units per input, PMOS folding shares and CMFB trim, PMOS and NMOS
+cascodes, NMOS sinks), the CMFB amplifier `cmfb_dda` and the control branch
+`gm_ctrl` (replica half circuit, share and sink mirrors, RANGE switches of
+unit B). The cell, its ports and every device size with its reason are in
+`doc/gm_cell.rst`; the bias generator is in `doc/bias_gen.rst`; the ladder
+prototype is in `ladder/README.rst`.
+
+## 2. Ports
+
+The filter is the SPICE subcircuit `derivedladder` in `spice/derivedladder.spice`.
+
+| Port | Direction | Function |
+|---|---|---|
+| INP, INN | input | differential input, common mode at VCM, driven from 2 kohm differential |
+| OUTP, OUTN | output | differential output, loaded by 1 pF per side |
+| ITUNE | input | tuning current into the filter, 5.5 to 50 uA for the full span of both ranges |
+| IREF | input | 10 uA bias current into the filter |
+| RANGE | input | CMOS level; 0 selects 4.0 to 7.5 MHz, 1 selects 7.0 to 14 MHz |
+| VCM | output | common-mode reference, 0.6 VDD |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+With ITUNE at zero only the sink floor runs and the outputs rest at VCM.
+With IREF missing every current stops and the outputs may float.
+
+## 3. Results
+
+RESULTS_TABLE
+
+## 4. Open items
+
+OPEN_ITEMS
+
+## 5. Use
+
+Two commands build and check everything:
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the xschem cells (plain and with estimated wire loads) and runs every bench at typical with `signoff sim`, then prints the table of results |
+| `make check` | runs the measurement tests (`tclsh tests/all.tcl`), the ideal-ladder check (`make ladder-check`) and `signoff run signoff/derivedladder.toml` |
+
+The project needs `signoff`, the project's sign-off tool, which is installed
+on the machine and is not part of this repository. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. While rows or parts are open,
+a run ends in SIGNOFF OPEN, which lists them from `signoff/pending`.
+`.ci/run` installs the packages it uses, builds the netlists from source and
+runs `make check`; it also runs with an empty HOME. CI_TIME
+
+Other tools used: ngspice 45, xschem with the kit's set-up, tclsh 8.6 with
+tcllib and tcltest, and the sky130A kit under `$PDK_ROOT`.
+
+## 6. Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | schematics and symbols of gm_ota, cmfb_dda, gm_ctrl, gm_cell and bias_gen |
+| `spice/` | the hand-written ladder `derivedladder` |
+| `benches/` | ngspice decks: ac, noise, im3, cell, supply, func, startup, the ideal ladder and the bias_gen check |
+| `meas/` | Tcl measurement scripts that the benches' post steps run |
+| `ladder/` | the prototype derivation and the ideal-ladder check |
+| `scripts/` | netlisting, wire-load estimate and the typical run |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tcltest cases, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| `doc/` | design review, design notes, cell and bias generator datasheet sections |
