@@ -159,8 +159,13 @@ holds node 3 low. The 20 uA CMFB trim cannot pull either cell out. A fresh
 operating point at the same setting lands on the working state, and the
 start-up bench from 0 V settles at every corner.
 
-The ladder benches now seed every state node at the common mode with
-.nodeset, so each operating point starts on the working branch. That is a
-help to the solver, not a fix: the state exists and a large disturbance
-could reach it. It stays open until the loop is broken in the circuit (a
-share that follows its pair's own current, or a CMFB with more authority).
+The tails were made L = 2 um (W = 5 um a unit, same Vdsat) with the replica
+and the control copies, so that a high input common mode no longer raises
+the tail current through channel-length modulation, which is the step that
+closes the loop. The ladder benches also change settings with alterparam and
+reset and seed every state node at the common mode with .nodeset. With both,
+every run of the sign-off configuration (five corners and 20 mismatch seeds)
+lands on the working state. Letting failed Newton starts go straight to
+ngspice's transient operating point was tried too and dropped, because some
+of those runs did not finish in ten minutes. The state has not been shown to
+be gone, so the item stays open.
