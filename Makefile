@@ -14,10 +14,10 @@ all: typical
 # xschem netlists, plain for LVS and with estimated wire loads for simulation
 netlists: $(CELLS:%=$(NETLIST)/%.wl.spice)
 
-$(NETLIST)/%.spice: $(SCHEMATICS) scripts/netlist.tcl
+$(CELLS:%=$(NETLIST)/%.spice): $(NETLIST)/%.spice: $(SCHEMATICS) scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $*
 
-$(NETLIST)/%.wl.spice: $(NETLIST)/%.spice scripts/wireload.tcl
+$(CELLS:%=$(NETLIST)/%.wl.spice): $(NETLIST)/%.wl.spice: $(NETLIST)/%.spice scripts/wireload.tcl
 	tclsh scripts/wireload.tcl $<
 
 # whole filter at typical, one bench after another
