@@ -25,10 +25,10 @@ Esp inp vcm dd 0 0.5
 Esn inn vcm dd 0 -0.5
 Vloop cmc cmo dc 0 ac 0
 XDUT inp inn vcm vcm outp outn cmo cmc it1 ib1 rng vcm vbpc vbnc vdd 0 gm_cell
-XRp outp cp sky130_fd_pr__res_generic_po W=2 L={rl} m=1
-XRn outn cn sky130_fd_pr__res_generic_po W=2 L={rl} m=1
-XCp cp 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1 m=1
-XCn cn 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1 m=1
+XRp outp cp sky130_fd_pr__res_generic_po W=2 L={rl}
+XRn outn cn sky130_fd_pr__res_generic_po W=2 L={rl}
+XCp cp 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
+XCn cn 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
 .ends
 
 * node 1 as in the ladder: the input cell and the termination cell on C1
@@ -50,12 +50,12 @@ Esn inn vcm dd 0 -0.5
 Vloop cmc cmo dc 0 ac 0
 XDUT  inp inn inp inn outp outn cmo cmc it1 ib1 rng vcm vbpc vbnc vdd 0 gm_cell
 XDUT2 outn outp vcm vcm outp outn cmo cmc it2 ib2 rng vcm vbpc vbnc vdd 0 gm_cell
-XRp outp cp sky130_fd_pr__res_generic_po W=2 L=2.25 m=1
-XRn outn cn sky130_fd_pr__res_generic_po W=2 L=2.25 m=1
-XCp cp 0 sky130_fd_pr__cap_mim_m3_1 W=44.33 L=44.33 MF=1 m=1
-XCn cn 0 sky130_fd_pr__cap_mim_m3_1 W=44.33 L=44.33 MF=1 m=1
-XCbp outp 0 sky130_fd_pr__cap_mim_m3_1 W=20.21 L=20.21 MF=1 m=1
-XCbn outn 0 sky130_fd_pr__cap_mim_m3_1 W=20.21 L=20.21 MF=1 m=1
+XRp outp cp sky130_fd_pr__res_generic_po W=2 L=2.25
+XRn outn cn sky130_fd_pr__res_generic_po W=2 L=2.25
+XCp cp 0 sky130_fd_pr__cap_mim_m3_1 W=44.33 L=44.33 MF=1
+XCn cn 0 sky130_fd_pr__cap_mim_m3_1 W=44.33 L=44.33 MF=1
+XCbp outp 0 sky130_fd_pr__cap_mim_m3_1 W=20.21 L=20.21 MF=1
+XCbn outn 0 sky130_fd_pr__cap_mim_m3_1 W=20.21 L=20.21 MF=1
 .ends
 
 Vdd vdd 0 {vdd}

@@ -42,7 +42,8 @@ ff_hot.
        RC equal to the inverse of the folding pole.
      - cell bench ``integ_excess_deg`` (row integ_excess_hi_max,
        at most 1.4 deg), ripple rows at every corner and on 20 seeds.
-     - Made. Excess phase at most 0.5 deg; ripple below 1.1 dB.
+     - Made. Excess phase at most 0.84 deg (ff_hot); ripple at most
+       1.26 dB.
    * - 3
      - An input pair at gm/Id 10 with a +2.5 dB ladder gives -33 to
        -37 dBc at the slow and cold corners.
@@ -59,7 +60,7 @@ ff_hot.
      - The output branch follows ITUNE (floor of 10 uA plus a tuned part),
        sinks with long L.
      - noise bench, lowest setting, each device's share printed.
-     - Made. At most 243 uV at ff_hot (limit 250); the sinks are the
+     - Made. At most 242 uV at ff_hot (limit 250); the sinks are the
        largest shares.
    * - 5
      - A CMFB on the NMOS sinks makes the branch current the small
@@ -69,7 +70,8 @@ ff_hot.
        trims a PMOS part with 0 to 20 uA of range.
      - cell bench ``branch_*_ua`` at every corner; ac bench
        ``branch_spread_pct`` on 20 seeds (row branch_spread_mismatch).
-     - Made. Branch current 82 to 85 uA at the top over the corners.
+     - Made. Branch current 82 to 85 uA at the top over the corners; at
+       most 5.5 % from the mean of the five cells on 20 seeds.
    * - 6
      - VCM = 0.55 VDD leaves the tails and the replica in triode at ss_cold.
      - high
@@ -77,9 +79,9 @@ ff_hot.
        the highest setting.
      - cell bench ``sat_margin_hi_max_mv`` (row sat_margin_hi_max); ac bench
        with the source common mode moved 20 mV each way (row fc_cm_shift).
-     - Made. The margin is at least 96 mV. The 20 mV shift fails at
-       ss_cold, where the low shift lands in a second, latched DC state;
-       the row is open.
+     - Made. The margin is at least 75 mV (ff_cold) and the cut-off moves
+       by at most 0.04 %. On the way a second, latched DC state of the
+       ladder was met; see design notes, note 11, and the pending list.
    * - 7
      - Two CMFB loops sense node 1, and a 10 mV offset moves most of a
        branch current between its two cells.
@@ -88,7 +90,8 @@ ff_hot.
        are tied into one loop.
      - cell bench: the node-1 pair with its loop opened
        (``cm_pm_*_node1_deg``); branch spread on 20 seeds.
-     - Made. Phase margin 88 deg or more on every load.
+     - Made. Phase margin 87.6 deg or more on every load, node 1
+       included.
    * - 8
      - A 40 MHz reject tone at the top setting sits near 1.5 times the
        cut-off at ff_cold, and a unit B that never switches on still
@@ -98,7 +101,10 @@ ff_hot.
        common-mode step printed; a planted fault holds unit B off.
      - func bench (rows function_*, range_cm_step); fault
        unit_b_held_off against fc_hi_max.
-     - Made. The fault is caught at every corner.
+     - Made. Reject at least 51 dB, pass at least -1.3 dB, and the fault is
+       caught. The output common mode moves by 58 to 119 mV through the
+       RANGE change against 50 mV; that row is open (design notes, note
+       10).
 
 2 Second reading of the plan
 ============================

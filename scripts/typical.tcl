@@ -14,14 +14,14 @@ proc fail {message} {
 set rows {}
 foreach bench $benches {
     puts "== $bench at tt"
-    if {[catch {exec signoff sim $config $bench --corner tt --samples 0 2>@1} log]} {
-        puts $log
-        fail "signoff sim failed on bench $bench"
-    }
+    # signoff sim exits non-zero when a row is missed; the table shows those
+    set path build/signoff/derivedladder.sim.$bench/spec/values.csv
+    file delete $path
+    catch {exec signoff sim $config $bench --corner tt --samples 0 2>@1} log
     puts [lindex [split $log \n] 0]
 
-    set path build/signoff/derivedladder.sim.$bench/spec/values.csv
     if {![file isfile $path]} {
+        puts $log
         fail "bench $bench left no $path"
     }
     set channel [open $path]
@@ -42,7 +42,17 @@ foreach bench $benches {
 # table of results
 puts ""
 puts [format "%-24s %12s  %-7s %-8s %s" row value unit bench view]
+puts [string repeat - 66]
+set unmeasured 0
 foreach entry $rows {
     lassign $entry row value unit bench view
+    if {![string is double -strict $value]} {
+        puts [format "%-24s %12s  %-7s %-8s %s" $row "not measured" $unit $bench $view]
+        incr unmeasured
+        continue
+    }
     puts [format "%-24s %12.4g  %-7s %-8s %s" $row $value $unit $bench $view]
+}
+if {$unmeasured > 0} {
+    fail "$unmeasured rows were not measured"
 }
