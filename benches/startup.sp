@@ -6,11 +6,12 @@
 .include spice/derivedladder.spice
 .include benches/settings.inc
 
-* supply ramps in 1 us, bench currents ramp with it
+* supply ramps in 1 us; the bench's reference currents come up with it,
+* because ideal currents into unpowered nodes leave no initial solution
 Vdd   vdd  0   pwl(0 0 1u {vdd})
 Vbias bsup 0   pwl(0 0 1u 3.3)
-Iit   bsup itune {itune_hi}
-Iref  bsup iref  10u
+Iit   bsup itune pwl(0 0 1u {itune_hi})
+Iref  bsup iref  pwl(0 0 1u 10u)
 Vrng  rng  0   0
 
 * in-band tone, 50 mV peak, from t = 0

@@ -140,9 +140,17 @@ shared its charge with SHAREA, so unit A's shares dropped out for about
 0.3 us and the output common mode fell by 206 mV at tt (the plan allows
 50 mV). Unit B now has a share diode of its own, whose NMOS copy sits on the
 unit B tail gate, so the charge no longer lands on SHAREA. The step fell to
-93 mV. What remains is the slew of unit B's share gates (about 15 pF, 0.8 V
-on 22 uA), which lags the tails and sinks. Slower tail and sink switches
-(L = 4 um) made no difference (90 mV) and were not kept. The row stays open.
+93 mV. What remained was the slew of unit B's share gates (about 15 pF,
+0.8 V on 22 uA), which lagged the tails and sinks. Slower tail and sink
+switches made no useful difference (L = 4 um: 90 mV; W = 0.42 um,
+L = 16 um: 84 mV, with the dip moved 1.4 us later) and were not kept. The
+pull-up that held SHAREB at VDD in the low range was then replaced by a small
+NMOS from IBIAS that keeps unit B's share diode alive, so SHAREB rests near
+its on voltage and swings about a third as far. With W = 0.42 um, L = 4 um
+(about 0.5 uA) the step was 32 to 40 mV, but unit B's idle shares cost the
+cell's DC gain at ff_hot and the lowest setting 3 dB (37.9 dB, limit 40).
+With L = 16 um the step is still 32 to 38 mV and the gain is back to
+40.4 dB.
 
 11. A second DC state of the ladder
 ===================================
@@ -169,3 +177,15 @@ lands on the working state. Letting failed Newton starts go straight to
 ngspice's transient operating point was tried too and dropped, because some
 of those runs did not finish in ten minutes. The state has not been shown to
 be gone, so the item stays open.
+
+12. Start-up that found no initial point
+========================================
+
+The start-up bench begins with every node at 0 V (uic). With the keep-alive
+device drawn W = 0.42 um, L = 20 um, ngspice found no solution at the first
+time point at ss_hot (and, run by hand, stopped without a message); W = 0.5 um,
+L = 25 um did the same, while L = 16 um and every other size tried ran. The
+device is now W = 0.42 um, L = 16 um. The bench's ideal reference currents
+(ITUNE and IREF) also ramp with the supply now, because ideal currents forced
+into unpowered nodes are a poor starting point. Start-up settles in 2 us at
+every corner.

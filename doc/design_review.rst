@@ -42,7 +42,7 @@ ff_hot.
        RC equal to the inverse of the folding pole.
      - cell bench ``integ_excess_deg`` (row integ_excess_hi_max,
        at most 1.4 deg), ripple rows at every corner and on 20 seeds.
-     - Made. Excess phase at most 0.84 deg (ff_hot); ripple at most
+     - Made. Excess phase at most 0.82 deg (ff_hot); ripple at most
        1.26 dB.
    * - 3
      - An input pair at gm/Id 10 with a +2.5 dB ladder gives -33 to
@@ -60,7 +60,7 @@ ff_hot.
      - The output branch follows ITUNE (floor of 10 uA plus a tuned part),
        sinks with long L.
      - noise bench, lowest setting, each device's share printed.
-     - Made. At most 242 uV at ff_hot (limit 250); the sinks are the
+     - Made. At most 243 uV at ff_hot (limit 250); the sinks are the
        largest shares.
    * - 5
      - A CMFB on the NMOS sinks makes the branch current the small
@@ -80,7 +80,7 @@ ff_hot.
      - cell bench ``sat_margin_hi_max_mv`` (row sat_margin_hi_max); ac bench
        with the source common mode moved 20 mV each way (row fc_cm_shift).
      - Made. The margin is at least 75 mV (ff_cold) and the cut-off moves
-       by at most 0.04 %. On the way a second, latched DC state of the
+       by at most 0.005 %. On the way a second, latched DC state of the
        ladder was met; see design notes, note 11, and the pending list.
    * - 7
      - Two CMFB loops sense node 1, and a 10 mV offset moves most of a
@@ -101,10 +101,9 @@ ff_hot.
        common-mode step printed; a planted fault holds unit B off.
      - func bench (rows function_*, range_cm_step); fault
        unit_b_held_off against fc_hi_max.
-     - Made. Reject at least 51 dB, pass at least -1.3 dB, and the fault is
-       caught. The output common mode moves by 58 to 119 mV through the
-       RANGE change against 50 mV; that row is open (design notes, note
-       10).
+     - Made. Reject at least 51 dB, pass at least -1.31 dB, and the fault
+       is caught. The output common mode moves by at most 38 mV through the
+       RANGE change, after the fix in design notes, note 10.
 
 2 Second reading of the plan
 ============================

@@ -25,7 +25,11 @@ IBIAS is added to the sink. Unit B receives its tail and sink bias through
 switches, and has a share diode of its own whose copy current follows the
 unit B tail gate. With RANGE high, unit B is biased like unit A and the
 cut-off doubles at the same ITUNE. With RANGE low, its tail and sink gates are
-pulled to VSS and its share gates to VDD, so it carries no current.
+pulled to VSS, so its pairs and sinks carry no current, and its share diode
+idles at a fraction of a microampere from IBIAS, so its shares carry about
+four times that. That
+keeps SHAREB near its on voltage and the output common mode within 50 mV
+through a RANGE change.
 
 cmfb_dda compares OUTP and OUTN with VCM in two NMOS pairs and drives CMO.
 CMO is not connected to CMC inside the cell. The ladder ties the two, and the
@@ -132,7 +136,8 @@ Min                     nfet_01v8      0.5/0.15  1     RANGE inverter
 Mtgtn                   nfet_01v8      1/0.15    1     unit B tail switch, carries no signal, minimum size
 Mtgtp                   pfet_01v8      1/0.15    1     unit B tail switch, carries no signal, minimum size
 Mtoff                   nfet_01v8      1/0.15    1     holds the unit B tail off in the low range
-Msoff                   pfet_01v8      1/0.15    1     holds the unit B share off in the low range
+Mka                     nfet_01v8      0.42/16   1     keeps the unit B share diode at a fraction of a uA, so
+                                                       SHAREB rests near its on voltage in the low range
 Mscb                    nfet_01v8      5/2       7     unit B share copy, gate on the unit B tail gate
 Msccb                   nfet_01v8_lvt  1/0.5     2     cascode at VCM, as for unit A
 Msdcb                   pfet_01v8_lvt  24/0.5    1     unit B share diode cascode

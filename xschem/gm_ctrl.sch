@@ -514,9 +514,9 @@ C {devices/lab_pin.sym} 3580 200 0 0 {name=l106 sig_type=std_logic lab=rb}
 C {devices/lab_pin.sym} 3620 230 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3620 200 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {holds the unit B tail off in the low range} 3500 245 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -400 0 0 {name=Msoff
-W=1
-L=0.15
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -400 0 0 {name=Mka
+W=0.42
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -525,13 +525,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 4020 -430 0 1 {name=l117 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3980 -400 0 0 {name=l118 sig_type=std_logic lab=RANGE}
-C {devices/lab_pin.sym} 4020 -370 0 1 {name=l119 sig_type=std_logic lab=SHAREB}
-C {devices/lab_pin.sym} 4020 -400 0 1 {name=l120 sig_type=std_logic lab=VDD}
-T {holds the unit B share off in the low range} 3900 -355 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 4020 -430 0 1 {name=l117 sig_type=std_logic lab=SHAREB}
+C {devices/lab_pin.sym} 3980 -400 0 0 {name=l118 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 4020 -370 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4020 -400 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {keeps the unit B share diode at a fraction of a uA, so
+SHAREB rests near its on voltage in the low range} 3900 -355 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 0 0 0 {name=Mtgkn
 W=1
 L=0.15

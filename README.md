@@ -68,35 +68,35 @@ ITUNE = 5.5 uA and 50 uA in both ranges.
 |---|---|---|---|---|---|
 | cut-off, low range, lowest ITUNE | ac | at most 4.0 MHz | 3.25 MHz | ff_cold | met |
 | cut-off, low range, highest ITUNE | ac | at least 7.5 MHz | 9.46 MHz | ss_hot | met |
-| cut-off, high range, lowest ITUNE | ac | at most 7.0 MHz | 6.51 MHz | ff_cold | met |
+| cut-off, high range, lowest ITUNE | ac | at most 7.0 MHz | 6.52 MHz | ff_cold | met |
 | cut-off, high range, highest ITUNE | ac | at least 14 MHz | 18.6 MHz | ss_hot | met |
 | ITUNE span, each range | ac | at most 12 | 9.09 | all | met |
 | passband ripple, four settings | ac | at most 2 dB | 1.26 dB | ff_hot | met |
 | attenuation beyond 1.6 fc, four settings | ac | at least 30 dB | 36.2 dB | ss_cold | met |
 | ripple with mismatch (lo_min, hi_max) | ac | at most 2 dB | 0.93 dB | 20 seeds | met |
 | attenuation with mismatch (lo_min, hi_max) | ac | at least 30 dB | 36.8 dB | 20 seeds | met |
-| input noise, lowest setting | noise | at most 250 uV | 242 uV | ff_hot | met (stretch 180 uV missed) |
+| input noise, lowest setting | noise | at most 250 uV | 243 uV | ff_hot | met (stretch 180 uV missed) |
 | input noise, highest setting | noise | at most 250 uV | 188 uV | ff_hot | met (stretch 180 uV missed) |
 | IM3, 5 and 6 MHz, 50 mV tones | im3 | at most -36 dBc | -23.7 dBc | ff_cold, 14 MHz setting | open |
-| CM loop phase margin, lowest / highest setting | cell | at least 55 deg | 87.7 / 89.9 deg | ff_hot / ff_cold | met |
-| cell DC gain, lowest / highest setting | cell | at least 40 dB | 41.1 / 43.1 dB | ff_hot | met |
+| CM loop phase margin, lowest / highest setting | cell | at least 55 deg | 87.7 / 89.8 deg | ff_hot / ff_cold | met |
+| cell DC gain, lowest / highest setting | cell | at least 40 dB | 40.4 / 42.6 dB | ff_hot | met |
 | supply current, highest setting | supply | at most 3.0 mA | 2.47 mA | tt | met |
 | function: reject, typical | func | at least 30 dB | 54.4 dB | tt | met |
-| function: pass, typical | func | at least -6 dB | -1.14 dB | tt | met |
+| function: pass, typical | func | at least -6 dB | -1.16 dB | tt | met |
 | function: reject, all corners | func | at least 30 dB | 51.0 dB | ff_cold | met |
-| function: pass, all corners | func | at least -6 dB | -1.29 dB | ss_cold | met |
-| start-up from the supply ramp | startup | at most 20 us | 2.0 us | ss_cold | met |
+| function: pass, all corners | func | at least -6 dB | -1.31 dB | ss_cold | met |
+| start-up from the supply ramp | startup | at most 20 us | 2.0 us | all | met |
 | model cut-off against transistors | model | at most 3 % | not built | | open |
 
 The project's own rows keep the runs that the design review asked for.
 
 | Row | Bench | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| cut-off shift, source common mode +-20 mV | ac | at most 5 % | 0.04 % | ss_cold | met |
+| cut-off shift, source common mode +-20 mV | ac | at most 5 % | 0.005 % | ss_cold | met |
 | branch current departure from the mean of the cells | ac | at most 10 % | 5.5 % | 20 seeds | met |
 | saturation margin of tails and replica, highest setting | cell | at least 50 mV | 75 mV | ff_cold | met |
-| integrator excess phase at the highest cut-off | cell | at most 1.4 deg | 0.84 deg | ff_hot | met |
-| output CM step through the RANGE change | func | at most 50 mV | 119 mV | ss_cold | open |
+| integrator excess phase at the highest cut-off | cell | at most 1.4 deg | 0.82 deg | ff_hot | met |
+| output CM step through the RANGE change | func | at most 50 mV | 38 mV | ff_hot | met |
 
 At the top setting IM3 is -41.7 dBc at tt; the open figure is at the tuning
 current that gives a 14 MHz cut-off, where the input pairs run in moderate
@@ -109,8 +109,6 @@ prints. In short:
 
 - IM3 at the 14 MHz setting misses -36 dBc at every corner (best attempt
   kept, four attempts recorded in `doc/design_notes.rst`).
-- The output common mode moves by up to 119 mV through a RANGE change
-  (limit 50 mV in the plan).
 - A second, latched DC state was met in the ladder. The runs of this
   configuration all land on the working state, but it has not been shown to
   be gone.
