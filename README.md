@@ -51,8 +51,10 @@ The filter is the SPICE subcircuit `derivedladder` in `spice/derivedladder.spice
 | VCM | output | common-mode reference, 0.6 VDD |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-With ITUNE at zero only the sink floor runs and the outputs rest at VCM.
-With IREF missing every current stops and the outputs may float.
+With ITUNE at zero only the sink floor runs. At tt the outputs then rest
+within 1 mV of VCM and the filter draws 0.29 mA (one operating-point run by
+hand, not part of CI). With IREF missing every current stops and the outputs
+may float; that case has not been simulated.
 
 ## 3. Results
 
