@@ -21,8 +21,8 @@ VBPC comes from a diode replica of the cell's PMOS cascode under a triode
 pfet_01v8_lvt (L = 1 um, like the cell's PMOS source). VDD - VBPC is the
 replica's Vsg plus the triode drop, so it follows the PMOS threshold over
 process and temperature. VBNC is built the same way from one IBIAS copy into
-a diode replica of the cell's NMOS cascode above a triode nfet_01v8 (L = 2
-um, like the cell's sink).
+a diode replica of the cell's NMOS cascode above a triode nfet_01v8
+(W = 0.85 um, L = 4 um).
 
 ITUNE flows into four NMOS units cascoded at VBNC. A fifth unit sinks ITUNE/4
 from a PMOS reference, which is copied five times into ITUNE1 to ITUNE5. The
@@ -49,7 +49,7 @@ ITUNE               input      2 to 60 uA into the pin (NMOS diode, 0.45 to
                                0.74 V)
 VCM                 output     0.6 VDD, about 43 kohm with 2 pF to VSS
 VBPC                output     PMOS cascode gate, VDD - 0.95 V at typical
-VBNC                output     NMOS cascode gate, 0.9 V at typical
+VBNC                output     NMOS cascode gate, 1.05 V at typical
 ITUNE1 to ITUNE5    output     ITUNE/4 each, sourced into a cell node between
                                0.45 and 0.8 V
 IBIAS1 to IBIAS5    output     5 uA each (IREF/2), sourced into a cell node
@@ -79,8 +79,8 @@ MPIB0 to MPIB5, MPNB        pfet_01v8_lvt  24 / 4       IBIAS mirror, W/L = 6 at
                                                         resistance and matching
 MPIBC0 to MPIBC5, MPNBC     pfet_01v8_lvt  16 / 1       cascodes on VBPC, low Vsg leaves the mirror 0.3 V
 MNBN2                       nfet_01v8_lvt  1.5 / 0.5    diode replica of the cell's NMOS cascode at 3.3 uA/um
-MNBN1                       nfet_01v8      0.9 / 2      triode drop, L of the cell's sink, W sets VBNC = 0.9 V
-                                                        at typical
+MNBN1                       nfet_01v8      0.85 / 4     triode drop, W and L set VBNC = 1.05 V at typical for
+                                                        the cell's L = 4 um sinks
 MNTI1 to MNTI4, MNTO        nfet_01v8      10 / 2       ITUNE diode (four units) and ITUNE/4 sink (one unit),
                                                         ratio within 0.2 % at typical
 MNTIC1 to MNTIC4, MNTOC     nfet_01v8_lvt  5 / 0.5      cascodes on VBNC, 3 uA/um at the top
@@ -120,7 +120,12 @@ The corner is chosen by editing the three lines under the Corner title of
 the deck: the section of the combined library (tt, ss or ff), the supply
 parameter and the .temp line.
 
-The results below come from the schematic with estimated wire loads. The
+The results below come from the schematic with estimated wire loads. They
+were run with MNBN1 at W = 0.9 um, L = 2 um (VBNC 0.90 V at typical). MNBN1 is
+now W = 0.85 um, L = 4 um, which puts VBNC at 1.05 V at typical (one
+operating-point run at tt); the corner tables have not been run again since.
+The whole filter is judged with the present bias_gen at every corner by the
+sign-off configuration. The
 error and margin columns are the worst over the three ITUNE settings and
 both output voltages.
 
