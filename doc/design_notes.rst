@@ -189,3 +189,46 @@ device is now W = 0.42 um, L = 16 um. The bench's ideal reference currents
 (ITUNE and IREF) also ramp with the supply now, because ideal currents forced
 into unpowered nodes are a poor starting point. Start-up settles in 2 us at
 every corner.
+
+13. Runs at the crossings
+=========================
+
+The shortest benches of the filter (ac) and of the Gm cell (cell) were run
+once outside CI at three crossings beyond the corner list, with
+``signoff sim`` on a temporary configuration that adds these corners to the
+sign-off one (not kept in the repository). Every row of both benches was met.
+
+.. list-table:: Crossing runs, worst figures
+   :header-rows: 1
+
+   * - Crossing
+     - fc_hi_max
+     - fc_lo_min
+     - worst ripple
+     - least attenuation
+     - least DC gain
+     - least CM margin
+   * - ss, 1.98 V, -20 C, res and cap high
+     - 22.7 MHz
+     - 2.51 MHz
+     - 0.84 dB
+     - 36.1 dB
+     - 47.5 dB
+     - 88.5 deg
+   * - ss, 1.62 V, 85 C, res and cap low
+     - 23.8 MHz
+     - 2.59 MHz
+     - 1.23 dB
+     - 37.7 dB
+     - 42.1 dB
+     - 87.7 deg
+   * - ff, 1.98 V, -20 C, res and cap high
+     - 23.9 MHz
+     - 2.58 MHz
+     - 0.80 dB
+     - 36.2 dB
+     - 47.5 dB
+     - 88.4 deg
+
+Fast and hot at low supply is the ff_hot corner of the sign-off itself. The
+bias generator's own check deck was not run at the crossings.
