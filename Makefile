@@ -11,13 +11,21 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
 all: typical
 
-# xschem netlists, plain for LVS and with estimated wire loads for simulation
-netlists: $(CELLS:%=$(NETLIST)/%.wl.spice)
+# xschem netlists, plain for LVS and with estimated wire loads for simulation,
+# and the hand-written ladder with its own wire-load estimate
+netlists: $(CELLS:%=$(NETLIST)/%.wl.spice) $(NETLIST)/derivedladder.wl.spice
 
 $(CELLS:%=$(NETLIST)/%.spice): $(NETLIST)/%.spice: $(SCHEMATICS) scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $*
 
 $(CELLS:%=$(NETLIST)/%.wl.spice): $(NETLIST)/%.wl.spice: $(NETLIST)/%.spice scripts/wireload.tcl
+	tclsh scripts/wireload.tcl $<
+
+$(NETLIST)/derivedladder.spice: spice/derivedladder.spice
+	mkdir -p $(NETLIST)
+	cp $< $@
+
+$(NETLIST)/derivedladder.wl.spice: $(NETLIST)/derivedladder.spice scripts/wireload.tcl
 	tclsh scripts/wireload.tcl $<
 
 # whole filter at typical, one bench after another

@@ -3,7 +3,7 @@
 * ac.sp   cut-off, ripple and stop band at the four settings
 * ----------------------------------------------------------------------------
 
-.include spice/derivedladder.spice
+.include build/netlist/derivedladder.wl.spice
 .include benches/settings.inc
 
 * bench supplies and bias currents

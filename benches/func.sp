@@ -3,7 +3,7 @@
 * func.sp   in-band and out-of-band tones across a range change
 * ----------------------------------------------------------------------------
 
-.include spice/derivedladder.spice
+.include build/netlist/derivedladder.wl.spice
 .include benches/settings.inc
 
 * bench supplies and bias currents, low range lowest tuning current

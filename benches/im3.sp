@@ -3,7 +3,7 @@
 * im3.sp   two-tone intermodulation at the highest settings
 * ----------------------------------------------------------------------------
 
-.include spice/derivedladder.spice
+.include build/netlist/derivedladder.wl.spice
 .include benches/settings.inc
 
 * bench supplies and bias currents

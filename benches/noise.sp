@@ -3,7 +3,7 @@
 * noise.sp   input-referred noise at the lowest and highest settings
 * ----------------------------------------------------------------------------
 
-.include spice/derivedladder.spice
+.include build/netlist/derivedladder.wl.spice
 .include benches/settings.inc
 
 * bench supplies and bias currents

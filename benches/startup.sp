@@ -3,7 +3,7 @@
 * startup.sp   supply ramp from 0 V to a settled output
 * ----------------------------------------------------------------------------
 
-.include spice/derivedladder.spice
+.include build/netlist/derivedladder.wl.spice
 .include benches/settings.inc
 
 * supply ramps in 1 us; the bench's reference currents come up with it,

@@ -3,7 +3,7 @@
 * supply.sp   supply current at the highest setting
 * ----------------------------------------------------------------------------
 
-.include spice/derivedladder.spice
+.include build/netlist/derivedladder.wl.spice
 .include benches/settings.inc
 
 * bench supplies and bias currents, high range highest tuning current

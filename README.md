@@ -69,8 +69,8 @@ ITUNE = 5.5 uA and 50 uA in both ranges.
 | Row | Bench | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
 | cut-off, low range, lowest ITUNE | ac | at most 4.0 MHz | 3.25 MHz | ff_cold | met |
-| cut-off, low range, highest ITUNE | ac | at least 7.5 MHz | 9.46 MHz | ss_hot | met |
-| cut-off, high range, lowest ITUNE | ac | at most 7.0 MHz | 6.52 MHz | ff_cold | met |
+| cut-off, low range, highest ITUNE | ac | at least 7.5 MHz | 9.45 MHz | ss_hot | met |
+| cut-off, high range, lowest ITUNE | ac | at most 7.0 MHz | 6.51 MHz | ff_cold | met |
 | cut-off, high range, highest ITUNE | ac | at least 14 MHz | 18.6 MHz | ss_hot | met |
 | ITUNE span, each range | ac | at most 12 | 9.09 | all | met |
 | passband ripple, four settings | ac | at most 2 dB | 1.26 dB | ff_hot | met |
@@ -78,7 +78,7 @@ ITUNE = 5.5 uA and 50 uA in both ranges.
 | ripple with mismatch (lo_min, hi_max) | ac | at most 2 dB | 0.93 dB | 20 seeds | met |
 | attenuation with mismatch (lo_min, hi_max) | ac | at least 30 dB | 36.8 dB | 20 seeds | met |
 | input noise, lowest setting | noise | at most 250 uV | 243 uV | ff_hot | met (stretch 180 uV missed) |
-| input noise, highest setting | noise | at most 250 uV | 188 uV | ff_hot | met (stretch 180 uV missed) |
+| input noise, highest setting | noise | at most 250 uV | 177 uV | ff_hot | met (stretch 180 uV met too) |
 | IM3, 5 and 6 MHz, 50 mV tones | im3 | at most -36 dBc | -23.7 dBc | ff_cold, 14 MHz setting | open |
 | CM loop phase margin, lowest / highest setting | cell | at least 55 deg | 87.7 / 89.8 deg | ff_hot / ff_cold | met |
 | cell DC gain, lowest / highest setting | cell | at least 40 dB | 40.4 / 42.6 dB | ff_hot | met |
@@ -129,7 +129,7 @@ Two commands build and check everything:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem cells (plain and with estimated wire loads) and runs every bench at typical with `signoff sim`, then prints the table of results |
+| `make` | netlists the xschem cells (plain, and with estimated wire loads and junction areas), adds the same wire-load estimate to the ladder, runs every bench at typical with `signoff sim` and prints the table of results |
 | `make check` | runs the measurement tests (`tclsh tests/all.tcl`), the ideal-ladder check (`make ladder-check`) and `signoff run signoff/derivedladder.toml` |
 
 The project needs `signoff`, the project's sign-off tool, which is installed
