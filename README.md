@@ -138,7 +138,8 @@ verdict, and only SIGNOFF PASS is signed off. While rows or parts are open,
 a run ends in SIGNOFF OPEN, which lists them from `signoff/pending`.
 `.ci/run` installs the packages it uses, builds the netlists from source and
 runs `make check`; it also runs with an empty HOME. On a clean clone on
-8 cores the whole of `.ci/run` took 185 s, well under the 30 minutes aimed at.
+8 cores the whole of `.ci/run` took 158 to 196 s over the last runs, well
+under the 30 minutes aimed at.
 
 Other tools used: ngspice 45, xschem with the kit's set-up, tclsh 8.6 with
 tcllib and tcltest, and the sky130A kit under `$PDK_ROOT`.
