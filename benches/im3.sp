@@ -54,7 +54,7 @@ meas ac fc_top when g=gref cross=1
 set fc_top_value = "$&fc_top"
 destroy all
 let it_14 = it_hi
-if $fc_top_value > 14e6
+if $fc_top_value > f_target
   let n = 0
   while n < 10
     let mid = (lo + hi) / 2
@@ -67,7 +67,7 @@ if $fc_top_value > 14e6
     meas ac fcm when g=gref cross=1
     set fcm_value = "$&fcm"
     destroy all
-    if $fcm_value > 14e6
+    if $fcm_value > f_target
       let hi = mid
     else
       let lo = mid
