@@ -5,13 +5,24 @@
 .subckt derivedladder INP INN OUTP OUTN ITUNE IREF RANGE VCM VDD VSS
 * bias, and five identical cells on the ten unit inputs
 XB IREF ITUNE VCM vbpc vbnc it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 VDD VSS bias_gen
-* node 1: input cell (input on both inputs, 0 dB) and source termination,
-* their CMFB outputs and trim gates tied into one loop
-XG1 INP INN INP INN v1p v1n cm1 cm1 it1 ib1 RANGE VCM vbpc vbnc VDD VSS gm_cell
-XG2 v1n v1p i2n i2p v1p v1n cm1 cm1 it2 ib2 RANGE VCM vbpc vbnc VDD VSS gm_cell
-XG3 v1p v1n v3n v3p i2p i2n cm3 cm3 it3 ib3 RANGE VCM vbpc vbnc VDD VSS gm_cell
-XG4 i2p i2n OUTN OUTP v3p v3n cm4 cm4 it4 ib4 RANGE VCM vbpc vbnc VDD VSS gm_cell
-XG5 v3p v3n OUTN OUTP OUTP OUTN cm5 cm5 it5 ib5 RANGE VCM vbpc vbnc VDD VSS gm_cell
+* Each cell sums a and b, and each tail pairs a gate of a with a gate of b
+* that is in phase with it in the passband, so every subtracted state is
+* wired crossed. Node 1 takes (IN, -V1) and (IN, -I2), which is the doubled
+* source current 2 IN - V1 - I2 of the terminated node; their CMFB outputs
+* and trim gates are tied into one loop.
+XG1 INP INN v1n v1p v1p v1n cm1 cm1 it1 ib1 RANGE vcmi vbpc vbnc VDD VSS gm_cell
+XG2 INP INN i2n i2p v1p v1n cm1 cm1 it2 ib2 RANGE vcmi vbpc vbnc VDD VSS gm_cell
+XG3 v1p v1n v3n v3p i2p i2n cm3 cm3 it3 ib3 RANGE vcmi vbpc vbnc VDD VSS gm_cell
+XG4 i2p i2n OUTN OUTP v3p v3n cm4 cm4 it4 ib4 RANGE vcmi vbpc vbnc VDD VSS gm_cell
+XG5 v3p v3n OUTN OUTP OUTP OUTN cm5 cm5 it5 ib5 RANGE vcmi vbpc vbnc VDD VSS gm_cell
+* input common mode
+* The node-1 pairs compare the source with V1 and I2, so every CMFB and
+* replica takes its reference from the input common mode, not from VCM.
+* Two 94 kohm arms load the 2 kohm source by 0.09 dB and add under
+* 1 nV/rtHz at the input; the MIM filters the sensed node at 1.7 MHz.
+XRSp INP vcmi VSS sky130_fd_pr__res_high_po W=0.69 L=200
+XRSn INN vcmi VSS sky130_fd_pr__res_high_po W=0.69 L=200
+XCS vcmi VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 * Grounded pairs are 2 x C0 x coefficient per side with C0 = 1.8 pF, and
 * every lead resistor is 0.227 ns over its capacitor, the folding pole at
 * the highest setting. The output resistor is sized for the MIM part, since

@@ -25,10 +25,10 @@ C {devices/iopin.sym} -800 -60 0 0 {name=p17 lab=VSS}
 T {folding sources} -100 -800 0 0 0.4 0.4 {layer=4}
 T {CMFB trim} 1500 -800 0 0 0.4 0.4 {layer=4}
 T {cascodes} 3300 -800 0 0 0.4 0.4 {layer=4}
-T {input a, unit A} -100 -200 0 0 0.4 0.4 {layer=4}
-T {input a, unit B} 700 -200 0 0 0.4 0.4 {layer=4}
-T {input b, unit A} 1500 -200 0 0 0.4 0.4 {layer=4}
-T {input b, unit B} 2300 -200 0 0 0.4 0.4 {layer=4}
+T {unit A, tail a+ b-} -100 -200 0 0 0.4 0.4 {layer=4}
+T {unit B, tail a+ b-} 700 -200 0 0 0.4 0.4 {layer=4}
+T {unit A, tail b+ a-} 1500 -200 0 0 0.4 0.4 {layer=4}
+T {unit B, tail b+ a-} 2300 -200 0 0 0.4 0.4 {layer=4}
 T {sinks} 3300 -200 0 0 0.4 0.4 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Maap
 W=1.5
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=INAP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=taa}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {input device, gm/Id near 9 at the highest setting (IM3)} -100 45 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=Maan
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=Mban
 W=1.5
 L=0.5
 nf=1
@@ -62,7 +62,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=fp}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=INAN}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=INBN}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=taa}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {input device, gm/Id near 9 at the highest setting (IM3)} 300 45 0 0 0.2 0.2 {layer=8}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l14 sig_type=std_logic lab=INAP}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l15 sig_type=std_logic lab=tab}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {unit B input device, as unit A} 700 45 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=Mabn
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=Mbbn
 W=1.5
 L=0.5
 nf=1
@@ -117,7 +117,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l17 sig_type=std_logic lab=fp}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=INAN}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=INBN}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l19 sig_type=std_logic lab=tab}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {unit B input device, as unit A} 1100 45 0 0 0.2 0.2 {layer=8}
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l26 sig_type=std_logic lab=INBP}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l27 sig_type=std_logic lab=tba}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {input device, gm/Id near 9 at the highest setting (IM3)} 1500 45 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=Mban
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=Maan
 W=1.5
 L=0.5
 nf=1
@@ -171,7 +171,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l29 sig_type=std_logic lab=fp}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l30 sig_type=std_logic lab=INBN}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l30 sig_type=std_logic lab=INAN}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l31 sig_type=std_logic lab=tba}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {input device, gm/Id near 9 at the highest setting (IM3)} 1900 45 0 0 0.2 0.2 {layer=8}
@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 2380 0 0 0 {name=l38 sig_type=std_logic lab=INBP}
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l39 sig_type=std_logic lab=tbb}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {unit B input device, as unit A} 2300 45 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 0 0 0 {name=Mbbn
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 0 0 0 {name=Mabn
 W=1.5
 L=0.5
 nf=1
@@ -225,7 +225,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -30 0 1 {name=l41 sig_type=std_logic lab=fp}
-C {devices/lab_pin.sym} 2780 0 0 0 {name=l42 sig_type=std_logic lab=INBN}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l42 sig_type=std_logic lab=INAN}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l43 sig_type=std_logic lab=tbb}
 C {devices/lab_pin.sym} 2820 0 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {unit B input device, as unit A} 2700 45 0 0 0.2 0.2 {layer=8}
