@@ -341,7 +341,7 @@ spiceprefix=X}
 T {one unit: 5 uA for the IBIAS reference} 1620 118 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=MPBP1
 W=0.88
-L=1
+L=0.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -587,7 +587,7 @@ T {replica of the cell's NMOS cascode,
 L=0.5 at 3.3 uA/um} 4620 -22 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 4500 140 0 0 {name=MNBN1
 W=0.85
-L=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 1020 200 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {DDA tail, 2 units of the IBIAS diode, 10 uA} 900 245 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=Mla
 W=10
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 20 -300 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {diode load of the sense side} -100 -255 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=Mlb
 W=10
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

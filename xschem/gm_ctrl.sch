@@ -68,7 +68,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=Msc
 W=5
 L=2
 nf=1
-mult=7
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -140,7 +140,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=Mkc
 W=5
 L=2
 nf=1
-mult=3
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -281,8 +281,8 @@ C {devices/lab_pin.sym} 1220 30 0 1 {name=l55 sig_type=std_logic lab=kdm}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {sink A diode cascode, density of the OTA cascode} 1100 45 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=Mkd
-W=5
-L=4
+W=2.5
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -407,8 +407,8 @@ C {devices/lab_pin.sym} 2820 30 0 1 {name=l83 sig_type=std_logic lab=kdbm}
 C {devices/lab_pin.sym} 2820 0 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {sink B diode cascode} 2700 45 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=Mkdb
-W=5
-L=4
+W=2.5
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -592,7 +592,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 5200 200 0 0 {name=Mscb
 W=5
 L=2
 nf=1
-mult=7
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -322,7 +322,7 @@ C {devices/lab_pin.sym} 1220 -600 0 1 {name=l64 sig_type=std_logic lab=VDD}
 T {unit B folding share, as unit A} 1100 -555 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -600 0 0 {name=Mtrp
 W=10
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -340,7 +340,7 @@ C {devices/lab_pin.sym} 1620 -600 0 1 {name=l68 sig_type=std_logic lab=VDD}
 T {CMFB trim, 1:1 with the DDA load, 0 to 20 uA} 1500 -555 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -600 0 0 {name=Mtrn
 W=10
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -430,8 +430,8 @@ C {devices/lab_pin.sym} 3820 -370 0 1 {name=l87 sig_type=std_logic lab=kn}
 C {devices/lab_pin.sym} 3820 -400 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {NMOS cascode, 8x the sink diode cascode} 3700 -355 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 0 0 0 {name=Mkap
-W=5
-L=4
+W=2.5
+L=8
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -448,8 +448,8 @@ C {devices/lab_pin.sym} 3420 30 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3420 0 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {sink, long L for low gm and flicker, 4x the sink diode} 3300 45 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 0 0 0 {name=Mkan
-W=5
-L=4
+W=2.5
+L=8
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -466,8 +466,8 @@ C {devices/lab_pin.sym} 3820 30 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3820 0 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {sink, long L for low gm and flicker, 4x the sink diode} 3700 45 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 200 0 0 {name=Mkbp
-W=5
-L=4
+W=2.5
+L=8
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -484,8 +484,8 @@ C {devices/lab_pin.sym} 3420 230 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3420 200 0 1 {name=l100 sig_type=std_logic lab=VSS}
 T {unit B sink, 4x its own diode} 3300 245 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 200 0 0 {name=Mkbn
-W=5
-L=4
+W=2.5
+L=8
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
