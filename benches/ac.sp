@@ -64,6 +64,45 @@ foreach name $settings
   let k = k + 1
 end
 
+* source common mode moved 50 and 100 mV each way at the lowest and the
+* highest setting, written for the post script
+set cm_settings = ( lo_min hi_max )
+set cm_tags = ( p50 m50 p100 m100 )
+let cm_it = vector(2) * 0
+let cm_it[0] = it_lo
+let cm_it[1] = it_hi
+let cm_rng = vector(2) * 0
+let cm_rng[1] = range_hi
+let cm_offsets = vector(4) * 0
+let cm_offsets[0] = 0.05
+let cm_offsets[1] = -0.05
+let cm_offsets[2] = 0.1
+let cm_offsets[3] = -0.1
+
+let k = 0
+foreach name $cm_settings
+  let j = 0
+  foreach tag $cm_tags
+    let itv = cm_it[k]
+    let rngv = cm_rng[k]
+    let offset = cm_offsets[j]
+    alterparam itv = $&itv
+    alterparam rngv = $&rngv
+    alterparam cmoff = $&offset
+    reset
+    ac dec 100 10k 1g
+    let gain_db = db(v(outp) - v(outn))
+    wrdata ac_cm_{$name}_{$tag}.dat gain_db
+    destroy all
+    let j = j + 1
+  end
+  let k = k + 1
+end
+alterparam cmoff = 0
+alterparam itv = $&it_hi
+alterparam rngv = $&range_hi
+reset
+
 * branch current of every cell at the highest setting
 op
 let branches = vector(5) * 0

@@ -10,6 +10,9 @@ set stop_ratio         1.6
 set sweep_ratio_min    4.0
 set drop_db            3.0
 set settings           {lo_min lo_max hi_min hi_max}
+set cm_settings        {lo_min hi_max}
+set cm_steps           {50 100}
+set lost_db            6.0
 
 proc measure_setting {path edge_ratio} {
     global stop_ratio sweep_ratio_min drop_db
@@ -60,6 +63,35 @@ proc measure_setting {path edge_ratio} {
     return [list $cutoff $ripple $attenuation]
 }
 
+# A common-mode run whose first point lies more than lost_db below the
+# nominal run, or that never falls 3 dB, has lost the filter. It counts as
+# a 100 % shift, and its ripple is the span of its gain over the nominal
+# passband. Returns {shift ripple}, the shift as a fraction.
+proc measure_cm_run {path edge_ratio cutoff reference} {
+    global drop_db lost_db
+    set table [measure::read_table $path {frequency gain_db} 3]
+    set frequencies [measure::column $table frequency]
+    set gains [measure::column $table gain_db]
+    measure::check_frequencies $frequencies $path
+
+    set first [lindex $gains 0]
+    set falls [measure::crossing_down $frequencies $gains [expr {$first - $drop_db}]]
+    if {$falls ne "" && $reference - $first <= $lost_db} {
+        lassign [measure_setting $path $edge_ratio] moved ripple
+        return [list [expr {abs($moved - $cutoff) / $cutoff}] $ripple]
+    }
+
+    set edge [expr {$edge_ratio * $cutoff}]
+    set band [list [measure::interp_log $frequencies $gains $edge $path]]
+    foreach frequency $frequencies gain $gains {
+        if {$frequency <= $edge} {
+            lappend band $gain
+        }
+    }
+    measure::note "$path: filter lost, first point [format %.2f $first] dB"
+    return [list 1.0 [expr {[tcl::mathfunc::max {*}$band] - [tcl::mathfunc::min {*}$band]}]]
+}
+
 measure::main {
     set folder [measure::run_folder]
     lassign [measure::env_numbers DL_EDGE_RATIO $edge_ratio_default 1] edge_ratio
@@ -73,5 +105,26 @@ measure::main {
         measure::figure fc_${setting}_mhz    [expr {$cutoff / 1e6}]
         measure::figure ripple_${setting}_db $ripple
         measure::figure atten_${setting}_db  $attenuation
+        dict set cutoffs $setting $cutoff
+        dict set references $setting [lindex [measure::column \
+            [measure::read_table $path {frequency gain_db} 3] gain_db] 0]
+    }
+
+    # source common mode moved each way: largest cut-off shift and ripple
+    foreach setting $cm_settings {
+        set cutoff [dict get $cutoffs $setting]
+        set reference [dict get $references $setting]
+        foreach step $cm_steps {
+            set shift 0.0
+            set worst_ripple 0.0
+            foreach sense {p m} {
+                set path [file join $folder ac_cm_${setting}_$sense$step.dat]
+                lassign [measure_cm_run $path $edge_ratio $cutoff $reference] moved ripple
+                set shift [expr {max($shift, $moved)}]
+                set worst_ripple [expr {max($worst_ripple, $ripple)}]
+            }
+            measure::figure cm${step}_shift_${setting}_pct  [expr {100.0 * $shift}]
+            measure::figure cm${step}_ripple_${setting}_db $worst_ripple
+        }
     }
 }
