@@ -45,3 +45,18 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Layout of gm_cell, drawn by Magic into build/layout
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+
+# Magic stays at its prompt after a script error, so it reads from /dev/null
+# and the GDS is checked afterwards
+layout:
+	rm -f build/layout/gm_cell.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gm_cell.tcl < /dev/null
+	test -s build/layout/gm_cell.gds

@@ -1,0 +1,564 @@
+# ----------------------------------------------------------------------------
+# gm_cell.tcl   Magic layout of the Gm cell
+# ----------------------------------------------------------------------------
+
+# ----------------------------------------------------------------------------
+# Devices of build/netlist/gm_cell.spice (W and L in um, nf = 1)
+# ----------------------------------------------------------------------------
+
+set devices {
+    Maap   nfet_01v8_lvt   1.5   0.5   2   fn     INAP    taa
+    Mban   nfet_01v8_lvt   1.5   0.5   2   fp     INBN    taa
+    Mbap   nfet_01v8_lvt   1.5   0.5   2   fn     INBP    tba
+    Maan   nfet_01v8_lvt   1.5   0.5   2   fp     INAN    tba
+    Mabp   nfet_01v8_lvt   1.5   0.5   2   fn     INAP    tab
+    Mbbn   nfet_01v8_lvt   1.5   0.5   2   fp     INBN    tab
+    Mbbp   nfet_01v8_lvt   1.5   0.5   2   fn     INBP    tbb
+    Mabn   nfet_01v8_lvt   1.5   0.5   2   fp     INAN    tbb
+    Mtaa   nfet_01v8       5     2     16  taa    ITUNE   VSS
+    Mtba   nfet_01v8       5     2     16  tba    ITUNE   VSS
+    Mtab   nfet_01v8       5     2     16  tab    tailb   VSS
+    Mtbb   nfet_01v8       5     2     16  tbb    tailb   VSS
+    Msap   pfet_01v8_lvt   40    2     4   fp     sharea  VDD
+    Msan   pfet_01v8_lvt   40    2     4   fn     sharea  VDD
+    Msbp   pfet_01v8_lvt   40    2     4   fp     shareb  VDD
+    Msbn   pfet_01v8_lvt   40    2     4   fn     shareb  VDD
+    Mtrp   pfet_01v8_lvt   10    1     1   fp     CMC     VDD
+    Mtrn   pfet_01v8_lvt   10    1     1   fn     CMC     VDD
+    Mpcp   pfet_01v8_lvt   24    0.5   4   OUTP   VBPC    fp
+    Mpcn   pfet_01v8_lvt   24    0.5   4   OUTN   VBPC    fn
+    Mncp   nfet_01v8_lvt   2.5   0.5   8   OUTP   VBNC    kp
+    Mncn   nfet_01v8_lvt   2.5   0.5   8   OUTN   VBNC    kn
+    Mkap   nfet_01v8       5     4     4   kp     sinka   VSS
+    Mkan   nfet_01v8       5     4     4   kn     sinka   VSS
+    Mkbp   nfet_01v8       5     4     4   kp     sinkb   VSS
+    Mkbn   nfet_01v8       5     4     4   kn     sinkb   VSS
+    Md1    nfet_01v8_lvt   1     0.5   2   a      OUTP    t1
+    Md2    nfet_01v8_lvt   1     0.5   2   CMO    VCM     t1
+    Md3    nfet_01v8_lvt   1     0.5   2   a      OUTN    t2
+    Md4    nfet_01v8_lvt   1     0.5   2   CMO    VCM     t2
+    Mt1    nfet_01v8       2     2     2   t1     IBIAS   VSS
+    Mt2    nfet_01v8       2     2     2   t2     IBIAS   VSS
+    Mla    pfet_01v8_lvt   10    1     1   a      a       VDD
+    Mlb    pfet_01v8_lvt   10    1     1   CMO    CMO     VDD
+    Mri    nfet_01v8_lvt   1.5   0.5   1   ITUNE  VCM     rt
+    Mrt    nfet_01v8       5     2     4   rt     ITUNE   VSS
+    Msc    nfet_01v8       5     2     7   sc     ITUNE   VSS
+    Mscc   nfet_01v8_lvt   1     0.5   2   sharea VCM     sc
+    Msdc   pfet_01v8_lvt   24    0.5   1   sharea VBPC    sdm
+    Msd    pfet_01v8_lvt   40    2     1   sdm    sharea  VDD
+    Mkc    nfet_01v8       5     2     3   kc     ITUNE   VSS
+    Mkcc   nfet_01v8_lvt   1     0.5   1   kpc    VCM     kc
+    Mkpdc  pfet_01v8_lvt   5     0.5   1   kpc    VBPC    kpdm
+    Mkpd   pfet_01v8_lvt   8     2     1   kpdm   kpc     VDD
+    Mkp    pfet_01v8_lvt   8     2     1   kpm    kpc     VDD
+    Mfp    pfet_01v8_lvt   8     2     1   kpm    pf      VDD
+    Mkpc   pfet_01v8_lvt   5     0.5   1   sinka  VBPC    kpm
+    Mkdc   nfet_01v8_lvt   2.5   0.5   1   sinka  VBNC    kdm
+    Mkd    nfet_01v8       5     4     1   kdm    sinka   VSS
+    Mbd    nfet_01v8       2     2     1   IBIAS  IBIAS   VSS
+    Mfn    nfet_01v8       2     2     1   pf     IBIAS   VSS
+    Mfd    pfet_01v8_lvt   8     2     2   pf     pf      VDD
+    Mkpb   pfet_01v8_lvt   8     2     1   kpbm   kpc     VDD
+    Mkpbc  pfet_01v8_lvt   5     0.5   1   skb    VBPC    kpbm
+    Mkdbc  nfet_01v8_lvt   2.5   0.5   1   skb    VBNC    kdbm
+    Mkdb   nfet_01v8       5     4     1   kdbm   skb     VSS
+    Mip    pfet_01v8       1     0.15  1   rb     RANGE   VDD
+    Min    nfet_01v8       0.5   0.15  1   rb     RANGE   VSS
+    Mtgtn  nfet_01v8       1     0.15  1   tailb  RANGE   ITUNE
+    Mtgtp  pfet_01v8       1     0.15  1   tailb  rb      ITUNE
+    Mtoff  nfet_01v8       1     0.15  1   tailb  rb      VSS
+    Mka    nfet_01v8       0.42  16    1   shareb IBIAS   VSS
+    Mtgkn  nfet_01v8       1     0.15  1   sinkb  RANGE   skb
+    Mtgkp  pfet_01v8       1     0.15  1   sinkb  rb      skb
+    Mkoff  nfet_01v8       1     0.15  1   sinkb  rb      VSS
+    Mscb   nfet_01v8       5     2     7   scb    tailb   VSS
+    Msccb  nfet_01v8_lvt   1     0.5   2   shareb VCM     scb
+    Msdcb  pfet_01v8_lvt   24    0.5   1   shareb VBPC    sdmb
+    Msdb   pfet_01v8_lvt   40    2     1   sdmb   shareb  VDD
+}
+
+set ports {INAP INAN INBP INBN OUTP OUTN CMO CMC ITUNE IBIAS RANGE VCM VBPC
+           VBNC VDD VSS}
+
+# ----------------------------------------------------------------------------
+# Floorplan, bottom row first
+# ----------------------------------------------------------------------------
+
+# Each entry is a number of rows and its groups. A matched group spreads
+# every device's units evenly over the rows, mirrors them about the group's
+# centre and ends in a dummy on each side; a plain group is placed in order.
+set floorplan {
+    1  {{plain {Min Mtgtn Mtoff Mtgkn Mkoff}} {matched {Mt1 Mt2 Mbd Mfn}}
+        {plain {Mka}}}
+    2  {{matched {Mkap Mkan Mkbp Mkbn Mkd Mkdb}}}
+    1  {{matched {Mncp Mncn Mkdc Mkdbc}}}
+    1  {{matched {Md1 Md2 Md3 Md4}} {matched {Mscc Mkcc Msccb}}}
+    1  {{matched {Msc Mscb Mkc}}}
+    4  {{matched {Mtaa Mtba Mtab Mtbb Mrt}}}
+    1  {{matched {Maap Mban Mbap Maan Mabp Mbbn Mbbp Mabn Mri}}}
+    1  {{matched {Mpcp Mpcn Msdc Msdcb}} {matched {Mtrp Mtrn Mla Mlb}}}
+    1  {{matched {Msap Msan Msbp Msbn Msd Msdb}}}
+    1  {{matched {Mfd Mkpd Mkp Mkpb Mfp}} {matched {Mkpdc Mkpc Mkpbc}}
+        {plain {Mip Mtgtp Mtgkp}}}
+}
+
+# ----------------------------------------------------------------------------
+# Drawing rules, in Magic's internal unit of 5 nm
+# ----------------------------------------------------------------------------
+
+set device_gap   100
+set strip_gap    240
+set tall_device  4000
+set group_gap    300
+set track_width  68
+set track_pitch  120
+set strap_width  46
+set via1_size    52
+set via1_pad     64
+set via2_size    56
+set column_width 80
+set column_pitch 160
+set tap_width    58
+set contact      34
+set ring_margin  80
+set well_margin  40
+set row_gap      {n 120 p 80 np 400}
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via1_at {x y} {
+    global via1_size via1_pad
+    set h [expr {$via1_size / 2}]
+    set p [expr {$via1_pad / 2}]
+    paint_box metal1 [expr {$x - $h}] [expr {$y - $p}] [expr {$x + $h}] [expr {$y + $p}]
+    paint_box via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc via2_at {x y} {
+    set h [expr {$::via2_size / 2}]
+    paint_box via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# selection box of one layer inside an area of the edit cell
+proc layer_box {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    select clear
+    select area $layer
+    set found [select bbox]
+    select clear
+    return $found
+}
+
+# ----------------------------------------------------------------------------
+# Device cells from the kit's generator, one per model and size
+# ----------------------------------------------------------------------------
+
+file mkdir build/layout
+cd build/layout
+load gm_cell -silent
+drc off
+snap internal
+
+foreach {name model w l mult drain gate source} $devices {
+    set kind "$model $w $l"
+    set device($name) [list $kind $mult $drain $gate $source]
+    if {[info exists cell($kind)]} continue
+
+    load gm_cell
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$model probe w $w l $l nf 1 m 1 \
+        guard 0 topc 0 botc 1
+    set cell($kind) [instance list celldef probe]
+    select cell probe
+    delete
+
+    # terminal positions inside the device cell
+    load $cell($kind)
+    select top cell
+    set bbox [box values]
+    set contact_type [expr {[string index $model 0] eq "n" ? "ndiffc" : "pdiffc"}]
+    set left  [layer_box $contact_type -100000 -100000 0 100000]
+    set right [layer_box $contact_type 0 -100000 100000 100000]
+    set poly  [layer_box polycont -100000 -100000 100000 100000]
+    set centre {{b} {list [expr {([lindex $b 0] + [lindex $b 2]) / 2}] \
+                          [expr {([lindex $b 1] + [lindex $b 3]) / 2}]}}
+    set shape($kind) [list \
+        width  [expr {[lindex $bbox 2] - [lindex $bbox 0]}] \
+        height [expr {[lindex $bbox 3] - [lindex $bbox 1]}] \
+        origin [lrange $bbox 0 1] \
+        drain  [apply $centre $left] \
+        source [apply $centre $right] \
+        gate   [apply $centre $poly]]
+}
+load gm_cell
+
+# ----------------------------------------------------------------------------
+# Unit sequence of each row
+# ----------------------------------------------------------------------------
+
+proc polarity {kind} {return [string index $kind 0]}
+proc supply {kind} {return [expr {[polarity $kind] eq "n" ? "VSS" : "VDD"}]}
+
+# units of one matched group in one of its rows: {kind drain gate source}
+proc matched_row {names row rows} {
+    global device
+    set count [llength $names]
+    set names [concat [lrange $names [expr {$row % $count}] end] \
+                      [lrange $names 0 [expr {$row % $count - 1}]]]
+    set half {}
+    set centre {}
+    foreach name $names {
+        lassign $device($name) kind mult
+        set share [expr {$mult / $rows}]
+        if {($mult % $rows) > ($row + [lsearch $::device_order $name]) % $rows} {
+            incr share
+        }
+        set left($name) [expr {$share / 2}]
+        if {$share % 2} {lappend centre $name}
+    }
+    set more 1
+    while {$more} {
+        set more 0
+        foreach name $names {
+            if {$left($name) > 0} {
+                lappend half $name
+                incr left($name) -1
+                set more 1
+            }
+        }
+    }
+    set units {}
+    foreach name [concat $half $centre [lreverse $half]] {
+        lassign $device($name) kind mult drain gate source
+        lappend units [list $kind $drain $gate $source]
+    }
+    if {![llength $units]} {return {}}
+
+    # dummies with every terminal on the supply
+    set first [lindex $units 0 0]
+    set last [lindex $units end 0]
+    set net [supply $first]
+    set units [linsert $units 0 [list $first $net $net $net]]
+    set net [supply $last]
+    return [lappend units [list $last $net $net $net]]
+}
+
+proc plain_row {names} {
+    global device
+    set units {}
+    foreach name $names {
+        lassign $device($name) kind mult drain gate source
+        for {set i 0} {$i < $mult} {incr i} {
+            lappend units [list $kind $drain $gate $source]
+        }
+    }
+    return $units
+}
+
+set device_order {}
+foreach {name model w l mult drain gate source} $devices {
+    lappend device_order $name
+}
+
+# every device exactly once in the floorplan
+set planned {}
+foreach {copies groups} $floorplan {
+    foreach group $groups {lappend planned {*}[lindex $group 1]}
+}
+if {[lsort $planned] ne [lsort -unique $device_order]} {
+    error "floorplan and device table differ"
+}
+
+# rows as lists of groups, each a list of units
+set rows {}
+foreach {copies groups} $floorplan {
+    for {set row 0} {$row < $copies} {incr row} {
+        set placed {}
+        foreach group $groups {
+            lassign $group style names
+            if {$style eq "matched"} {
+                lappend placed [matched_row $names $row $copies]
+            } else {
+                lappend placed [plain_row $names]
+            }
+        }
+        lappend rows $placed
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Placement and tracks of each row
+# ----------------------------------------------------------------------------
+
+# row widths first, so that every row can be centred; rows of tall devices
+# get a tap strip in every gap (LU.3 holds diffusion within 15 um of a tap)
+set widest 0
+foreach placed $rows {
+    set height 0
+    foreach unit [concat {*}$placed] {
+        set height [expr {max($height, [dict get $shape([lindex $unit 0]) height])}]
+    }
+    set gap [expr {$height > $tall_device ? $strip_gap : $device_gap}]
+    set x [expr {2 * ($tap_width + $ring_margin) - $group_gap}]
+    foreach units $placed {
+        incr x $group_gap
+        foreach unit $units {
+            incr x [expr {[dict get $shape([lindex $unit 0]) width] + $gap}]
+        }
+        incr x -$gap
+    }
+    lappend row_width $x
+    lappend row_height $height
+    lappend row_spacing $gap
+    if {$x > $widest} {set widest $x}
+}
+
+set y 0
+set previous ""
+set index 0
+foreach placed $rows width $row_width height $row_height gap $row_spacing {
+    set kind [lindex $placed 0 0 0]
+    set type [polarity $kind]
+    if {$previous ne ""} {
+        incr y [dict get $row_gap [expr {$previous eq $type ? $type : "np"}]]
+    }
+    set previous $type
+    set net_supply [supply $kind]
+
+    # nets on each side of the row
+    set gate_nets [list $net_supply]
+    set sd_nets [list $net_supply]
+    foreach unit [concat {*}$placed] {
+        lassign $unit k drain gate source
+        if {$gate ni $gate_nets} {lappend gate_nets $gate}
+        foreach net [list $drain $source] {
+            if {$net ni $sd_nets} {lappend sd_nets $net}
+        }
+    }
+
+    set x0 [expr {($widest - $width) / 2}]
+    set x1 [expr {$x0 + $width}]
+    set gate_base [expr {$y + $tap_width + $ring_margin + $track_width / 2}]
+    set device_base [expr {$gate_base + ([llength $gate_nets] - 1) * $track_pitch \
+                           + $track_width / 2 + $ring_margin}]
+    set sd_base [expr {$device_base + $height + $ring_margin + $track_width / 2}]
+    set top [expr {$sd_base + ([llength $sd_nets] - 1) * $track_pitch \
+                   + $track_width / 2 + $ring_margin + $tap_width}]
+    set ring($index) [list $type $x0 $y $x1 $top]
+
+    set i 0
+    foreach net $gate_nets {
+        set track_y($index,gate,$net) [expr {$gate_base + $i * $track_pitch}]
+        incr i
+    }
+    set i 0
+    foreach net $sd_nets {
+        set track_y($index,sd,$net) [expr {$sd_base + $i * $track_pitch}]
+        incr i
+    }
+
+    # devices and their straps
+    set strips($index) {}
+    set x [expr {$x0 + $tap_width + $ring_margin - $group_gap}]
+    foreach units $placed {
+        incr x $group_gap
+        foreach unit $units {
+            if {$gap == $strip_gap && [info exists last_end]} {
+                lappend strips($index) [expr {($last_end + $x) / 2}]
+            }
+            lassign $unit k drain gate source
+            set s $shape($k)
+            lassign [dict get $s origin] ox oy
+            box values $x $device_base $x $device_base
+            getcell $cell($k)
+            foreach terminal {drain source gate} net [list $drain $source $gate] {
+                lassign [dict get $s $terminal] cx cy
+                set px [expr {$x + $cx - $ox}]
+                set py [expr {$device_base + $cy - $oy}]
+                set side [expr {$terminal eq "gate" ? "gate" : "sd"}]
+                set ty $track_y($index,$side,$net)
+                set half [expr {$strap_width / 2}]
+                paint_box metal1 [expr {$px - $half}] [expr {min($py, $ty)}] \
+                    [expr {$px + $half}] [expr {max($py, $ty)}]
+                via1_at $px $ty
+                lappend track_x($index,$side,$net) $px
+                lappend net_x($net) $px
+            }
+            set last_end [expr {$x + [dict get $s width]}]
+            incr x [expr {[dict get $s width] + $gap}]
+        }
+        incr x -$gap
+    }
+    unset -nocomplain last_end
+
+    # supply tracks reach the ring on both sides
+    set left  [expr {$x0 + $tap_width / 2}]
+    set right [expr {$x1 - $tap_width / 2}]
+    foreach side {gate sd} {
+        set ty $track_y($index,$side,$net_supply)
+        via1_at $left $ty
+        via1_at $right $ty
+        lappend track_x($index,$side,$net_supply) $left $right
+    }
+
+    set y $top
+    incr index
+}
+set cell_top $y
+
+# ----------------------------------------------------------------------------
+# Guard rings and wells
+# ----------------------------------------------------------------------------
+
+proc ring_sides {x0 y0 x1 y1 width} {
+    return [list \
+        [list $x0 $y0 $x1 [expr {$y0 + $width}]] \
+        [list $x0 [expr {$y1 - $width}] $x1 $y1] \
+        [list $x0 $y0 [expr {$x0 + $width}] $y1] \
+        [list [expr {$x1 - $width}] $y0 $x1 $y1]]
+}
+
+foreach index [array names ring] {
+    lassign $ring($index) type x0 y0 x1 y1
+    if {$type eq "n"} {
+        set tap psd
+        set tap_contact psc
+    } else {
+        set tap nsd
+        set tap_contact nsc
+        paint_box nwell [expr {$x0 - $well_margin}] [expr {$y0 - $well_margin}] \
+            [expr {$x1 + $well_margin}] [expr {$y1 + $well_margin}]
+    }
+    foreach side [ring_sides $x0 $y0 $x1 $y1 $tap_width] {
+        paint_box $tap {*}$side
+    }
+
+    # contacts stop short of the corners, metal runs round
+    set inset [expr {($tap_width - $contact) / 2}]
+    set metal_inset [expr {($tap_width - $strap_width) / 2}]
+    set a0 [expr {$x0 + $inset}]
+    set b0 [expr {$y0 + $inset}]
+    set a1 [expr {$x1 - $inset}]
+    set b1 [expr {$y1 - $inset}]
+    foreach side [ring_sides $a0 $b0 $a1 $b1 $contact] {
+        paint_box locali {*}$side
+    }
+    set ends [expr {$tap_width + 2 * $contact}]
+    foreach side [ring_sides $a0 $b0 $a1 $b1 $contact] horizontal {1 1 0 0} {
+        lassign $side p0 q0 p1 q1
+        if {$horizontal} {
+            set side [list [expr {$p0 + $ends}] $q0 [expr {$p1 - $ends}] $q1]
+        } else {
+            set side [list $p0 [expr {$q0 + $ends}] $p1 [expr {$q1 - $ends}]]
+        }
+        paint_box $tap_contact {*}$side
+        paint_box mcon {*}$side
+    }
+    foreach x $strips($index) {
+        set a [expr {$x - $tap_width / 2}]
+        set b [expr {$x + $tap_width / 2}]
+        paint_box $tap $a $y0 $b $y1
+        paint_box locali [expr {$x - $contact / 2}] $b0 [expr {$x + $contact / 2}] $b1
+        paint_box $tap_contact [expr {$x - $contact / 2}] [expr {$y0 + $ends}] \
+            [expr {$x + $contact / 2}] [expr {$y1 - $ends}]
+    }
+    foreach side [ring_sides [expr {$x0 + $metal_inset}] [expr {$y0 + $metal_inset}] \
+                      [expr {$x1 - $metal_inset}] [expr {$y1 - $metal_inset}] \
+                      $strap_width] {
+        paint_box metal1 {*}$side
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Columns on metal3 and tracks on metal2
+# ----------------------------------------------------------------------------
+
+# a net needs a column when it has more than one track or is a port
+foreach key [array names track_y] {
+    lassign [split $key ,] index side net
+    lappend net_tracks($net) [list $index $side]
+}
+
+set slots [expr {($widest - 2 * $column_pitch) / $column_pitch}]
+set taken {}
+foreach net [lsort [array names net_tracks]] {
+    if {[llength $net_tracks($net)] < 2 && $net ni $ports} continue
+    set sum 0
+    foreach x $net_x($net) {incr sum $x}
+    set want [expr {($sum / [llength $net_x($net)] - $column_pitch) / $column_pitch}]
+    for {set step 0} {$step < 2 * $slots} {incr step} {
+        set slot [expr {$want + ($step % 2 ? -1 : 1) * (($step + 1) / 2)}]
+        if {$slot < 0 || $slot >= $slots || $slot in $taken} continue
+        set cx [expr {($slot + 1) * $column_pitch}]
+
+        # keep clear of the straps' vias on this net's tracks
+        set clear 1
+        foreach track $net_tracks($net) {
+            lassign $track index side
+            foreach x $track_x($index,$side,$net) {
+                if {abs($x - $cx) < $column_width} {set clear 0}
+            }
+        }
+        if {$clear} break
+    }
+    lappend taken $slot
+    set column($net) $cx
+}
+
+foreach net [array names net_tracks] {
+    set ys {}
+    foreach track $net_tracks($net) {
+        lassign $track index side
+        set xs $track_x($index,$side,$net)
+        set ty $track_y($index,$side,$net)
+        if {[info exists column($net)]} {
+            lappend xs $column($net)
+            via2_at $column($net) $ty
+            lappend ys $ty
+        }
+        set half [expr {$track_width / 2}]
+        set reach [expr {$column_width / 2}]
+        paint_box metal2 [expr {[tcl::mathfunc::min {*}$xs] - $reach}] [expr {$ty - $half}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + $reach}] [expr {$ty + $half}]
+    }
+    if {[info exists column($net)]} {
+        set half [expr {$column_width / 2}]
+        set low [expr {[tcl::mathfunc::min {*}$ys] - $half}]
+        set high [expr {$net in $ports ? $cell_top : [tcl::mathfunc::max {*}$ys] + $half}]
+        paint_box metal3 [expr {$column($net) - $half}] $low \
+            [expr {$column($net) + $half}] $high
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Ports at the top edge
+# ----------------------------------------------------------------------------
+
+set order 1
+foreach net $ports {
+    set half [expr {$column_width / 2}]
+    box values [expr {$column($net) - $half}] [expr {$cell_top - $column_width}] \
+        [expr {$column($net) + $half}] $cell_top
+    label $net c metal3
+    port make $order
+    incr order
+}
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+select top cell
+puts "gm_cell: [expr {$widest / 200.0}] um x [expr {$cell_top / 200.0}] um"
+save gm_cell
+writeall force
+gds write gm_cell
+quit -noprompt
