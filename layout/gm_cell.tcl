@@ -161,6 +161,8 @@ proc layer_box {layer x1 y1 x2 y2} {
 # Device cells from the kit's generator, one per model and size
 # ----------------------------------------------------------------------------
 
+# Magic would load an old gm_cell.mag and paint over it
+file delete -force build/layout
 file mkdir build/layout
 cd build/layout
 load gm_cell -silent
