@@ -89,18 +89,17 @@ set ports {INAP INAN INBP INBN OUTP OUTN CMO CMC ITUNE IBIAS RANGE VCM VBPC
 # every device's units evenly over the rows, mirrors them about the group's
 # centre and ends in a dummy on each side; a plain group is placed in order.
 set floorplan {
-    1  {{plain {Min Mtgtn Mtoff Mtgkn Mkoff}} {matched {Mt1 Mt2 Mbd Mfn}}
-        {plain {Mka}}}
-    2  {{matched {Mkap Mkan Mkbp Mkbn Mkd Mkdb}}}
-    1  {{matched {Mncp Mncn Mkdc Mkdbc}}}
-    1  {{matched {Md1 Md2 Md3 Md4}} {matched {Mscc Mkcc Msccb}}}
-    1  {{matched {Msc Mscb Mkc}}}
+    1  {{plain {Min Mtgtn Mtoff Mtgkn Mkoff}} {plain {Mka}}}
+    1  {{matched {Msc Mscb Mkc}} {matched {Mscc Mkcc Msccb}}}
     4  {{matched {Mtaa Mtba Mtab Mtbb Mrt}}}
     1  {{matched {Maap Mban Mbap Maan Mabp Mbbn Mbbp Mabn Mri}}}
-    1  {{matched {Mpcp Mpcn Msdc Msdcb}} {matched {Mtrp Mtrn Mla Mlb}}}
-    1  {{matched {Msap Msan Msbp Msbn Msd Msdb}}}
     1  {{matched {Mfd Mkpd Mkp Mkpb Mfp}} {matched {Mkpdc Mkpc Mkpbc}}
         {plain {Mip Mtgtp Mtgkp}}}
+    1  {{matched {Msap Msan Msbp Msbn Msd Msdb}}}
+    1  {{matched {Mpcp Mpcn Msdc Msdcb}} {matched {Mtrp Mtrn Mla Mlb}}}
+    1  {{matched {Md1 Md2 Md3 Md4}} {matched {Mt1 Mt2 Mbd Mfn}}}
+    1  {{matched {Mncp Mncn Mkdc Mkdbc}}}
+    2  {{matched {Mkap Mkan Mkbp Mkbn Mkd Mkdb}}}
 }
 
 # ----------------------------------------------------------------------------
@@ -119,6 +118,7 @@ set via1_pad     64
 set via2_size    56
 set column_width 80
 set column_pitch 160
+set column_length 160
 set tap_width    58
 set contact      34
 set ring_margin  80
@@ -534,21 +534,22 @@ foreach net [array names net_tracks] {
     if {[info exists column($net)]} {
         set half [expr {$column_width / 2}]
         set low [expr {[tcl::mathfunc::min {*}$ys] - $half}]
-        set high [expr {$net in $ports ? $cell_top : [tcl::mathfunc::max {*}$ys] + $half}]
+        set high [expr {max([tcl::mathfunc::max {*}$ys] + $half, $low + $column_length)}]
         paint_box metal3 [expr {$column($net) - $half}] $low \
             [expr {$column($net) + $half}] $high
+        set column_top($net) $high
     }
 }
 
 # ----------------------------------------------------------------------------
-# Ports at the top edge
+# Ports at the upper end of their columns
 # ----------------------------------------------------------------------------
 
 set order 1
 foreach net $ports {
     set half [expr {$column_width / 2}]
-    box values [expr {$column($net) - $half}] [expr {$cell_top - $column_width}] \
-        [expr {$column($net) + $half}] $cell_top
+    box values [expr {$column($net) - $half}] [expr {$column_top($net) - $column_width}] \
+        [expr {$column($net) + $half}] $column_top($net)
     label $net c metal3
     port make $order
     incr order
