@@ -60,3 +60,10 @@ layout:
 	rm -f build/layout/gm_cell.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gm_cell.tcl < /dev/null
 	test -s build/layout/gm_cell.gds
+
+# picture of the layout for the documents
+.PHONY: layout-png
+layout-png: layout
+	klayout -b -r scripts/layout_png.py -rd gds=build/layout/gm_cell.gds \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+	    -rd png=doc/gm_cell_layout.png

@@ -1,0 +1,16 @@
+# ----------------------------------------------------------------------------
+# layout_png.py   generates the gm_cell layout picture in doc
+# ----------------------------------------------------------------------------
+
+# KLayout batch script: klayout -b -r scripts/layout_png.py -rd gds=... -rd lyp=... -rd png=...
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(lyp)
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 280, 820)
