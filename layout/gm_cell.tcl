@@ -23,31 +23,31 @@ set devices {
     Msan   pfet_01v8_lvt   40    2     4   fn     sharea  VDD
     Msbp   pfet_01v8_lvt   40    2     4   fp     shareb  VDD
     Msbn   pfet_01v8_lvt   40    2     4   fn     shareb  VDD
-    Mtrp   pfet_01v8_lvt   10    1     1   fp     CMC     VDD
-    Mtrn   pfet_01v8_lvt   10    1     1   fn     CMC     VDD
+    Mtrp   pfet_01v8_lvt   10    2     1   fp     CMC     VDD
+    Mtrn   pfet_01v8_lvt   10    2     1   fn     CMC     VDD
     Mpcp   pfet_01v8_lvt   24    0.5   4   OUTP   VBPC    fp
     Mpcn   pfet_01v8_lvt   24    0.5   4   OUTN   VBPC    fn
     Mncp   nfet_01v8_lvt   2.5   0.5   8   OUTP   VBNC    kp
     Mncn   nfet_01v8_lvt   2.5   0.5   8   OUTN   VBNC    kn
-    Mkap   nfet_01v8       5     4     4   kp     sinka   VSS
-    Mkan   nfet_01v8       5     4     4   kn     sinka   VSS
-    Mkbp   nfet_01v8       5     4     4   kp     sinkb   VSS
-    Mkbn   nfet_01v8       5     4     4   kn     sinkb   VSS
+    Mkap   nfet_01v8       2.5   8     4   kp     sinka   VSS
+    Mkan   nfet_01v8       2.5   8     4   kn     sinka   VSS
+    Mkbp   nfet_01v8       2.5   8     4   kp     sinkb   VSS
+    Mkbn   nfet_01v8       2.5   8     4   kn     sinkb   VSS
     Md1    nfet_01v8_lvt   1     0.5   2   a      OUTP    t1
     Md2    nfet_01v8_lvt   1     0.5   2   CMO    VCM     t1
     Md3    nfet_01v8_lvt   1     0.5   2   a      OUTN    t2
     Md4    nfet_01v8_lvt   1     0.5   2   CMO    VCM     t2
     Mt1    nfet_01v8       2     2     2   t1     IBIAS   VSS
     Mt2    nfet_01v8       2     2     2   t2     IBIAS   VSS
-    Mla    pfet_01v8_lvt   10    1     1   a      a       VDD
-    Mlb    pfet_01v8_lvt   10    1     1   CMO    CMO     VDD
+    Mla    pfet_01v8_lvt   10    2     1   a      a       VDD
+    Mlb    pfet_01v8_lvt   10    2     1   CMO    CMO     VDD
     Mri    nfet_01v8_lvt   1.5   0.5   1   ITUNE  VCM     rt
     Mrt    nfet_01v8       5     2     4   rt     ITUNE   VSS
-    Msc    nfet_01v8       5     2     7   sc     ITUNE   VSS
+    Msc    nfet_01v8       5     2     6   sc     ITUNE   VSS
     Mscc   nfet_01v8_lvt   1     0.5   2   sharea VCM     sc
     Msdc   pfet_01v8_lvt   24    0.5   1   sharea VBPC    sdm
     Msd    pfet_01v8_lvt   40    2     1   sdm    sharea  VDD
-    Mkc    nfet_01v8       5     2     3   kc     ITUNE   VSS
+    Mkc    nfet_01v8       5     2     2   kc     ITUNE   VSS
     Mkcc   nfet_01v8_lvt   1     0.5   1   kpc    VCM     kc
     Mkpdc  pfet_01v8_lvt   5     0.5   1   kpc    VBPC    kpdm
     Mkpd   pfet_01v8_lvt   8     2     1   kpdm   kpc     VDD
@@ -55,14 +55,14 @@ set devices {
     Mfp    pfet_01v8_lvt   8     2     1   kpm    pf      VDD
     Mkpc   pfet_01v8_lvt   5     0.5   1   sinka  VBPC    kpm
     Mkdc   nfet_01v8_lvt   2.5   0.5   1   sinka  VBNC    kdm
-    Mkd    nfet_01v8       5     4     1   kdm    sinka   VSS
+    Mkd    nfet_01v8       2.5   8     1   kdm    sinka   VSS
     Mbd    nfet_01v8       2     2     1   IBIAS  IBIAS   VSS
     Mfn    nfet_01v8       2     2     1   pf     IBIAS   VSS
     Mfd    pfet_01v8_lvt   8     2     2   pf     pf      VDD
     Mkpb   pfet_01v8_lvt   8     2     1   kpbm   kpc     VDD
     Mkpbc  pfet_01v8_lvt   5     0.5   1   skb    VBPC    kpbm
     Mkdbc  nfet_01v8_lvt   2.5   0.5   1   skb    VBNC    kdbm
-    Mkdb   nfet_01v8       5     4     1   kdbm   skb     VSS
+    Mkdb   nfet_01v8       2.5   8     1   kdbm   skb     VSS
     Mip    pfet_01v8       1     0.15  1   rb     RANGE   VDD
     Min    nfet_01v8       0.5   0.15  1   rb     RANGE   VSS
     Mtgtn  nfet_01v8       1     0.15  1   tailb  RANGE   ITUNE
@@ -72,7 +72,7 @@ set devices {
     Mtgkn  nfet_01v8       1     0.15  1   sinkb  RANGE   skb
     Mtgkp  pfet_01v8       1     0.15  1   sinkb  rb      skb
     Mkoff  nfet_01v8       1     0.15  1   sinkb  rb      VSS
-    Mscb   nfet_01v8       5     2     7   scb    tailb   VSS
+    Mscb   nfet_01v8       5     2     6   scb    tailb   VSS
     Msccb  nfet_01v8_lvt   1     0.5   2   shareb VCM     scb
     Msdcb  pfet_01v8_lvt   24    0.5   1   shareb VBPC    sdmb
     Msdb   pfet_01v8_lvt   40    2     1   sdmb   shareb  VDD
@@ -99,7 +99,7 @@ set floorplan {
     1  {{matched {Mpcp Mpcn Msdc Msdcb}} {matched {Mtrp Mtrn Mla Mlb}}}
     1  {{matched {Md1 Md2 Md3 Md4}} {matched {Mt1 Mt2 Mbd Mfn}}}
     1  {{matched {Mncp Mncn Mkdc Mkdbc}}}
-    2  {{matched {Mkap Mkan Mkbp Mkbn Mkd Mkdb}}}
+    4  {{matched {Mkap Mkan Mkbp Mkbn Mkd Mkdb}}}
 }
 
 # ----------------------------------------------------------------------------
