@@ -106,24 +106,24 @@ set floorplan {
 # Drawing rules, in Magic's internal unit of 5 nm
 # ----------------------------------------------------------------------------
 
-set device_gap   100
-set strip_gap    240
-set tall_device  4000
-set group_gap    300
-set track_width  68
-set track_pitch  120
-set strap_width  46
-set via1_size    52
-set via1_pad     64
-set via2_size    56
-set column_width 80
-set column_pitch 160
+set device_gap    100
+set strip_gap     240
+set tall_device   4000
+set group_gap     300
+set track_width   68
+set track_pitch   120
+set strap_width   46
+set via1_size     52
+set via1_pad      64
+set via2_size     56
+set column_width  80
+set column_pitch  160
 set column_length 160
-set tap_width    58
-set contact      34
-set ring_margin  80
-set well_margin  40
-set row_gap      {n 120 p 80 np 400}
+set tap_width     58
+set contact       34
+set ring_margin   80
+set well_margin   40
+set row_gap       {n 120 p 80 np 400}
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -496,6 +496,7 @@ foreach net [lsort [array names net_tracks]] {
     set sum 0
     foreach x $net_x($net) {incr sum $x}
     set want [expr {($sum / [llength $net_x($net)] - $column_pitch) / $column_pitch}]
+    set clear 0
     for {set step 0} {$step < 2 * $slots} {incr step} {
         set slot [expr {$want + ($step % 2 ? -1 : 1) * (($step + 1) / 2)}]
         if {$slot < 0 || $slot >= $slots || $slot in $taken} continue
@@ -511,6 +512,7 @@ foreach net [lsort [array names net_tracks]] {
         }
         if {$clear} break
     }
+    if {!$clear} {error "no free column for $net"}
     lappend taken $slot
     set column($net) $cx
 }
