@@ -2,7 +2,7 @@
 # layout_png.py   generates the gm_cell layout picture in doc
 # ----------------------------------------------------------------------------
 
-# KLayout batch script: klayout -b -r scripts/layout_png.py -rd gds=... -rd lyp=... -rd png=...
+# run by make layout-png in KLayout batch mode, with gds, lyp and png given by -rd
 import pya
 
 view = pya.LayoutView()
