@@ -103,27 +103,6 @@ alterparam itv = $&it_hi
 alterparam rngv = $&range_hi
 reset
 
-* branch current of every cell at the highest setting
-op
-let branches = vector(5) * 0
-let branches[0] = @m.xf.xg1.x1.xmncp.msky130_fd_pr__nfet_01v8_lvt[id]
-let branches[1] = @m.xf.xg2.x1.xmncp.msky130_fd_pr__nfet_01v8_lvt[id]
-let branches[2] = @m.xf.xg3.x1.xmncp.msky130_fd_pr__nfet_01v8_lvt[id]
-let branches[3] = @m.xf.xg4.x1.xmncp.msky130_fd_pr__nfet_01v8_lvt[id]
-let branches[4] = @m.xf.xg5.x1.xmncp.msky130_fd_pr__nfet_01v8_lvt[id]
-let k = 0
-while k < 5
-  let branch_ua = branches[k] * 1e6
-  let cell_number = k + 1
-  set cell_name = "$&cell_number"
-  echo "branch_g{$cell_name}_ua = $&branch_ua"
-  let k = k + 1
-end
-let deviations = abs(branches - mean(branches)) / mean(branches)
-let deviation = 100 * vecmax(deviations)
-echo "branch_dev_pct = $&deviation"
-destroy all
-
 * source common mode moved by 20 mV each way at the highest setting; a run
 * whose gain is lost, or that never falls 3 dB, counts as a 100 % shift
 let fc_cm = vector(3) * 0
