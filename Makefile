@@ -5,6 +5,7 @@
 CELLS   := gm_cell bias_gen
 NETLIST := build/netlist
 CONFIG  := signoff/derivedladder.toml
+DRAWN   := signoff/gm_cell.toml
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
 .PHONY: all netlists typical check test ladder-check signoff clean
@@ -29,7 +30,7 @@ $(NETLIST)/derivedladder.wl.spice: $(NETLIST)/derivedladder.spice scripts/wirelo
 	tclsh scripts/wireload.tcl $<
 
 # whole filter at typical, one bench after another
-typical: netlists
+typical: netlists layout
 	tclsh scripts/typical.tcl
 
 check: test ladder-check signoff
@@ -40,8 +41,13 @@ test:
 ladder-check:
 	tclsh ladder/check.tcl
 
-signoff: netlists
-	signoff run $(CONFIG)
+# The drawn cell and the filter are signed off apart; both always run, and
+# either failing fails the target.
+signoff: netlists layout
+	status=0; \
+	signoff run $(DRAWN) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@
 
 * one cell with its own bias generator, loaded per side by a lead resistor
 * of length rl and a MIM of width wc, as in the ladder
-.subckt cellrig dd rng vdd wc=34.42 rl=5.54
+.subckt cellrig dd rng vdd wc=34.42 rl=9.48
 Vbias bsup 0 3.3
 Iit   bsup itune {itv}
 Iref  bsup iref  10u
@@ -50,8 +50,8 @@ Esn inn vcm dd 0 -0.5
 Vloop cmc cmo dc 0 ac 0
 XDUT  inp inn inp inn outp outn cmo cmc it1 ib1 rng vcm vbpc vbnc vdd 0 gm_cell
 XDUT2 outn outp vcm vcm outp outn cmo cmc it2 ib2 rng vcm vbpc vbnc vdd 0 gm_cell
-XRp outp cp sky130_fd_pr__res_generic_po W=2 L=2.77
-XRn outn cn sky130_fd_pr__res_generic_po W=2 L=2.77
+XRp outp cp sky130_fd_pr__res_generic_po W=2 L=4.74
+XRn outn cn sky130_fd_pr__res_generic_po W=2 L=4.74
 XCp cp 0 sky130_fd_pr__cap_mim_m3_1 W=44.33 L=44.33 MF=1
 XCn cn 0 sky130_fd_pr__cap_mim_m3_1 W=44.33 L=44.33 MF=1
 XCbp outp 0 sky130_fd_pr__cap_mim_m3_1 W=20.21 L=20.21 MF=1
@@ -63,9 +63,9 @@ Vrng rng 0 {rngv}
 Vd  dd 0 dc 0 ac 1
 
 * light: node 1 share (2.39 pF); heavy: node 3 (5.93 pF); unit: 2 C0 (3.6 pF)
-Xlight dd rng vdd cellrig wc=34.42 rl=5.54
-Xheavy dd rng vdd cellrig wc=54.30 rl=2.14
-Xunit  dd rng vdd cellrig wc=42.28 rl=3.04
+Xlight dd rng vdd cellrig wc=34.42 rl=9.48
+Xheavy dd rng vdd cellrig wc=54.30 rl=3.66
+Xunit  dd rng vdd cellrig wc=42.28 rl=5.2
 Xnode1 dd rng vdd noderig
 
 .control

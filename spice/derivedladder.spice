@@ -24,28 +24,28 @@ XRSp INP vcmi VSS sky130_fd_pr__res_high_po W=0.69 L=200
 XRSn INN vcmi VSS sky130_fd_pr__res_high_po W=0.69 L=200
 XCS vcmi VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 * Grounded pairs are 2 x C0 x coefficient per side with C0 = 1.8 pF, and
-* every lead resistor is 0.28 ns over its capacitor, the folding pole at
-* the highest setting. The output resistor is sized for the MIM part, since
-* the 1 pF ADC load has none.
-* C1 = 1.099: 3.956 pF, 70 ohm
-XR1p v1p c1p sky130_fd_pr__res_generic_po W=2 L=2.77
+* every lead resistor is 0.48 ns over its capacitor, the folding pole of
+* the drawn cell at the highest setting. The output resistor is sized for
+* the MIM part, since the 1 pF ADC load has none.
+* C1 = 1.099: 3.956 pF, 119 ohm
+XR1p v1p c1p sky130_fd_pr__res_generic_po W=2 L=4.74
 XC1p c1p VSS sky130_fd_pr__cap_mim_m3_1 W=44.33 L=44.33 MF=1
-XR1n v1n c1n sky130_fd_pr__res_generic_po W=2 L=2.77
+XR1n v1n c1n sky130_fd_pr__res_generic_po W=2 L=4.74
 XC1n c1n VSS sky130_fd_pr__cap_mim_m3_1 W=44.33 L=44.33 MF=1
-* L2 = 1.219: 4.388 pF, 64 ohm
-XR2p i2p c2p sky130_fd_pr__res_generic_po W=2 L=2.50
+* L2 = 1.219: 4.388 pF, 109 ohm
+XR2p i2p c2p sky130_fd_pr__res_generic_po W=2 L=4.28
 XC2p c2p VSS sky130_fd_pr__cap_mim_m3_1 W=46.69 L=46.69 MF=1
-XR2n i2n c2n sky130_fd_pr__res_generic_po W=2 L=2.50
+XR2n i2n c2n sky130_fd_pr__res_generic_po W=2 L=4.28
 XC2n c2n VSS sky130_fd_pr__cap_mim_m3_1 W=46.69 L=46.69 MF=1
-* C3 = 1.417: 5.101 pF, 55 ohm
-XR3p v3p c3p sky130_fd_pr__res_generic_po W=2 L=2.14
+* C3 = 1.417: 5.101 pF, 93 ohm
+XR3p v3p c3p sky130_fd_pr__res_generic_po W=2 L=3.66
 XC3p c3p VSS sky130_fd_pr__cap_mim_m3_1 W=50.35 L=50.35 MF=1
-XR3n v3n c3n sky130_fd_pr__res_generic_po W=2 L=2.14
+XR3n v3n c3n sky130_fd_pr__res_generic_po W=2 L=3.66
 XC3n c3n VSS sky130_fd_pr__cap_mim_m3_1 W=50.35 L=50.35 MF=1
-* L4 = 1.297: 4.669 pF less the 1 pF ADC load, 97 ohm
-XR4p OUTP c4p sky130_fd_pr__res_generic_po W=2 L=3.79
+* L4 = 1.297: 4.669 pF less the 1 pF ADC load, 165 ohm
+XR4p OUTP c4p sky130_fd_pr__res_generic_po W=2 L=6.48
 XC4p c4p VSS sky130_fd_pr__cap_mim_m3_1 W=42.68 L=42.68 MF=1
-XR4n OUTN c4n sky130_fd_pr__res_generic_po W=2 L=3.79
+XR4n OUTN c4n sky130_fd_pr__res_generic_po W=2 L=6.48
 XC4n c4n VSS sky130_fd_pr__cap_mim_m3_1 W=42.68 L=42.68 MF=1
 * C2 = 0.2304: 0.829 pF floating pair between nodes 1 and 3
 XCBp v1p v3p sky130_fd_pr__cap_mim_m3_1 W=20.21 L=20.21 MF=1
