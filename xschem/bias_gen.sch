@@ -352,8 +352,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-T {triode, L=1 like the cell's PMOS source.
-W sets VDD - VBPC = 0.95 V at tt} 1120 -322 0 0 0.2 0.2 {layer=8}
+T {triode, L=0.75 sets VDD - VBPC = 0.89 V at tt,
+shares the PMOS headroom of the shares and cascodes} 1120 -322 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -160 0 0 {name=MPBP2
 W=2.5
 L=0.5
@@ -598,8 +598,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-T {triode, long enough that VBNC = 1.05 V at tt,
-which keeps the cell's L = 4 sinks saturated at the top} 4620 118 0 0 0.2 0.2 {layer=8}
+T {triode, L=8 sets VBNC = 1.26 V at tt,
+which keeps the cell's 2.5/8 sinks saturated at the top} 4620 118 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MNTIC1
 W=5
 L=0.5

@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 420 170 0 1 {name=l9 sig_type=std_logic lab=sc}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l10 sig_type=std_logic lab=ITUNE}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {share copy, 7 units (tail half and 0.75 tail of tuned sink)} 300 245 0 0 0.2 0.2 {layer=8}
+T {share copy, 6 units (tail half and 0.5 tail of tuned sink)} 300 245 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=Mscc
 W=1
 L=0.5
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 820 170 0 1 {name=l25 sig_type=std_logic lab=kc}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l26 sig_type=std_logic lab=ITUNE}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {tuned sink copy, 3 units, 0.75 of the replica} 700 245 0 0 0.2 0.2 {layer=8}
+T {tuned sink copy, 2 units, 0.5 of the replica} 700 245 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=Mkcc
 W=1
 L=0.5

@@ -337,7 +337,7 @@ C {devices/lab_pin.sym} 1620 -630 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1580 -600 0 0 {name=l66 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 1620 -570 0 1 {name=l67 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 1620 -600 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {CMFB trim, 1:1 with the DDA load, 0 to 20 uA} 1500 -555 0 0 0.2 0.2 {layer=8}
+T {CMFB trim, 1:1 with the DDA load, L=2 for low gm at its rest current} 1500 -555 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -600 0 0 {name=Mtrn
 W=10
 L=2
@@ -355,7 +355,7 @@ C {devices/lab_pin.sym} 2020 -630 0 1 {name=l69 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1980 -600 0 0 {name=l70 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 2020 -570 0 1 {name=l71 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 2020 -600 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {CMFB trim, 1:1 with the DDA load, 0 to 20 uA} 1900 -555 0 0 0.2 0.2 {layer=8}
+T {CMFB trim, 1:1 with the DDA load, L=2 for low gm at its rest current} 1900 -555 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 -600 0 0 {name=Mpcp
 W=24
 L=0.5
@@ -446,7 +446,7 @@ C {devices/lab_pin.sym} 3420 -30 0 1 {name=l89 sig_type=std_logic lab=kp}
 C {devices/lab_pin.sym} 3380 0 0 0 {name=l90 sig_type=std_logic lab=SINKA}
 C {devices/lab_pin.sym} 3420 30 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3420 0 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {sink, long L for low gm and flicker, 4x the sink diode} 3300 45 0 0 0.2 0.2 {layer=8}
+T {sink, 2.5/8 for gm/Id near 6 at the lowest setting (noise), 4x the sink diode} 3300 45 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 0 0 0 {name=Mkan
 W=2.5
 L=8
@@ -464,7 +464,7 @@ C {devices/lab_pin.sym} 3820 -30 0 1 {name=l93 sig_type=std_logic lab=kn}
 C {devices/lab_pin.sym} 3780 0 0 0 {name=l94 sig_type=std_logic lab=SINKA}
 C {devices/lab_pin.sym} 3820 30 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3820 0 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {sink, long L for low gm and flicker, 4x the sink diode} 3700 45 0 0 0.2 0.2 {layer=8}
+T {sink, 2.5/8 for gm/Id near 6 at the lowest setting (noise), 4x the sink diode} 3700 45 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 200 0 0 {name=Mkbp
 W=2.5
 L=8
