@@ -232,3 +232,602 @@ sign-off one (not kept in the repository). Every row of both benches was met.
 
 Fast and hot at low supply is the ff_hot corner of the sign-off itself. The
 bias generator's own check deck was not run at the crossings.
+
+14. Every bench at four crossings, and bad inputs
+=================================================
+
+Every bench of the configuration was run once outside CI at four crossings
+of the specification's ranges that the corner list does not hold. Each run
+is ``signoff sim CONFIG BENCH --corner C --samples 0`` on the schematic view
+with estimated wire loads, where CONFIG is a temporary configuration that
+includes signoff/derivedladder.toml and adds the crossings as corners. The
+configuration and its runs are not kept in the repository. The crossings are
+listed below.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - A
+     - ss
+     - 1.98 V
+     - -20 C
+     - high
+   * - B
+     - ss
+     - 1.62 V
+     - 85 C
+     - low
+   * - C
+     - ff
+     - 1.98 V
+     - -20 C
+     - high
+   * - D
+     - ff
+     - 1.62 V
+     - -20 C
+     - low
+
+Every row of the noise, im3, supply, func, startup, latch, ac and cell
+benches was met at every crossing. The one figure beyond a bar is the
+stretch goal for noise at the lowest setting at B (195 uV rms against
+180 uV rms), which gates nothing. The rows that the specification holds at tt
+alone (idd_hi_max, function_reject_tt and function_pass_tt) were judged at
+the crossings as well and are given for information. The figures are listed
+below against their rows.
+
+.. list-table:: Rows at the crossings
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - A
+     - B
+     - C
+     - D
+   * - fc_lo_min
+     - at most 4.0 MHz
+     - 2.52
+     - 2.64
+     - 2.58
+     - 3.23
+   * - fc_lo_max
+     - at least 7.5 MHz
+     - 11.58
+     - 12.03
+     - 12.15
+     - 15.33
+   * - fc_hi_min
+     - at most 7.0 MHz
+     - 5.04
+     - 5.30
+     - 5.16
+     - 6.48
+   * - fc_hi_max
+     - at least 14 MHz
+     - 22.50
+     - 23.72
+     - 23.56
+     - 30.04
+   * - tune_span_lo, tune_span_hi
+     - at most 12
+     - 9.09
+     - 9.09
+     - 9.09
+     - 9.09
+   * - ripple_lo_min
+     - at most 2.0 dB
+     - 0.71
+     - 0.96
+     - 0.68
+     - 0.90
+   * - ripple_lo_max
+     - at most 2.0 dB
+     - 0.64
+     - 1.35
+     - 0.62
+     - 1.15
+   * - ripple_hi_min
+     - at most 2.0 dB
+     - 0.88
+     - 1.37
+     - 0.83
+     - 1.22
+   * - ripple_hi_max
+     - at most 2.0 dB
+     - 0.72
+     - 1.44
+     - 0.72
+     - 1.09
+   * - atten_lo_min
+     - at least 30 dB
+     - 37.25
+     - 37.84
+     - 37.23
+     - 37.80
+   * - atten_lo_max
+     - at least 30 dB
+     - 37.22
+     - 37.52
+     - 37.20
+     - 37.57
+   * - atten_hi_min
+     - at least 30 dB
+     - 37.01
+     - 37.45
+     - 37.00
+     - 37.44
+   * - atten_hi_max
+     - at least 30 dB
+     - 36.67
+     - 37.12
+     - 36.69
+     - 37.23
+   * - fc_cm_shift
+     - at most 5 %
+     - 0.003
+     - 0.10
+     - 0.009
+     - 0.035
+   * - cm50_shift_lo_min
+     - at most 3 %
+     - 0.20
+     - 0.17
+     - 0.53
+     - 0.13
+   * - cm50_shift_hi_max
+     - at most 3 %
+     - 0.010
+     - 0.31
+     - 0.025
+     - 0.10
+   * - cm50_ripple_lo_min
+     - at most 2 dB
+     - 0.72
+     - 0.98
+     - 0.68
+     - 0.91
+   * - cm50_ripple_hi_max
+     - at most 2 dB
+     - 0.72
+     - 1.45
+     - 0.72
+     - 1.09
+   * - noise_lo_min (stretch 180)
+     - at most 250 uV rms
+     - 142.4
+     - 195.4 (stretch missed)
+     - 137.2
+     - 155.0
+   * - noise_hi_max (stretch 180)
+     - at most 250 uV rms
+     - 116.6
+     - 163.5
+     - 113.4
+     - 128.0
+   * - im3_hi_max (stretch -42)
+     - at most -36 dBc
+     - -53.1
+     - -55.0
+     - -51.9
+     - -49.1
+   * - cm_pm_lo_min
+     - at least 55 deg
+     - 87.1
+     - 86.0
+     - 86.9
+     - 85.8
+   * - cm_pm_hi_max
+     - at least 55 deg
+     - 89.3
+     - 88.7
+     - 89.0
+     - 88.5
+   * - gain_lo_min
+     - at least 40 dB
+     - 49.0
+     - 45.7
+     - 48.7
+     - 46.8
+   * - gain_hi_max
+     - at least 40 dB
+     - 48.7
+     - 45.9
+     - 48.3
+     - 46.4
+   * - sat_margin_hi_max
+     - at least 50 mV
+     - 156.3
+     - 98.1
+     - 75.4
+     - 160.3
+   * - integ_excess_hi_max
+     - at most 1.4 deg
+     - -0.70
+     - 1.06
+     - -0.71
+     - 0.57
+   * - idd_hi_max (tt only)
+     - at most 3.0 mA
+     - 2.14
+     - 2.14
+     - 2.15
+     - 2.14
+   * - function_reject, function_reject_tt
+     - at least 30 dB
+     - 53.6
+     - 53.5
+     - 53.1
+     - 50.0
+   * - function_pass, function_pass_tt
+     - at least -6 dB
+     - -0.35
+     - -0.39
+     - -0.34
+     - -0.30
+   * - range_cm_step
+     - at most 50 mV
+     - 31.7
+     - 35.9
+     - 28.9
+     - 31.0
+   * - startup
+     - at most 20 us
+     - 2.51
+     - 2.00
+     - 2.70
+     - 2.00
+   * - latch_release
+     - at most 20 us
+     - 1.52
+     - 1.82
+     - 1.26
+     - 1.02
+
+Three printed figures that have no row stand out. They are listed below.
+
+.. list-table:: Figures without a row at the crossings
+   :header-rows: 1
+
+   * - Figure
+     - A
+     - B
+     - C
+     - D
+   * - ac.cm100_shift_hi_max_pct
+     - 0.033 %
+     - 100 % (filter lost)
+     - 0.054 %
+     - 0.28 %
+   * - ac.cm100_ripple_hi_max_db
+     - 0.72 dB
+     - 46.4 dB
+     - 0.72 dB
+     - 1.09 dB
+   * - cell.sat_margin_lo_min_mv
+     - 25.5 mV
+     - 48.8 mV
+     - -46.1 mV
+     - 133.9 mV
+
+At B, with the source common mode 100 mV below VCM at the highest setting,
+the ac bench found a DC gain of -98 dB. A fresh operating point at that
+setting, from a copy of the generated deck with the same .nodeset run with
+``ngspice -b``, landed on the same state. I2 and the outputs rest at 0.38 V and V3 at 1.55 V, and cell
+4 carries 0.3 uA of tail current against 43 to 55 uA in the other cells. This
+is a latched state of the kind described in note 11, a pair cut off while its
+shares stay on. Whether a working state also exists there was not searched.
+An operating point from a copy of the cell bench's deck shows that at C the
+replica input device of gm_ctrl (Mri) runs in triode at the lowest setting
+(Vds 34 mV, Vdsat 81 mV). Its gate sits at VCM (1.19 V at 1.98 V) while its
+drain (the ITUNE node) sits at only 0.58 V. The replica tail keeps 0.53 V
+across it, so the copied tail current holds and every cut-off row is met.
+
+The bias generator's deck was run with ``ngspice -b`` on copies of
+benches/bias_gen_op.sp, one for each crossing. The .lib line was replaced by
+the kit's include files for the process, resistor and capacitor corner,
+because the sections of the combined library keep nominal resistors and
+capacitors. The unchanged deck was run at tt for reference. The deck has no
+rows, and its figures are listed below as in section 2.4 of the bias_gen
+datasheet.
+
+.. list-table:: bias_gen_op.sp at the crossings
+   :header-rows: 1
+
+   * - Corner
+     - ITUNEk error at 2 uA
+     - ITUNEk error at 20 and 60 uA
+     - IBIASk error
+     - VCM
+     - VDD - VBPC
+     - VBNC
+     - Supply at 60 uA
+     - Least margin
+   * - tt
+     - 3.40 %
+     - 0.53 %
+     - 0.39 %
+     - 1.080 V
+     - 0.887 V
+     - 1.257 V
+     - 39.8 uA
+     - 103 mV
+   * - A
+     - 1.71 %
+     - 0.28 %
+     - 0.39 %
+     - 1.188 V
+     - 1.022 V
+     - 1.250 V
+     - 39.8 uA
+     - 110 mV
+   * - B
+     - 4.78 %
+     - 1.15 %
+     - 0.27 %
+     - 0.972 V
+     - 0.916 V
+     - 1.351 V
+     - 40.0 uA
+     - 117 mV
+   * - C
+     - 1.92 %
+     - 0.35 %
+     - 0.55 %
+     - 1.188 V
+     - 0.849 V
+     - 1.171 V
+     - 39.5 uA
+     - 88 mV
+   * - D
+     - 1.76 %
+     - 0.25 %
+     - 0.30 %
+     - 0.972 V
+     - 0.849 V
+     - 1.170 V
+     - 40.4 uA
+     - 84 mV
+
+The copy error is largest at 2 uA, which lies below the filter's lowest
+setting of 5.5 uA, and at B it reaches 1.15 % at 20 uA. The tt row differs
+from the datasheet's table (0.48 %), which was run with the earlier MNBN1
+and has not been rerun. The least room under the cell cascodes is 0.157 V
+for the PMOS source at 80 uA and 0.442 V for the NMOS sink at 80 uA, both
+at D.
+
+Bad inputs were run on the whole filter at tt, ss_cold and ff_hot. Each is a
+transient of 6 us from a settled start (the operating point with the
+benches' .nodeset) in a small deck written after benches/supply.sp and
+benches/func.sp, with a 1 MHz tone of 50 mV peak through the 2 kohm source
+and the 1 pF loads. The gain is taken over the last four periods, and the
+supply current, the output common mode, the CMFB trim current and the least
+Vds - Vdsat of every cell's tails, pairs, shares, cascodes and sinks are
+printed. Where ITUNE is not the input under test, it is 50 uA with RANGE
+high, the highest setting. The decks were run with ``signoff sim`` on a
+temporary configuration that adds them as benches, on the schematic view
+with estimated wire loads, and are not kept. VCM is 1.080 V at tt and
+0.972 V at ss_cold and ff_hot. The results are listed below.
+
+.. list-table:: Bad inputs from a settled start
+   :header-rows: 1
+
+   * - Input
+     - Corner
+     - Supply
+     - Output CM - VCM
+     - 1 MHz gain
+     - State
+   * - none (highest setting)
+     - tt
+     - 2.14 mA
+     - +7.9 mV
+     - -0.19 dB
+     - least margin 131 mV
+   * - none (highest setting)
+     - ss_cold
+     - 2.12 mA
+     - +0.7 mV
+     - -0.18 dB
+     - least margin 111 mV
+   * - none (highest setting)
+     - ff_hot
+     - 2.15 mA
+     - +14.8 mV
+     - -0.24 dB
+     - least margin 125 mV
+   * - ITUNE 0, low range
+     - tt
+     - 0.287 mA
+     - +1.9 mV
+     - -147 dB
+     - no signal path, outputs held by the CMFB (sink floor 10 uA, trim
+       9.4 uA)
+   * - ITUNE 0, low range
+     - ss_cold
+     - 0.277 mA
+     - +1.8 mV
+     - -149 dB
+     - as at tt
+   * - ITUNE 0, low range
+     - ff_hot
+     - 0.289 mA
+     - +2.3 mV
+     - -99 dB
+     - as at tt
+   * - ITUNE 0, high range
+     - tt
+     - 0.287 mA
+     - +1.9 mV
+     - -146 dB
+     - as in the low range
+   * - ITUNE 0, high range
+     - ss_cold
+     - 0.277 mA
+     - +1.8 mV
+     - -149 dB
+     - as in the low range
+   * - ITUNE 0, high range
+     - ff_hot
+     - 0.290 mA
+     - +2.2 mV
+     - -88 dB
+     - as in the low range
+   * - ITUNE 100 uA, low range
+     - tt
+     - 2.29 mA
+     - +100 mV
+     - -0.39 dB
+     - sinks 18 mV from triode, trim 2.7 to 3.1 uA
+   * - ITUNE 100 uA, low range
+     - ss_cold
+     - 2.21 mA
+     - -109 mV
+     - -10.9 dB
+     - a PMOS cascode of cell 4 149 mV into triode, one trim at 0 uA,
+       H2 -37 dBc
+   * - ITUNE 100 uA, low range
+     - ff_hot
+     - 2.28 mA
+     - +145 mV
+     - -1.26 dB
+     - a PMOS cascode of cell 2 17 mV into triode, trim 1.3 to 1.9 uA
+   * - ITUNE 100 uA, high range
+     - tt
+     - 3.98 mA
+     - +80 mV
+     - -0.49 dB
+     - sinks of cell 3 21 mV into triode, trim 3.4 to 4.2 uA
+   * - ITUNE 100 uA, high range
+     - ss_cold
+     - 3.45 mA
+     - -617 mV
+     - -60.7 dB
+     - latched, I2 and the outputs at 0.35 V, V3 at 1.55 V
+   * - ITUNE 100 uA, high range
+     - ff_hot
+     - 3.96 mA
+     - +111 mV
+     - -1.19 dB
+     - sinks of cell 3 42 mV into triode, trim 2.2 to 3.2 uA
+   * - IREF open
+     - tt
+     - 0.010 mA
+     - -52 mV
+     - -129 dB
+     - bias currents stopped, outputs floating, ITUNE pin at 15 V
+   * - IREF open
+     - ss_cold
+     - 0.008 mA
+     - -52 mV
+     - -155 dB
+     - as at tt, ITUNE pin at 24 V
+   * - IREF open
+     - ff_hot
+     - 0.088 mA
+     - +184 mV
+     - -137 dB
+     - as at tt, ITUNE pin at 4.8 V
+   * - RANGE at 0.9 V
+     - tt
+     - 1.31 mA
+     - +12.6 mV
+     - -0.18 dB
+     - unit B part on (branch 33 uA against 60 uA), least margin 168 mV
+   * - RANGE at 0.9 V
+     - ss_cold
+     - 2.12 mA
+     - +0.5 mV
+     - -0.18 dB
+     - acts as the high range (branch 59 uA)
+   * - RANGE at 0.9 V
+     - ff_hot
+     - 1.74 mA
+     - -128 mV
+     - -83 dB
+     - latched, V1 at 0.39 V, I2 at 1.52 V, V3 at 0.36 V, trims at 0 and
+       18.3 uA
+
+With ITUNE at zero the filter passes no signal, and nothing saturates or
+floats. The sink floor from IBIAS keeps the CMFB alive, so the outputs stay
+within 3 mV of VCM at 0.28 to 0.29 mA. With ITUNE at 100 uA the tone passes
+at tt and ff_hot in both ranges, with the output common mode 80 to 145 mV
+above VCM and the sinks or PMOS cascodes at the edge of triode. At ss_cold
+twice the top current leaves no room at 1.62 V. The tails and folding shares
+carry twice their top current, and in the low range a PMOS cascode of cell 4
+sits 149 mV into triode, one trim is at zero and the gain falls to -10.9 dB.
+In the high range the ladder rests in a latched state. With IREF open every bias current stops (VBPC rises to
+VDD and VBNC falls to 0.24 to 0.38 V), so the outputs float at a level set by
+leakage. The ITUNE copies then have no path to ground, and the bench's ideal
+ITUNE source drives its pin far above VDD. A real source would rise to its
+own compliance. With RANGE at 0.9 V unit B runs part on at tt (branch 33 uA)
+and fully on at ss_cold, and the tone passes at both with a cut-off that was
+not measured. At ff_hot the trims run to both ends and the ladder latches.
+
+The power-up ramp of benches/startup.sp was run with ITUNE at zero, and two
+further cases were run to see whether the latched states above are also
+reached from 0 V. Each is a copy of the deck with only its sources changed,
+run with ``signoff sim`` and the project's meas/startup.tcl over 24 us. The
+end values are taken over the last microsecond, as listed below.
+
+.. list-table:: Power-up with bad inputs
+   :header-rows: 1
+
+   * - Input
+     - Corner
+     - Output CM settles at
+     - End output CM
+     - 1 MHz gain at the end
+   * - ITUNE 0, low range
+     - tt
+     - 2.3 us
+     - 1.082 V
+     - -104 dB
+   * - ITUNE 0, low range
+     - ss_cold
+     - 2.5 us
+     - 0.974 V
+     - -117 dB
+   * - ITUNE 0, low range
+     - ff_hot
+     - 1.8 us
+     - 0.974 V
+     - -108 dB
+   * - ITUNE 100 uA, high range
+     - tt
+     - 1.9 us
+     - 1.160 V
+     - -0.49 dB
+   * - ITUNE 100 uA, high range
+     - ss_cold
+     - 1.8 us
+     - 1.037 V
+     - -78.6 dB
+   * - ITUNE 100 uA, high range
+     - ff_hot
+     - 1.4 us
+     - 1.083 V
+     - -1.19 dB
+   * - RANGE at 0.9 V, highest setting
+     - ff_hot
+     - 14.1 us
+     - 0.782 V
+     - -106 dB
+
+With ITUNE at zero the outputs settle at VCM and carry no tone. The settle_us
+of meas/startup.tcl (19 to 22 us) then follows a residue below 1 uV and
+means nothing.
+At ss_cold with ITUNE at 100 uA in the high range, and at ff_hot with RANGE
+at 0.9 V, power-up also ends with the filter lost. Those two cases are
+therefore not only an artefact of the operating-point search.
+
+The following runs were not made. The mismatch rows (samples = 20) were not
+run at the crossings, and the model_fc rows have no bench yet. No run used an
+extracted view. The bad inputs were not run at the crossings or at ss_hot and
+ff_cold, the cut-off was not measured for any bad input, and IREF open was
+not run from power-up.
