@@ -31,9 +31,36 @@ XCp cp 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
 XCn cn 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
 .ends
 
-* node 1 as in the ladder: the input cell and the termination cell on C1
-* and the bridging pair, their CMFB outputs and trim gates tied, so one
-* loop holds the node
+* one cell on the unit load with a and b driven in phase in the subtracting
+* sense, INAP with INBN and INAN with INBP, as the ladder drives them
+.subckt phaserig dd rng vdd wc=42.28 rl=2.47
+Vbias bsup 0 3.3
+Iit   bsup itune {itv}
+Iref  bsup iref  10u
+XB iref itune vcm vbpc vbnc it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 bias_gen
+XMl2 it2 it2 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
+XMl3 it3 it3 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
+XMl4 it4 it4 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
+XMl5 it5 it5 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
+XMm2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+XMm3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+XMm4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+XMm5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+Esp inp vcm dd 0 0.5
+Esn inn vcm dd 0 -0.5
+Vloop cmc cmo dc 0 ac 0
+XDUT inp inn inn inp outp outn cmo cmc it1 ib1 rng vcm vbpc vbnc vdd 0 gm_cell
+XRp outp cp sky130_fd_pr__res_generic_po W=2 L={rl}
+XRn outn cn sky130_fd_pr__res_generic_po W=2 L={rl}
+XCp cp 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
+XCn cn 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
+.ends
+
+* node 1 as in the ladder on C1 and the bridging pair: XDUT on (IN, -V1)
+* with b its own output crossed, XDUT2 on (IN, -I2) with I2 held at the
+* common mode. Their CMFB outputs and trim gates are tied, so one loop
+* holds the node. The source common mode is vcm, so the references sit at
+* the input common mode as in the ladder.
 .subckt noderig dd rng vdd
 Vbias bsup 0 3.3
 Iit   bsup itune {itv}
@@ -48,8 +75,8 @@ XMm5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 Esp inp vcm dd 0 0.5
 Esn inn vcm dd 0 -0.5
 Vloop cmc cmo dc 0 ac 0
-XDUT  inp inn inp inn outp outn cmo cmc it1 ib1 rng vcm vbpc vbnc vdd 0 gm_cell
-XDUT2 outn outp vcm vcm outp outn cmo cmc it2 ib2 rng vcm vbpc vbnc vdd 0 gm_cell
+XDUT  inp inn outn outp outp outn cmo cmc it1 ib1 rng vcm vbpc vbnc vdd 0 gm_cell
+XDUT2 inp inn vcm  vcm  outp outn cmo cmc it2 ib2 rng vcm vbpc vbnc vdd 0 gm_cell
 XRp outp cp sky130_fd_pr__res_generic_po W=2 L=2.25
 XRn outn cn sky130_fd_pr__res_generic_po W=2 L=2.25
 XCp cp 0 sky130_fd_pr__cap_mim_m3_1 W=44.33 L=44.33 MF=1
@@ -67,6 +94,7 @@ Xlight dd rng vdd cellrig wc=34.42 rl=4.5
 Xheavy dd rng vdd cellrig wc=54.30 rl=1.74
 Xunit  dd rng vdd cellrig wc=42.28 rl=2.47
 Xnode1 dd rng vdd noderig
+Xphase dd rng vdd phaserig wc=42.28 rl=2.47
 
 .control
 set num_threads=1
@@ -134,6 +162,11 @@ foreach name $settings
   if k = 1
     wrdata cell_integ.dat gain_db phase_deg
   end
+
+  * in-phase drive against input a alone, both on the unit load
+  let single = mag(v(xunit.outp) - v(xunit.outn))
+  let inphase = mag(v(xphase.outp) - v(xphase.outn))
+  wrdata cell_inphase_{$name}.dat single inphase
   destroy all
   let k = k + 1
 end

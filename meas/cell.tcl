@@ -49,6 +49,32 @@ proc integrator_cutoff {table path} {
     return [expr {$::cutoff_ratio * $unity}]
 }
 
+# Least ratio of the single-input output to the in-phase output, in dB.
+# A matched cell cancels the in-phase drive down to the solver's rounding,
+# 160 dB and more below the single-input output, so the ratio is capped at
+# 120 dB rather than read from that residue. Device mismatch, which sets
+# it in silicon, is not simulated.
+set inphase_floor_db 120.0
+
+proc inphase_reject {path} {
+    set table [measure::read_table $path {frequency single inphase} 2]
+    measure::check_frequencies [measure::column $table frequency] $path
+    set least $::inphase_floor_db
+    foreach frequency [measure::column $table frequency] \
+            single [measure::column $table single] \
+            inphase [measure::column $table inphase] {
+        if {$single <= 0 || $inphase < 0} {
+            measure::fail [format "%s: magnitudes %.6g and %.6g at %.6g Hz,\
+                                   expected a positive single-input output" \
+                               $path $single $inphase $frequency]
+        }
+        if {$inphase > 0} {
+            set least [expr {min($least, 20.0 * log10($single / $inphase))}]
+        }
+    }
+    return $least
+}
+
 proc dc_gain {path} {
     set table [measure::read_table $path {frequency gain_db} 2]
     measure::check_frequencies [measure::column $table frequency] $path
@@ -100,6 +126,12 @@ measure::main {
     set phases [measure::unwrap_degrees [measure::column $table phase_deg]]
     set integ_phase [measure::interp_log $frequencies $phases $cutoff "$path at DL_FC"]
 
+    # in-phase drive of a and b
+    foreach setting $settings {
+        set reject($setting) [inphase_reject \
+            [file join $folder cell_inphase_${setting}.dat]]
+    }
+
     # figures
     foreach setting $settings {
         set worst [lmap load $margin_loads {set margin($setting,$load)}]
@@ -120,4 +152,15 @@ measure::main {
         }
     }
     measure::figure integ_excess_deg [expr {-90.0 - $integ_phase}]
+    measure::figure inphase_reject_db \
+        [tcl::mathfunc::min {*}[lmap setting $settings {set reject($setting)}]]
+    foreach setting $settings {
+        measure::figure inphase_reject_${setting}_db $reject($setting)
+    }
+    foreach setting $settings {
+        if {$reject($setting) >= $inphase_floor_db} {
+            measure::note [format "%s: in-phase rejection reaches the %.0f dB cap" \
+                               $setting $inphase_floor_db]
+        }
+    }
 }

@@ -27,6 +27,13 @@ set gains {
 set integ_poles {2e3 400e6}
 set integ_fc    14e6
 
+# In-phase rejection in dB: least value and the frequency where it falls,
+# a point of the sweep
+set rejects {
+    lo_min {55.0 1e6}
+    hi_max {48.0 1e7}
+}
+
 proc loop_phase {frequency poles} {
     set phase 0.0
     foreach pole $poles {
@@ -74,8 +81,42 @@ proc write_gain {path gain_db} {
     helpers::write_columns $path {frequency gain_db} [list $frequencies $values]
 }
 
+# The rejection rises 20 dB a decade on either side of its least value.
+# The single-input output is a lossy integrator of 100 at DC.  A reject of
+# "" writes a cell whose in-phase output is zero.
+proc write_inphase {path reject frequency} {
+    set frequencies [helpers::log_sweep 1e4 1e9 100]
+    set singles {}
+    set inphases {}
+    foreach point $frequencies {
+        set single [expr {100.0 / hypot(1.0, $point / 1e5)}]
+        lappend singles $single
+        if {$reject eq ""} {
+            lappend inphases 0.0
+        } else {
+            set ratio_db [expr {$reject + 20.0 * abs(log10($point / $frequency))}]
+            lappend inphases [expr {$single * 10.0 ** (-$ratio_db / 20.0)}]
+        }
+    }
+    helpers::write_columns $path {frequency single inphase} \
+        [list $frequencies $singles $inphases]
+}
+
+# Replaces one field (0 is the first) of one line of a file (1 is the header)
+proc replace_field {path number index text} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set fields [regexp -all -inline {\S+} [lindex $lines $number-1]]
+    lset fields $index $text
+    helpers::replace_line $path $number " [join $fields { }]"
+}
+
 proc write_cell {folder {styles {}}} {
-    global loops gains integ_poles
+    global loops gains integ_poles rejects
+    dict for {setting reject} $rejects {
+        write_inphase [file join $folder cell_inphase_${setting}.dat] {*}$reject
+    }
     dict for {key loop} $loops {
         lassign [split $key ,] setting load
         set style wrap
@@ -147,6 +188,13 @@ proc expected_figures {{styles {}}} {
     }
     lappend expected [list integ_excess_deg \
         [expr {-90.0 - [loop_phase $integ_fc $integ_poles]}] 0.01]
+    global rejects
+    set least [tcl::mathfunc::min {*}[lmap {setting reject} $rejects {lindex $reject 0}]]
+    lappend expected [list inphase_reject_db $least 0.01]
+    foreach setting {lo_min hi_max} {
+        lappend expected [list inphase_reject_${setting}_db \
+            [lindex [dict get $rejects $setting] 0] 0.01]
+    }
     return $expected
 }
 
@@ -281,6 +329,92 @@ test cell-2.7 {a missing gain or integrator file fails} -body {
     file delete [file join $folder cell_integ.dat]
     list $first [helpers::failure [helpers::run cell.tcl $folder {DL_FC 14e6}] \
                      "*missing data file*cell_integ.dat*"]
+} -result {failed failed}
+
+
+# ============================================================================
+# In-phase rejection
+# ============================================================================
+
+test cell-3.1 {in-phase rejection worse at hi_max, read at its least point} -body {
+    set folder [write_cell [helpers::folder cell_inphase_hi]]
+    set figures [helpers::figures [helpers::run cell.tcl $folder {DL_FC 14e6}]]
+    lmap name {inphase_reject_db inphase_reject_lo_min_db inphase_reject_hi_max_db} {
+        format %.2f [dict get $figures $name]
+    }
+} -result {48.00 55.00 48.00}
+
+test cell-3.2 {in-phase rejection worse at lo_min} -setup {
+    set saved $rejects
+    set rejects {lo_min {41.5 1e8} hi_max {63.0 1e5}}
+} -body {
+    set folder [write_cell [helpers::folder cell_inphase_lo]]
+    set figures [helpers::figures [helpers::run cell.tcl $folder {DL_FC 14e6}]]
+    lmap name {inphase_reject_db inphase_reject_lo_min_db inphase_reject_hi_max_db} {
+        format %.2f [dict get $figures $name]
+    }
+} -cleanup {
+    set rejects $saved
+} -result {41.50 41.50 63.00}
+
+test cell-3.3 {a cell that subtracts b doubles the in-phase output, -6.02 dB} -body {
+    set folder [write_cell [helpers::folder cell_inphase_sign]]
+    set path [file join $folder cell_inphase_hi_max.dat]
+    set frequencies [helpers::log_sweep 1e4 1e9 100]
+    set singles [lmap point $frequencies {expr {100.0 / hypot(1.0, $point / 1e5)}}]
+    set doubled [lmap single $singles {expr {2.0 * $single}}]
+    helpers::write_columns $path {frequency single inphase} \
+        [list $frequencies $singles $doubled]
+    set figures [helpers::figures [helpers::run cell.tcl $folder {DL_FC 14e6}]]
+    list [format %.2f [dict get $figures inphase_reject_db]] \
+         [format %.2f [dict get $figures inphase_reject_hi_max_db]]
+} -result {-6.02 -6.02}
+
+test cell-3.4 {a cancelled in-phase output is held at the 120 dB cap} -setup {
+    set saved $rejects
+    set rejects {lo_min {"" 1e6} hi_max {190.0 1e6}}
+} -body {
+    set folder [write_cell [helpers::folder cell_inphase_floor]]
+    set result [helpers::run cell.tcl $folder {DL_FC 14e6}]
+    set figures [helpers::figures $result]
+    list [dict get $figures inphase_reject_lo_min_db] \
+         [dict get $figures inphase_reject_hi_max_db] \
+         [llength [helpers::notes $result "*reaches the 120 dB cap*"]]
+} -cleanup {
+    set rejects $saved
+} -result {120 120 2}
+
+test cell-3.5 {a missing in-phase file fails} -body {
+    set folder [write_cell [helpers::folder cell_inphase_missing]]
+    file delete [file join $folder cell_inphase_lo_min.dat]
+    helpers::failure [helpers::run cell.tcl $folder {DL_FC 14e6}] \
+        "*missing data file*cell_inphase_lo_min.dat*"
+} -result failed
+
+test cell-3.6 {a garbled in-phase file fails} -body {
+    set folder [write_cell [helpers::folder cell_inphase_text]]
+    set path [file join $folder cell_inphase_hi_max.dat]
+    replace_field $path 40 2 nan
+    set text [helpers::failure [helpers::run cell.tcl $folder {DL_FC 14e6}] \
+                  "*line 40*not a number*"]
+    set folder [write_cell [helpers::folder cell_inphase_column]]
+    helpers::replace_line [file join $folder cell_inphase_lo_min.dat] 1 \
+        " frequency       single          inphase_db"
+    set column [helpers::failure [helpers::run cell.tcl $folder {DL_FC 14e6}] \
+                    "*column 'inphase' missing*"]
+    list $text $column
+} -result {failed failed}
+
+test cell-3.7 {a zero or negative magnitude fails} -body {
+    set folder [write_cell [helpers::folder cell_inphase_zero]]
+    replace_field [file join $folder cell_inphase_hi_max.dat] 10 1 0.0
+    set zero [helpers::failure [helpers::run cell.tcl $folder {DL_FC 14e6}] \
+                  "*expected a positive single-input output*"]
+    set folder [write_cell [helpers::folder cell_inphase_negative]]
+    replace_field [file join $folder cell_inphase_lo_min.dat] 10 2 -1.0e-3
+    set negative [helpers::failure [helpers::run cell.tcl $folder {DL_FC 14e6}] \
+                      "*expected a positive single-input output*"]
+    list $zero $negative
 } -result {failed failed}
 
 cleanupTests
