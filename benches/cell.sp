@@ -6,8 +6,12 @@
 .include benches/settings.inc
 .param itv={itune_hi} rngv=0
 
-* one cell with its own bias generator, loaded per side by a lead resistor
-* of length rl and a MIM of width wc, as in the ladder
+* One cell with its own bias generator, loaded per side by a lead resistor
+* of length rl and a MIM of width wc, as in the ladder. In the loop run only
+* (Gsv at 1 S), a bench servo with a 0.1 mHz pole holds the output common
+* mode at vcm through cmo, so the CM loop is read at its balanced point even
+* if its sign is wrong instead of latching at a rail. From 1 kHz up the
+* servo is under 0.1 % of the CMFB path.
 .subckt cellrig dd rng vdd wc=34.42 rl=4.5
 Vbias bsup 0 3.3
 Iit   bsup itune {itv}
@@ -24,6 +28,11 @@ XMm5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 Esp inp vcm dd 0 0.5
 Esn inn vcm dd 0 -0.5
 Vloop cmc cmo dc 0 ac 0
+Gsp 0 sv outp vcm 0.5
+Gsn 0 sv outn vcm 0.5
+Rsv sv 0 1
+Csv sv 0 1600
+Gsv 0 cmo sv 0 0
 XDUT inp inn vcm vcm outp outn cmo cmc it1 ib1 rng vcm vbpc vbnc vdd 0 gm_cell
 XRp outp cp sky130_fd_pr__res_generic_po W=2 L={rl}
 XRn outn cn sky130_fd_pr__res_generic_po W=2 L={rl}
@@ -59,8 +68,9 @@ XCn cn 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
 * node 1 as in the ladder on C1 and the bridging pair: XDUT on (IN, -V1)
 * with b its own output crossed, XDUT2 on (IN, -I2) with I2 held at the
 * common mode. Their CMFB outputs and trim gates are tied, so one loop
-* holds the node. The source common mode is vcm, so the references sit at
-* the input common mode as in the ladder.
+* holds the node, and it carries the same loop-run servo. The source common
+* mode is vcm, so the references sit at the input common mode as in the
+* ladder.
 .subckt noderig dd rng vdd
 Vbias bsup 0 3.3
 Iit   bsup itune {itv}
@@ -75,6 +85,11 @@ XMm5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 Esp inp vcm dd 0 0.5
 Esn inn vcm dd 0 -0.5
 Vloop cmc cmo dc 0 ac 0
+Gsp 0 sv outp vcm 0.5
+Gsn 0 sv outn vcm 0.5
+Rsv sv 0 1
+Csv sv 0 1600
+Gsv 0 cmo sv 0 0
 XDUT  inp inn outn outp outp outn cmo cmc it1 ib1 rng vcm vbpc vbnc vdd 0 gm_cell
 XDUT2 inp inn vcm  vcm  outp outn cmo cmc it2 ib2 rng vcm vbpc vbnc vdd 0 gm_cell
 XRp outp cp sky130_fd_pr__res_generic_po W=2 L=2.25
@@ -129,9 +144,10 @@ foreach name $settings
 
   * CM loop gain T = -v(cmo)/v(cmc), the loop opened by Vloop
   alter vd acmag = 0
-  alter @v.xlight.vloop[acmag] = 1
-  alter @v.xheavy.vloop[acmag] = 1
-  alter @v.xnode1.vloop[acmag] = 1
+  foreach rig xlight xheavy xnode1
+    alter @v.{$rig}.vloop[acmag] = 1
+    alter @g.{$rig}.gsv[gain] = 1
+  end
   ac dec 50 1k 1g
   let tl = -v(xlight.cmo) / v(xlight.cmc)
   let th = -v(xheavy.cmo) / v(xheavy.cmc)
@@ -149,9 +165,10 @@ foreach name $settings
 
   * differential gain of input a, loop closed
   alter vd acmag = 1
-  alter @v.xlight.vloop[acmag] = 0
-  alter @v.xheavy.vloop[acmag] = 0
-  alter @v.xnode1.vloop[acmag] = 0
+  foreach rig xlight xheavy xnode1
+    alter @v.{$rig}.vloop[acmag] = 0
+    alter @g.{$rig}.gsv[gain] = 0
+  end
   ac dec 50 10 1g
   let gain_db = db(v(xlight.outp) - v(xlight.outn))
   wrdata cell_gain_{$name}_light.dat gain_db
