@@ -14,9 +14,12 @@ Iit   bsup itune {itv}
 Iref  bsup iref  10u
 Vrng  rng  0   1.8
 
-* two 50 mV peak tones at 5 and 6 MHz, 2 kohm differential source
-Vt1 dd mid dc 0 ac 1 sin(0 0.05 5meg)
-Vt2 mid 0  dc 0 sin(0 0.05 6meg)
+* two 50 mV peak tones at 5 and 6 MHz, 2 kohm differential source; the
+* blocker run sets the tones to zero and the 40 MHz blocker to 100 mV peak
+.param tone=0.05 blocker=0
+Vt1 dd   mid  dc 0 ac 1 sin(0 {tone} 5meg)
+Vt2 mid  mid2 dc 0 sin(0 {tone} 6meg)
+Vt3 mid2 0    dc 0 sin(0 {blocker} 40meg)
 Esp sp vcm dd 0 0.5
 Esn sn vcm dd 0 -0.5
 Rsp sp inp 1k
@@ -37,6 +40,10 @@ Cln outn 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+set cells = ( xg1 xg2 xg3 xg4 xg5 )
+set tails = ( xg1_taa xg1_tab xg1_tba xg1_tbb xg2_taa xg2_tab xg2_tba xg2_tbb xg3_taa xg3_tab xg3_tba xg3_tbb xg4_taa xg4_tab xg4_tba xg4_tbb xg5_taa xg5_tab xg5_tba xg5_tbb )
+set folds = ( xg1_pcp xg1_pcn xg2_pcp xg2_pcn xg3_pcp xg3_pcn xg4_pcp xg4_pcn xg5_pcp xg5_pcn )
 
 let it_lo = itune_lo
 let it_hi = itune_hi
@@ -81,17 +88,26 @@ echo "fc_top_mhz = $&fc_top_mhz"
 let it_14_ua = it_14 * 1e6
 echo "it_14mhz_ua = $&it_14_ua"
 
-* branch current of the input cell at the 14 MHz setting
+* branch current of the input cell and rest current of every folding
+* cascode at the 14 MHz setting
 alterparam itv = $&it_14
 reset
 op
 let branch_fc14 = @m.xf.xg1.x1.xmncp.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
 echo "branch_fc14_ua = $&branch_fc14"
+foreach cell $cells
+  let {$cell}_pcp = @m.xf.{$cell}.x1.xmpcp.msky130_fd_pr__pfet_01v8_lvt[id]
+  let {$cell}_pcn = @m.xf.{$cell}.x1.xmpcn.msky130_fd_pr__pfet_01v8_lvt[id]
+end
+let point = 0
+setscale point
+wrdata fold_rest.dat $folds
 destroy all
 
-* two-tone runs, the last microsecond of each is kept; the 14 MHz run is
-* left out where the top setting itself is at or below 14 MHz
-save outp outn
+* Two-tone runs, the last microsecond of each is kept. The 14 MHz run is
+* left out where the top setting itself is at or below 14 MHz, and the last
+* run made keeps the tails and folding cascodes too. A reset after a run
+* clears the save list, so it is given after each reset.
 set runs = ( top fc14 )
 let it_run = vector(2) * 0
 let it_run[0] = it_hi
@@ -106,7 +122,29 @@ foreach run $runs
     let itv = it_run[k]
     alterparam itv = $&itv
     reset
+    save outp outn
+    if k = run_count - 1
+      foreach cell $cells
+        foreach tail taa tab tba tbb
+          save @m.xf.{$cell}.x1.xm{$tail}.msky130_fd_pr__nfet_01v8[vds]
+          save @m.xf.{$cell}.x1.xm{$tail}.msky130_fd_pr__nfet_01v8[vdsat]
+        end
+        save @m.xf.{$cell}.x1.xmpcp.msky130_fd_pr__pfet_01v8_lvt[id]
+        save @m.xf.{$cell}.x1.xmpcn.msky130_fd_pr__pfet_01v8_lvt[id]
+      end
+    end
     tran 0.5n 3u 2u 0.5n
+    if k = run_count - 1
+      foreach cell $cells
+        foreach tail taa tab tba tbb
+          let {$cell}_{$tail} = @m.xf.{$cell}.x1.xm{$tail}.msky130_fd_pr__nfet_01v8[vds] - @m.xf.{$cell}.x1.xm{$tail}.msky130_fd_pr__nfet_01v8[vdsat]
+        end
+        let {$cell}_pcp = @m.xf.{$cell}.x1.xmpcp.msky130_fd_pr__pfet_01v8_lvt[id]
+        let {$cell}_pcn = @m.xf.{$cell}.x1.xmpcn.msky130_fd_pr__pfet_01v8_lvt[id]
+      end
+      wrdata tails_tones.dat $tails
+      wrdata fold_tones.dat $folds
+    end
     linearize outp outn
     let vout = v(outp) - v(outn)
     wrdata im3_{$run}.dat vout
@@ -114,5 +152,24 @@ foreach run $runs
   end
   let k = k + 1
 end
+
+* 40 MHz blocker alone at the 14 MHz setting, folding cascodes only. The
+* least current settles within 0.01 % by 0.75 us, and the last 0.25 us (ten
+* blocker periods) is kept.
+alterparam tone = 0
+alterparam blocker = 0.1
+alterparam itv = $&it_14
+reset
+foreach cell $cells
+  save @m.xf.{$cell}.x1.xmpcp.msky130_fd_pr__pfet_01v8_lvt[id]
+  save @m.xf.{$cell}.x1.xmpcn.msky130_fd_pr__pfet_01v8_lvt[id]
+end
+tran 0.5n 1u 0.75u 0.5n
+foreach cell $cells
+  let {$cell}_pcp = @m.xf.{$cell}.x1.xmpcp.msky130_fd_pr__pfet_01v8_lvt[id]
+  let {$cell}_pcn = @m.xf.{$cell}.x1.xmpcn.msky130_fd_pr__pfet_01v8_lvt[id]
+end
+wrdata fold_blocker.dat $folds
+destroy all
 .endc
 .end

@@ -9,6 +9,11 @@ set tone_high  6e6
 set product_low  [expr {2 * $tone_low - $tone_high}]
 set product_high [expr {2 * $tone_high - $tone_low}]
 
+# Device columns at the 14 MHz setting
+set tail_columns [measure::cell_columns {taa tab tba tbb}]
+set fold_columns [measure::cell_columns {pcp pcn}]
+set fold_runs    {tones blocker}
+
 # IM3 of one window in dBc, the worse of the two products
 proc measure_file {path} {
     global tone_low tone_high product_low product_high
@@ -59,4 +64,26 @@ measure::main {
         }
     }
     measure::figure im3_dbc $worst
+
+    # tail saturation margin over the two-tone run
+    set path [file join $folder tails_tones.dat]
+    lassign [measure::least_over [measure::read_run $path $tail_columns] \
+                 $tail_columns $path] margin device time
+    measure::figure tail_margin_mv [expr {1e3 * $margin}]
+    measure::note [format "least tail margin on %s at %.4g us" $device [expr {$time * 1e6}]]
+
+    # folding cascode current against its rest value
+    set rest [measure::rest_values [file join $folder fold_rest.dat] $fold_columns]
+    foreach run $fold_runs {
+        set path [file join $folder fold_${run}.dat]
+        lassign [measure::least_over [measure::read_run $path $fold_columns] \
+                     $fold_columns $path "" "" $rest] share($run) device time
+        measure::note [format "least folding cascode current in the %s run on %s\
+                               at %.4g us" $run $device [expr {$time * 1e6}]]
+    }
+    measure::figure fold_min_pct \
+        [expr {100.0 * [tcl::mathfunc::min {*}[lmap run $fold_runs {set share($run)}]]}]
+    foreach run $fold_runs {
+        measure::figure fold_min_${run}_pct [expr {100.0 * $share($run)}]
+    }
 }

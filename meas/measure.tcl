@@ -412,3 +412,79 @@ proc measure::db_ratio {numerator denominator what} {
     }
     return [expr {20.0 * log10($numerator / $denominator)}]
 }
+
+# ============================================================================
+# Device quantities in the ladder
+# ============================================================================
+
+# Column names of the given devices in each of the five cells (xg1_pcp ...)
+proc measure::cell_columns {devices} {
+    set names {}
+    foreach cell {xg1 xg2 xg3 xg4 xg5} {
+        foreach device $devices {
+            lappend names ${cell}_$device
+        }
+    }
+    return $names
+}
+
+proc measure::check_times {times what} {
+    set previous ""
+    foreach time $times {
+        if {$previous ne "" && $time <= $previous} {
+            fail "$what: time does not rise at [format %.9g $time] s"
+        }
+        set previous $time
+    }
+}
+
+# Device quantities over time, with the named columns
+proc measure::read_run {path names} {
+    set table [read_table $path [linsert $names 0 time] 2]
+    check_times [column $table time] $path
+    return $table
+}
+
+# Rest values of the named columns, from a file of exactly one row
+proc measure::rest_values {path names} {
+    set table [read_table $path $names 1]
+    if {[dict get $table rows] != 1} {
+        fail "$path: [dict get $table rows] rows, expected one"
+    }
+    set rest {}
+    foreach name $names {
+        set value [lindex [column $table $name] 0]
+        if {$value <= 0} {
+            fail "$path: rest value of $name is [format %.6g $value], not positive"
+        }
+        dict set rest $name $value
+    }
+    return $rest
+}
+
+# Least value of the named columns over the rows with time in [start, stop)
+# (every row when both are empty), each column divided by its scale when a
+# dict of scales is given.  Returns {value column time}.
+proc measure::least_over {table names what {start ""} {stop ""} {scales {}}} {
+    set times [column $table time]
+    set least ""
+    foreach name $names {
+        set scale 1.0
+        if {[dict size $scales] > 0} {
+            set scale [dict get $scales $name]
+        }
+        foreach time $times value [column $table $name] {
+            if {($start ne "" && $time < $start) || ($stop ne "" && $time >= $stop)} {
+                continue
+            }
+            set value [expr {$value / $scale}]
+            if {$least eq "" || $value < [lindex $least 0]} {
+                set least [list $value $name $time]
+            }
+        }
+    }
+    if {$least eq ""} {
+        fail "$what: no samples in the window"
+    }
+    return $least
+}
