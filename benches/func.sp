@@ -12,13 +12,16 @@ Vbias bsup 0   3.3
 Iit   bsup itune {itune_lo}
 Iref  bsup iref  10u
 
-* RANGE from a CMOS driver, 2 ns edge at 5 us
-Vrng  rngs 0   pwl(0 0 5u 0 5.002u {vdd})
+* RANGE from a CMOS driver, 2 ns edge at 5 us; rng_first sets the level
+* before the edge, as a share of VDD, for the rest runs
+.param rng_first=0
+Vrng  rngs 0   pwl(0 {rng_first*vdd} 5u {rng_first*vdd} 5.002u {vdd})
 Rrng  rngs rng 1k
 
-* 1 MHz in band and 40 MHz out of band, 50 mV peak each, 2 kohm differential source
+* 1 MHz in band at 50 mV peak and 40 MHz out of band at 100 mV peak,
+* differential, from a 2 kohm differential source
 Vt1 dd mid dc 0 sin(0 0.05 1meg)
-Vt2 mid 0  dc 0 sin(0 0.05 40meg)
+Vt2 mid 0  dc 0 sin(0 0.1 40meg)
 Esp sp vcm dd 0 0.5
 Esn sn vcm dd 0 -0.5
 Rsp sp inp 1k
@@ -37,8 +40,40 @@ Cln outn 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set cells = ( xg1 xg2 xg3 xg4 xg5 )
+set folds = ( xg1_pcp xg1_pcn xg2_pcp xg2_pcn xg3_pcp xg3_pcn xg4_pcp xg4_pcn xg5_pcp xg5_pcn )
+
+* rest current of every folding cascode in each range
+let level = 0
+foreach range lo hi
+  alterparam rng_first = $&level
+  reset
+  op
+  foreach cell $cells
+    let {$cell}_pcp = @m.xf.{$cell}.x1.xmpcp.msky130_fd_pr__pfet_01v8_lvt[id]
+    let {$cell}_pcn = @m.xf.{$cell}.x1.xmpcn.msky130_fd_pr__pfet_01v8_lvt[id]
+  end
+  let point = 0
+  setscale point
+  wrdata fold_rest_{$range}.dat $folds
+  destroy all
+  let level = 1
+end
+
+* run across the RANGE edge
+alterparam rng_first = 0
+reset
 save dd outp outn
+foreach cell $cells
+  save @m.xf.{$cell}.x1.xmpcp.msky130_fd_pr__pfet_01v8_lvt[id]
+  save @m.xf.{$cell}.x1.xmpcn.msky130_fd_pr__pfet_01v8_lvt[id]
+end
 tran 0.5n 9u 2u 0.5n
+foreach cell $cells
+  let {$cell}_pcp = @m.xf.{$cell}.x1.xmpcp.msky130_fd_pr__pfet_01v8_lvt[id]
+  let {$cell}_pcn = @m.xf.{$cell}.x1.xmpcn.msky130_fd_pr__pfet_01v8_lvt[id]
+end
+wrdata fold_func.dat $folds
 linearize dd outp outn
 let vin = v(dd)
 let vout = v(outp) - v(outn)

@@ -12,6 +12,8 @@ set after_cm     3e-6
 # Least input tone, as a share of the larger one
 set input_share  0.01
 
+set fold_columns [measure::cell_columns {pcp pcn}]
+
 # Pass and reject in dB over one window
 proc measure_window {table step start stop what} {
     global tone_pass tone_reject input_share
@@ -97,4 +99,21 @@ measure::main {
         set step_cm [expr {max($step_cm, abs($value - $level))}]
     }
     measure::figure cm_step_mv [expr {$step_cm * 1e3}]
+
+    # Folding cascode current against the rest value of the range that
+    # RANGE selects, so from the edge on the samples are read against the
+    # upper range while the branch is still moving to it.
+    set path [file join $folder fold_func.dat]
+    set fold [measure::read_run $path $fold_columns]
+    foreach range {lo hi} start [list "" $edge] stop [list $edge ""] {
+        set rest [measure::rest_values \
+                      [file join $folder fold_rest_${range}.dat] $fold_columns]
+        lassign [measure::least_over $fold $fold_columns "$path range $range" \
+                     $start $stop $rest] share($range) device time
+        measure::note [format "least folding cascode current in range %s on %s\
+                               at %.4g us" $range $device [expr {$time * 1e6}]]
+    }
+    measure::figure fold_min_pct [expr {100.0 * min($share(lo), $share(hi))}]
+    measure::figure fold_min_lo_pct [expr {100.0 * $share(lo)}]
+    measure::figure fold_min_hi_pct [expr {100.0 * $share(hi)}]
 }

@@ -27,6 +27,60 @@ proc glitch {time center height} {
     return [expr {$height * exp(-((($time - $center) / 20e-9) ** 2))}]
 }
 
+# Folding cascodes: rest currents differ by column and by range, and the
+# currents ripple down to 80 % of the rest of the range in effect, with one
+# column pulled down in a V to its least share on each side of the edge.
+set fold_columns {}
+foreach cell {xg1 xg2 xg3 xg4 xg5} {
+    foreach device {pcp pcn} {
+        lappend fold_columns ${cell}_$device
+    }
+}
+set fold_dips {
+    lo {xg2_pcn 0.52 3.5e-6}
+    hi {xg4_pcp 0.61 7.2e-6}
+}
+
+proc fold_rest {range name} {
+    global fold_columns
+    set index [lsearch $fold_columns $name]
+    if {$range eq "lo"} {
+        return [expr {14e-6 + 0.2e-6 * $index}]
+    }
+    return [expr {18e-6 + 0.3e-6 * $index}]
+}
+
+proc write_fold {folder edge stop} {
+    global fold_columns fold_dips helpers::pi
+    foreach range {lo hi} {
+        set columns [list 0.0]
+        foreach name $fold_columns {
+            lappend columns [fold_rest $range $name]
+        }
+        helpers::write_columns [file join $folder fold_rest_${range}.dat] \
+            [linsert $fold_columns 0 point] $columns
+    }
+    set times [helpers::time_grid 2e-6 $stop 2e-9]
+    set columns [list $times]
+    set index 0
+    foreach name $fold_columns {
+        set values {}
+        foreach time $times {
+            set range [expr {$time < $edge ? "lo" : "hi"}]
+            set share [expr {0.8 + 0.1 * (1.0 + sin(2.0 * $pi * 1e6 * $time + 0.4 * $index))}]
+            lassign [dict get $fold_dips $range] worst least center
+            if {$name eq $worst} {
+                set share [expr {min($share, $least + 2e8 * abs($time - $center))}]
+            }
+            lappend values [expr {[fold_rest $range $name] * $share}]
+        }
+        lappend columns $values
+        incr index
+    }
+    helpers::write_columns [file join $folder fold_func.dat] \
+        [linsert $fold_columns 0 time] $columns
+}
+
 # gains: {pass_lo reject_lo pass_hi reject_hi} as linear output/input ratios
 proc write_run {folder gains cm_height {edge 5e-6} {stop 10e-6}} {
     global input_pass input_reject helpers::pi
@@ -56,6 +110,7 @@ proc write_run {folder gains cm_height {edge 5e-6} {stop 10e-6}} {
     }
     helpers::write_columns [file join $folder func.dat] {time vin vout vcm} \
         [list $times $vin $vout $vcm]
+    write_fold $folder $edge $stop
     return $folder
 }
 
@@ -72,7 +127,18 @@ proc expected_figures {gains cm_height} {
         [list pass_hi_db   $pass_hi_db 0.005] \
         [list reject_lo_db $reject_lo_db 0.01] \
         [list reject_hi_db $reject_hi_db 0.01] \
-        [list cm_step_mv   [expr {abs($cm_height) * 1e3}] 0.01]]
+        [list cm_step_mv   [expr {abs($cm_height) * 1e3}] 0.01] \
+        {*}[fold_figures]]
+}
+
+proc fold_figures {} {
+    global fold_dips
+    set lo [expr {100.0 * [lindex [dict get $fold_dips lo] 1]}]
+    set hi [expr {100.0 * [lindex [dict get $fold_dips hi] 1]}]
+    return [list \
+        [list fold_min_pct    [expr {min($lo, $hi)}] 0.001] \
+        [list fold_min_lo_pct $lo 0.001] \
+        [list fold_min_hi_pct $hi 0.001]]
 }
 
 # Pass worse in range 1 and reject worse in range 0, then the reverse
@@ -161,5 +227,77 @@ test func-2.8 {a missing 40 MHz input tone fails} -setup {
 } -cleanup {
     set input_reject 0.03
 } -result failed
+
+
+# ============================================================================
+# Folding cascodes
+# ============================================================================
+
+test func-3.1 {fold share worse after the edge, read against the upper range} -setup {
+    set saved $fold_dips
+    set fold_dips {lo {xg1_pcp 0.66 4.1e-6} hi {xg5_pcn 0.23 5.03e-6}}
+} -body {
+    set folder [write_run [helpers::folder func_fold_hi] $gains_a 0.012]
+    helpers::check [helpers::run func.tcl $folder] [expected_figures $gains_a 0.012]
+} -cleanup {
+    set fold_dips $saved
+} -result {}
+
+test func-3.2 {a dip one sample after the edge counts against the upper range} -setup {
+    set saved $fold_dips
+    set fold_dips {lo {xg3_pcn 0.74 4.998e-6} hi {xg3_pcn 0.35 5.002e-6}}
+} -body {
+    set folder [write_run [helpers::folder func_fold_edge] $gains_a 0.012]
+    helpers::check [helpers::run func.tcl $folder] [expected_figures $gains_a 0.012]
+} -cleanup {
+    set fold_dips $saved
+} -result {}
+
+test func-3.3 {the range split follows DL_EDGE} -setup {
+    set saved $fold_dips
+    set fold_dips {lo {xg4_pcn 0.31 5.5e-6} hi {xg2_pcp 0.58 6.5e-6}}
+} -body {
+    set folder [write_run [helpers::folder func_fold_moved] $gains_a 0.012 6e-6]
+    helpers::check [helpers::run func.tcl $folder \
+                        {DL_EDGE 6e-6 DL_WIN0 "4e-6 5e-6" DL_WIN1 "7e-6 9e-6"}] \
+        [expected_figures $gains_a 0.012]
+} -cleanup {
+    set fold_dips $saved
+} -result {}
+
+test func-3.4 {a missing rest or fold file fails} -body {
+    set results {}
+    foreach name {fold_rest_lo.dat fold_rest_hi.dat fold_func.dat} {
+        set folder [write_run [helpers::folder func_no_[file rootname $name]] $gains_a 0.012]
+        file delete [file join $folder $name]
+        lappend results [helpers::failure [helpers::run func.tcl $folder] \
+                             "*missing data file*$name*"]
+    }
+    set results
+} -result {failed failed failed}
+
+test func-3.5 {a fold file that ends before the edge fails} -body {
+    set folder [write_run [helpers::folder func_fold_short] $gains_a 0.012]
+    write_fold $folder 5e-6 4.5e-6
+    helpers::failure [helpers::run func.tcl $folder] "*fold_func.dat range hi*no samples*"
+} -result failed
+
+test func-3.6 {a garbled fold current or a negative rest current fails} -body {
+    set folder [write_run [helpers::folder func_fold_text] $gains_a 0.012]
+    set path [file join $folder fold_func.dat]
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set fields [regexp -all -inline {\S+} [lindex $lines 1000]]
+    lset fields 3 1.4e-05x
+    helpers::replace_line $path 1001 " [join $fields { }]"
+    set text [helpers::failure [helpers::run func.tcl $folder] "*line 1001*not a number*"]
+    set folder [write_run [helpers::folder func_rest_negative] $gains_a 0.012]
+    set values [lrepeat 11 -1.4e-05]
+    lset values 0 0.0
+    helpers::replace_line [file join $folder fold_rest_hi.dat] 2 " [join $values { }]"
+    set rest [helpers::failure [helpers::run func.tcl $folder] "*rest value of xg1_pcp*not positive*"]
+    list $text $rest
+} -result {failed failed}
 
 cleanupTests
