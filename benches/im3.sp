@@ -14,8 +14,9 @@ Iit   bsup itune {itv}
 Iref  bsup iref  10u
 Vrng  rng  0   1.8
 
-* two 50 mV peak tones at 5 and 6 MHz, 2 kohm differential source; the
-* blocker run sets the tones to zero and the 40 MHz blocker to 100 mV peak
+* Two 50 mV peak tones at 5 and 6 MHz from a 2 kohm differential source.
+* The blocker run sets the tones to zero and the 40 MHz blocker to 100 mV
+* peak differential.
 .param tone=0.05 blocker=0
 Vt1 dd   mid  dc 0 ac 1 sin(0 {tone} 5meg)
 Vt2 mid  mid2 dc 0 sin(0 {tone} 6meg)

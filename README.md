@@ -99,6 +99,16 @@ The project's own rows keep the runs that the design review asked for.
 | saturation margin of tails and replica, highest setting | cell | at least 50 mV | 75 mV | ff_cold | met |
 | integrator excess phase at the highest cut-off | cell | at most 1.4 deg | 0.82 deg | ff_hot | met |
 | output CM step through the RANGE change | func | at most 50 mV | 38 mV | ff_hot | met |
+| in-phase rejection of a and b, both settings | cell | at least 40 dB | 120 dB (cap) | all | met |
+| tail saturation margin over the two tones, 14 MHz setting | im3 | at least 0 mV | 122 mV | ss_hot | met |
+| folding cascode current, two tones and a 40 MHz blocker | im3 | at least 33 % of rest | 58.7 % | ff_cold | met |
+| folding cascode current through the RANGE change | func | at least 33 % of rest | 10.8 % | ff_cold | open |
+
+The last four rows were run bench by bench with `signoff sim` at the five
+corners, after the in-phase input pairing, and not yet in a whole run. A
+matched cell cancels the in-phase drive to the solver's rounding, so that
+figure is capped at 120 dB. It catches a cell whose b input is wired with
+the wrong sign (-6 dB), not device mismatch.
 
 At the top setting IM3 is -41.7 dBc at tt; the open figure is at the tuning
 current that gives a 14 MHz cut-off, where the input pairs run in moderate
@@ -111,14 +121,17 @@ prints. In short:
 
 - IM3 at the 14 MHz setting misses -36 dBc at every corner (best attempt
   kept, four attempts recorded in `doc/design_notes.rst`).
+- The folding cascode current of a node-1 cell falls to 11 to 30 % of its
+  rest 3 ns after the RANGE edge at every corner, under the 33 % row. At tt
+  the edge alone, with no input, takes it to 31 %.
 - A second, latched DC state was met in the ladder. The runs of this
   configuration all land on the working state, but it has not been shown to
   be gone.
 - Not built yet: the gm_cell layout, its DRC, LVS and extraction (so no
   figure is on the extracted cell), the real-number model and its bench, the
-  datasheet, and the planted faults in the CMFB sense, the layout and the
-  model. The shortest benches have not been run at the crossings outside the
-  corner list.
+  datasheet, and the planted faults in the layout and the model. The
+  shortest benches have not been run at the crossings outside the corner
+  list.
 
 The design review and the run that covers each finding are in
 `doc/design_review.rst`.
