@@ -158,7 +158,7 @@ proc expected_margin {dc_gain poles {style wrap}} {
 }
 
 proc expected_figures {{styles {}}} {
-    global loops gains integ_poles integ_fc
+    global loops gains integ_poles integ_fc rejects
     dict for {key loop} $loops {
         set style wrap
         if {[dict exists $styles $key]} {
@@ -188,7 +188,6 @@ proc expected_figures {{styles {}}} {
     }
     lappend expected [list integ_excess_deg \
         [expr {-90.0 - [loop_phase $integ_fc $integ_poles]}] 0.01]
-    global rejects
     set least [tcl::mathfunc::min {*}[lmap {setting reject} $rejects {lindex $reject 0}]]
     lappend expected [list inphase_reject_db $least 0.01]
     foreach setting {lo_min hi_max} {
