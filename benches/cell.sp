@@ -6,8 +6,12 @@
 .include benches/settings.inc
 .param itv={itune_hi} rngv=0
 
-* one cell with its own bias generator, loaded per side by a lead resistor
-* of length rl and a MIM of width wc, as in the ladder
+* One cell with its own bias generator, loaded per side by a lead resistor
+* of length rl and a MIM of width wc, as in the ladder. In the loop run only
+* (Gsv at 1 S), a bench servo with a 0.1 mHz pole holds the output common
+* mode at vcm through cmo, so the CM loop is read at its balanced point even
+* if its sign is wrong instead of latching at a rail. From 1 kHz up the
+* servo is under 0.1 % of the CMFB path.
 .subckt cellrig dd rng vdd wc=34.42 rl=9.48
 Vbias bsup 0 3.3
 Iit   bsup itune {itv}
@@ -24,6 +28,11 @@ XMm5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 Esp inp vcm dd 0 0.5
 Esn inn vcm dd 0 -0.5
 Vloop cmc cmo dc 0 ac 0
+Gsp 0 sv outp vcm 0.5
+Gsn 0 sv outn vcm 0.5
+Rsv sv 0 1
+Csv sv 0 1600
+Gsv 0 cmo sv 0 0
 XDUT inp inn vcm vcm outp outn cmo cmc it1 ib1 rng vcm vbpc vbnc vdd 0 gm_cell
 XRp outp cp sky130_fd_pr__res_generic_po W=2 L={rl}
 XRn outn cn sky130_fd_pr__res_generic_po W=2 L={rl}
@@ -31,9 +40,37 @@ XCp cp 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
 XCn cn 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
 .ends
 
-* node 1 as in the ladder: the input cell and the termination cell on C1
-* and the bridging pair, their CMFB outputs and trim gates tied, so one
-* loop holds the node
+* one cell on the unit load with a and b driven in phase in the subtracting
+* sense, INAP with INBN and INAN with INBP, as the ladder drives them
+.subckt phaserig dd rng vdd wc=42.28 rl=5.2
+Vbias bsup 0 3.3
+Iit   bsup itune {itv}
+Iref  bsup iref  10u
+XB iref itune vcm vbpc vbnc it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 bias_gen
+XMl2 it2 it2 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
+XMl3 it3 it3 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
+XMl4 it4 it4 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
+XMl5 it5 it5 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
+XMm2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+XMm3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+XMm4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+XMm5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+Esp inp vcm dd 0 0.5
+Esn inn vcm dd 0 -0.5
+Vloop cmc cmo dc 0 ac 0
+XDUT inp inn inn inp outp outn cmo cmc it1 ib1 rng vcm vbpc vbnc vdd 0 gm_cell
+XRp outp cp sky130_fd_pr__res_generic_po W=2 L={rl}
+XRn outn cn sky130_fd_pr__res_generic_po W=2 L={rl}
+XCp cp 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
+XCn cn 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
+.ends
+
+* node 1 as in the ladder on C1 and the bridging pair: XDUT on (IN, -V1)
+* with b its own output crossed, XDUT2 on (IN, -I2) with I2 held at the
+* common mode. Their CMFB outputs and trim gates are tied, so one loop
+* holds the node, and it carries the same loop-run servo. The source common
+* mode is vcm, so the references sit at the input common mode as in the
+* ladder.
 .subckt noderig dd rng vdd
 Vbias bsup 0 3.3
 Iit   bsup itune {itv}
@@ -48,8 +85,13 @@ XMm5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 Esp inp vcm dd 0 0.5
 Esn inn vcm dd 0 -0.5
 Vloop cmc cmo dc 0 ac 0
-XDUT  inp inn inp inn outp outn cmo cmc it1 ib1 rng vcm vbpc vbnc vdd 0 gm_cell
-XDUT2 outn outp vcm vcm outp outn cmo cmc it2 ib2 rng vcm vbpc vbnc vdd 0 gm_cell
+Gsp 0 sv outp vcm 0.5
+Gsn 0 sv outn vcm 0.5
+Rsv sv 0 1
+Csv sv 0 1600
+Gsv 0 cmo sv 0 0
+XDUT  inp inn outn outp outp outn cmo cmc it1 ib1 rng vcm vbpc vbnc vdd 0 gm_cell
+XDUT2 inp inn vcm  vcm  outp outn cmo cmc it2 ib2 rng vcm vbpc vbnc vdd 0 gm_cell
 XRp outp cp sky130_fd_pr__res_generic_po W=2 L=4.74
 XRn outn cn sky130_fd_pr__res_generic_po W=2 L=4.74
 XCp cp 0 sky130_fd_pr__cap_mim_m3_1 W=44.33 L=44.33 MF=1
@@ -67,6 +109,7 @@ Xlight dd rng vdd cellrig wc=34.42 rl=9.48
 Xheavy dd rng vdd cellrig wc=54.30 rl=3.66
 Xunit  dd rng vdd cellrig wc=42.28 rl=5.2
 Xnode1 dd rng vdd noderig
+Xphase dd rng vdd phaserig wc=42.28 rl=5.2
 
 .control
 set num_threads=1
@@ -101,9 +144,10 @@ foreach name $settings
 
   * CM loop gain T = -v(cmo)/v(cmc), the loop opened by Vloop
   alter vd acmag = 0
-  alter @v.xlight.vloop[acmag] = 1
-  alter @v.xheavy.vloop[acmag] = 1
-  alter @v.xnode1.vloop[acmag] = 1
+  foreach rig xlight xheavy xnode1
+    alter @v.{$rig}.vloop[acmag] = 1
+    alter @g.{$rig}.gsv[gain] = 1
+  end
   ac dec 50 1k 1g
   let tl = -v(xlight.cmo) / v(xlight.cmc)
   let th = -v(xheavy.cmo) / v(xheavy.cmc)
@@ -121,9 +165,10 @@ foreach name $settings
 
   * differential gain of input a, loop closed
   alter vd acmag = 1
-  alter @v.xlight.vloop[acmag] = 0
-  alter @v.xheavy.vloop[acmag] = 0
-  alter @v.xnode1.vloop[acmag] = 0
+  foreach rig xlight xheavy xnode1
+    alter @v.{$rig}.vloop[acmag] = 0
+    alter @g.{$rig}.gsv[gain] = 0
+  end
   ac dec 50 10 1g
   let gain_db = db(v(xlight.outp) - v(xlight.outn))
   wrdata cell_gain_{$name}_light.dat gain_db
@@ -134,6 +179,11 @@ foreach name $settings
   if k = 1
     wrdata cell_integ.dat gain_db phase_deg
   end
+
+  * in-phase drive against input a alone, both on the unit load
+  let single = mag(v(xunit.outp) - v(xunit.outn))
+  let inphase = mag(v(xphase.outp) - v(xphase.outn))
+  wrdata cell_inphase_{$name}.dat single inphase
   destroy all
   let k = k + 1
 end
