@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------------
 
 .include benches/settings.inc
+.include benches/sense.inc
 .param itv={itune_hi} rngv=0
 
 * One cell with its own bias generator, loaded per side by a lead resistor
@@ -100,6 +101,13 @@ XCbp outp 0 sky130_fd_pr__cap_mim_m3_1 W=20.21 L=20.21 MF=1
 XCbn outn 0 sky130_fd_pr__cap_mim_m3_1 W=20.21 L=20.21 MF=1
 .ends
 
+* copies of the heavy cell's cascode, tail and replica, read in place of the
+* drawn devices
+Xcasc_heavy xheavy.outp xheavy.vbnc xheavy.xdut.x1_kp copy_ncasc
+Xtail_heavy xheavy.xdut.x1_taa xheavy.it1 copy_tail
+Xrtail_heavy xheavy.xdut.x3_rt xheavy.it1 copy_rtail
+Xrinput_heavy xheavy.it1 xheavy.vcm xheavy.xdut.x3_rt copy_rinput
+
 Vdd vdd 0 {vdd}
 Vrng rng 0 {rngv}
 Vd  dd 0 dc 0 ac 1
@@ -133,11 +141,11 @@ foreach name $settings
 
   * operating point: branch current and least saturation margin
   op
-  let branch = @m.xheavy.xdut.x1.xmncp.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
+  let branch = @m.xcasc_heavy.xm.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
   echo "branch_{$name}_ua = $&branch"
-  let m1 = @m.xheavy.xdut.x1.xmtaa.msky130_fd_pr__nfet_01v8[vds] - @m.xheavy.xdut.x1.xmtaa.msky130_fd_pr__nfet_01v8[vdsat]
-  let m2 = @m.xheavy.xdut.x3.xmrt.msky130_fd_pr__nfet_01v8[vds] - @m.xheavy.xdut.x3.xmrt.msky130_fd_pr__nfet_01v8[vdsat]
-  let m3 = @m.xheavy.xdut.x3.xmri.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xheavy.xdut.x3.xmri.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let m1 = @m.xtail_heavy.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xtail_heavy.xm.msky130_fd_pr__nfet_01v8[vdsat]
+  let m2 = @m.xrtail_heavy.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xrtail_heavy.xm.msky130_fd_pr__nfet_01v8[vdsat]
+  let m3 = @m.xrinput_heavy.xm.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrinput_heavy.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let margin = 1e3 * min(min(m1, m2), m3)
   echo "sat_margin_{$name}_mv = $&margin"
   destroy all

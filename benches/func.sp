@@ -5,6 +5,7 @@
 
 .include build/netlist/derivedladder.wl.spice
 .include benches/settings.inc
+.include benches/sense.inc
 
 * bench supplies and bias currents, low range lowest tuning current
 Vdd   vdd  0   {vdd}
@@ -36,6 +37,9 @@ XF  inp inn outp outn itune iref rng vcm vdd 0 derivedladder
 Clp outp 0 1p
 Cln outn 0 1p
 
+* device copies read in place of the drawn devices
+.include benches/ladder_copies.inc
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -50,8 +54,8 @@ foreach range lo hi
   reset
   op
   foreach cell $cells
-    let {$cell}_pcp = @m.xf.{$cell}.x1.xmpcp.msky130_fd_pr__pfet_01v8_lvt[id]
-    let {$cell}_pcn = @m.xf.{$cell}.x1.xmpcn.msky130_fd_pr__pfet_01v8_lvt[id]
+    let {$cell}_pcp = @m.xfold_{$cell}_p.xm.msky130_fd_pr__pfet_01v8_lvt[id]
+    let {$cell}_pcn = @m.xfold_{$cell}_n.xm.msky130_fd_pr__pfet_01v8_lvt[id]
   end
   let point = 0
   setscale point
@@ -65,13 +69,13 @@ alterparam rng_first = 0
 reset
 save dd outp outn
 foreach cell $cells
-  save @m.xf.{$cell}.x1.xmpcp.msky130_fd_pr__pfet_01v8_lvt[id]
-  save @m.xf.{$cell}.x1.xmpcn.msky130_fd_pr__pfet_01v8_lvt[id]
+  save @m.xfold_{$cell}_p.xm.msky130_fd_pr__pfet_01v8_lvt[id]
+  save @m.xfold_{$cell}_n.xm.msky130_fd_pr__pfet_01v8_lvt[id]
 end
 tran 0.5n 9u 2u 0.5n
 foreach cell $cells
-  let {$cell}_pcp = @m.xf.{$cell}.x1.xmpcp.msky130_fd_pr__pfet_01v8_lvt[id]
-  let {$cell}_pcn = @m.xf.{$cell}.x1.xmpcn.msky130_fd_pr__pfet_01v8_lvt[id]
+  let {$cell}_pcp = @m.xfold_{$cell}_p.xm.msky130_fd_pr__pfet_01v8_lvt[id]
+  let {$cell}_pcn = @m.xfold_{$cell}_n.xm.msky130_fd_pr__pfet_01v8_lvt[id]
 end
 wrdata fold_func.dat $folds
 linearize dd outp outn

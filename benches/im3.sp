@@ -5,6 +5,7 @@
 
 .include build/netlist/derivedladder.wl.spice
 .include benches/settings.inc
+.include benches/sense.inc
 
 * bench supplies and bias currents
 Vdd   vdd  0   {vdd}
@@ -34,6 +35,9 @@ XF  inp inn outp outn itune iref rng vcm vdd 0 derivedladder
 .nodeset v(xf.i2p)={0.6*vdd} v(xf.i2n)={0.6*vdd} v(xf.v3p)={0.6*vdd} v(xf.v3n)={0.6*vdd}
 Clp outp 0 1p
 Cln outn 0 1p
+
+* device copies read in place of the drawn devices
+.include benches/ladder_copies.inc
 
 .options reltol=1e-4
 
@@ -94,11 +98,11 @@ echo "it_14mhz_ua = $&it_14_ua"
 alterparam itv = $&it_14
 reset
 op
-let branch_fc14 = @m.xf.xg1.x1.xmncp.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
+let branch_fc14 = @m.xcasc_xg1_p.xm.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
 echo "branch_fc14_ua = $&branch_fc14"
 foreach cell $cells
-  let {$cell}_pcp = @m.xf.{$cell}.x1.xmpcp.msky130_fd_pr__pfet_01v8_lvt[id]
-  let {$cell}_pcn = @m.xf.{$cell}.x1.xmpcn.msky130_fd_pr__pfet_01v8_lvt[id]
+  let {$cell}_pcp = @m.xfold_{$cell}_p.xm.msky130_fd_pr__pfet_01v8_lvt[id]
+  let {$cell}_pcn = @m.xfold_{$cell}_n.xm.msky130_fd_pr__pfet_01v8_lvt[id]
 end
 let point = 0
 setscale point
@@ -127,21 +131,21 @@ foreach run $runs
     if k = run_count - 1
       foreach cell $cells
         foreach tail taa tab tba tbb
-          save @m.xf.{$cell}.x1.xm{$tail}.msky130_fd_pr__nfet_01v8[vds]
-          save @m.xf.{$cell}.x1.xm{$tail}.msky130_fd_pr__nfet_01v8[vdsat]
+          save @m.xtail_{$cell}_{$tail}.xm.msky130_fd_pr__nfet_01v8[vds]
+          save @m.xtail_{$cell}_{$tail}.xm.msky130_fd_pr__nfet_01v8[vdsat]
         end
-        save @m.xf.{$cell}.x1.xmpcp.msky130_fd_pr__pfet_01v8_lvt[id]
-        save @m.xf.{$cell}.x1.xmpcn.msky130_fd_pr__pfet_01v8_lvt[id]
+        save @m.xfold_{$cell}_p.xm.msky130_fd_pr__pfet_01v8_lvt[id]
+        save @m.xfold_{$cell}_n.xm.msky130_fd_pr__pfet_01v8_lvt[id]
       end
     end
     tran 0.5n 3u 2u 0.5n
     if k = run_count - 1
       foreach cell $cells
         foreach tail taa tab tba tbb
-          let {$cell}_{$tail} = @m.xf.{$cell}.x1.xm{$tail}.msky130_fd_pr__nfet_01v8[vds] - @m.xf.{$cell}.x1.xm{$tail}.msky130_fd_pr__nfet_01v8[vdsat]
+          let {$cell}_{$tail} = @m.xtail_{$cell}_{$tail}.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xtail_{$cell}_{$tail}.xm.msky130_fd_pr__nfet_01v8[vdsat]
         end
-        let {$cell}_pcp = @m.xf.{$cell}.x1.xmpcp.msky130_fd_pr__pfet_01v8_lvt[id]
-        let {$cell}_pcn = @m.xf.{$cell}.x1.xmpcn.msky130_fd_pr__pfet_01v8_lvt[id]
+        let {$cell}_pcp = @m.xfold_{$cell}_p.xm.msky130_fd_pr__pfet_01v8_lvt[id]
+        let {$cell}_pcn = @m.xfold_{$cell}_n.xm.msky130_fd_pr__pfet_01v8_lvt[id]
       end
       wrdata tails_tones.dat $tails
       wrdata fold_tones.dat $folds
@@ -162,13 +166,13 @@ alterparam blocker = 0.1
 alterparam itv = $&it_14
 reset
 foreach cell $cells
-  save @m.xf.{$cell}.x1.xmpcp.msky130_fd_pr__pfet_01v8_lvt[id]
-  save @m.xf.{$cell}.x1.xmpcn.msky130_fd_pr__pfet_01v8_lvt[id]
+  save @m.xfold_{$cell}_p.xm.msky130_fd_pr__pfet_01v8_lvt[id]
+  save @m.xfold_{$cell}_n.xm.msky130_fd_pr__pfet_01v8_lvt[id]
 end
 tran 0.5n 1u 0.75u 0.5n
 foreach cell $cells
-  let {$cell}_pcp = @m.xf.{$cell}.x1.xmpcp.msky130_fd_pr__pfet_01v8_lvt[id]
-  let {$cell}_pcn = @m.xf.{$cell}.x1.xmpcn.msky130_fd_pr__pfet_01v8_lvt[id]
+  let {$cell}_pcp = @m.xfold_{$cell}_p.xm.msky130_fd_pr__pfet_01v8_lvt[id]
+  let {$cell}_pcn = @m.xfold_{$cell}_n.xm.msky130_fd_pr__pfet_01v8_lvt[id]
 end
 wrdata fold_blocker.dat $folds
 destroy all

@@ -14,6 +14,11 @@ set input_share  0.01
 
 set fold_columns [measure::cell_columns {pcp pcn}]
 
+# The branch is judged from fold_settle after the RANGE edge, because the
+# edge itself moves every bias of unit B; the least share within that span
+# is printed apart.
+set fold_settle  1e-6
+
 # Pass and reject in dB over one window
 proc measure_window {table step start stop what} {
     global tone_pass tone_reject input_share
@@ -105,15 +110,18 @@ measure::main {
     # upper range while the branch is still moving to it.
     set path [file join $folder fold_func.dat]
     set fold [measure::read_run $path $fold_columns]
-    foreach range {lo hi} start [list "" $edge] stop [list $edge ""] {
+    set settled [expr {$edge + $fold_settle}]
+    foreach range {lo edge hi} start [list "" $edge $settled] stop [list $edge $settled ""] {
+        set rest_range [expr {$range eq "lo" ? "lo" : "hi"}]
         set rest [measure::rest_values \
-                      [file join $folder fold_rest_${range}.dat] $fold_columns]
-        lassign [measure::least_over $fold $fold_columns "$path range $range" \
+                      [file join $folder fold_rest_${rest_range}.dat] $fold_columns]
+        lassign [measure::least_over $fold $fold_columns "$path span $range" \
                      $start $stop $rest] share($range) device time
-        measure::note [format "least folding cascode current in range %s on %s\
+        measure::note [format "least folding cascode current in span %s on %s\
                                at %.4g us" $range $device [expr {$time * 1e6}]]
     }
     measure::figure fold_min_pct [expr {100.0 * min($share(lo), $share(hi))}]
     measure::figure fold_min_lo_pct [expr {100.0 * $share(lo)}]
     measure::figure fold_min_hi_pct [expr {100.0 * $share(hi)}]
+    measure::figure fold_edge_min_pct [expr {100.0 * $share(edge)}]
 }

@@ -41,6 +41,10 @@ set fold_dips {
     hi {xg4_pcp 0.61 7.2e-6}
 }
 
+# A deeper dip on another column 0.2 us after the RANGE edge, inside the
+# 1 us that the branch figure leaves out and the edge figure reads
+set fold_edge_dip {xg1_pcp 0.31 0.2e-6}
+
 proc fold_rest {range name} {
     global fold_columns
     set index [lsearch $fold_columns $name]
@@ -51,7 +55,8 @@ proc fold_rest {range name} {
 }
 
 proc write_fold {folder edge stop} {
-    global fold_columns fold_dips helpers::pi
+    global fold_columns fold_dips fold_edge_dip fold_least helpers::pi
+    set fold_least {}
     foreach range {lo hi} {
         set columns [list 0.0]
         foreach name $fold_columns {
@@ -71,6 +76,16 @@ proc write_fold {folder edge stop} {
             lassign [dict get $fold_dips $range] worst least center
             if {$name eq $worst} {
                 set share [expr {min($share, $least + 2e8 * abs($time - $center))}]
+            }
+            lassign $fold_edge_dip edge_worst edge_least edge_delay
+            if {$name eq $edge_worst && $time >= $edge} {
+                set share [expr {min($share, $edge_least
+                                     + 2e9 * abs($time - $edge - $edge_delay))}]
+            }
+            set span [expr {$time < $edge ? "lo"
+                            : ($time < $edge + 1e-6 ? "edge" : "hi")}]
+            if {![dict exists $fold_least $span] || $share < [dict get $fold_least $span]} {
+                dict set fold_least $span $share
             }
             lappend values [expr {[fold_rest $range $name] * $share}]
         }
@@ -131,14 +146,18 @@ proc expected_figures {gains cm_height} {
         {*}[fold_figures]]
 }
 
+# Least share of each span as write_fold generated it: before the edge,
+# the first microsecond after it, and the rest
 proc fold_figures {} {
-    global fold_dips
-    set lo [expr {100.0 * [lindex [dict get $fold_dips lo] 1]}]
-    set hi [expr {100.0 * [lindex [dict get $fold_dips hi] 1]}]
+    global fold_least
+    set lo [expr {100.0 * [dict get $fold_least lo]}]
+    set edge [expr {100.0 * [dict get $fold_least edge]}]
+    set hi [expr {100.0 * [dict get $fold_least hi]}]
     return [list \
-        [list fold_min_pct    [expr {min($lo, $hi)}] 0.001] \
-        [list fold_min_lo_pct $lo 0.001] \
-        [list fold_min_hi_pct $hi 0.001]]
+        [list fold_min_pct      [expr {min($lo, $hi)}] 0.001] \
+        [list fold_min_lo_pct   $lo 0.001] \
+        [list fold_min_hi_pct   $hi 0.001] \
+        [list fold_edge_min_pct $edge 0.001]]
 }
 
 # Pass worse in range 1 and reject worse in range 0, then the reverse
@@ -233,6 +252,16 @@ test func-2.8 {a missing 40 MHz input tone fails} -setup {
 # Folding cascodes
 # ============================================================================
 
+test func-3.0 {default dips: the edge dip is read apart from the branch figure} -body {
+    # hand figures: 52 % before the edge, 31 % at 0.2 us after it, 61 % at
+    # 7.2 us
+    set figures [helpers::figures [helpers::run func.tcl \
+        [write_run [helpers::folder func_fold_default] $gains_a 0.012]]]
+    lmap name {fold_min_pct fold_min_lo_pct fold_min_hi_pct fold_edge_min_pct} {
+        format %.1f [dict get $figures $name]
+    }
+} -result {52.0 52.0 61.0 31.0}
+
 test func-3.1 {fold share worse after the edge, read against the upper range} -setup {
     set saved $fold_dips
     set fold_dips {lo {xg1_pcp 0.66 4.1e-6} hi {xg5_pcn 0.23 5.03e-6}}
@@ -279,7 +308,7 @@ test func-3.4 {a missing rest or fold file fails} -body {
 test func-3.5 {a fold file that ends before the edge fails} -body {
     set folder [write_run [helpers::folder func_fold_short] $gains_a 0.012]
     write_fold $folder 5e-6 4.5e-6
-    helpers::failure [helpers::run func.tcl $folder] "*fold_func.dat range hi*no samples*"
+    helpers::failure [helpers::run func.tcl $folder] "*fold_func.dat span edge*no samples*"
 } -result failed
 
 test func-3.6 {a garbled fold current or a negative rest current fails} -body {
