@@ -35,7 +35,7 @@ typical: netlists layout
 
 check: test ladder-check signoff
 
-test:
+test: $(NETLIST)/gm_cell.spice
 	tclsh tests/all.tcl
 
 ladder-check:
