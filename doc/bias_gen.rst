@@ -18,11 +18,11 @@ unit feeds the VBPC stack and one feeds the PMOS reference of the IBIAS
 copies.
 
 VBPC comes from a diode replica of the cell's PMOS cascode under a triode
-pfet_01v8_lvt (L = 1 um, like the cell's PMOS source). VDD - VBPC is the
+pfet_01v8_lvt (W = 0.88 um, L = 0.75 um). VDD - VBPC is the
 replica's Vsg plus the triode drop, so it follows the PMOS threshold over
 process and temperature. VBNC is built the same way from one IBIAS copy into
 a diode replica of the cell's NMOS cascode above a triode nfet_01v8
-(W = 0.85 um, L = 4 um).
+(W = 0.85 um, L = 8 um).
 
 ITUNE flows into four NMOS units cascoded at VBNC. A fifth unit sinks ITUNE/4
 from a PMOS reference, which is copied five times into ITUNE1 to ITUNE5. The
@@ -48,8 +48,8 @@ IREF                input      10 uA into the pin (NMOS diode, 0.71 to 0.78 V)
 ITUNE               input      2 to 60 uA into the pin (NMOS diode, 0.45 to
                                0.74 V)
 VCM                 output     0.6 VDD, about 43 kohm with 2 pF to VSS
-VBPC                output     PMOS cascode gate, VDD - 0.95 V at typical
-VBNC                output     NMOS cascode gate, 1.05 V at typical
+VBPC                output     PMOS cascode gate, VDD - 0.89 V at typical
+VBNC                output     NMOS cascode gate, 1.26 V at typical
 ITUNE1 to ITUNE5    output     ITUNE/4 each, sourced into a cell node between
                                0.45 and 0.8 V
 IBIAS1 to IBIAS5    output     5 uA each (IREF/2), sourced into a cell node
@@ -72,15 +72,16 @@ MNREF1, MNREF2, MNBP, MNIB  nfet_01v8      4 / 4        5 uA a unit, W/L = 1 for
                                                         device leaves 0.24 V of Vds
 MNREFC1, MNREFC2, MNBPC,    nfet_01v8_lvt  20 / 0.5     self-cascode top, low Vgs, keeps the IREF copies within
 MNIBC                                                   0.5 % without a cascode bias
-MPBP1                       pfet_01v8_lvt  0.88 / 1     triode drop, L of the cell's PMOS source, W sets VDD -
-                                                        VBPC = 0.95 V at typical
+MPBP1                       pfet_01v8_lvt  0.88 / 0.75  triode drop, sets VDD - VBPC = 0.89 V at typical, which
+                                                        shares the PMOS room of the cell between its shares at
+                                                        the top and its cascodes at the lowest setting
 MPBP2                       pfet_01v8_lvt  2.5 / 0.5    diode replica of the cell's PMOS cascode at 2 uA/um
 MPIB0 to MPIB5, MPNB        pfet_01v8_lvt  24 / 4       IBIAS mirror, W/L = 6 at 5 uA, L = 4 for output
                                                         resistance and matching
 MPIBC0 to MPIBC5, MPNBC     pfet_01v8_lvt  16 / 1       cascodes on VBPC, low Vsg leaves the mirror 0.3 V
 MNBN2                       nfet_01v8_lvt  1.5 / 0.5    diode replica of the cell's NMOS cascode at 3.3 uA/um
-MNBN1                       nfet_01v8      0.85 / 4     triode drop, W and L set VBNC = 1.05 V at typical for
-                                                        the cell's L = 4 um sinks
+MNBN1                       nfet_01v8      0.85 / 8     triode drop, sets VBNC = 1.26 V at typical for the
+                                                        cell's 2.5/8 um sinks
 MNTI1 to MNTI4, MNTO        nfet_01v8      10 / 2       ITUNE diode (four units) and ITUNE/4 sink (one unit),
                                                         ratio within 0.2 % at typical
 MNTIC1 to MNTIC4, MNTOC     nfet_01v8_lvt  5 / 0.5      cascodes on VBNC, 3 uA/um at the top
@@ -120,24 +121,21 @@ The corner is chosen by editing the three lines under the Corner title of
 the deck: the section of the combined library (tt, ss or ff), the supply
 parameter and the .temp line.
 
-The results below come from the schematic with estimated wire loads. They
-were run with MNBN1 at W = 0.9 um, L = 2 um (VBNC 0.90 V at typical). MNBN1 is
-now W = 0.85 um, L = 4 um, which puts VBNC at 1.05 V at typical (one
-operating-point run at tt); the corner tables have not been run again since.
-The whole filter is judged with the present bias_gen at every corner by the
-sign-off configuration. The
-error and margin columns are the worst over the three ITUNE settings and
-both output voltages.
+The results below come from the schematic with estimated wire loads, run
+with the present MNBN1 and MPBP1. The error and margin columns are the worst
+over the three ITUNE settings and both output voltages. The ITUNE copy error
+is worst at 2 uA, below the tuning span (5.5 to 50 uA); at 20 and 60 uA it
+is at most 1.28 % (ff at 85 C).
 
 ======  ====  ===  =========  =========  =====  ==========  =====  ======  ==========  ============
 Corner  VDD   T    ITUNEk     IBIASk     VCM    VDD - VBPC  VBNC   Supply  ITUNE path  Least margin
         (V)   (C)  error (%)  error (%)  (V)    (V)         (V)    (uA)    (uA)        (mV)
 ======  ====  ===  =========  =========  =====  ==========  =====  ======  ==========  ============
-tt      1.80  27   0.48       0.30       1.080  0.947       0.904  39.8    15.00       137
-ss      1.62  -20  0.29       0.08       0.972  1.075       0.936  39.1    14.99       121
-ss      1.62  85   0.51       0.22       0.972  0.980       0.934  38.7    15.00       122
-ff      1.98  -20  0.56       0.38       1.188  0.908       0.878  40.9    15.01       137
-ff      1.62  85   0.79       0.46       0.972  0.810       0.868  38.4    15.01       135
+tt      1.80  27   3.40       0.39       1.080  0.887       1.257  39.8    15.01       103
+ss      1.62  -20  1.52       0.13       0.972  1.021       1.248  39.1    14.96       106
+ss      1.62  85   4.78       0.27       0.972  0.916       1.351  38.5    14.98       120
+ff      1.98  -20  1.93       0.55       1.188  0.849       1.171  40.9    15.01       88
+ff      1.62  85   5.08       0.53       0.972  0.743       1.267  38.4    15.03       97
 ======  ====  ===  =========  =========  =====  ==========  =====  ======  ==========  ============
 
 Supply current and ITUNE path current are given at ITUNE = 60 uA. At 2 uA
@@ -148,18 +146,18 @@ cascodes is listed below.
 Corner  VDD   T    PMOS source  PMOS source  NMOS sink  NMOS sink
         (V)   (C)  20 uA (V)    80 uA (V)    10 uA (V)  80 uA (V)
 ======  ====  ===  ===========  ===========  =========  =========
-tt      1.80  27   0.347        0.227        0.320      0.204
-ss      1.62  -20  0.303        0.200        0.302      0.196
-ss      1.62  85   0.368        0.237        0.352      0.221
-ff      1.98  -20  0.331        0.221        0.294      0.190
-ff      1.62  85   0.377        0.237        0.338      0.210
+tt      1.80  27   0.298        0.178        0.626      0.508
+ss      1.62  -20  0.260        0.156        0.572      0.465
+ss      1.62  85   0.318        0.186        0.713      0.580
+ff      1.98  -20  0.283        0.172        0.548      0.443
+ff      1.62  85   0.325        0.185        0.684      0.554
 ======  ====  ===  ===========  ===========  =========  =========
 
-VDD - VBPC moves by 0.27 V over the corners, while the room under the
-cascodes moves by less than 75 mV, because VBPC and VBNC track the
-thresholds. At 80 uA the cell cascodes run at 4 and 8 uA/um, twice and more
-the density of the replicas, and leave only 0.19 to 0.24 V. The cell's PMOS
-sources and NMOS sinks must be wide enough to stay saturated there.
+VDD - VBPC moves by 0.28 V over the corners, while the room under the
+cascodes moves by less than 0.17 V, because VBPC and VBNC track the
+thresholds. VBPC sits higher than the first cut's, so the PMOS cascodes keep
+room at the lowest setting, and at 80 uA the PMOS sources are left 0.16 to
+0.19 V. VBNC sits 0.2 V higher, for the longer sinks.
 
 2.5 Runs made
 -------------

@@ -831,3 +831,181 @@ run at the crossings, and the model_fc rows have no bench yet. No run used an
 extracted view. The bad inputs were not run at the crossings or at ss_hot and
 ff_cold, the cut-off was not measured for any bad input, and IREF open was
 not run from power-up.
+
+15. In-phase pairing of the input devices
+=========================================
+
+IM3 at the 14 MHz setting stayed open after the four attempts of note 9,
+because each input pair saw the whole of its own input. The tails were
+rewired so that each holds two gates that are in phase in the passband, one
+from each input, with drains on opposite fold nodes: (INAP, INBN) on taa and
+tab, (INAN, INBP) on tba and tbb. The cell still forms gm (a + b), every
+subtracted state is still crossed at the instance, and node 1 became XG1 on
+(IN, -V1) and XG2 on (IN, -I2). No device was resized for this step. The
+first runs on the rewired schematic gave -53.7 dBc at tt at the 14 MHz
+setting (-28.4 dBc before), and every ac row at tt stayed met. This is the
+fifth attempt at im3_hi_max, and it meets the row at every corner (note 16
+gives the figures after the later resizing).
+
+Because every pair now compares two ladder nodes, the nodes must sit at the
+input common mode. A pair of res_high_po arms (94 kohm each) from INP and
+INN senses it at node vcmi, which a 2 pF MIM filters, and every cell's VCM
+pin (CMFB reference and replica gate) is tied there. The arms load the
+2 kohm source by 0.09 dB. The VCM pin of the filter still carries bias_gen's
+0.6 VDD for the source stage.
+
+16. Noise at the lowest setting and DC gain at ff_hot
+======================================================
+
+With the new pairing the lowest setting read 246 uV at ff_hot (the plan
+aims at 200 uV) and the least DC gain was 40.4 dB (the plan aims at 43 dB).
+At ff_hot the sinks gave 34 % of the noise, the unit A shares 17 %, the
+trims 15 % and the input devices 29 %. The PMOS cascodes sat 57 mV above
+saturation at the lowest setting, which set the gain. The steps below were
+taken in order, each run with the noise and cell benches at ff_hot and
+ss_hot on the schematic view.
+
+.. list-table:: Steps on noise and gain
+   :header-rows: 1
+
+   * - Step
+     - Noise lo_min, ff_hot
+     - Gain lo_min / hi_max, ff_hot
+     - Outcome
+   * - starting point
+     - 246 uV
+     - 40.4 / 42.6 dB
+     -
+   * - sinks and their diodes L = 4 to 8 um
+     - 222 uV
+     - 40.4 / 41.7 dB
+     - kept
+   * - MNBN1 in bias_gen L = 4 to 8 um (VBNC 1.03 to 1.27 V at ff_hot)
+     - 217 uV
+     - 40.5 / 42.4 dB
+     - kept, the sinks regain 0.19 V
+   * - MPBP1 L = 1 to 1.5 um (VBPC lower)
+     - 224 uV
+     - 32.5 / 39.5 dB
+     - wrong direction, reverted
+   * - MPBP1 L = 0.7 um (VBPC higher)
+     - 215 uV
+     - 43.7 / 40.3 dB
+     - the shares lose the top setting
+   * - PMOS cascodes m = 4 to 6
+     - 217 uV
+     - 41.7 / 40.7 dB
+     - reverted
+   * - tuned sink part 0.75 to 0.5 of the tail (Mkc m = 3 to 2, Msc and
+       Mscb m = 7 to 6), MPBP1 L = 0.75 um
+     - 210 uV
+     - 43.5 / 44.5 dB
+     - kept, 60 uA branch at the top, 2.14 mA supply
+   * - sinks W = 5 to 2.5 um, trims and DDA loads L = 1 to 2 um
+     - 189 uV
+     - 44.6 / 44.2 dB
+     - kept
+   * - lead resistors 0.227 to 0.28 ns
+     -
+     -
+     - integrator excess phase 1.44 to 1.09 deg at ff_hot
+
+The output branch at the 14 MHz setting is then 25 uA (ff_cold) to 39 uA
+(ss_hot). The rest of the run at five corners is in the README.
+
+17. Source common mode 100 mV low at the slow corners
+=====================================================
+
+With the source common mode 50 mV either side of VCM every ac row holds at
+every corner (rows cm50_shift_* and cm50_ripple_*). At 100 mV below VCM, the
+highest setting of the high range has no working state at ss_cold and
+ss_hot. From the working state the ladder falls into a latched state with
+node 2 high and node 3 low within a few microseconds, and from the state
+with node 2 low and node 3 high it stays there. At 75 mV below VCM it works.
+The tails then sit at the edge of triode, and a cell whose other input rises
+takes up to 12 % more tail current than its replica sets, more than the
+CMFB trim (0 to 17 uA) can return. The ac bench prints this case as a 100 %
+shift, cm100_shift_hi_max_pct.
+
+Three changes were tried at ss_cold and ss_hot, each from both latched
+states. None was kept.
+
+.. list-table:: Attempts at the 100 mV case
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - trim twice the DDA load (range 0 to 33 uA)
+     - released, but the outputs sat 60 mV above the input common mode and
+       the noise at the lowest setting rose to 233 uV at ff_hot
+   * - DDA tails m = 2 to 3
+     - still latched in the high range, outputs 40 mV above the input
+       common mode
+   * - tails and their copies W/L = 10/4 (less drain-voltage dependence)
+     - still latched in the high range
+
+The input common-mode range is therefore stated as VCM -75 mV to VCM
++100 mV at the top setting of the slow corners, and the full span of
++-100 mV elsewhere.
+
+18. Release from the latched states
+===================================
+
+The latch bench starts the ladder in each of the two latched states (node 3
+low and node 2 high, met in note 11; node 2 and the output low and node 3
+high, met in note 17) through .ic on every state node, with the source
+common mode at VCM and 50 mV either way at the highest setting, and at VCM
+at the lowest setting. A run that ends latched or still moving reads as its
+full length (30 us). Every run released at every corner, the slowest in
+6.4 us (ss_cold, node 2 low, 50 mV below VCM). The row latch_release holds
+it at 20 us. The latched states seen in the bad-input runs of note 14
+(RANGE at mid-supply at ff_hot, ITUNE at twice its top at ss_cold) last only
+while the input is bad, since the same states release once the inputs are
+valid again.
+
+19. Wiring of the drawn cell on the folding nodes
+=================================================
+
+The extracted gm_cell carries about 145 fF of wiring on each folding node
+and 50 fF on each output, against the 5 fF a net of the wire-load estimate.
+Most of it is the first metal that the kit's generators run along the 40 um
+shares and 24 um cascodes. The folding pole fell, and the integrator excess
+phase at the highest cut-off rose from 1.09 to 2.39 deg at ff_hot (1.37 deg
+at tt). The lead resistors were lengthened to 0.48 ns, which brings it to
+1.10 deg at ff_hot and -1.60 deg at ss_cold; every ripple row stays below
+1.8 dB on the extracted cell.
+
+20. Device quantities on the extracted cell
+===========================================
+
+Extraction renumbers the cell's devices and splits every multiplier into
+single units, so the benches could no longer read a device by its schematic
+name. The branch bench saves every device current of one operating point
+(.options savecurrents) and its post script finds the NMOS cascodes of each
+cell by their nets in the simulated netlist. The benches that read tail
+margins and cascode currents (cell, im3 and func) use bench copies of those
+devices (benches/sense.inc), driven through unity voltage-controlled
+sources with the voltages of the drawn devices' own nets. A copy has its
+original's model and size, which a test holds to the netlist, but none of
+its mismatch, so those figures are only taken at the corners. The benches
+now need the extracted cell's net names (x1_fp for x1/fp) and no longer run
+with ``--schematic``.
+
+21. Two review rows read on the drawn cell
+==========================================
+
+The in-phase rejection of the cell (a and b driven together in the
+subtracting sense) is capped at 120 dB on the schematic, where the two
+paths are exactly equal. On the extracted cell it falls by 20 dB a decade
+from 1 MHz, through the unequal wiring of the a and b gates, to 58 dB at
+10 MHz and 36 dB at 1 GHz (lowest setting, tt). The row inphase_reject
+looks for a b input wired with the wrong sign, which reads -6 dB, so its
+bound was set at 30 dB rather than the 40 dB first chosen on the schematic.
+
+The folding cascode current in the func run fell to 11 to 29 % of its rest
+about 3 ns after the RANGE edge at every corner, with no input as well, as
+unit B's biases move. The output branch must carry the signal current of
+the tones and of a 100 mV blocker, which the im3 bench judges at the 14 MHz
+setting (row fold_min_im3). The func row fold_min_func now reads the
+branch from 1 us after the edge, and the least share within that first
+microsecond is printed as fold_edge_min_pct.

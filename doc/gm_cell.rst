@@ -10,15 +10,21 @@ xschem from the kit's sky130_fd_pr symbols. Every device keeps the symbol's
 default junction expressions (ad, as, pd, ps), which the wire-load step
 requires.
 
-In gm_ota each input (a and b) drives two NMOS lvt pairs, unit A and unit B,
-whose drains meet at the folding nodes fn and fp. Each unit has its own PMOS
+In gm_ota each unit (A and B) has two NMOS lvt pairs. Each pair's tail holds
+one gate of input a and one gate of input b that are in phase in the
+passband, (INAP, INBN) on taa and tab and (INAN, INBP) on tba and tbb, and
+its drains go to opposite folding nodes fn and fp. The cell forms
+gm (a + b), and the ladder crosses the b wires wherever it subtracts, so
+each pair sees half of the difference of two nearly equal ladder signals. Each unit has its own PMOS
 folding sources, mirrored from the share diode in gm_ctrl, and a PMOS trim
 pair on CMC adds the common-mode correction. The output branch runs through
 the PMOS cascodes (VBPC) and the NMOS cascodes (VBNC) into the NMOS sinks,
 which set the branch current.
 
 gm_ctrl sinks ITUNE through a replica half circuit, an input device with its
-gate at VCM above four of the sixteen tail units. The unit A tail gates are
+gate at VCM above four of the sixteen tail units. In the ladder the VCM pin
+of every cell carries the input common mode, so the CMFB and the replica
+follow the source. The unit A tail gates are
 tied to ITUNE. The same gate drives the copies that set the folding share
 (SHAREA) and the tuned part of the sink (SINKA), and a floor derived from
 IBIAS is added to the sink. Unit B receives its tail and sink bias through
@@ -53,7 +59,8 @@ ITUNE           input      tuning current, sunk by the replica branch
 IBIAS           input      5 uA bias current for the CMFB tails and the sink
                            floor
 RANGE           input      CMOS level, 1 enables unit B (upper range)
-VCM             input      common-mode reference
+VCM             input      common-mode reference, the sensed input common
+                           mode in the ladder
 VBPC            input      PMOS cascode gate bias
 VBNC            input      NMOS cascode gate bias
 VDD, VSS        supply     supply and ground
@@ -63,32 +70,35 @@ VDD, VSS        supply     supply and ground
 ----------------
 
 The sizes below are per finger, in um, with nf = 1 for every device. The
-netlist names each device with an X prefix (Maap becomes XMaap). Instance
-names must not change, because the benches read device quantities by
-hierarchical name (for example x1.xmncp and x3.xmrt).
+netlist names each device with an X prefix (Maap becomes XMaap). The
+benches never read a device of the cell by name, because extraction
+renumbers them; they read bench copies (benches/sense.inc), whose sizes a
+test holds to the netlist.
 
 The devices of gm_ota are listed below.
 
 ======================  =============  ========  ====  ==========================================================
 Devices                 Model          W / L     mult  Reason
 ======================  =============  ========  ====  ==========================================================
-Maap, Maan, Mbap, Mban  nfet_01v8_lvt  1.5/0.5   2     unit A input devices, gm/Id about 9 at the highest setting
-                                                       for IM3
-Mabp, Mabn, Mbbp, Mbbn  nfet_01v8_lvt  1.5/0.5   2     unit B input devices, as unit A
+Maap, Mban, Mbap, Maan  nfet_01v8_lvt  1.5/0.5   2     unit A input devices, Maap and Mban on taa, Mbap and Maan
+                                                       on tba, gm/Id about 9 at the highest setting
+Mabp, Mbbn, Mbbp, Mabn  nfet_01v8_lvt  1.5/0.5   2     unit B input devices, as unit A on tab and tbb
 Mtaa, Mtba              nfet_01v8      5/2       16    unit A tails, four times the replica tail, Vdsat below
                                                        0.12 V, long L so that a high input common mode
                                                        cannot raise the tail current
 Mtab, Mtbb              nfet_01v8      5/2       16    unit B tails, as unit A
 Msap, Msan              pfet_01v8_lvt  40/2      4     unit A folding share, four times the share diode (tail
-                                                       half plus tuned sink), long L for output resistance
+                                                       half plus half a tail of tuned sink), long L for output
+                                                       resistance
 Msbp, Msbn              pfet_01v8_lvt  40/2      4     unit B folding share, as unit A
-Mtrp, Mtrn              pfet_01v8_lvt  10/1      1     CMFB trim, 1:1 with the DDA load, 0 to 20 uA
+Mtrp, Mtrn              pfet_01v8_lvt  10/2      1     CMFB trim, 1:1 with the DDA load, 0 to 17 uA, L = 2 for
+                                                       low gm at its rest current (noise)
 Mpcp, Mpcn              pfet_01v8_lvt  24/0.5    4     PMOS cascodes, wide for a low Vsg at the top current,
                                                        four times the share diode cascode
 Mncp, Mncn              nfet_01v8_lvt  2.5/0.5   8     NMOS cascodes, eight times the sink diode cascode
-Mkap, Mkan              nfet_01v8      5/4       4     unit A sinks, long L for low gm and flicker, four times
-                                                       the sink diode
-Mkbp, Mkbn              nfet_01v8      5/4       4     unit B sinks, four times their own diode
+Mkap, Mkan              nfet_01v8      2.5/8     4     unit A sinks, gm/Id near 6 at the lowest setting for
+                                                       noise, four times the sink diode
+Mkbp, Mkbn              nfet_01v8      2.5/8     4     unit B sinks, four times their own diode
 ======================  =============  ========  ====  ==========================================================
 
 The devices of cmfb_dda are listed below.
@@ -100,8 +110,8 @@ Md1, Md3                nfet_01v8_lvt  1/0.5     2     sense devices on OUTP and
                                                        range
 Md2, Md4                nfet_01v8_lvt  1/0.5     2     reference devices at VCM, on the CMO side
 Mt1, Mt2                nfet_01v8      2/2       2     tails, two units of the IBIAS diode (10 uA)
-Mla                     pfet_01v8_lvt  10/1      1     diode load of the sense side
-Mlb                     pfet_01v8_lvt  10/1      1     diode load that sets CMO for the trim mirror
+Mla                     pfet_01v8_lvt  10/2      1     diode load of the sense side
+Mlb                     pfet_01v8_lvt  10/2      1     diode load that sets CMO for the trim mirror
 ======================  =============  ========  ====  ==========================================================
 
 The devices of gm_ctrl are listed below.
@@ -111,11 +121,11 @@ Devices                 Model          W / L     mult  Reason
 ======================  =============  ========  ====  ==========================================================
 Mri                     nfet_01v8_lvt  1.5/0.5   1     replica input, half of one input device, gate at VCM
 Mrt                     nfet_01v8      5/2       4     replica tail, 4 of the 16 tail units
-Msc                     nfet_01v8      5/2       7     share copy, half a tail plus 0.75 tail for the tuned sink
+Msc                     nfet_01v8      5/2       6     share copy, half a tail plus 0.5 tail for the tuned sink
 Mscc                    nfet_01v8_lvt  1/0.5     2     cascode at VCM, copies the tail drain voltage
 Msdc                    pfet_01v8_lvt  24/0.5    1     share diode cascode, matches the folding node voltage
 Msd                     pfet_01v8_lvt  40/2      1     share diode, a quarter of a folding share
-Mkc                     nfet_01v8      5/2       3     tuned sink copy, 0.75 of the replica
+Mkc                     nfet_01v8      5/2       2     tuned sink copy, 0.5 of the replica
 Mkcc                    nfet_01v8_lvt  1/0.5     1     cascode at VCM for the tuned copy
 Mkpdc                   pfet_01v8_lvt  5/0.5     1     cascode of the tuned copy diode
 Mkpd                    pfet_01v8_lvt  8/2       1     PMOS diode of the tuned copy
@@ -123,14 +133,14 @@ Mkp                     pfet_01v8_lvt  8/2       1     tuned part of sink A, 1:1
 Mfp                     pfet_01v8_lvt  8/2       1     floor of sink A, half of IBIAS, 10 uA at the OTA sink
 Mkpc                    pfet_01v8_lvt  5/0.5     1     cascode of the sink A feed
 Mkdc                    nfet_01v8_lvt  2.5/0.5   1     sink A diode cascode, same density as the OTA cascode
-Mkd                     nfet_01v8      5/4       1     sink A diode, a quarter of an OTA sink
+Mkd                     nfet_01v8      2.5/8     1     sink A diode, a quarter of an OTA sink
 Mbd                     nfet_01v8      2/2       1     IBIAS diode, 5 uA
 Mfn                     nfet_01v8      2/2       1     floor mirror, 1:1 with IBIAS
 Mfd                     pfet_01v8_lvt  8/2       2     floor PMOS diode, two units
 Mkpb                    pfet_01v8_lvt  8/2       1     tuned part of sink B, 1:1
 Mkpbc                   pfet_01v8_lvt  5/0.5     1     cascode of the sink B feed
 Mkdbc                   nfet_01v8_lvt  2.5/0.5   1     sink B diode cascode
-Mkdb                    nfet_01v8      5/4       1     sink B diode, a quarter of an OTA sink
+Mkdb                    nfet_01v8      2.5/8     1     sink B diode, a quarter of an OTA sink
 Mip                     pfet_01v8      1/0.15    1     RANGE inverter
 Min                     nfet_01v8      0.5/0.15  1     RANGE inverter
 Mtgtn                   nfet_01v8      1/0.15    1     unit B tail switch, carries no signal, minimum size
@@ -138,7 +148,7 @@ Mtgtp                   pfet_01v8      1/0.15    1     unit B tail switch, carri
 Mtoff                   nfet_01v8      1/0.15    1     holds the unit B tail off in the low range
 Mka                     nfet_01v8      0.42/16   1     keeps the unit B share diode at a fraction of a uA, so
                                                        SHAREB rests near its on voltage in the low range
-Mscb                    nfet_01v8      5/2       7     unit B share copy, gate on the unit B tail gate
+Mscb                    nfet_01v8      5/2       6     unit B share copy, gate on the unit B tail gate
 Msccb                   nfet_01v8_lvt  1/0.5     2     cascode at VCM, as for unit A
 Msdcb                   pfet_01v8_lvt  24/0.5    1     unit B share diode cascode
 Msdb                    pfet_01v8_lvt  40/2      1     unit B share diode, its own, so that switching unit B
@@ -147,3 +157,34 @@ Mtgkn                   nfet_01v8      1/0.15    1     unit B sink switch, minim
 Mtgkp                   pfet_01v8      1/0.15    1     unit B sink switch, minimum size
 Mkoff                   nfet_01v8      1/0.15    1     holds the unit B sink off in the low range
 ======================  =============  ========  ====  ==========================================================
+
+1.4 Layout
+----------
+
+gm_cell is drawn by layout/gm_cell.tcl in Magic from the kit's device
+generators, one generator instance for every unit of every multiplier and
+no fingers, so the drawn devices are exactly the schematic's. The device
+table and the floorplan stand at the top of the script, and placement is
+computed from them. The cell measures 83.0 um by 260.8 um (21,766 um2); the
+40 um folding shares set its width.
+
+Each matched group is mirrored about its centre with a dummy at each end,
+and a group over several rows rotates its order from row to row. The eight
+input devices lie common-centroid about the replica input Mri, and the 64
+tail units lie over four rows with one replica tail unit in each. Every row
+has its own guard ring (substrate taps for NMOS, n-well taps for PMOS), and
+a row of devices taller than 20 um gets an n-tap strip in every gap. Each
+net runs on one metal2 track above and below each row, with metal1 straps
+from the terminals and metal3 columns between rows, and every port is
+labelled on its metal3 column. The cell has one VSS.
+
+signoff/gm_cell.toml signs off the drawn cell: zero errors in the KLayout
+deck and in Magic's full rules, an LVS match of 69 devices and 16 ports
+against the plain schematic netlist, and the DC gain of the extracted cell
+on bench bias (benches/gm_cell_alone.sp). The capacitance-only extraction
+is what every bench of the filter simulates in all five ladder positions.
+It carries about 145 fF of wiring on each folding node and 50 fF on each
+output, which set the 0.48 ns lead resistors of the ladder.
+
+.. image:: gm_cell_layout.png
+   :width: 140px
