@@ -64,92 +64,6 @@ foreach name $settings
   let k = k + 1
 end
 
-* source common mode moved 50 and 100 mV each way at the lowest and the
-* highest setting, written for the post script
-set cm_settings = ( lo_min hi_max )
-set cm_tags = ( p50 m50 p100 m100 )
-let cm_it = vector(2) * 0
-let cm_it[0] = it_lo
-let cm_it[1] = it_hi
-let cm_rng = vector(2) * 0
-let cm_rng[1] = range_hi
-let cm_offsets = vector(4) * 0
-let cm_offsets[0] = 0.05
-let cm_offsets[1] = -0.05
-let cm_offsets[2] = 0.1
-let cm_offsets[3] = -0.1
-
-let k = 0
-foreach name $cm_settings
-  let j = 0
-  foreach tag $cm_tags
-    let itv = cm_it[k]
-    let rngv = cm_rng[k]
-    let offset = cm_offsets[j]
-    alterparam itv = $&itv
-    alterparam rngv = $&rngv
-    alterparam cmoff = $&offset
-    reset
-    ac dec 100 10k 1g
-    let gain_db = db(v(outp) - v(outn))
-    wrdata ac_cm_{$name}_{$tag}.dat gain_db
-    destroy all
-    let j = j + 1
-  end
-  let k = k + 1
-end
-alterparam cmoff = 0
-alterparam itv = $&it_hi
-alterparam rngv = $&range_hi
-reset
-
-* source common mode moved by 20 mV each way at the highest setting; a run
-* whose gain is lost, or that never falls 3 dB, counts as a 100 % shift
-let fc_cm = vector(3) * 0
-let offsets = vector(3) * 0
-let offsets[1] = 0.02
-let offsets[2] = -0.02
-let k = 0
-while k < 3
-  let offset = offsets[k]
-  alterparam cmoff = $&offset
-  reset
-  ac dec 100 1meg 100meg
-  let g = db(v(outp) - v(outn))
-  let f = frequency
-  let gref = g[0] - 3
-  let n = length(g)
-  let i = 1
-  let fc_found = 0
-  while i < n
-    if g[i] < gref
-      let ratio = (gref - g[i-1]) / (g[i] - g[i-1])
-      let fc_found = real(f[i-1]) * exp(ratio * ln(real(f[i]) / real(f[i-1])))
-      let i = n
-    end
-    let i = i + 1
-  end
-  if g[0] < -6
-    let fc_found = 0
-  end
-  set fc_value = "$&fc_found"
-  destroy all
-  let fc_cm[k] = $fc_value
-  let k = k + 1
-end
-alterparam cmoff = 0
-reset
-let shift = 100
-if fc_cm[0] > 0
-  if fc_cm[1] > 0
-    if fc_cm[2] > 0
-      let shifts = abs(fc_cm - fc_cm[0]) / fc_cm[0]
-      let shift = 100 * vecmax(shifts)
-    end
-  end
-end
-echo "fc_cm_shift_pct = $&shift"
-
 let span = it_hi / it_lo
 echo "tune_span_lo = $&span"
 echo "tune_span_hi = $&span"

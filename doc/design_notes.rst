@@ -499,12 +499,12 @@ Three printed figures that have no row stand out. They are listed below.
      - B
      - C
      - D
-   * - ac.cm100_shift_hi_max_pct
+   * - accm.cm100_shift_hi_max_pct
      - 0.033 %
      - 100 % (filter lost)
      - 0.054 %
      - 0.28 %
-   * - ac.cm100_ripple_hi_max_db
+   * - accm.cm100_ripple_hi_max_db
      - 0.72 dB
      - 46.4 dB
      - 0.72 dB

@@ -28,22 +28,6 @@ proc response_db {frequency parameters} {
     return [expr {$dc_gain + 20.0 * log10($numerator / $denominator)}]
 }
 
-# The same responses with the source common mode moved. Where the quality
-# factor is kept, the pole and the notch scale together, so the cut-off
-# moves by exactly that scale. The larger shift falls on the minus side at
-# lo_min 50 mV and on the plus side at hi_max 100 mV, and the larger ripple
-# on the minus side at lo_min 100 mV and on the plus side at hi_max 50 mV.
-set cm_responses {
-    lo_min_p50  {-6.0206  4.284e6   1.1    9.18e6}
-    lo_min_m50  {-6.0206  4.074e6   1.1    8.73e6}
-    lo_min_p100 {-6.0206  4.41e6    1.3    9.45e6}
-    lo_min_m100 {-6.0206  3.78e6    1.4    8.1e6}
-    hi_max_p50  {-6.0206  14.355e6  0.9    39.6e6}
-    hi_max_m50  {-6.0206  14.7175e6 0.707  40.6e6}
-    hi_max_p100 {-6.0206  13.775e6  0.707  38e6}
-    hi_max_m100 {-6.0206  15.08e6   0.707  41.6e6}
-}
-
 proc write_response {path parameters frequencies} {
     set gains {}
     foreach frequency $frequencies {
@@ -53,13 +37,10 @@ proc write_response {path parameters frequencies} {
 }
 
 proc write_sweeps {folder {stop 1e9}} {
-    global responses cm_responses
+    global responses
     set frequencies [helpers::log_sweep 1e4 $stop 100]
     dict for {setting parameters} $responses {
         write_response [file join $folder ac_$setting.dat] $parameters $frequencies
-    }
-    dict for {run parameters} $cm_responses {
-        write_response [file join $folder ac_cm_$run.dat] $parameters $frequencies
     }
     return $folder
 }
@@ -107,34 +88,14 @@ proc expected_one {parameters edge_ratio stop} {
 }
 
 proc expected_figures {edge_ratio {stop 1e9}} {
-    global responses cm_responses
+    global responses
     set expected {}
     dict for {setting parameters} $responses {
         lassign [expected_one $parameters $edge_ratio $stop] cutoff ripple attenuation
-        dict set cutoffs $setting $cutoff
         lappend expected [list fc_${setting}_mhz [expr {$cutoff / 1e6}] \
                               [expr {5e-4 * $cutoff / 1e6}]]
         lappend expected [list ripple_${setting}_db $ripple 0.01]
         lappend expected [list atten_${setting}_db $attenuation 0.01]
-    }
-
-    # common-mode runs: worst of the two senses
-    foreach setting {lo_min hi_max} {
-        set cutoff [dict get $cutoffs $setting]
-        foreach step {50 100} {
-            set shifts {}
-            set ripples {}
-            foreach sense {p m} {
-                lassign [expected_one [dict get $cm_responses ${setting}_$sense$step] \
-                             $edge_ratio $stop] moved ripple
-                lappend shifts [expr {100.0 * abs($moved - $cutoff) / $cutoff}]
-                lappend ripples $ripple
-            }
-            lappend expected [list cm${step}_shift_${setting}_pct \
-                                  [tcl::mathfunc::max {*}$shifts] 0.01]
-            lappend expected [list cm${step}_ripple_${setting}_db \
-                                  [tcl::mathfunc::max {*}$ripples] 0.01]
-        }
     }
     return $expected
 }
@@ -231,40 +192,6 @@ test ac-2.9 {a frequency column that does not rise fails} -body {
     helpers::replace_line [file join $folder ac_lo_min.dat] 100 \
         " 1.00000000e+04 -6.02060000e+00"
     helpers::failure [helpers::run ac.tcl $folder] "*not positive and rising*"
-} -result failed
-
-test ac-1.5 {common-mode shifts of the known responses, worst in both orders} -body {
-    # hand figures: lo_min 50 mV is 3 % (minus side), hi_max 100 mV is
-    # 5 % (plus side), both read from the pole scaling of the table
-    set figures [helpers::figures [helpers::run ac.tcl \
-        [write_sweeps [helpers::folder ac_cm_known]]]]
-    list [expr {abs([dict get $figures cm50_shift_lo_min_pct] - 3.0) < 0.3}] \
-         [expr {abs([dict get $figures cm100_shift_hi_max_pct] - 5.0) < 0.3}] \
-         [expr {[dict get $figures cm100_ripple_lo_min_db] > [dict get $figures ripple_lo_min_db] + 0.1}]
-} -result {1 1 1}
-
-test ac-1.6 {a common-mode run that lost the filter counts as a 100 % shift} -body {
-    # -100 dB throughout with one point at -95 dB at 1 MHz, inside the
-    # nominal hi_max passband, so the span is 5 dB
-    set folder [write_sweeps [helpers::folder ac_cm_lost]]
-    set frequencies [helpers::log_sweep 1e4 1e9 100]
-    set gains {}
-    foreach frequency $frequencies {
-        lappend gains [expr {abs($frequency - 1e6) < 1.0 ? -95.0 : -100.0}]
-    }
-    helpers::write_columns [file join $folder ac_cm_hi_max_m100.dat] \
-        {frequency gain_db} [list $frequencies $gains]
-    set result [helpers::run ac.tcl $folder]
-    set figures [helpers::figures $result]
-    list [dict get $figures cm100_shift_hi_max_pct] \
-         [format %.3f [dict get $figures cm100_ripple_hi_max_db]] \
-         [llength [helpers::notes $result "*ac_cm_hi_max_m100.dat: filter lost*"]]
-} -result {100 5.000 1}
-
-test ac-2.10 {a missing common-mode run fails} -body {
-    set folder [write_sweeps [helpers::folder ac_cm_missing]]
-    file delete [file join $folder ac_cm_hi_max_m100.dat]
-    helpers::failure [helpers::run ac.tcl $folder] "*missing data file*ac_cm_hi_max_m100.dat*"
 } -result failed
 
 cleanupTests
