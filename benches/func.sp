@@ -64,7 +64,9 @@ foreach range lo hi
   let level = 1
 end
 
-* run across the RANGE edge
+* run across the RANGE edge, on a 1 ns step (40 MHz at 25 points a period);
+* a 0.5 ns step moved pass and reject by under 0.1 dB at tt and read the
+* RANGE-edge dip of the folding current 1 point deeper
 alterparam rng_first = 0
 reset
 save dd outp outn
@@ -72,7 +74,7 @@ foreach cell $cells
   save @m.xfold_{$cell}_p.xm.msky130_fd_pr__pfet_01v8_lvt[id]
   save @m.xfold_{$cell}_n.xm.msky130_fd_pr__pfet_01v8_lvt[id]
 end
-tran 0.5n 9u 2u 0.5n
+tran 1n 9u 2u 1n
 foreach cell $cells
   let {$cell}_pcp = @m.xfold_{$cell}_p.xm.msky130_fd_pr__pfet_01v8_lvt[id]
   let {$cell}_pcn = @m.xfold_{$cell}_n.xm.msky130_fd_pr__pfet_01v8_lvt[id]

@@ -109,7 +109,9 @@ setscale point
 wrdata fold_rest.dat $folds
 destroy all
 
-* Two-tone runs, the last microsecond of each is kept. The 14 MHz run is
+* Two-tone runs, 1 us to settle and the next microsecond kept, on a 1 ns
+* step; 2 us to settle and a 0.5 ns step moved IM3 by under 0.01 dB and the
+* least folding current by 0.15 points at tt. The 14 MHz run is
 * left out where the top setting itself is at or below 14 MHz, and the last
 * run made keeps the tails and folding cascodes too. A reset after a run
 * clears the save list, so it is given after each reset.
@@ -138,7 +140,7 @@ foreach run $runs
         save @m.xfold_{$cell}_n.xm.msky130_fd_pr__pfet_01v8_lvt[id]
       end
     end
-    tran 0.5n 3u 2u 0.5n
+    tran 1n 2u 1u 1n
     if k = run_count - 1
       foreach cell $cells
         foreach tail taa tab tba tbb
@@ -169,7 +171,7 @@ foreach cell $cells
   save @m.xfold_{$cell}_p.xm.msky130_fd_pr__pfet_01v8_lvt[id]
   save @m.xfold_{$cell}_n.xm.msky130_fd_pr__pfet_01v8_lvt[id]
 end
-tran 0.5n 1u 0.75u 0.5n
+tran 1n 1u 0.75u 1n
 foreach cell $cells
   let {$cell}_pcp = @m.xfold_{$cell}_p.xm.msky130_fd_pr__pfet_01v8_lvt[id]
   let {$cell}_pcn = @m.xfold_{$cell}_n.xm.msky130_fd_pr__pfet_01v8_lvt[id]

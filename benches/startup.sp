@@ -31,7 +31,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn
-tran 2n 24u 0 2n uic
+* 10 ns step, 100 points a period of the tone; a 2 ns step gave the same
+* settling time within 0.01 us at tt
+tran 10n 24u 0 10n uic
 linearize outp outn
 let vout = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2

@@ -56,11 +56,24 @@ proc integrator_cutoff {table path} {
 # it in silicon, is not simulated.
 set inphase_floor_db 120.0
 
+# The band figure is read up to the 40 MHz reject tone of the func bench,
+# which covers the passband and the transition band of every setting; the
+# whole sweep (to 1 GHz) gives the other figure.
+set inphase_band_top 40e6
+
+# Returns the least ratio over the whole sweep and over the band
 proc inphase_reject {path} {
     set table [measure::read_table $path {frequency single inphase} 2]
-    measure::check_frequencies [measure::column $table frequency] $path
+    set frequencies [measure::column $table frequency]
+    measure::check_frequencies $frequencies $path
+    if {[lindex $frequencies end] < $::inphase_band_top} {
+        measure::fail [format "%s: sweep ends at %.6g Hz, below the band top of\
+                               %.6g Hz" $path [lindex $frequencies end] \
+                           $::inphase_band_top]
+    }
     set least $::inphase_floor_db
-    foreach frequency [measure::column $table frequency] \
+    set band $::inphase_floor_db
+    foreach frequency $frequencies \
             single [measure::column $table single] \
             inphase [measure::column $table inphase] {
         if {$single <= 0 || $inphase < 0} {
@@ -69,10 +82,14 @@ proc inphase_reject {path} {
                                $path $single $inphase $frequency]
         }
         if {$inphase > 0} {
-            set least [expr {min($least, 20.0 * log10($single / $inphase))}]
+            set ratio [expr {20.0 * log10($single / $inphase)}]
+            set least [expr {min($least, $ratio)}]
+            if {$frequency <= $::inphase_band_top} {
+                set band [expr {min($band, $ratio)}]
+            }
         }
     }
-    return $least
+    return [list $least $band]
 }
 
 proc dc_gain {path} {
@@ -128,8 +145,8 @@ measure::main {
 
     # in-phase drive of a and b
     foreach setting $settings {
-        set reject($setting) [inphase_reject \
-            [file join $folder cell_inphase_${setting}.dat]]
+        lassign [inphase_reject [file join $folder cell_inphase_${setting}.dat]] \
+            reject($setting) band($setting)
     }
 
     # figures
@@ -156,6 +173,11 @@ measure::main {
         [tcl::mathfunc::min {*}[lmap setting $settings {set reject($setting)}]]
     foreach setting $settings {
         measure::figure inphase_reject_${setting}_db $reject($setting)
+    }
+    measure::figure inphase_band_db \
+        [tcl::mathfunc::min {*}[lmap setting $settings {set band($setting)}]]
+    foreach setting $settings {
+        measure::figure inphase_band_${setting}_db $band($setting)
     }
     foreach setting $settings {
         if {$reject($setting) >= $inphase_floor_db} {

@@ -124,4 +124,6 @@ measure::main {
     measure::figure fold_min_lo_pct [expr {100.0 * $share(lo)}]
     measure::figure fold_min_hi_pct [expr {100.0 * $share(hi)}]
     measure::figure fold_edge_min_pct [expr {100.0 * $share(edge)}]
+    measure::figure fold_run_min_pct \
+        [expr {100.0 * min($share(lo), $share(edge), $share(hi))}]
 }

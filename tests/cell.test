@@ -102,6 +102,16 @@ proc write_inphase {path reject frequency} {
         [list $frequencies $singles $inphases]
 }
 
+# Least rejection up to 40 MHz of a cell written by write_inphase: the last
+# sweep point at or below 40 MHz is 10^7.6 Hz (100 points a decade).
+proc band_reject {reject frequency} {
+    set top [expr {10.0 ** 7.6}]
+    if {$frequency <= $top} {
+        return $reject
+    }
+    return [expr {$reject + 20.0 * log10($frequency / $top)}]
+}
+
 # Replaces one field (0 is the first) of one line of a file (1 is the header)
 proc replace_field {path number index text} {
     set channel [open $path r]
@@ -193,6 +203,11 @@ proc expected_figures {{styles {}}} {
     foreach setting {lo_min hi_max} {
         lappend expected [list inphase_reject_${setting}_db \
             [lindex [dict get $rejects $setting] 0] 0.01]
+    }
+    set bands [lmap {setting reject} $rejects {band_reject {*}$reject}]
+    lappend expected [list inphase_band_db [tcl::mathfunc::min {*}$bands] 0.01]
+    foreach setting {lo_min hi_max} band $bands {
+        lappend expected [list inphase_band_${setting}_db $band 0.01]
     }
     return $expected
 }
@@ -366,8 +381,9 @@ test cell-3.3 {a cell that subtracts b doubles the in-phase output, -6.02 dB} -b
         [list $frequencies $singles $doubled]
     set figures [helpers::figures [helpers::run cell.tcl $folder {DL_FC 14e6}]]
     list [format %.2f [dict get $figures inphase_reject_db]] \
-         [format %.2f [dict get $figures inphase_reject_hi_max_db]]
-} -result {-6.02 -6.02}
+         [format %.2f [dict get $figures inphase_reject_hi_max_db]] \
+         [format %.2f [dict get $figures inphase_band_db]]
+} -result {-6.02 -6.02 -6.02}
 
 test cell-3.4 {a cancelled in-phase output is held at the 120 dB cap} -setup {
     set saved $rejects
@@ -415,5 +431,45 @@ test cell-3.7 {a zero or negative magnitude fails} -body {
                       "*expected a positive single-input output*"]
     list $zero $negative
 } -result {failed failed}
+
+test cell-3.8 {band figure leaves out a least point above 40 MHz, worse at lo_min} -setup {
+    set saved $rejects
+    set rejects {lo_min {35.0 1e9} hi_max {50.0 1e7}}
+} -body {
+    set folder [write_cell [helpers::folder cell_inphase_band_lo]]
+    set figures [helpers::figures [helpers::run cell.tcl $folder {DL_FC 14e6}]]
+    lmap name {inphase_reject_db inphase_band_db inphase_band_lo_min_db
+               inphase_band_hi_max_db} {
+        format %.2f [dict get $figures $name]
+    }
+} -cleanup {
+    set rejects $saved
+} -result {35.00 50.00 63.00 50.00}
+
+test cell-3.9 {band figure, the same values in the other order} -setup {
+    set saved $rejects
+    set rejects {lo_min {50.0 1e7} hi_max {35.0 1e9}}
+} -body {
+    set folder [write_cell [helpers::folder cell_inphase_band_hi]]
+    set figures [helpers::figures [helpers::run cell.tcl $folder {DL_FC 14e6}]]
+    lmap name {inphase_reject_db inphase_band_db inphase_band_lo_min_db
+               inphase_band_hi_max_db} {
+        format %.2f [dict get $figures $name]
+    }
+} -cleanup {
+    set rejects $saved
+} -result {35.00 50.00 50.00 63.00}
+
+test cell-3.10 {a sweep that stops below 40 MHz fails} -body {
+    set folder [write_cell [helpers::folder cell_inphase_short]]
+    set path [file join $folder cell_inphase_lo_min.dat]
+    set frequencies [helpers::log_sweep 1e4 1e7 100]
+    set singles [lmap point $frequencies {expr {100.0 / hypot(1.0, $point / 1e5)}}]
+    set inphases [lmap single $singles {expr {1e-3 * $single}}]
+    helpers::write_columns $path {frequency single inphase} \
+        [list $frequencies $singles $inphases]
+    helpers::failure [helpers::run cell.tcl $folder {DL_FC 14e6}] \
+        "*below the band top*"
+} -result failed
 
 cleanupTests
