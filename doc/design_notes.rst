@@ -2,10 +2,13 @@
 derivedladder design notes
 =====================================
 
-Each note below is a design failure met while the first transistor-level
-filter was built, with its cause and its fix. Figures are from
-``signoff sim signoff/derivedladder.toml BENCH --corner C --samples 0`` on
-the schematic view with estimated wire loads, unless a note says otherwise.
+Each note below is a design failure met while the filter was built, with
+its cause and its fix. Figures are from
+``signoff sim signoff/derivedladder.toml BENCH --corner C --samples 0``.
+Up to note 18 they are on the schematic view of gm_cell with estimated wire
+loads; from note 19 on, gm_cell is the extracted layout (capacitance only)
+in every ladder position. bias_gen is always the schematic with estimated
+wire loads. A note that differs says so.
 
 1. Mirror ratios set by finger count
 ====================================
@@ -241,8 +244,10 @@ of the specification's ranges that the corner list does not hold. Each run
 is ``signoff sim CONFIG BENCH --corner C --samples 0`` on the schematic view
 with estimated wire loads, where CONFIG is a temporary configuration that
 includes signoff/derivedladder.toml and adds the crossings as corners. The
-configuration and its runs are not kept in the repository. The crossings are
-listed below.
+configuration and its runs are not kept in the repository. These runs were
+made before gm_cell was drawn, with the in-phase pairing, the sizes of
+note 16 and lead resistors of 0.28 ns; they have not been repeated on the
+extracted cell. The crossings are listed below.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -999,13 +1004,25 @@ subtracting sense) is capped at 120 dB on the schematic, where the two
 paths are exactly equal. On the extracted cell it falls by 20 dB a decade
 from 1 MHz, through the unequal wiring of the a and b gates, to 58 dB at
 10 MHz and 36 dB at 1 GHz (lowest setting, tt). The row inphase_reject
-looks for a b input wired with the wrong sign, which reads -6 dB, so its
-bound was set at 30 dB rather than the 40 dB first chosen on the schematic.
+(at least 40 dB over the whole sweep to 1 GHz) is therefore missed and
+stays open in the pending list. The row inphase_band holds the same 40 dB
+up to the func bench's 40 MHz reject tone, which covers the passband and
+the transition band of every setting and still reads a b input wired with
+the wrong sign (-6 dB). No change to the gate wiring has been tried yet.
 
-The folding cascode current in the func run fell to 11 to 29 % of its rest
-about 3 ns after the RANGE edge at every corner, with no input as well, as
-unit B's biases move. The output branch must carry the signal current of
-the tones and of a 100 mV blocker, which the im3 bench judges at the 14 MHz
-setting (row fold_min_im3). The func row fold_min_func now reads the
-branch from 1 us after the edge, and the least share within that first
-microsecond is printed as fold_edge_min_pct.
+The folding cascode current in the func run fell to 20 % (ff_cold) to 40 %
+(ss_hot) of its rest a few ns after the RANGE edge, with no input as well,
+under the 33 % of row fold_min_func at tt, ss_cold and ff_cold. The minimum
+size tail switches joined unit B's tail gate to ITUNE within nanoseconds,
+so unit B's input devices drew their current before SHAREB, whose share
+diode and four 40 um shares follow the tail gate through Mscb, could supply
+it; the folding cascodes carried the difference. The tail switches Mtgtn
+and Mtgtp were made W/L = 0.42/1 (1/0.15 before), which slows the rise of
+the tail gate so that the share keeps up. The func bench at the five
+corners (``signoff sim``) then gave a least folding current of 45.2 %
+(ss_cold) over the whole run, with the edge included, and the output
+common-mode step through the RANGE change rose from 37.7 to 40.2 mV at
+ff_hot (at most 50 mV). The row fold_settled_func holds the same 33 %
+before the edge and from 1 us after it, and the im3 bench judges the branch
+with the tones and the 100 mV blocker at the 14 MHz setting (row
+fold_min_im3).

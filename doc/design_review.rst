@@ -2,17 +2,21 @@
 derivedladder design review
 =====================================
 
+The plan was reviewed three times by reading and hand calculation: before
+design work began (section 1), in a second reading of the same plan
+(section 2), and after the input pairs were changed to share each tail
+between two gates that are in phase in the passband (section 3). Each table
+keeps the failing case, the fix taken and the run that covers it. The status
+column says whether that run has been made and what it gave.
+
+Unless a status says otherwise, the figures are from one whole run of
+``signoff run signoff/derivedladder.toml`` (@RUN@) at the five corners tt,
+ss_hot, ss_cold, ff_cold and ff_hot, on the extracted gm_cell (capacitance
+only) in all five ladder positions and the bias_gen schematic with estimated
+wire loads.
+
 1 Findings on the plan
 ======================
-
-The plan was reviewed before design work began, by reading and hand
-calculation without circuit simulation. A second reading of the plan added
-three more cases. The table below keeps each failing case, its severity, the
-fix taken and the run that covers it. The status column says whether that
-run has been made and what it gave. Unless noted, runs are
-``signoff run signoff/derivedladder.toml`` on the schematic view with
-estimated wire loads, at the five corners tt, ss_hot, ss_cold, ff_cold and
-ff_hot.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -29,11 +33,11 @@ ff_hot.
        because a self-termination cannot be scaled by capacitors.
      - high
      - Equally terminated ladder, every coefficient one unit input, the
-       input doubled on the input cell for 0 dB gain.
+       input doubled on node 1 for 0 dB gain.
      - ``make ladder-check`` (ideal Gm-C against the LC prototype within
        0.05 dB), then the ac rows.
      - Made. The prototype was re-derived (C1 1.099, L2 1.219, C2 0.2304,
-       C3 1.417, L4 1.297); deviation 4e-14 dB. Every ac row met.
+       C3 1.417, L4 1.297); deviation 4e-14 dB. Every ac row is met.
    * - 2
      - A folding-node pole near 20 times the cut-off peaks the band edge
        above the 2 dB ripple limit, worst at ff_cold.
@@ -42,55 +46,60 @@ ff_hot.
        RC equal to the inverse of the folding pole.
      - cell bench ``integ_excess_deg`` (row integ_excess_hi_max,
        at most 1.4 deg), ripple rows at every corner and on 20 seeds.
-     - Made. Excess phase at most 0.82 deg (ff_hot); ripple at most
-       1.26 dB.
+     - Made. The drawn cell's wiring lowered the folding pole, and the lead
+       resistors were moved to 0.48 ns (design notes, note 19). Excess
+       phase from -1.60 deg (a lead, ss_cold) to 1.10 deg (ff_hot); ripple
+       at most 1.76 dB over the corners and 1.12 dB on 20 seeds.
    * - 3
      - An input pair at gm/Id 10 with a +2.5 dB ladder gives -33 to
        -37 dBc at the slow and cold corners.
      - high
      - 0 dB ladder, input pairs at gm/Id of 9 or less at the highest
        setting.
-     - im3 bench at every corner.
-     - Made. -41.7 dBc at the top at tt; see case 9 below for the 14 MHz
-       setting, which is open.
+     - im3 bench at every corner, at the top setting and at the 14 MHz
+       setting.
+     - Made. Met at every corner after the in-phase pairing (section 3):
+       worst -48.4 dBc at ff_cold at the 14 MHz setting.
    * - 4
      - Constant 35 uA folding sources and sinks add 3 to 7 times the input
        pair's noise at the lowest setting.
      - high
      - The output branch follows ITUNE (floor of 10 uA plus a tuned part),
        sinks with long L.
-     - noise bench, lowest setting, each device's share printed.
-     - Made. At most 243 uV at ff_hot (limit 250); the sinks are the
-       largest shares.
+     - noise bench, lowest and highest settings, each device's share
+       printed.
+     - Made. At most 191 uV rms at the lowest setting (limit 250,
+       stretch 180) and 159 uV rms at the highest, after the sinks
+       were made longer and narrower (design notes, note 16).
    * - 5
      - A CMFB on the NMOS sinks makes the branch current the small
        difference of two large currents.
      - medium
      - The sinks set the branch current from the control branch; the CMFB
-       trims a PMOS part with 0 to 20 uA of range.
-     - cell bench ``branch_*_ua`` at every corner; ac bench
-       ``branch_spread_pct`` on 20 seeds (row branch_spread_mismatch).
-     - Made. Branch current 82 to 85 uA at the top over the corners; at
-       most 5.5 % from the mean of the five cells on 20 seeds.
+       trims a PMOS part (0 to 17 uA).
+     - branch bench on 20 seeds (row branch_spread_mismatch); im3 bench
+       ``branch_fc14_ua``.
+     - Made. At most 6.6 % from the mean of the five cells on 20
+       seeds.
    * - 6
      - VCM = 0.55 VDD leaves the tails and the replica in triode at ss_cold.
      - high
      - VCM = 0.6 VDD; tails and replica at least 50 mV above saturation at
        the highest setting.
-     - cell bench ``sat_margin_hi_max_mv`` (row sat_margin_hi_max); ac bench
-       with the source common mode moved 20 mV each way (row fc_cm_shift).
-     - Made. The margin is at least 75 mV (ff_cold) and the cut-off moves
-       by at most 0.005 %. On the way a second, latched DC state of the
-       ladder was met; see design notes, note 11, and the pending list.
+     - cell bench ``sat_margin_hi_max_mv`` (row sat_margin_hi_max); accm
+       bench with the source common mode 20 mV each way (row fc_cm_shift).
+     - Made. Margin at least 76 mV; cut-off shift at most 0.18 %.
+       The second DC state met on the way is covered by the latch bench
+       (section 3, and design notes, notes 11 and 18).
    * - 7
      - Two CMFB loops sense node 1, and a 10 mV offset moves most of a
        branch current between its two cells.
      - high
-     - The CMFB output (CMO) and the trim gates (CMC) of both node-1 cells
-       are tied into one loop.
+     - The CMFB outputs (CMO) and trim gates (CMC) of both node-1 cells are
+       tied into one loop.
      - cell bench: the node-1 pair with its loop opened
        (``cm_pm_*_node1_deg``); branch spread on 20 seeds.
-     - Made. Phase margin 87.6 deg or more on every load, node 1
+     - Made. Phase margin at least 84.3 deg on every load, node 1
        included.
    * - 8
      - A 40 MHz reject tone at the top setting sits near 1.5 times the
@@ -98,15 +107,18 @@ ff_hot.
        passes.
      - medium
      - func at the low range's lowest ITUNE, RANGE switched mid-run, output
-       common-mode step printed; a planted fault holds unit B off.
+       common-mode step printed; a planted fault inverts the range select
+       of unit B.
      - func bench (rows function_*, range_cm_step); fault
-       unit_b_held_off against fc_hi_max.
-     - Made. Reject at least 51 dB, pass at least -1.31 dB, and the fault
-       is caught. The output common mode moves by at most 38 mV through the
-       RANGE change, after the fix in design notes, note 10.
+       range_select_inverted against fc_hi_max.
+     - Made. Reject at least 50.8 dB, pass at least -0.53 dB, CM step
+       at most 37.7 mV, and the fault is caught.
 
 2 Second reading of the plan
 ============================
+
+The numbers R1 to R3 keep these cases apart from the numbers of the review
+of the in-phase pairing.
 
 .. list-table:: Cases of the second reading
    :header-rows: 1
@@ -117,30 +129,106 @@ ff_hot.
      - Fix
      - Covering run
      - Status
-   * - 9
+   * - R1
      - IM3 was only run at the top tuning current. At ff_cold a 14 MHz
        cut-off needs about half the top gm, where the input pairs run near
        gm/Id 14 and IM3 misses -36 dBc.
      - The im3 bench finds the tuning current for a 14 MHz cut-off at each
-       corner by bisection and prints the worse of the two runs as
-       im3_dbc.
+       corner by bisection and gives the worse of the two runs as im3_dbc.
      - im3 bench at every corner.
-     - Made. The case holds: -28.4 dBc at tt and -23.7 dBc at ff_cold at
-       the 14 MHz setting. Open, with four attempts recorded in the design
-       notes.
-   * - 10
+     - Made. The case held on the first cut (-23.7 dBc at ff_cold), and the
+       in-phase pairing closed it (case 9 and design notes, note 15).
+   * - R2
      - The output branch current is smaller than the peak signal current
        of the node-1 cells (45 uA for two 50 mV tones at the top).
-     - The tuned part of the sink is 0.75 of the tail current, so the branch
-       carries 85 uA at the top and 40 uA at the 14 MHz setting at tt
-       (peak signal about 29 uA there).
-     - cell bench ``branch_hi_max_ua``; im3 bench ``branch_fc14_ua``.
-     - Made. A further run with the tuned part at 1.0 did not change IM3 at
-       the 14 MHz setting, so the branch is not what limits.
-   * - 11
+     - The tuned part of the sink follows the tail current.
+     - im3 bench ``branch_fc14_ua`` and the fold rows (case 12).
+     - Made. After the pairing the node-1 cells carry only their
+       capacitor current in band, and the tuned part was lowered to 0.5
+       of the tail for noise (note 16); case 12 judges the branch.
+   * - R3
      - One CMC port joins the CMFB output and the trim gates inside the cell,
        so the extracted cell's CM loop cannot be opened.
      - gm_cell brings out CMO and CMC as two ports; the ladder ties them
        (all four at node 1); the cell bench opens the loop between them.
      - cell bench rows cm_pm_*.
      - Made.
+
+3 Review of the in-phase pairing
+================================
+
+The input pairs were changed so that each tail holds the a+ and b- gates,
+(INAP, INBN) and (INAN, INBP) in each unit, which are in phase in the
+passband because the ladder crosses every subtracted state; node 1 became
+XG1 on (IN, -V1) and XG2 on (IN, -I2) (design notes, note 15). The review
+of that change found four cases.
+
+.. list-table:: Cases of the in-phase pairing
+   :header-rows: 1
+   :widths: 4 30 7 25 17 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Status
+   * - 9
+     - A pairing defined by the sign of a port name rather than by the
+       signal can put positive feedback on node 1 (the ladder latches to a
+       rail) or join two drains on one folding node (no gain).
+     - high
+     - Each tail holds two gates that are in phase in the passband, with
+       drains on opposite folding nodes.
+     - cell bench: a and b driven in phase from one source in the
+       subtracting sense (rows inphase_band, to 40 MHz, and
+       inphase_reject, to 1 GHz); the startup and latch benches; every ac
+       row.
+     - Made. In-phase output at least 45.9 dB below the single-input
+       output up to 40 MHz (a b input of the wrong sign reads -6 dB). Over
+       the whole sweep to 1 GHz the drawn cell gives 35.6 to 36.8 dB,
+       under the 40 dB of inphase_reject, which stays open in the pending
+       list.
+       Start-up settles in at most 2.66 us and every ac row is met.
+   * - 10
+     - The node-1 pairs compare the input with V1 and I2, so a source
+       common-mode error sits across every node-1 pair.
+     - high
+     - Every CMFB reference and the replica gate take the input common
+       mode, sensed by two 94 kohm res_high_po arms and a 2 pF MIM.
+     - accm bench at the lowest and highest settings with the source common
+       mode at VCM +-50 mV (rows cm50_shift_* and cm50_ripple_*, every
+       corner) and +-100 mV (printed); the noise bench at +-50 mV at ff_hot,
+       run once.
+     - Made. At +-50 mV the cut-off moves by at most 0.51 % and the
+       ripple is at most 1.64 dB. At -100 mV the highest setting
+       has no working state at ss_cold and ss_hot (printed as a 100 %
+       shift; design notes, note 17). Noise at ff_hot at the lowest setting
+       is 191.2 uV rms at VCM, 191.2 at +50 mV and 191.6 at -50 mV
+       (highest setting 159.4, 160.4 and 158.8), from
+       ``signoff sim`` on copies of the noise bench with the source common
+       mode moved, not kept.
+   * - 11
+     - Each tail follows the mean of two gates, so it falls with the
+       in-phase signal and can leave saturation during the two tones.
+     - medium
+     - The margin is taken over the two-tone transient, not at rest; tails
+       W/L = 5/2 with a low saturation voltage.
+     - im3 bench ``tail_margin_mv``, the least Vds - Vdsat of every tail
+       over the 14 MHz two-tone run (row tail_margin_im3).
+     - Made. At least 126 mV at every corner.
+   * - 12
+     - A 40 MHz blocker of 100 mV peak needs twice the current of a branch
+       sized for the in-band signal alone.
+     - medium
+     - Every output branch carries at least 1.5 times its peak current with
+       the IM3 tones and with the blocker at the 14 MHz setting, so it keeps
+       at least a third of its rest current.
+     - im3 bench ``fold_min_pct`` (row fold_min_im3, tones and a 100 mV
+       40 MHz blocker); func bench with its 40 MHz tone at 100 mV peak
+       (rows fold_settled_func and fold_min_func).
+     - Made. At least 46.4 % of rest with the tones and the blocker,
+       and 48.0 % in the func run away from the RANGE edge. Within a
+       few ns of the RANGE edge the branch falls to 20 % (ff_cold) to 40 % (ss_hot) % with no
+       input as well, as unit B's biases move; row fold_min_func stays open
+       in the pending list.

@@ -143,8 +143,10 @@ Mkdbc                   nfet_01v8_lvt  2.5/0.5   1     sink B diode cascode
 Mkdb                    nfet_01v8      2.5/8     1     sink B diode, a quarter of an OTA sink
 Mip                     pfet_01v8      1/0.15    1     RANGE inverter
 Min                     nfet_01v8      0.5/0.15  1     RANGE inverter
-Mtgtn                   nfet_01v8      1/0.15    1     unit B tail switch, carries no signal, minimum size
-Mtgtp                   pfet_01v8      1/0.15    1     unit B tail switch, carries no signal, minimum size
+Mtgtn                   nfet_01v8      0.42/1    1     unit B tail switch, carries no signal; its on resistance
+                                                       slows the rise of unit B's tail gate, so SHAREB keeps up
+                                                       and the output branch holds through a RANGE change
+Mtgtp                   pfet_01v8      0.42/1    1     unit B tail switch, as Mtgtn
 Mtoff                   nfet_01v8      1/0.15    1     holds the unit B tail off in the low range
 Mka                     nfet_01v8      0.42/16   1     keeps the unit B share diode at a fraction of a uA, so
                                                        SHAREB rests near its on voltage in the low range

@@ -65,8 +65,8 @@ set devices {
     Mkdb   nfet_01v8       2.5   8     1   kdbm   skb     VSS
     Mip    pfet_01v8       1     0.15  1   rb     RANGE   VDD
     Min    nfet_01v8       0.5   0.15  1   rb     RANGE   VSS
-    Mtgtn  nfet_01v8       1     0.15  1   tailb  RANGE   ITUNE
-    Mtgtp  pfet_01v8       1     0.15  1   tailb  rb      ITUNE
+    Mtgtn  nfet_01v8       0.42  1     1   tailb  RANGE   ITUNE
+    Mtgtp  pfet_01v8       0.42  1     1   tailb  rb      ITUNE
     Mtoff  nfet_01v8       1     0.15  1   tailb  rb      VSS
     Mka    nfet_01v8       0.42  16    1   shareb IBIAS   VSS
     Mtgkn  nfet_01v8       1     0.15  1   sinkb  RANGE   skb

@@ -461,8 +461,8 @@ C {devices/lab_pin.sym} 3220 30 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3220 0 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {RANGE inverter} 3100 45 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=Mtgtn
-W=1
-L=0.15
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -477,10 +477,10 @@ C {devices/lab_pin.sym} 3620 -30 0 1 {name=l97 sig_type=std_logic lab=TAILB}
 C {devices/lab_pin.sym} 3580 0 0 0 {name=l98 sig_type=std_logic lab=RANGE}
 C {devices/lab_pin.sym} 3620 30 0 1 {name=l99 sig_type=std_logic lab=ITUNE}
 C {devices/lab_pin.sym} 3620 0 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {tail switch, no signal, minimum size} 3500 45 0 0 0.2 0.2 {layer=8}
+T {tail switch, 0.42/1 slows the tail B gate so SHAREB keeps up} 3500 45 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 -200 0 0 {name=Mtgtp
-W=1
-L=0.15
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -495,7 +495,7 @@ C {devices/lab_pin.sym} 3620 -230 0 1 {name=l101 sig_type=std_logic lab=ITUNE}
 C {devices/lab_pin.sym} 3580 -200 0 0 {name=l102 sig_type=std_logic lab=rb}
 C {devices/lab_pin.sym} 3620 -170 0 1 {name=l103 sig_type=std_logic lab=TAILB}
 C {devices/lab_pin.sym} 3620 -200 0 1 {name=l104 sig_type=std_logic lab=VDD}
-T {tail switch, minimum size} 3500 -155 0 0 0.2 0.2 {layer=8}
+T {tail switch, 0.42/1 as the NMOS} 3500 -155 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 200 0 0 {name=Mtoff
 W=1
 L=0.15

@@ -4,38 +4,72 @@ derivedladder is a fourth-order elliptic Gm-C low-pass channel filter for the
 zero-IF baseband of a GNSS receiver, in SKY130 (sky130A) at 1.8 V. It tunes
 continuously over two ranges, 4.0 to 7.5 MHz and 7.0 to 14 MHz, chosen by the
 RANGE pin, from one tuning current ITUNE. The filter simulates an equally
-terminated LC ladder with five identical dual-input folded-cascode Gm cells on
-fixed cap_mim_m3_1 capacitors. A replica gm control branch in every cell moves
-each input pair's tail, its folding share and the output branch together with
-ITUNE, and the upper range switches only the bias of a second input unit, so
-no switch sits in the signal path.
+terminated LC ladder with five identical dual-input folded-cascode Gm cells
+on fixed cap_mim_m3_1 capacitors. A replica control branch in every cell
+moves each input pair's tail, its folding share and the output branch
+together with ITUNE, and the upper range switches only the bias of a second
+input unit, so no switch sits in the signal path. Each input tail holds two
+gates, one from each input of the cell, that are in phase in the passband,
+which keeps IM3 low at every setting.
 
-This is the first transistor-level cut. Every block is on transistors and the
-whole filter is judged by the project's sign-off at five corners and on 20
-mismatch seeds. Nothing is drawn yet, and the real-number model is not built.
-The open items are listed in section 4 and in `signoff/pending`.
+Every block is on transistors. The Gm cell is drawn in Magic, passes DRC and
+LVS, and its capacitance extraction is what the filter simulates in all five
+ladder positions, at five corners and on 20 mismatch seeds. The real-number
+model and the datasheet are not built yet; the open items are in section 5
+and in `signoff/pending`.
 
 ## 1. Block diagram
 
-The ladder states V1, I2, V3 and I4 are each held on a grounded MIM pair with
-a poly lead resistor; C2 is the floating bridging pair between V1 and V3.
+Each Gm cell forms gm (a + b) from its two differential inputs a and b; a
+minus sign below is a pair of crossed wires. The ladder states V1, I2, V3
+and I4 are each held on a grounded MIM pair with a poly lead resistor; C2 is
+the floating MIM pair between V1 and V3.
 
 ```
-  IN --> G1 (a: IN,  b: IN)  --+
-                               +--> V1 --> G3 (a: V1, b: -V3) --> I2 --> G4 (a: I2, b: -I4) --> V3 --> G5 (a: V3, b: -I4) --> I4 = OUT
-         G2 (a: -V1, b: -I2) --+
+           +--------(-V1)---------+
+           |    +--------(-I2)----|-----------+
+           v b  v b               |           |
+  IN --a-> G1   G2 <-a-- IN       |           |
+           |    |                 |           |
+           +-+--+                 |           |
+             v                    |           |
+             V1 ------------------+-a-> G3 -> I2 -a-> G4 -> V3 -a-> G5 -> I4 = OUT
+                                        ^ b           ^ b    |      ^ b    |
+                                        +----(-V3)----|------+      |      |
+                                                      +----(-I4)----|------+
+                                                                    +-(-I4)+
 
   V1: C1    I2: L2    V3: C3    I4: L4 and the 1 pF ADC load    C2: floating pair between V1 and V3
-  bias_gen: IREF, ITUNE --> ITUNE1..5, IBIAS1..5 (one each per cell), VBPC, VBNC, VCM
+  INP, INN --> two 94 kohm res_high_po arms and a 2 pF MIM --> vcmi, the VCM pin of every cell
+  IREF, ITUNE --> bias_gen --> ITUNE1..5, IBIAS1..5 (one each per cell), VBPC, VBNC, VCM (0.6 VDD)
 ```
+
+| Node | State | Cells that drive it | Capacitor per side |
+|---|---|---|---|
+| 1 | V1 | G1, G2 (CMO and CMC of both tied into one loop) | C1 = 1.099: 3.96 pF, 119 ohm lead |
+| 2 | I2 | G3 | L2 = 1.219: 4.39 pF, 109 ohm lead |
+| 3 | V3 | G4 | C3 = 1.417: 5.10 pF, 93 ohm lead |
+| 4 | I4 = OUT | G5 | L4 = 1.297: 3.67 pF MIM + 1 pF load, 165 ohm lead |
+| 1 to 3 | | | C2 = 0.2304: 0.83 pF floating |
+
+Every grounded pair is 2 x C0 x coefficient per side with C0 = 1.8 pF, and
+every lead resistor is 0.48 ns over its capacitor, the folding pole of the
+drawn cell at the highest setting.
 
 Each Gm cell (`gm_cell`) holds the transconductor `gm_ota` (NMOS lvt input
 pairs, two units per input, PMOS folding shares and CMFB trim, PMOS and NMOS
 cascodes, NMOS sinks), the CMFB amplifier `cmfb_dda` and the control branch
 `gm_ctrl` (replica half circuit, share and sink mirrors, RANGE switches of
-unit B). The cell, its ports and every device size with its reason are in
-`doc/gm_cell.rst`; the bias generator is in `doc/bias_gen.rst`; the ladder
-prototype is in `ladder/README.rst`.
+unit B). Its ports, in subcircuit order, are INAP INAN OUTP OUTN INBP INBN
+CMO CMC ITUNE IBIAS RANGE VCM VBPC VBNC VDD VSS. The cell, its ports and
+every device size with its reason are in `doc/gm_cell.rst`; the bias
+generator is in `doc/bias_gen.rst`; the ladder prototype is in
+`ladder/README.rst`.
+
+![gm_cell layout](doc/gm_cell_layout.png)
+
+The drawn gm_cell (83.0 um by 260.8 um), made by `make layout-png` from the
+GDS that `make layout` draws.
 
 ## 2. Ports
 
@@ -43,130 +77,162 @@ The filter is the SPICE subcircuit `derivedladder` in `spice/derivedladder.spice
 
 | Port | Direction | Function |
 |---|---|---|
-| INP, INN | input | differential input, common mode at VCM, driven from 2 kohm differential |
+| INP, INN | input | differential input from 2 kohm differential, common mode at VCM (VCM -75 mV to +100 mV at the top setting of the slow corners, +-100 mV elsewhere) |
 | OUTP, OUTN | output | differential output, loaded by 1 pF per side |
 | ITUNE | input | tuning current into the filter, 5.5 to 50 uA for the full span of both ranges |
 | IREF | input | 10 uA bias current into the filter |
 | RANGE | input | CMOS level; 0 selects 4.0 to 7.5 MHz, 1 selects 7.0 to 14 MHz |
-| VCM | output | common-mode reference, 0.6 VDD |
+| VCM | output | common-mode reference for the source stage, 0.6 VDD |
 | VDD, VSS | supply | 1.62 to 1.98 V |
-
-With ITUNE at zero only the sink floor runs. At tt the outputs then rest
-within 1 mV of VCM and the filter draws 0.29 mA (one operating-point run by
-hand, not part of CI). With IREF missing every current stops and the outputs
-may float; that case has not been simulated.
 
 ## 3. Results
 
-The table below gives the worst value of each locked row over the five
-corners (tt 1.80 V 27 C; ss_hot 1.62 V 85 C; ss_cold 1.62 V -20 C; ff_cold
-1.98 V -20 C; ff_hot 1.62 V 85 C) or over 20 mismatch seeds at tt, from one
-run of `signoff run signoff/derivedladder.toml`. Every figure is from the
-schematic view, simulated with junction areas and estimated wire loads; none
-is from a model or an extracted layout yet. The tuning endpoints are
-ITUNE = 5.5 uA and 50 uA in both ranges.
+The tables below give the worst value of each row over the five corners
+(tt 1.80 V 27 C; ss_hot 1.62 V 85 C; ss_cold 1.62 V -20 C; ff_cold 1.98 V
+-20 C; ff_hot 1.62 V 85 C; resistors and capacitors at their high corner
+with ss and low with ff) or over 20 mismatch seeds at tt. Every figure is
+from one run of `signoff run signoff/derivedladder.toml` in `.ci/run` on a
+clean clone (@RUNDATE@), on the extracted gm_cell (Magic, capacitance only)
+in all five ladder positions, with the bias_gen schematic and its estimated
+wire loads. signoff's own table labels these rows "on the schematic" because
+bias_gen is not drawn. The tuning endpoints are ITUNE = 5.5 uA and 50 uA in
+both ranges. No figure is from a model yet.
 
-| Row | Bench | Limit | Worst | Where | Status |
-|---|---|---|---|---|---|
-| cut-off, low range, lowest ITUNE | ac | at most 4.0 MHz | 3.25 MHz | ff_cold | met |
-| cut-off, low range, highest ITUNE | ac | at least 7.5 MHz | 9.45 MHz | ss_hot | met |
-| cut-off, high range, lowest ITUNE | ac | at most 7.0 MHz | 6.51 MHz | ff_cold | met |
-| cut-off, high range, highest ITUNE | ac | at least 14 MHz | 18.6 MHz | ss_hot | met |
-| ITUNE span, each range | ac | at most 12 | 9.09 | all | met |
-| passband ripple, four settings | ac | at most 2 dB | 1.26 dB | ff_hot | met |
-| attenuation beyond 1.6 fc, four settings | ac | at least 30 dB | 36.2 dB | ss_cold | met |
-| ripple with mismatch (lo_min, hi_max) | ac | at most 2 dB | 0.93 dB | 20 seeds | met |
-| attenuation with mismatch (lo_min, hi_max) | ac | at least 30 dB | 36.8 dB | 20 seeds | met |
-| input noise, lowest setting | noise | at most 250 uV | 243 uV | ff_hot | met (stretch 180 uV missed) |
-| input noise, highest setting | noise | at most 250 uV | 177 uV | ff_hot | met (stretch 180 uV met too) |
-| IM3, 5 and 6 MHz, 50 mV tones | im3 | at most -36 dBc | -23.7 dBc | ff_cold, 14 MHz setting | open |
-| CM loop phase margin, lowest / highest setting | cell | at least 55 deg | 87.7 / 89.8 deg | ff_hot / ff_cold | met |
-| cell DC gain, lowest / highest setting | cell | at least 40 dB | 40.4 / 42.6 dB | ff_hot | met |
-| supply current, highest setting | supply | at most 3.0 mA | 2.47 mA | tt | met |
-| function: reject, typical | func | at least 30 dB | 54.4 dB | tt | met |
-| function: pass, typical | func | at least -6 dB | -1.16 dB | tt | met |
-| function: reject, all corners | func | at least 30 dB | 51.0 dB | ff_cold | met |
-| function: pass, all corners | func | at least -6 dB | -1.31 dB | ss_cold | met |
-| start-up from the supply ramp | startup | at most 20 us | 2.0 us | all | met |
-| model cut-off against transistors | model | at most 3 % | not built | | open |
+Rows of the specification:
 
-The project's own rows keep the runs that the design review asked for.
+| Row | Bench | Limit | Worst | Where | View | Status |
+|---|---|---|---|---|---|---|
+| cut-off, low range, lowest ITUNE | ac | at most 4.0 MHz | 3.24 MHz | ff_cold | extracted gm_cell | met |
+| cut-off, low range, highest ITUNE | ac | at least 7.5 MHz | 9.39 MHz | ss_hot | extracted gm_cell | met |
+| cut-off, high range, lowest ITUNE | ac | at most 7.0 MHz | 6.52 MHz | ff_cold | extracted gm_cell | met |
+| cut-off, high range, highest ITUNE | ac | at least 14 MHz | 18.2 MHz | ss_hot | extracted gm_cell | met |
+| ITUNE span, each range | ac | at most 12 | 9.09 | all | extracted gm_cell | met |
+| passband ripple, four settings | ac | at most 2 dB | 1.76 dB | ff_hot, high range lowest ITUNE | extracted gm_cell | met |
+| attenuation beyond 1.6 fc, four settings | ac | at least 30 dB | 34.5 dB | ss_cold, highest setting | extracted gm_cell | met |
+| ripple with mismatch, lowest / highest setting | ac | at most 2 dB | 1.12 / 0.79 dB | 20 seeds, tt | extracted gm_cell | met |
+| attenuation with mismatch, lowest / highest setting | ac | at least 30 dB | 37.0 / 36.2 dB | 20 seeds, tt | extracted gm_cell | met |
+| input noise, lowest setting | noise | at most 250 uV rms | 191 uV | ff_hot | extracted gm_cell | met (stretch 180 uV missed) |
+| input noise, highest setting | noise | at most 250 uV rms | 159 uV | ff_hot | extracted gm_cell | met (stretch 180 uV met) |
+| IM3, 5 and 6 MHz, 50 mV peak tones | im3 | at most -36 dBc | -48.4 dBc | ff_cold, 14 MHz setting | extracted gm_cell | met (stretch -42 dBc met) |
+| CM loop phase margin, lowest / highest setting | cell | at least 55 deg | 84.3 / 86.9 deg | ff_hot / ff_cold | extracted gm_cell | met |
+| cell DC gain, lowest / highest setting | cell | at least 40 dB | 44.6 / 44.3 dB | ff_hot | extracted gm_cell | met |
+| supply current, highest setting | supply | at most 3.0 mA | 2.14 mA | tt | extracted gm_cell | met |
+| function: reject / pass, typical | func | at least 30 dB / -6 dB | 54.1 / -0.36 dB | tt | extracted gm_cell | met |
+| function: reject / pass, all corners | func | at least 30 dB / -6 dB | 50.8 / -0.53 dB | ff_cold / ss_hot | extracted gm_cell | met |
+| start-up from the supply ramp | startup | at most 20 us | 2.66 us | ss_hot | extracted gm_cell | met |
+| model cut-off against transistors, four settings | model | at most 3 % | not built | | model | open |
 
-| Row | Bench | Limit | Worst | Where | Status |
-|---|---|---|---|---|---|
-| cut-off shift, source common mode +-20 mV | ac | at most 5 % | 0.005 % | ss_cold | met |
-| branch current departure from the mean of the cells | ac | at most 10 % | 5.5 % | 20 seeds | met |
-| saturation margin of tails and replica, highest setting | cell | at least 50 mV | 75 mV | ff_cold | met |
-| integrator excess phase at the highest cut-off | cell | at most 1.4 deg | 0.82 deg | ff_hot | met |
-| output CM step through the RANGE change | func | at most 50 mV | 38 mV | ff_hot | met |
-| in-phase rejection of a and b, both settings | cell | at least 40 dB | 120 dB (cap) | all | met |
-| tail saturation margin over the two tones, 14 MHz setting | im3 | at least 0 mV | 122 mV | ss_hot | met |
-| folding cascode current, two tones and a 40 MHz blocker | im3 | at least 33 % of rest | 58.7 % | ff_cold | met |
-| folding cascode current through the RANGE change | func | at least 33 % of rest | 10.8 % | ff_cold | open |
+IM3 at the top setting is -70.5 dBc or better; the worst figure is at the
+tuning current that gives a 14 MHz cut-off (found by bisection at each
+corner), where the output branch carries 24.6 uA (ff_cold) to 39.8 uA
+(ss_hot).
 
-The last four rows were run bench by bench with `signoff sim` at the five
-corners, after the in-phase input pairing, and not yet in a whole run. A
-matched cell cancels the in-phase drive to the solver's rounding, so that
-figure is capped at 120 dB. It catches a cell whose b input is wired with
-the wrong sign (-6 dB), not device mismatch.
+The project's own rows keep the runs that the design review asked for
+(`doc/design_review.rst`):
 
-At the top setting IM3 is -41.7 dBc at tt; the open figure is at the tuning
-current that gives a 14 MHz cut-off, where the input pairs run in moderate
-inversion (see `doc/design_notes.rst`, note 9).
+| Row | Bench | Limit | Worst | Where | View | Status |
+|---|---|---|---|---|---|---|
+| cut-off shift, source common mode +-20 mV, highest setting | accm | at most 5 % | 0.18 % | ff_hot | extracted gm_cell | met |
+| cut-off shift, source common mode +-50 mV, lowest / highest setting | accm | at most 3 % | 0.51 / 0.51 % | ff_cold / ff_hot | extracted gm_cell | met |
+| ripple, source common mode +-50 mV, lowest / highest setting | accm | at most 2 dB | 1.20 / 1.64 dB | ff_hot | extracted gm_cell | met |
+| branch current departure from the mean of the five cells | branch | at most 10 % | 6.6 % | 20 seeds, tt | extracted gm_cell | met |
+| saturation margin of tails and replica, highest setting | cell | at least 50 mV | 76 mV | ff_cold | extracted gm_cell | met |
+| integrator excess phase at the highest cut-off (signed; negative is a lead) | cell | at most 1.4 deg | 1.10 deg (-1.60 at ss_cold) | ff_hot | extracted gm_cell | met |
+| release from either latched DC state | latch | at most 20 us | 6.4 us | ss_cold | extracted gm_cell | met |
+| output CM step through the RANGE change | func | at most 50 mV | 37.7 mV | ff_hot | extracted gm_cell | met |
+| in-phase rejection of a and b, up to 40 MHz | cell | at least 40 dB | 45.9 dB | ss_hot | extracted gm_cell | met |
+| in-phase rejection of a and b, whole sweep to 1 GHz | cell | at least 40 dB | 35.6 dB | ff_cold | extracted gm_cell | open |
+| tail saturation margin over the two tones, 14 MHz setting | im3 | at least 0 mV | 126 mV | ss_hot | extracted gm_cell | met |
+| folding cascode current, two tones and a 100 mV 40 MHz blocker, 14 MHz setting | im3 | at least 33 % of rest | 46.4 % | ss_cold | extracted gm_cell | met |
+| folding cascode current in the func run, away from the RANGE edge | func | at least 33 % of rest | 48.0 % | ss_cold | extracted gm_cell | met |
+| folding cascode current in the whole func run | func | at least 33 % of rest | 20.1 % | ff_cold | extracted gm_cell | open |
 
-## 4. Open items
+Figures printed without a row: with the source common mode 100 mV from VCM
+the cut-off moves by at most 1.4 % wherever the filter works, but at 100 mV
+below VCM the highest setting has no working state at ss_cold and ss_hot
+(printed as a 100 % shift; design notes, note 17). The in-phase rejection
+would read 120 dB (the cap) on the schematic; on the drawn cell it is set by
+the wiring of the a and b gates.
+
+The drawn cell alone (`signoff run signoff/gm_cell.toml`, same run): zero
+DRC errors in the KLayout deck and in Magic's full rules, LVS match against
+the plain schematic netlist, and its DC gain on bench bias at the highest
+setting, 44.3 dB at worst (ff_hot) against at least 40 dB (row
+gain_hi_max_alone, met). Its
+planted fault (guard rings without contacts) is caught by LVS. The filter's
+two planted faults, unit B's range select inverted (caught by fc_hi_max)
+and the CMFB sense swapped (caught by cm_pm_hi_max), are both caught.
+
+## 4. Runs outside CI
+
+These runs were made once with `signoff sim` on temporary configurations
+that add corners or benches; their decks are not kept. Their figures are in
+`doc/design_notes.rst`.
+
+| Runs | View | Note | Outcome |
+|---|---|---|---|
+| every bench at four crossings of the specification's ranges (ss and ff, 1.62 and 1.98 V, -20 and 85 C, high and low R and C) | schematic gm_cell, lead resistors 0.28 ns | 14 | every row met; noise at the lowest setting 195 uV at ss 1.62 V 85 C low R and C (stretch 180 missed); at that crossing the source common mode 100 mV low loses the filter (printed, no row) |
+| bias_gen's own deck at the four crossings | schematic | 14 | ITUNE copy error at most 1.15 % from 20 uA up; least cascode room 84 mV |
+| bad inputs: ITUNE at zero and at 100 uA, IREF open, RANGE at 0.9 V, at tt, ss_cold and ff_hot, from a settled start and from power-up | schematic gm_cell, lead resistors 0.28 ns | 14 | ITUNE at zero holds the outputs at VCM with no signal; 100 uA latches the ladder at ss_cold in the high range; IREF open floats the outputs; RANGE at 0.9 V latches at ff_hot. Each latched state releases once the inputs are valid (latch bench) |
+| noise bench with the source common mode at VCM +-50 mV, ff_hot | extracted gm_cell | review case 10 | lowest setting 191.2 / 191.6 uV rms, highest 160.4 / 158.8 uV rms (191.2 and 159.4 at VCM) |
+
+## 5. Open items
 
 Every open item has a row in `signoff/pending` with its reason, which CI
 prints. In short:
 
-- IM3 at the 14 MHz setting misses -36 dBc at every corner (best attempt
-  kept, four attempts recorded in `doc/design_notes.rst`).
-- The folding cascode current of a node-1 cell falls to 11 to 30 % of its
-  rest 3 ns after the RANGE edge at every corner, under the 33 % row. At tt
-  the edge alone, with no input, takes it to 31 %.
-- A second, latched DC state was met in the ladder. The runs of this
-  configuration all land on the working state, but it has not been shown to
-  be gone.
-- Not built yet: the gm_cell layout, its DRC, LVS and extraction (so no
-  figure is on the extracted cell), the real-number model and its bench, the
-  datasheet, and the planted faults in the layout and the model. The
-  shortest benches have not been run at the crossings outside the corner
-  list.
+- inphase_reject: over the whole sweep to 1 GHz the drawn cell's in-phase
+  rejection falls to 35.6 dB, under 40 dB, through the unequal wiring of
+  the a and b gates; up to 40 MHz (row inphase_band) it is met.
+- fold_min_func: within a few ns of the RANGE edge the folding cascode
+  current falls to 20 % (ff_cold) to 40 % (ss_hot) of its rest, under 33 %
+  at tt, ss_cold and ff_cold, with no input as well; before the edge and
+  from 1 us after it (row fold_settled_func) it is met.
+- Not built yet: the real-number model, its bench and its four model_fc
+  rows, the planted fault in the model, and the datasheet.
+- The crossing and bad-input runs of section 4 were made on the schematic
+  view before the cell was drawn and have not been repeated on the
+  extracted cell; the mismatch rows were not run at the crossings.
 
 The design review and the run that covers each finding are in
-`doc/design_review.rst`.
+`doc/design_review.rst`; each design failure and each attempt is in
+`doc/design_notes.rst`.
 
-## 5. Use
-
-Two commands build and check everything:
+## 6. Use
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem cells (plain, and with estimated wire loads and junction areas), adds the same wire-load estimate to the ladder, runs every bench at typical with `signoff sim` and prints the table of results |
-| `make check` | runs the measurement tests (`tclsh tests/all.tcl`), the ideal-ladder check (`make ladder-check`) and `signoff run signoff/derivedladder.toml` |
+| `make` | netlists the xschem cells (plain, and with estimated wire loads and junction areas), draws gm_cell, runs every bench at typical with `signoff sim` and prints the table of results |
+| `make layout` | draws gm_cell in Magic from `layout/gm_cell.tcl` into `build/layout/gm_cell.gds` |
+| `make check` | runs the measurement tests (`tclsh tests/all.tcl`), the ideal-ladder check (`make ladder-check`), `signoff run signoff/gm_cell.toml` and `signoff run signoff/derivedladder.toml` |
+| `.ci/run` | installs the packages it uses, builds from a clean tree and runs `make check`, with an empty HOME as well |
 
 The project needs `signoff`, the project's sign-off tool, which is installed
 on the machine and is not part of this repository. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. While rows or parts are open,
 a run ends in SIGNOFF OPEN, which lists them from `signoff/pending`.
-`.ci/run` installs the packages it uses, builds the netlists from source and
-runs `make check`; it also runs with an empty HOME. On a clean clone on
-8 cores the whole of `.ci/run` took 158 to 196 s over the last runs, well
-under the 30 minutes aimed at.
+`signoff/gm_cell.toml` signs off the drawn cell (KLayout and Magic DRC, LVS
+against the plain schematic netlist, the capacitance extraction, one cell
+bench row and a planted layout fault); `signoff/derivedladder.toml` signs off
+the filter with the extracted cell.
 
-Other tools used: ngspice 45, xschem with the kit's set-up, tclsh 8.6 with
-tcllib and tcltest, and the sky130A kit under `$PDK_ROOT`.
+On a clean clone on 8 cores the whole of `.ci/run` took @CITIME@.
 
-## 6. Layout of the repository
+Other tools used: ngspice 45, xschem, Magic, netgen and KLayout with the
+kit's set-up, tclsh 8.6 with tcllib and tcltest, and the sky130A kit under
+`$PDK_ROOT`.
+
+## 7. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | schematics and symbols of gm_ota, cmfb_dda, gm_ctrl, gm_cell and bias_gen |
 | `spice/` | the hand-written ladder `derivedladder` |
-| `benches/` | ngspice decks: ac, noise, im3, cell, supply, func, startup, the ideal ladder and the bias_gen check |
+| `layout/` | `gm_cell.tcl`, the Magic script that draws gm_cell from the kit's device generators |
+| `benches/` | ngspice decks: ac, accm (source common mode), noise, im3, cell, supply, func, startup, branch (mismatch of the branch currents), latch (release from the latched states), gm_cell alone, the ideal ladder and the bias_gen check, with the bench copies of sensed devices |
 | `meas/` | Tcl measurement scripts that the benches' post steps run |
 | `ladder/` | the prototype derivation and the ideal-ladder check |
-| `scripts/` | netlisting, wire-load estimate and the typical run |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `scripts/` | netlisting, wire-load estimate, the typical run and the layout picture |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | tcltest cases, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `doc/` | design review, design notes, cell and bias generator datasheet sections |
+| `doc/` | design review, design notes, cell and bias generator sections, the layout picture |
