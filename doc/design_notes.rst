@@ -929,7 +929,7 @@ node 2 high and node 3 low within a few microseconds, and from the state
 with node 2 low and node 3 high it stays there. At 75 mV below VCM it works.
 The tails then sit at the edge of triode, and a cell whose other input rises
 takes up to 12 % more tail current than its replica sets, more than the
-CMFB trim (0 to 17 uA) can return. The ac bench prints this case as a 100 %
+CMFB trim (0 to 17 uA) can return. The accm bench prints this case as a 100 %
 shift, cm100_shift_hi_max_pct.
 
 Three changes were tried at ss_cold and ss_hot, each from both latched
@@ -978,7 +978,13 @@ shares and 24 um cascodes. The folding pole fell, and the integrator excess
 phase at the highest cut-off rose from 1.09 to 2.39 deg at ff_hot (1.37 deg
 at tt). The lead resistors were lengthened to 0.48 ns, which brings it to
 1.10 deg at ff_hot and -1.60 deg at ss_cold; every ripple row stays below
-1.8 dB on the extracted cell.
+1.8 dB on the extracted cell. The figure is signed: at ss_cold, where the
+poly resistor runs high against the folding pole, the integrator has a
+phase lead of 1.60 deg, larger in size than the 1.4 deg that the row
+integ_excess_hi_max allows a lag. The row bounds the lag that raises the
+band-edge peak; a lead lowers that peak, and the ripple at ss_cold is at
+most 1.10 dB. The cell bench lists the figure as printed (signed) in the
+configuration.
 
 20. Device quantities on the extracted cell
 ===========================================

@@ -10,7 +10,7 @@ keeps the failing case, the fix taken and the run that covers it. The status
 column says whether that run has been made and what it gave.
 
 Unless a status says otherwise, the figures are from one whole run of
-``signoff run signoff/derivedladder.toml`` (@RUN@) at the five corners tt,
+``signoff run signoff/derivedladder.toml`` (a run of 2026-12-23 in ``.ci/run`` on a clean clone) at the five corners tt,
 ss_hot, ss_cold, ff_cold and ff_hot, on the extracted gm_cell (capacitance
 only) in all five ladder positions and the bias_gen schematic with estimated
 wire loads.
@@ -49,7 +49,7 @@ wire loads.
      - Made. The drawn cell's wiring lowered the folding pole, and the lead
        resistors were moved to 0.48 ns (design notes, note 19). Excess
        phase from -1.60 deg (a lead, ss_cold) to 1.10 deg (ff_hot); ripple
-       at most 1.76 dB over the corners and 1.12 dB on 20 seeds.
+       at most 1.76 dB over the corners and 1.09 dB on 20 seeds.
    * - 3
      - An input pair at gm/Id 10 with a +2.5 dB ladder gives -33 to
        -37 dBc at the slow and cold corners.
@@ -79,7 +79,7 @@ wire loads.
        trims a PMOS part (0 to 17 uA).
      - branch bench on 20 seeds (row branch_spread_mismatch); im3 bench
        ``branch_fc14_ua``.
-     - Made. At most 6.6 % from the mean of the five cells on 20
+     - Made. At most 8.0 % from the mean of the five cells on 20
        seeds.
    * - 6
      - VCM = 0.55 VDD leaves the tails and the replica in triode at ss_cold.
@@ -112,7 +112,7 @@ wire loads.
      - func bench (rows function_*, range_cm_step); fault
        range_select_inverted against fc_hi_max.
      - Made. Reject at least 50.8 dB, pass at least -0.53 dB, CM step
-       at most 37.7 mV, and the fault is caught.
+       at most 40.2 mV, and the fault is caught.
 
 2 Second reading of the plan
 ============================
@@ -184,12 +184,12 @@ of that change found four cases.
        subtracting sense (rows inphase_band, to 40 MHz, and
        inphase_reject, to 1 GHz); the startup and latch benches; every ac
        row.
-     - Made. In-phase output at least 45.9 dB below the single-input
+     - Made. In-phase output at least 46.5 dB below the single-input
        output up to 40 MHz (a b input of the wrong sign reads -6 dB). Over
-       the whole sweep to 1 GHz the drawn cell gives 35.6 to 36.8 dB,
+       the whole sweep to 1 GHz the drawn cell gives 36.1 to 37.2 dB,
        under the 40 dB of inphase_reject, which stays open in the pending
        list.
-       Start-up settles in at most 2.66 us and every ac row is met.
+       Start-up settles in at most 2.65 us and every ac row is met.
    * - 10
      - The node-1 pairs compare the input with V1 and I2, so a source
        common-mode error sits across every node-1 pair.
@@ -207,7 +207,9 @@ of that change found four cases.
        is 191.2 uV rms at VCM, 191.2 at +50 mV and 191.6 at -50 mV
        (highest setting 159.4, 160.4 and 158.8), from
        ``signoff sim`` on copies of the noise bench with the source common
-       mode moved, not kept.
+       mode moved, not kept. These three runs came before unit B's tail
+       switches were resized (note 21); the whole run after it gives
+       191.1 and 159.4 uV rms at VCM.
    * - 11
      - Each tail follows the mean of two gates, so it falls with the
        in-phase signal and can leave saturation during the two tones.
@@ -216,7 +218,7 @@ of that change found four cases.
        W/L = 5/2 with a low saturation voltage.
      - im3 bench ``tail_margin_mv``, the least Vds - Vdsat of every tail
        over the 14 MHz two-tone run (row tail_margin_im3).
-     - Made. At least 126 mV at every corner.
+     - Made. At least 125 mV at every corner.
    * - 12
      - A 40 MHz blocker of 100 mV peak needs twice the current of a branch
        sized for the in-band signal alone.
@@ -227,8 +229,8 @@ of that change found four cases.
      - im3 bench ``fold_min_pct`` (row fold_min_im3, tones and a 100 mV
        40 MHz blocker); func bench with its 40 MHz tone at 100 mV peak
        (rows fold_settled_func and fold_min_func).
-     - Made. At least 46.4 % of rest with the tones and the blocker,
-       and 48.0 % in the func run away from the RANGE edge. Within a
-       few ns of the RANGE edge the branch falls to 20 % (ff_cold) to 40 % (ss_hot) % with no
-       input as well, as unit B's biases move; row fold_min_func stays open
-       in the pending list.
+     - Made. At least 46.3 % of rest with the tones and the blocker at
+       the 14 MHz setting, and 45.2 % over the whole func run with the
+       RANGE edge included (46.8 % before the edge and from 1 us after it).
+       The edge first took the branch to 20 % of rest; unit B's tail
+       switches were made slower (design notes, note 21).

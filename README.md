@@ -92,7 +92,7 @@ The tables below give the worst value of each row over the five corners
 -20 C; ff_hot 1.62 V 85 C; resistors and capacitors at their high corner
 with ss and low with ff) or over 20 mismatch seeds at tt. Every figure is
 from one run of `signoff run signoff/derivedladder.toml` in `.ci/run` on a
-clean clone (@RUNDATE@), on the extracted gm_cell (Magic, capacitance only)
+clean clone (2026-12-23), on the extracted gm_cell (Magic, capacitance only)
 in all five ladder positions, with the bias_gen schematic and its estimated
 wire loads. signoff's own table labels these rows "on the schematic" because
 bias_gen is not drawn. The tuning endpoints are ITUNE = 5.5 uA and 50 uA in
@@ -103,29 +103,36 @@ Rows of the specification:
 | Row | Bench | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|---|
 | cut-off, low range, lowest ITUNE | ac | at most 4.0 MHz | 3.24 MHz | ff_cold | extracted gm_cell | met |
-| cut-off, low range, highest ITUNE | ac | at least 7.5 MHz | 9.39 MHz | ss_hot | extracted gm_cell | met |
+| cut-off, low range, highest ITUNE | ac | at least 7.5 MHz | 9.40 MHz | ss_hot | extracted gm_cell | met |
 | cut-off, high range, lowest ITUNE | ac | at most 7.0 MHz | 6.52 MHz | ff_cold | extracted gm_cell | met |
 | cut-off, high range, highest ITUNE | ac | at least 14 MHz | 18.2 MHz | ss_hot | extracted gm_cell | met |
 | ITUNE span, each range | ac | at most 12 | 9.09 | all | extracted gm_cell | met |
 | passband ripple, four settings | ac | at most 2 dB | 1.76 dB | ff_hot, high range lowest ITUNE | extracted gm_cell | met |
 | attenuation beyond 1.6 fc, four settings | ac | at least 30 dB | 34.5 dB | ss_cold, highest setting | extracted gm_cell | met |
-| ripple with mismatch, lowest / highest setting | ac | at most 2 dB | 1.12 / 0.79 dB | 20 seeds, tt | extracted gm_cell | met |
-| attenuation with mismatch, lowest / highest setting | ac | at least 30 dB | 37.0 / 36.2 dB | 20 seeds, tt | extracted gm_cell | met |
+| ripple with mismatch, lowest / highest setting | ac | at most 2 dB | 1.09 / 0.85 dB | 20 seeds, tt | extracted gm_cell | met |
+| attenuation with mismatch, lowest / highest setting | ac | at least 30 dB | 37.0 / 36.4 dB | 20 seeds, tt | extracted gm_cell | met |
 | input noise, lowest setting | noise | at most 250 uV rms | 191 uV | ff_hot | extracted gm_cell | met (stretch 180 uV missed) |
 | input noise, highest setting | noise | at most 250 uV rms | 159 uV | ff_hot | extracted gm_cell | met (stretch 180 uV met) |
 | IM3, 5 and 6 MHz, 50 mV peak tones | im3 | at most -36 dBc | -48.4 dBc | ff_cold, 14 MHz setting | extracted gm_cell | met (stretch -42 dBc met) |
-| CM loop phase margin, lowest / highest setting | cell | at least 55 deg | 84.3 / 86.9 deg | ff_hot / ff_cold | extracted gm_cell | met |
+| CM loop phase margin, lowest / highest setting | cell | at least 55 deg | 84.3 / 86.3 deg | ff_hot / ff_cold | extracted gm_cell | met |
 | cell DC gain, lowest / highest setting | cell | at least 40 dB | 44.6 / 44.3 dB | ff_hot | extracted gm_cell | met |
 | supply current, highest setting | supply | at most 3.0 mA | 2.14 mA | tt | extracted gm_cell | met |
-| function: reject / pass, typical | func | at least 30 dB / -6 dB | 54.1 / -0.36 dB | tt | extracted gm_cell | met |
+| function: reject / pass, typical | func | at least 30 dB / -6 dB | 54.2 / -0.36 dB | tt | extracted gm_cell | met |
 | function: reject / pass, all corners | func | at least 30 dB / -6 dB | 50.8 / -0.53 dB | ff_cold / ss_hot | extracted gm_cell | met |
-| start-up from the supply ramp | startup | at most 20 us | 2.66 us | ss_hot | extracted gm_cell | met |
+| start-up from the supply ramp | startup | at most 20 us | 2.65 us | ss_hot | extracted gm_cell | met |
 | model cut-off against transistors, four settings | model | at most 3 % | not built | | model | open |
 
-IM3 at the top setting is -70.5 dBc or better; the worst figure is at the
+IM3 at the top setting is -69.3 dBc or better; the worst figure is at the
 tuning current that gives a 14 MHz cut-off (found by bisection at each
 corner), where the output branch carries 24.6 uA (ff_cold) to 39.8 uA
 (ss_hot).
+
+In the same run signoff noted that at ss_cold one operating point of the
+im3 bench (the two-tone run at the top setting) and one of the accm bench
+converged only through ngspice's transient fallback, after gmin and source
+stepping failed. Both runs' figures are within their rows, and IM3 at that
+corner (-53.5 dBc at the 14 MHz setting, -71.6 dBc at the top) is within
+1.2 dB of the whole run made before unit B's tail switches were resized.
 
 The project's own rows keep the runs that the design review asked for
 (`doc/design_review.rst`):
@@ -134,18 +141,18 @@ The project's own rows keep the runs that the design review asked for
 |---|---|---|---|---|---|---|
 | cut-off shift, source common mode +-20 mV, highest setting | accm | at most 5 % | 0.18 % | ff_hot | extracted gm_cell | met |
 | cut-off shift, source common mode +-50 mV, lowest / highest setting | accm | at most 3 % | 0.51 / 0.51 % | ff_cold / ff_hot | extracted gm_cell | met |
-| ripple, source common mode +-50 mV, lowest / highest setting | accm | at most 2 dB | 1.20 / 1.64 dB | ff_hot | extracted gm_cell | met |
-| branch current departure from the mean of the five cells | branch | at most 10 % | 6.6 % | 20 seeds, tt | extracted gm_cell | met |
+| ripple, source common mode +-50 mV, lowest / highest setting | accm | at most 2 dB | 1.21 / 1.64 dB | ff_hot | extracted gm_cell | met |
+| branch current departure from the mean of the five cells | branch | at most 10 % | 8.0 % | 20 seeds, tt | extracted gm_cell | met |
 | saturation margin of tails and replica, highest setting | cell | at least 50 mV | 76 mV | ff_cold | extracted gm_cell | met |
 | integrator excess phase at the highest cut-off (signed; negative is a lead) | cell | at most 1.4 deg | 1.10 deg (-1.60 at ss_cold) | ff_hot | extracted gm_cell | met |
-| release from either latched DC state | latch | at most 20 us | 6.4 us | ss_cold | extracted gm_cell | met |
-| output CM step through the RANGE change | func | at most 50 mV | 37.7 mV | ff_hot | extracted gm_cell | met |
-| in-phase rejection of a and b, up to 40 MHz | cell | at least 40 dB | 45.9 dB | ss_hot | extracted gm_cell | met |
-| in-phase rejection of a and b, whole sweep to 1 GHz | cell | at least 40 dB | 35.6 dB | ff_cold | extracted gm_cell | open |
-| tail saturation margin over the two tones, 14 MHz setting | im3 | at least 0 mV | 126 mV | ss_hot | extracted gm_cell | met |
-| folding cascode current, two tones and a 100 mV 40 MHz blocker, 14 MHz setting | im3 | at least 33 % of rest | 46.4 % | ss_cold | extracted gm_cell | met |
-| folding cascode current in the func run, away from the RANGE edge | func | at least 33 % of rest | 48.0 % | ss_cold | extracted gm_cell | met |
-| folding cascode current in the whole func run | func | at least 33 % of rest | 20.1 % | ff_cold | extracted gm_cell | open |
+| release from either latched DC state | latch | at most 20 us | 7.3 us | ss_cold | extracted gm_cell | met |
+| output CM step through the RANGE change | func | at most 50 mV | 40.2 mV | ff_hot | extracted gm_cell | met |
+| in-phase rejection of a and b, up to 40 MHz | cell | at least 40 dB | 46.5 dB | ss_hot | extracted gm_cell | met |
+| in-phase rejection of a and b, whole sweep to 1 GHz | cell | at least 40 dB | 36.1 dB | ff_cold | extracted gm_cell | open |
+| tail saturation margin over the two tones, 14 MHz setting | im3 | at least 0 mV | 125 mV | ss_hot | extracted gm_cell | met |
+| folding cascode current, two tones and a 100 mV 40 MHz blocker, 14 MHz setting | im3 | at least 33 % of rest | 46.3 % | ss_cold | extracted gm_cell | met |
+| folding cascode current in the func run, before the RANGE edge and from 1 us after it | func | at least 33 % of rest | 46.8 % | ss_cold | extracted gm_cell | met |
+| folding cascode current in the whole func run, RANGE edge included | func | at least 33 % of rest | 45.2 % | ss_cold | extracted gm_cell | met |
 
 Figures printed without a row: with the source common mode 100 mV from VCM
 the cut-off moves by at most 1.4 % wherever the filter works, but at 100 mV
@@ -158,10 +165,11 @@ The drawn cell alone (`signoff run signoff/gm_cell.toml`, same run): zero
 DRC errors in the KLayout deck and in Magic's full rules, LVS match against
 the plain schematic netlist, and its DC gain on bench bias at the highest
 setting, 44.3 dB at worst (ff_hot) against at least 40 dB (row
-gain_hi_max_alone, met). Its
-planted fault (guard rings without contacts) is caught by LVS. The filter's
-two planted faults, unit B's range select inverted (caught by fc_hi_max)
-and the CMFB sense swapped (caught by cm_pm_hi_max), are both caught.
+gain_hi_max_alone, met). Its planted fault (guard rings without contacts)
+is caught by LVS, and that run ended in SIGNOFF PASS. The filter's two
+planted faults, unit B's range select inverted (caught by fc_hi_max) and
+the CMFB sense swapped (caught by cm_pm_hi_max), are both caught; the
+filter's run ended in SIGNOFF OPEN, with only the rows of section 5 open.
 
 ## 4. Runs outside CI
 
@@ -174,7 +182,7 @@ that add corners or benches; their decks are not kept. Their figures are in
 | every bench at four crossings of the specification's ranges (ss and ff, 1.62 and 1.98 V, -20 and 85 C, high and low R and C) | schematic gm_cell, lead resistors 0.28 ns | 14 | every row met; noise at the lowest setting 195 uV at ss 1.62 V 85 C low R and C (stretch 180 missed); at that crossing the source common mode 100 mV low loses the filter (printed, no row) |
 | bias_gen's own deck at the four crossings | schematic | 14 | ITUNE copy error at most 1.15 % from 20 uA up; least cascode room 84 mV |
 | bad inputs: ITUNE at zero and at 100 uA, IREF open, RANGE at 0.9 V, at tt, ss_cold and ff_hot, from a settled start and from power-up | schematic gm_cell, lead resistors 0.28 ns | 14 | ITUNE at zero holds the outputs at VCM with no signal; 100 uA latches the ladder at ss_cold in the high range; IREF open floats the outputs; RANGE at 0.9 V latches at ff_hot. Each latched state releases once the inputs are valid (latch bench) |
-| noise bench with the source common mode at VCM +-50 mV, ff_hot | extracted gm_cell | review case 10 | lowest setting 191.2 / 191.6 uV rms, highest 160.4 / 158.8 uV rms (191.2 and 159.4 at VCM) |
+| noise bench with the source common mode at VCM +-50 mV, ff_hot, before unit B's tail switches were resized (they carry no signal) | extracted gm_cell | review case 10 | lowest setting 191.2 / 191.6 uV rms, highest 160.4 / 158.8 uV rms (191.2 and 159.4 at VCM) |
 
 ## 5. Open items
 
@@ -182,12 +190,11 @@ Every open item has a row in `signoff/pending` with its reason, which CI
 prints. In short:
 
 - inphase_reject: over the whole sweep to 1 GHz the drawn cell's in-phase
-  rejection falls to 35.6 dB, under 40 dB, through the unequal wiring of
+  rejection falls to 36.1 dB, under 40 dB, through the unequal wiring of
   the a and b gates; up to 40 MHz (row inphase_band) it is met.
-- fold_min_func: within a few ns of the RANGE edge the folding cascode
-  current falls to 20 % (ff_cold) to 40 % (ss_hot) of its rest, under 33 %
-  at tt, ss_cold and ff_cold, with no input as well; before the edge and
-  from 1 us after it (row fold_settled_func) it is met.
+- The plan's budget for the supply current at the highest setting is
+  2.0 mA at tt; the filter draws 2.14 mA (the specification's 3.0 mA is
+  met).
 - Not built yet: the real-number model, its bench and its four model_fc
   rows, the planted fault in the model, and the datasheet.
 - The crossing and bad-input runs of section 4 were made on the schematic
@@ -216,7 +223,8 @@ against the plain schematic netlist, the capacitance extraction, one cell
 bench row and a planted layout fault); `signoff/derivedladder.toml` signs off
 the filter with the extracted cell.
 
-On a clean clone on 8 cores the whole of `.ci/run` took @CITIME@.
+On a clean clone on 8 cores the whole of `.ci/run` took 1055 s
+(17.6 minutes) on 2026-12-23.
 
 Other tools used: ngspice 45, xschem, Magic, netgen and KLayout with the
 kit's set-up, tclsh 8.6 with tcllib and tcltest, and the sky130A kit under
