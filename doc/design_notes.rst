@@ -976,7 +976,7 @@ and 50 fF on each output, against the 5 fF a net of the wire-load estimate.
 Most of it is the first metal that the kit's generators run along the 40 um
 shares and 24 um cascodes. The folding pole fell, and the integrator excess
 phase at the highest cut-off rose from 1.09 to 2.39 deg at ff_hot (1.37 deg
-at tt). The lead resistors were lengthened to 0.48 ns, which brings it to
+at tt). The series resistors were lengthened to 0.48 ns, which brings it to
 1.10 deg at ff_hot and -1.60 deg at ss_cold; every ripple row stays below
 1.8 dB on the extracted cell. The figure is signed: at ss_cold, where the
 poly resistor runs high against the folding pole, the integrator has a

@@ -46,7 +46,7 @@ wire loads.
        RC equal to the inverse of the folding pole.
      - cell bench ``integ_excess_deg`` (row integ_excess_hi_max,
        at most 1.4 deg), ripple rows at every corner and on 20 seeds.
-     - Made. The drawn cell's wiring lowered the folding pole, and the lead
+     - Made. The drawn cell's wiring lowered the folding pole, and the series
        resistors were moved to 0.48 ns (design notes, note 19). Excess
        phase from -1.60 deg (a lead, ss_cold) to 1.10 deg (ff_hot); ripple
        at most 1.76 dB over the corners and 1.09 dB on 20 seeds.

@@ -120,10 +120,10 @@ measure::main {
         measure::note [format "least folding cascode current in span %s on %s\
                                at %.4g us" $range $device [expr {$time * 1e6}]]
     }
-    measure::figure fold_min_pct [expr {100.0 * min($share(lo), $share(hi))}]
+    measure::figure fold_min_pct \
+        [expr {100.0 * min($share(lo), $share(edge), $share(hi))}]
+    measure::figure fold_settled_pct [expr {100.0 * min($share(lo), $share(hi))}]
     measure::figure fold_min_lo_pct [expr {100.0 * $share(lo)}]
     measure::figure fold_min_hi_pct [expr {100.0 * $share(hi)}]
     measure::figure fold_edge_min_pct [expr {100.0 * $share(edge)}]
-    measure::figure fold_run_min_pct \
-        [expr {100.0 * min($share(lo), $share(edge), $share(hi))}]
 }

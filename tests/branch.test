@@ -83,7 +83,7 @@ test branch-1.2 {largest departure first, then last} -body {
     list [dict get $first branch_dev_pct] [dict get $last branch_dev_pct]
 } -result {10 10}
 
-test branch-1.3 {cascode inside a child subcircuit, one instance with m} -body {
+test branch-1.3 {cascode inside a child subcircuit, one instance with mult} -body {
     set folder [helpers::folder branch_hier]
     helpers::copy_case branch_hier.spice $folder
     file rename [file join $folder branch_hier.spice] [file join $folder cells.spice]

@@ -154,11 +154,11 @@ proc fold_figures {} {
     set edge [expr {100.0 * [dict get $fold_least edge]}]
     set hi [expr {100.0 * [dict get $fold_least hi]}]
     return [list \
-        [list fold_min_pct      [expr {min($lo, $hi)}] 0.001] \
+        [list fold_min_pct      [expr {min($lo, $edge, $hi)}] 0.001] \
+        [list fold_settled_pct  [expr {min($lo, $hi)}] 0.001] \
         [list fold_min_lo_pct   $lo 0.001] \
         [list fold_min_hi_pct   $hi 0.001] \
-        [list fold_edge_min_pct $edge 0.001] \
-        [list fold_run_min_pct  [expr {min($lo, $edge, $hi)}] 0.001]]
+        [list fold_edge_min_pct $edge 0.001]]
 }
 
 # Pass worse in range 1 and reject worse in range 0, then the reverse
@@ -258,8 +258,8 @@ test func-3.0 {default dips: the edge dip is read apart from the branch figure} 
     # 7.2 us
     set figures [helpers::figures [helpers::run func.tcl \
         [write_run [helpers::folder func_fold_default] $gains_a 0.012]]]
-    lmap name {fold_min_pct fold_min_lo_pct fold_min_hi_pct fold_edge_min_pct
-               fold_run_min_pct} {
+    lmap name {fold_settled_pct fold_min_lo_pct fold_min_hi_pct fold_edge_min_pct
+               fold_min_pct} {
         format %.1f [dict get $figures $name]
     }
 } -result {52.0 52.0 61.0 31.0 31.0}
