@@ -185,8 +185,10 @@ deck and in Magic's full rules, an LVS match of 69 devices and 16 ports
 against the plain schematic netlist, and the DC gain of the extracted cell
 on bench bias (benches/gm_cell_alone.sp). The capacitance-only extraction
 is what every bench of the filter simulates in all five ladder positions.
-It carries about 145 fF of wiring on each folding node and 50 fF on each
-output, which set the 0.48 ns lead resistors of the ladder.
+Summed from the extracted netlist that ``signoff run signoff/gm_cell.toml``
+writes, it carries about 145 fF of wiring on each folding node and 50 fF on
+each output, which set the 0.48 ns series resistors of the ladder (design
+notes, note 19).
 
 .. image:: gm_cell_layout.png
    :width: 140px
