@@ -223,8 +223,8 @@ against the plain schematic netlist, the capacitance extraction, one cell
 bench row and a planted layout fault); `signoff/derivedladder.toml` signs off
 the filter with the extracted cell.
 
-On a clean clone on 8 cores the whole of `.ci/run` took 1055 s and 1195 s
-(17.6 and 19.9 minutes) in its last two runs, on 2026-12-23.
+On a clean clone on 8 cores the whole of `.ci/run` took 1055 to 1263 s
+(17.6 to 21.1 minutes) in its last three runs, on 2026-12-23.
 
 Other tools used: ngspice 45, xschem, Magic, netgen and KLayout with the
 kit's set-up, tclsh 8.6 with tcllib and tcltest, and the sky130A kit under
