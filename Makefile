@@ -33,7 +33,10 @@ $(NETLIST)/derivedladder.wl.spice: $(NETLIST)/derivedladder.spice scripts/wirelo
 typical: netlists layout
 	tclsh scripts/typical.tcl
 
-check: test ladder-check signoff
+# The model testbench takes its characterisation and cut-offs from the model
+# bench of the signoff run just made, so the bench runs once.
+check: test ladder-check model-lint signoff
+	$(MAKE) model-check MODEL_RUN=$(SIGNED_MODEL_RUN)
 
 test: $(NETLIST)/gm_cell.spice
 	tclsh tests/all.tcl
@@ -73,3 +76,48 @@ layout-png: layout
 	klayout -b -r scripts/layout_png.py -rd gds=build/layout/gm_cell.gds \
 	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
 	    -rd png=doc/gm_cell_layout.png
+
+# ----------------------------------------------------------------------------
+# Real-number model, its testbench and the records made with it
+# ----------------------------------------------------------------------------
+
+MODEL_RUN        := build/model/bench/spec/model/tt
+SIGNED_MODEL_RUN := build/signoff/derivedladder/spec/model/tt
+MODEL_TABLE       = $(MODEL_RUN)/derivedladder.char
+
+.PHONY: model model-check model-lint model-im3
+
+# block runs, model and transistor ladder at typical
+model: netlists layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model/bench
+
+# testbench at the four settings against the model bench's own cut-offs,
+# after make model
+model-check:
+	tclsh scripts/model_check.tcl $(MODEL_RUN)/command.log $(MODEL_TABLE)
+
+model-lint:
+	verilator --lint-only -Wall rtl/derivedladder.sv
+	verilator --lint-only -Wall --timing --top-module derivedladder_tb rtl/derivedladder.sv tb/derivedladder_tb.sv
+	verilator --lint-only -Wall --timing --top-module model_step rtl/derivedladder.sv benches/model_step.sv
+	verilator --lint-only -Wall --timing --top-module model_im3 rtl/derivedladder.sv benches/model_im3.sv
+
+# IM3 over the tuning span and a long two-tone spectrum, from the model
+model-im3: model
+	tclsh meas/model_im3.tcl $(MODEL_TABLE) build/model/im3
+
+# ----------------------------------------------------------------------------
+# Datasheet plots in doc, from signoff sim runs in build/datasheet
+# ----------------------------------------------------------------------------
+
+DATASHEET_PLOTS := response tuning noise im3
+
+.PHONY: datasheet datasheet-plots
+
+# runs the ac, noise and tuning benches and the model records, then draws
+datasheet: netlists layout model-im3
+	tclsh scripts/datasheet.tcl -runs $(DATASHEET_PLOTS)
+
+# draws the plots from the runs already in build/datasheet and build/model
+datasheet-plots:
+	tclsh scripts/datasheet.tcl $(DATASHEET_PLOTS)

@@ -1032,3 +1032,72 @@ ff_hot (at most 50 mV). The row fold_settled_func holds the same 33 %
 before the edge and from 1 us after it, and the im3 bench judges the branch
 with the tones and the 100 mV blocker at the 14 MHz setting (row
 fold_min_im3).
+
+22. Real-number model
+=====================
+
+The model (``rtl/derivedladder.sv``) integrates the ladder's differential
+state equations with one explicit step a fixed time step. Each cell drives
+a folding-pole state from gm (x - a3 x^3), each node holds its MIM pair
+behind its lead resistor, and nodes V1 and V3 are solved together through
+the bridging pair. Its characterisation comes from ``meas/characterise.tcl``
+at the corner of the run, and the model bench (``meas/model.tcl``) compares
+its step-response cut-off with the ac deck on the transistor ladder. The
+model_fc rows were met at the first whole run of the bench, so no attempt
+at them is recorded. The figures below are from ``signoff sim`` runs of
+the model bench on 2026-12-23.
+
+==========  ==========  ==========  ==========  ==========  ==========
+Setting     tt          ss_hot      ss_cold     ff_cold     ff_hot
+==========  ==========  ==========  ==========  ==========  ==========
+lo_min      0.10        0.15        0.09        0.08        0.13
+lo_max      0.17        0.17        0.23        0.16        0.09
+hi_min      0.18        0.19        0.18        0.23        0.20
+hi_max      0.20        0.28        0.32        0.12        0.10
+==========  ==========  ==========  ==========  ==========  ==========
+
+The table gives the absolute cut-off error in percent. Two trials with an
+edited copy of the typical characterisation, at the highest setting, a
+step of 2 ps and a record of 3 us, show what the folding pole and the lead
+resistors do. With the lead resistors at 10 ohm the model read 24.69 MHz
+(5.6 % above the transistors' 23.39 MHz). With the resistors at 10 ohm and
+every tau at 0.02 ns, close to ideal integrators, it read 23.19 MHz
+(0.9 % below).
+
+The following faults were met while the model was built.
+
+- Icarus 13 takes no unpacked array parameter and passes no string
+  parameter from a parent's parameter to an instance. The tuning law is
+  therefore read at time zero from the characterisation file into queues,
+  and the bench harnesses give the file name as a macro.
+- The first version called automatic tasks and looked up the tuning law at
+  every step, and ran 16 000 steps a second. Static tasks, and a lookup
+  only when ITUNE, IREF or RANGE moves, raised that to 36 000.
+- At a step of 20 ps the cut-off of a 40 MHz setting (hand
+  characterisation) read 0.17 % above a 5 ps step, and 1 % above at 100 ps.
+  A semi-implicit order (node voltages recomputed from the new cell currents
+  before the capacitors move) gave an error of the same size and opposite
+  sign and a worse band-edge peak, so it was dropped. The model now stops
+  when the step exceeds a fifth of its shortest time constant (0.17 ns at
+  tt, the bridging pair through its two lead resistors), which the 20 ps
+  default meets.
+- bias_gen's operating point converges only through gmin stepping (about
+  0.5 s a solve), so a DC sweep of the third-order term would take 10 to
+  20 minutes over the 20 tuning points. The sweep is a transient ramp of
+  10 us per 5 mV step instead. Against a true DC sweep at tt, a3 agreed to
+  6.5893 against 6.5908 per V2 at the lowest setting and 1.1945 against
+  1.1952 at the highest. That check was not repeated at other corners.
+
+The model's own reach of each range is held at tt by rows model_reach_lo
+and model_reach_hi, at 10.6 and 19.8 MHz. At ss_hot the highest cut-off
+runs 0.78 (low range) and 0.776 (high range) of tt on transistors, so these
+bounds leave 10 % of reach there. The planted fault itune_copy_halved draws
+bias_gen's ITUNE/4 reference unit (MNTO) at half width. In one run of the
+model bench on a patched copy at tt, the model's highest cut-off of the
+high range fell from 23.35 to 15.44 MHz and the transistors' from 23.39 to
+15.43 MHz, and model_reach_hi and model_reach_lo both failed.
+
+The model's IM3 at its 14 MHz setting at tt is -52.8 dBc against -53.2 dBc
+from the transistor im3 bench. The model takes its cubic from a drive in
+the difference sense only, with the tails held still, so this agreement
+was not expected to hold at every corner, and it was not checked there.

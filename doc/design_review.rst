@@ -45,11 +45,15 @@ wire loads.
      - A kit poly lead resistor in series with every integrating capacitor,
        RC equal to the inverse of the folding pole.
      - cell bench ``integ_excess_deg`` (row integ_excess_hi_max,
-       at most 1.4 deg), ripple rows at every corner and on 20 seeds.
+       at most 1.4 deg), ripple rows at every corner and on 20 seeds;
+       model_fc_hi_max, with the folding pole and the series resistor in
+       the model.
      - Made. The drawn cell's wiring lowered the folding pole, and the series
        resistors were moved to 0.48 ns (design notes, note 19). Excess
        phase from -1.60 deg (a lead, ss_cold) to 1.10 deg (ff_hot); ripple
-       at most 1.76 dB over the corners and 1.09 dB on 20 seeds.
+       at most 1.76 dB over the corners and 1.09 dB on 20 seeds. The model
+       carries both, and model_fc_hi_max reads 0.20 % at tt (0.32 % at
+       worst over the corners in a run outside CI, design notes, note 22).
    * - 3
      - An input pair at gm/Id 10 with a +2.5 dB ladder gives -33 to
        -37 dBc at the slow and cold corners.

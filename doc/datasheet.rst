@@ -1,0 +1,500 @@
+=====================================================
+derivedladder datasheet
+=====================================================
+
+1 Description
+=============
+
+derivedladder is a fourth-order elliptic Gm-C low-pass channel filter for
+the zero-IF baseband of a GNSS receiver, in SKY130 (sky130A) at 1.8 V. It
+simulates an equally terminated LC ladder with 0.5 dB design ripple and one
+notch at 1.73 times the cut-off. Five identical dual-input folded-cascode Gm
+cells (gm_cell) drive grounded cap_mim_m3_1 pairs, and one floating pair
+forms the notch. A poly resistor in series with every integrating capacitor
+cancels the lag of the cell's folding pole.
+
+The cut-off follows the tuning current ITUNE continuously. A replica
+branch in every cell sets each input pair's tail, its folding share and the
+output branch from ITUNE, so the sink and folding noise stays a fixed
+fraction of the input pair's. RANGE selects the upper range by biasing a
+second input unit that sits in parallel with the first, which doubles the
+transconductance at the same ITUNE. No switch sits in the signal path and
+the capacitors never change. The same ITUNE endpoints, 5.5 uA and 50 uA,
+cover both ranges at every corner without trimming.
+
+The ladder and its cells are shown below. Each cell forms gm (a + b), and a
+minus sign is a pair of crossed wires.
+
+::
+
+     IN --a-> G1 <-b- -V1        IN --a-> G2 <-b- -I2      (both drive V1)
+     V1 --a-> G3 <-b- -V3   ->  I2
+     I2 --a-> G4 <-b- -I4   ->  V3
+     V3 --a-> G5 <-b- -I4   ->  I4 = OUT
+
+     V1: C1   I2: L2   V3: C3   I4: L4 with the 1 pF load   C2: floating, V1 to V3
+     INP, INN -> 2 x 94 kohm and 2 pF -> sensed input common mode, the VCM pin of every cell
+     IREF, ITUNE -> bias_gen -> one ITUNE/4 copy and one 5 uA copy per cell, VBPC, VBNC, VCM
+
+2 Ports
+=======
+
+The filter is the subcircuit ``derivedladder`` in ``spice/derivedladder.spice``.
+Its ports are listed below in subcircuit order.
+
+==============  =========  =====================================================
+Port            Direction  Function
+==============  =========  =====================================================
+INP, INN        input      differential input, driven from 2 kohm differential
+OUTP, OUTN      output     differential output, for a load of 1 pF per side
+ITUNE           input      tuning current into the pin
+IREF            input      10 uA bias current into the pin
+RANGE           input      CMOS level, 0 selects 4.0 to 7.5 MHz, 1 selects 7.0 to
+                           14 MHz
+VCM             output     common-mode reference for the source stage, 0.6 VDD
+VDD, VSS        supply     supply and ground
+==============  =========  =====================================================
+
+3 Operating conditions
+======================
+
+Every figure in this datasheet holds within the conditions below.
+
+==========================  ======================================================
+Condition                   Range
+==========================  ======================================================
+supply VDD                  1.62 to 1.98 V
+temperature                 -20 to 85 C
+input common mode           VCM -75 mV to VCM +100 mV at the highest setting of
+                            the slow corners, VCM +-100 mV elsewhere
+ITUNE                       5.5 to 50 uA for the full span of both ranges
+                            (2 to 60 uA accepted by bias_gen)
+IREF                        10 uA
+load                        1 pF per side (ADC sampling capacitor)
+==========================  ======================================================
+
+The corners of every run are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C),
+ss_cold (1.62 V, -20 C), ff_cold (1.98 V, -20 C) and ff_hot (1.62 V, 85 C),
+with resistors and capacitors at their high corner on ss and their low
+corner on ff.
+
+4 Results
+=========
+
+The table below gives each row of the specification with the worst figure
+over the five corners, or over 20 mismatch seeds at tt where it says so.
+The transistor figures are from the whole run of ``signoff run
+signoff/derivedladder.toml`` in ``.ci/run`` on a clean clone on 2026-12-23,
+with the extracted gm_cell (Magic, capacitance only) in all five ladder
+positions and the bias_gen schematic with its estimated wire loads. The
+model figures are from the model bench of the same run, which signoff holds
+at tt only.
+
+=================================================  ===========  ==================  ==============================  =====================  ======
+Row                                                Limit        Worst               Where                           View                   Status
+=================================================  ===========  ==================  ==============================  =====================  ======
+cut-off, low range, lowest ITUNE                   <= 4.0 MHz   3.24 MHz            ff_cold                         extracted gm_cell      met
+cut-off, low range, highest ITUNE                  >= 7.5 MHz   9.40 MHz            ss_hot                          extracted gm_cell      met
+cut-off, high range, lowest ITUNE                  <= 7.0 MHz   6.52 MHz            ff_cold                         extracted gm_cell      met
+cut-off, high range, highest ITUNE                 >= 14 MHz    18.2 MHz            ss_hot                          extracted gm_cell      met
+ITUNE span within a range                          <= 12        9.09                every corner                    extracted gm_cell      met
+passband ripple, four settings                     <= 2 dB      1.76 dB             ff_hot, high range lowest       extracted gm_cell      met
+attenuation beyond 1.6 fc, four settings           >= 30 dB     34.5 dB             ss_cold, highest setting        extracted gm_cell      met
+ripple with mismatch, lowest / highest             <= 2 dB      1.09 / 0.85 dB      20 seeds, tt                    extracted gm_cell      met
+attenuation with mismatch, lowest / highest        >= 30 dB     37.0 / 36.4 dB      20 seeds, tt                    extracted gm_cell      met
+input noise, lowest setting                        <= 250 uV    191 uV rms          ff_hot                          extracted gm_cell      met
+input noise, highest setting                       <= 250 uV    159 uV rms          ff_hot                          extracted gm_cell      met
+IM3, 5 and 6 MHz tones of 50 mV peak               <= -36 dBc   -48.4 dBc           ff_cold, 14 MHz setting         extracted gm_cell      met
+CM loop phase margin, lowest / highest             >= 55 deg    84.3 / 86.3 deg     ff_hot / ff_cold                extracted gm_cell      met
+cell DC gain, lowest / highest                     >= 40 dB     44.6 / 44.3 dB      ff_hot                          extracted gm_cell      met
+supply current, highest setting                    <= 3.0 mA    2.14 mA             tt                              extracted gm_cell      met
+function, 40 MHz reject / 1 MHz pass, tt           >= 30 / -6   54.2 / -0.36 dB     tt                              extracted gm_cell      met
+function, 40 MHz reject / 1 MHz pass               >= 30 / -6   50.8 / -0.53 dB     ff_cold / ss_hot                extracted gm_cell      met
+start-up from the supply ramp                      <= 20 us     2.65 us             ss_hot                          extracted gm_cell      met
+model cut-off against transistors, lo_min          <= 3 %       0.10 %              tt                              model                  met
+model cut-off against transistors, lo_max          <= 3 %       0.17 %              tt                              model                  met
+model cut-off against transistors, hi_min          <= 3 %       0.18 %              tt                              model                  met
+model cut-off against transistors, hi_max          <= 3 %       0.20 %              tt                              model                  met
+=================================================  ===========  ==================  ==============================  =====================  ======
+
+The stretch rows are printed and gate nothing. IM3 of -42 dBc is met
+(-48.4 dBc), and noise of 180 uV rms is met at the highest setting (159 uV)
+and missed at the lowest (191 uV at ff_hot).
+
+5 Tuning law
+============
+
+The cut-off is the -3 dB point against the gain at 10 kHz. The table below
+gives it against ITUNE in both ranges at tt and at the slowest and fastest
+corners, from the tuning bench (``make datasheet``, extracted gm_cell, run
+of 2026-12-23 at 50 points a decade, which reads 0.05 to 0.15 % below the
+ac bench's 100 points a decade).
+
+==========  =========  =========  =========  =========  =========  =========
+ITUNE (uA)  low, tt    low,       low,       high, tt   high,      high,
+                       ss_hot     ff_cold               ss_hot     ff_cold
+==========  =========  =========  =========  =========  =========  =========
+4.0         2.00       1.59       2.47       4.01       3.18       4.98
+5.5         2.61       2.08       3.24       5.25       4.17       6.52
+7.5         3.37       2.68       4.19       6.76       5.37       8.42
+10          4.23       3.36       5.28       8.46       6.72       10.58
+14          5.44       4.32       6.83       10.87      8.61       13.66
+20          6.99       5.53       8.83       13.90      10.98      17.59
+28          8.69       6.85       11.05      17.16      13.49      21.91
+40          10.69      8.39       13.71      20.97      16.34      26.93
+50          12.05      9.38       15.49      23.36      18.16      30.23
+60          13.16      10.21      16.99      25.28      19.51      32.79
+==========  =========  =========  =========  =========  =========  =========
+
+All values are in MHz. Between neighbouring points the cut-off rises as
+ITUNE to the power 0.85 at 4 uA, where the input pairs are nearest weak
+inversion, falling to 0.43 to 0.49 at 60 uA. The high range runs 1.92 to
+2.01 times the low range at the same ITUNE at tt. Over the corners the
+cut-off at a fixed ITUNE spreads from 0.77 to 1.30 of tt, which sets the
+endpoints: 5.5 uA keeps ff_cold below the lower limit of each range, and
+50 uA keeps ss_hot above its upper limit.
+
+.. image:: tuning.png
+
+6 Frequency response
+====================
+
+The magnitude response at the four settings at tt is shown below (ac bench,
+extracted gm_cell). The notch sits at 1.73 times the cut-off and the stop
+band returns to about -37 dB above it.
+
+.. image:: response.png
+
+The ripple and the least attenuation beyond 1.6 times the cut-off at tt are
+listed below.
+
+==========  ==========  ==========  ==========
+Setting     Cut-off     Ripple      Attenuation
+==========  ==========  ==========  ==========
+lo_min      2.61 MHz    1.03 dB     37.6 dB
+lo_max      12.05 MHz   1.11 dB     37.3 dB
+hi_min      5.25 MHz    1.44 dB     37.1 dB
+hi_max      23.39 MHz   0.71 dB     37.0 dB
+==========  ==========  ==========  ==========
+
+7 Noise
+=======
+
+Input-referred noise is integrated from 10 kHz to the cut-off of the run,
+with the source's 2 kohm excluded, from .noise on the whole filter (noise
+bench, extracted gm_cell). The table below lists it at every corner.
+
+==========  ========  ========  ========  ========  ========
+Setting     tt        ss_hot    ss_cold   ff_cold   ff_hot
+==========  ========  ========  ========  ========  ========
+lo_min      157.5     166.4     136.7     153.9     191.1
+hi_max      136.7     141.1     113.8     133.5     159.4
+==========  ========  ========  ========  ========  ========
+
+All values are in uV rms. The density at 1 MHz is 89.6 nV/rtHz at the
+lowest setting and 25.5 nV/rtHz at the highest at tt, and 104.8 and
+29.2 nV/rtHz at ff_hot. The densities at both settings, at tt and ff_hot,
+are shown below, each up to the cut-off of its run.
+
+.. image:: noise.png
+
+8 Linearity
+===========
+
+IM3 is the worse of the two third-order products for two 50 mV peak
+differential tones at 5 and 6 MHz, against the output tone, from 1 us
+windows of a two-tone transient (im3 bench, extracted gm_cell). The table
+below lists it at the highest setting and at the ITUNE that gives a 14 MHz
+cut-off, which the bench finds by bisection at each corner.
+
+===============  ========  ========  ========  ========  ========
+Setting          tt        ss_hot    ss_cold   ff_cold   ff_hot
+===============  ========  ========  ========  ========  ========
+14 MHz cut-off   -53.2     -59.0     -53.5     -48.4     -53.1
+===============  ========  ========  ========  ========  ========
+
+All values are in dBc. At the highest setting IM3 is -69.3 dBc or better at
+every corner. Each input tail holds two gates that are in phase in the
+passband, so the pairs see only the difference of two nearly equal ladder
+signals. The tails keep at least 125 mV of saturation margin through the
+tones (ss_hot), and the folding cascodes keep 46.3 % of their rest current
+with the tones and with a 100 mV, 40 MHz blocker (ss_cold).
+
+IM3 over the whole tuning span comes from the real-number model, because a
+transistor sweep is too long for CI (section 13.5).
+
+9 Supply current
+================
+
+The filter draws 2.14 mA from VDD at the highest setting at tt, taken from a
+transient (supply bench), against at most 3.0 mA. The output branch of each
+cell follows ITUNE, so the current falls at lower settings.
+
+10 Start-up and RANGE change
+============================
+
+From a supply ramp that starts every node at 0 V, the output common mode and
+an in-band tone settle within 2.65 us at every corner (ss_hot worst). The
+ladder has a second DC state, with one input pair cut off, that the CMFB
+trim alone cannot leave. Started in either latched state, with the source
+common mode at VCM and 50 mV each way, the filter leaves it and settles
+within 7.3 us (latch bench, ss_cold worst).
+
+RANGE can be changed while the filter runs. In the func bench RANGE
+switches in the middle of a run at the lowest ITUNE with 1 MHz and 40 MHz
+tones applied. The output common mode moves by at most 40.2 mV (ff_hot)
+through the change, and every cell's folding cascode keeps at least 45.2 %
+of its rest current (ss_cold).
+
+11 Behaviour with bad inputs
+============================
+
+The cases below were run once on the schematic view of gm_cell, with lead
+resistors of 0.28 ns, before the cell was drawn, at tt, ss_cold and ff_hot
+(design notes, note 14). They have not been repeated on the extracted cell.
+
+======================  =============================================================
+Input                   Behaviour
+======================  =============================================================
+ITUNE at zero           no signal passes; the sink floor keeps the CMFB working and
+                        the outputs rest within 3 mV of VCM at 0.28 to 0.29 mA
+ITUNE at 100 uA         the tone passes at tt and ff_hot with the output common
+                        mode 80 to 145 mV above VCM; at ss_cold the high range
+                        latches, also from power-up
+IREF open               every bias current stops and the outputs float at a
+                        level set by leakage; the ITUNE pin then has no path to
+                        ground and rises to the source's compliance
+RANGE at 0.9 V          unit B runs part on at tt and fully on at ss_cold; at
+                        ff_hot the ladder latches, also from power-up
+======================  =============================================================
+
+Each latched state is left once the inputs are valid again, as the latch
+bench shows.
+
+12 Layout of gm_cell
+====================
+
+gm_cell is drawn by one Magic script (``layout/gm_cell.tcl``) from the kit's
+device generators, with common-centroid input pairs and interdigitated
+mirrors. It measures 82.98 um by 260.8 um (21 766 um2). It has no DRC error
+in the KLayout deck or in Magic's full rules, and netgen finds its LVS
+match with the schematic (``signoff run signoff/gm_cell.toml``, SIGNOFF
+PASS). The five cells, the MIM pairs and bias_gen are not drawn as a whole
+filter.
+
+.. image:: gm_cell_layout.png
+
+13 Real-number model
+====================
+
+13.1 Use
+--------
+
+``rtl/derivedladder.sv`` is a real-number SystemVerilog model of the filter
+for chip simulation in Icarus (``iverilog -g2012``). It also passes
+``verilator --lint-only -Wall`` with no warning. Its ports match the
+circuit's, as listed below.
+
+==============  =========  ==================================================
+Port            Type       Function
+==============  =========  ==================================================
+INP, INN        real in    input voltages (V)
+OUTP, OUTN      real out   output voltages (V)
+ITUNE           real in    tuning current (A)
+IREF            real in    bias current (A)
+RANGE           logic in   0 low range, 1 high range
+VCM             real out   common-mode reference, VCM ratio times the supply (V)
+VDD, VSS        real in    supply (V)
+==============  =========  ==================================================
+
+Its parameters are listed below.
+
+================  =====================  ==============================================
+Parameter         Default                Function
+================  =====================  ==============================================
+STEP_NS           0.02                   fixed time step (ns)
+CHARACTERISATION  "derivedladder.char"   characterisation file of one corner
+CLOAD             1.0e-12                load per side (F)
+IREF_MIN          5.0e-6                 IREF below which every bias current stops (A)
+================  =====================  ==============================================
+
+The step must be at most a fifth of the shortest time constant of the
+states (0.17 ns at tt, the bridging pair through its two lead resistors),
+and the model stops with a message otherwise. At 0.02 ns the cut-off reads
+0.2 % high at 40 MHz against a step of 5 ps. Icarus runs about 36 000
+steps a second, so one microsecond takes about 1.4 s.
+
+13.2 Equations
+--------------
+
+The model integrates the ladder's state equations in differential form. A
+capacitor pair of C per side is C/2 across, and a resistor pair of R per
+side is 2R. Each cell k drives the current i_k of its folding pole,
+
+.. math::
+
+   \tau \frac{di_k}{dt} = g_m \left( x_k - a_3 x_k^3 \right) - i_k,
+   \qquad x_k = a_k + b_k,
+
+where x is held at the peak of the cubic, 1/sqrt(3 a3), beyond it. The cell
+inputs are (IN, -V1) and (IN, -I2) for node 1, (V1, -V3) for I2, (I2, -I4)
+for V3 and (V3, -I4) for I4. Each node n holds its MIM pair C_n behind the
+lead resistor R_n, together with the wire load and the cells' own input
+and output capacitance, and the driving cells' output conductance g_o. The
+node voltage follows from
+
+.. math::
+
+   v_n = m_n + R_n \left( \textstyle\sum i_k - g_o v_n - i_{bridge} \right),
+   \qquad C_n \frac{dm_n}{dt} = \frac{v_n - m_n}{R_n}.
+
+Nodes V1 and V3 share the bridging pair, whose voltage is a state of its
+own, so their two node equations are solved together at every step. The
+output node carries the load and its share of the parasitic capacitance
+directly, without a resistor. The output common mode follows the sensed
+input common mode with the time constant of the sense network while IREF is
+present.
+
+The tuning law (g_m, tau, g_o and a_3 against ITUNE in each range) is
+interpolated in log-log between the characterised points. Below the first
+point g_m falls in proportion to ITUNE, and above the last it is held, with
+a warning printed once. With IREF under IREF_MIN every current stops and the
+outputs hold. An unknown RANGE makes both outputs NaN, with a warning.
+
+13.3 Characterisation
+---------------------
+
+The model reads one file per corner, written by ``meas/characterise.tcl``
+from short ngspice runs of the very netlists that the filter is signed off
+with (the extracted gm_cell and the bias_gen schematic, through signoff's
+corner header). The table below lists what each run gives.
+
+===============================  ================================================================
+Value                            Run
+===============================  ================================================================
+g_m against ITUNE, both ranges   one gm_cell with its own bias_gen, outputs held at the common
+                                 mode, AC at 10 kHz, 10 ITUNE points from 4 to 60 uA per range
+folding pole tau                 phase of the same transconductance at 20 MHz
+output conductance g_o           the outputs driven differentially, at 10 kHz
+third-order coefficient a_3      a and b driven with equal halves, a slow ramp of +-150 mV,
+                                 fit of g1 x + g3 x^3 + g5 x^5, a3 = -g3/g1
+cell input and output C          the same AC runs, mean over the points
+VCM ratio                        bias_gen's VCM over VDD
+MIM pairs, resistors, bridge     every kit device line of the ladder netlist, measured at the
+                                 corner in its own AC run; wire loads read from the netlist
+CM sense time constant           the sense arms and MIM of the ladder netlist
+===============================  ================================================================
+
+The figures of the typical characterisation at the bench endpoints are
+listed below.
+
+==================  ============  ============  ============  ============
+Figure              lo_min        lo_max        hi_min        hi_max
+==================  ============  ============  ============  ============
+g_m (uS)            27.5          126.5         54.7          249.2
+tau (ns)            1.49          0.65          1.25          0.45
+g_o (uS)            0.11          0.48          0.17          1.03
+a_3 (1/V2)          6.59          1.16          6.58          1.19
+==================  ============  ============  ============  ============
+
+13.4 Agreement with the transistors
+-----------------------------------
+
+The model bench (``make model``, and bench model of ``signoff run``) makes
+the block runs, runs the model's step response in Icarus at the four
+settings, and runs the ac bench's deck on the transistor ladder at the same
+corner. Its cut-off is the -3 dB point of the Fourier transform of the step
+response against its value at 10 kHz. signoff holds the error to 3 % at tt.
+The bench was also run once at the other corners with ``signoff sim``, on
+2026-12-23, with the results below.
+
+==========  ==========  ==========  ==========  ==========  ==========
+Setting     tt          ss_hot      ss_cold     ff_cold     ff_hot
+==========  ==========  ==========  ==========  ==========  ==========
+lo_min      0.10        0.15        0.09        0.08        0.13
+lo_max      0.17        0.17        0.23        0.16        0.09
+hi_min      0.18        0.19        0.18        0.23        0.20
+hi_max      0.20        0.28        0.32        0.12        0.10
+==========  ==========  ==========  ==========  ==========  ==========
+
+All values are absolute errors in percent. The folding pole and the lead
+resistors both matter: at the highest setting at tt, the model with its
+lead resistors taken out reads 5.6 % high, and with ideal integrators
+(no pole and no resistor) 0.9 % low.
+
+The model's reach of each range is also held at tt, so that a slip in a
+characterised block shows in a figure of the model. With the ITUNE/4 copy
+of bias_gen drawn at half width, the model's highest cut-off of the high
+range falls from 23.3 to 15.4 MHz, under the 19.8 MHz that row
+model_reach_hi requires.
+
+13.5 Records made with the model
+--------------------------------
+
+The records below are too long for CI and use the model with the typical
+characterisation (``make model-im3``, run of 2026-12-23, Icarus, 159 s on
+four processes). Each point of the sweep settles for 5 us and is measured
+over a whole number of cycles of both tones.
+
+The sweep takes 12 log-spaced ITUNE points from 5.5 to 50 uA in each range,
+with two 50 mV peak tones, first at 5 and 6 MHz as in the specification's
+row and then at 5/14 and 6/14 of the point's own cut-off. The table below
+lists IM3 (the worse product, in dBc) at each point.
+
+==========  ==========  ==========  ==========  ==========  ==========  ==========
+ITUNE (uA)  low fc      low, 5 and  low,        high fc     high, 5     high,
+            (MHz)       6 MHz       scaled      (MHz)       and 6 MHz   scaled
+==========  ==========  ==========  ==========  ==========  ==========  ==========
+5.50        2.62        -22.2       -46.0       5.26        -7.7        -45.6
+6.72        3.08        -8.8        -46.8       6.20        -9.5        -46.4
+8.22        3.62        -12.9       -47.6       7.28        -10.5       -47.2
+10.04       4.25        -11.1       -48.6       8.51        -20.3       -48.2
+12.27       4.93        -10.7       -49.7       9.88        -34.8       -49.3
+15.00       5.72        -12.7       -50.9       11.42       -43.8       -50.6
+18.33       6.58        -15.4       -52.3       13.11       -50.1       -52.0
+22.41       7.52        -19.9       -53.8       14.95       -55.4       -53.6
+27.39       8.56        -31.9       -55.5       16.95       -60.6       -55.4
+33.47       9.64        -42.7       -57.3       18.98       -65.4       -57.3
+40.91       10.82       -50.8       -59.4       21.18       -70.4       -59.5
+50.00       12.03       -57.0       -61.6       23.35       -75.3       -61.8
+==========  ==========  ==========  ==========  ==========  ==========  ==========
+
+Wherever the cut-off lies below about 9 MHz the 5 and 6 MHz tones sit near
+or above it. The output tones are then cut while the lower product at
+4 MHz still passes, so IM3 against the output tone reads as high as
+-7.7 dBc. These points are outside the condition of the specification's
+row, which is the highest setting and, in the im3 bench, the 14 MHz
+setting. With the tones scaled to the cut-off, IM3 is -45.6 dBc or better
+over both whole ranges, worst at the lowest setting of the high range.
+
+.. image:: im3.png
+
+The long record is taken at the model's 14 MHz setting (ITUNE 20.2 uA in
+the high range, found by bisection on the model's cut-off, 14.00 MHz), with
+the specification's tones over 64 us after settling, so both tones fall on
+whole cycles and no window is needed. Its figures are listed below, in dBc
+against the larger output tone.
+
+=====================================  ==========
+Figure                                 Value
+=====================================  ==========
+IM3, worse product                     -52.8
+IM5, worse product                     -96.9
+largest spur (2 f2 - f1, 7 MHz)        -52.9
+=====================================  ==========
+
+At the same setting at tt the transistor im3 bench gives -53.2 dBc, 0.4 dB
+from the model. The model's IM3 was not compared with the transistors at
+other corners.
+
+13.6 Limits of the model
+------------------------
+
+The model holds the differential small-signal ladder, its folding poles,
+lead resistors and output conductance, and the cubic of the input pairs
+driven in the difference sense. It leaves out the in-phase swing of each
+tail and the common-mode difference between the two inputs of a cell, the
+cell's fifth and higher-order terms, and its input capacitance as a
+coupling between the two inputs. It has no noise, no supply or temperature
+dependence within a characterisation, no bias settling (ITUNE and RANGE act
+at once) and no second DC state. A characterisation holds one corner.

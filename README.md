@@ -14,9 +14,11 @@ which keeps IM3 low at every setting.
 
 Every block is on transistors. The Gm cell is drawn in Magic, passes DRC and
 LVS, and its capacitance extraction is what the filter simulates in all five
-ladder positions, at five corners and on 20 mismatch seeds. The real-number
-model and the datasheet are not built yet; the open items are in section 5
-and in `signoff/pending`.
+ladder positions, at five corners and on 20 mismatch seeds. A real-number
+SystemVerilog model (`rtl/derivedladder.sv`), characterised from block runs
+of the same netlists, follows the transistors' cut-off within 0.2 % at
+typical. The datasheet is `doc/datasheet.rst`; the open items are in
+section 5 and in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -60,7 +62,7 @@ Each Gm cell (`gm_cell`) holds the transconductor `gm_ota` (NMOS lvt input
 pairs, two units per input, PMOS folding shares and CMFB trim, PMOS and NMOS
 cascodes, NMOS sinks), the CMFB amplifier `cmfb_dda` and the control branch
 `gm_ctrl` (replica half circuit, share and sink mirrors, RANGE switches of
-unit B). Its ports, in subcircuit order, are INAP INAN OUTP OUTN INBP INBN
+unit B). Its ports, in subcircuit order, are INAP INAN INBP INBN OUTP OUTN
 CMO CMC ITUNE IBIAS RANGE VCM VBPC VBNC VDD VSS. The cell, its ports and
 every device size with its reason are in `doc/gm_cell.rst`; the bias
 generator is in `doc/bias_gen.rst`; the ladder prototype is in
@@ -87,6 +89,9 @@ The filter is the SPICE subcircuit `derivedladder` in `spice/derivedladder.spice
 
 ## 3. Results
 
+The datasheet, `doc/datasheet.rst`, holds the same rows with the tuning
+law, the response, noise and linearity plots and the model's records.
+
 The tables below give the worst value of each row over the five corners
 (tt 1.80 V 27 C; ss_hot 1.62 V 85 C; ss_cold 1.62 V -20 C; ff_cold 1.98 V
 -20 C; ff_hot 1.62 V 85 C; resistors and capacitors at their high corner
@@ -96,7 +101,8 @@ clean clone (2026-12-23), on the extracted gm_cell (Magic, capacitance only)
 in all five ladder positions, with the bias_gen schematic and its estimated
 wire loads. signoff's own table labels these rows "on the schematic" because
 bias_gen is not drawn. The tuning endpoints are ITUNE = 5.5 uA and 50 uA in
-both ranges. No figure is from a model yet.
+both ranges. The model rows come from the model bench of the same run,
+which signoff holds at tt only.
 
 Rows of the specification:
 
@@ -120,7 +126,7 @@ Rows of the specification:
 | function: reject / pass, typical | func | at least 30 dB / -6 dB | 54.2 / -0.36 dB | tt | extracted gm_cell | met |
 | function: reject / pass, all corners | func | at least 30 dB / -6 dB | 50.8 / -0.53 dB | ff_cold / ss_hot | extracted gm_cell | met |
 | start-up from the supply ramp | startup | at most 20 us | 2.65 us | ss_hot | extracted gm_cell | met |
-| model cut-off against transistors, four settings | model | at most 3 % | not built | | model | open |
+| model cut-off against transistors, lo_min / lo_max / hi_min / hi_max | model | at most 3 % | 0.10 / 0.17 / 0.18 / 0.20 % | tt | model against extracted gm_cell | met |
 
 IM3 at the top setting is -69.3 dBc or better; the worst figure is at the
 tuning current that gives a 14 MHz cut-off (found by bisection at each
@@ -153,6 +159,8 @@ The project's own rows keep the runs that the design review asked for
 | folding cascode current, two tones and a 100 mV 40 MHz blocker, 14 MHz setting | im3 | at least 33 % of rest | 46.3 % | ss_cold | extracted gm_cell | met |
 | folding cascode current in the func run, before the RANGE edge and from 1 us after it | func | at least 33 % of rest | 46.8 % | ss_cold | extracted gm_cell | met |
 | folding cascode current in the whole func run, RANGE edge included | func | at least 33 % of rest | 45.2 % | ss_cold | extracted gm_cell | met |
+| model's highest cut-off, low range (10 % reach left at ss_hot) | model | at least 10.6 MHz | 12.03 MHz | tt | model | met |
+| model's highest cut-off, high range (10 % reach left at ss_hot) | model | at least 19.8 MHz | 23.35 MHz | tt | model | met |
 
 Figures printed without a row: with the source common mode 100 mV from VCM
 the cut-off moves by at most 1.4 % wherever the filter works, but at 100 mV
@@ -166,16 +174,19 @@ DRC errors in the KLayout deck and in Magic's full rules, LVS match against
 the plain schematic netlist, and its DC gain on bench bias at the highest
 setting, 44.3 dB at worst (ff_hot) against at least 40 dB (row
 gain_hi_max_alone, met). Its planted fault (guard rings without contacts)
-is caught by LVS, and that run ended in SIGNOFF PASS. The filter's two
-planted faults, unit B's range select inverted (caught by fc_hi_max) and
-the CMFB sense swapped (caught by cm_pm_hi_max), are both caught; the
-filter's run ended in SIGNOFF OPEN, with only the rows of section 5 open.
+is caught by LVS, and that run ended in SIGNOFF PASS. The filter's three
+planted faults, unit B's range select inverted (caught by fc_hi_max), the
+CMFB sense swapped (caught by cm_pm_hi_max) and bias_gen's ITUNE/4
+reference drawn at half width (caught by the model's reach, row
+model_reach_hi), are all caught; the filter's run ended in SIGNOFF OPEN,
+with only the row of section 5 open.
 
 ## 4. Runs outside CI
 
-These runs were made once with `signoff sim` on temporary configurations
-that add corners or benches; their decks are not kept. Their figures are in
-`doc/design_notes.rst`.
+These runs were made once with `signoff sim`, some on temporary
+configurations that add corners or benches whose decks are not kept, and
+some by the make targets named. Their figures are in `doc/design_notes.rst`
+and `doc/datasheet.rst`.
 
 | Runs | View | Note | Outcome |
 |---|---|---|---|
@@ -183,6 +194,10 @@ that add corners or benches; their decks are not kept. Their figures are in
 | bias_gen's own deck at the four crossings | schematic | 14 | ITUNE copy error at most 1.15 % from 20 uA up; least cascode room 84 mV |
 | bad inputs: ITUNE at zero and at 100 uA, IREF open, RANGE at 0.9 V, at tt, ss_cold and ff_hot, from a settled start and from power-up | schematic gm_cell, lead resistors 0.28 ns | 14 | ITUNE at zero holds the outputs at VCM with no signal; 100 uA latches the ladder at ss_cold in the high range; IREF open floats the outputs; RANGE at 0.9 V latches at ff_hot. Each latched state releases once the inputs are valid (latch bench) |
 | noise bench with the source common mode at VCM +-50 mV, ff_hot, before unit B's tail switches were resized (they carry no signal) | extracted gm_cell | review case 10 | lowest setting 191.2 / 191.6 uV rms, highest 160.4 / 158.8 uV rms (191.2 and 159.4 at VCM) |
+| model bench at ss_hot, ss_cold, ff_cold and ff_hot | model against extracted gm_cell | 22 | cut-off error at most 0.32 % (ss_cold, highest setting) |
+| model bench on a copy with the ITUNE/4 reference at half width, tt | model against extracted gm_cell | 22 | model's highest cut-off 15.44 MHz, transistors' 15.43 MHz; both reach rows fail |
+| `make datasheet`: ac and noise benches, tuning bench at tt, ss_hot and ff_cold | extracted gm_cell | datasheet, sections 5 to 7 | the tuning law and the plots of the datasheet |
+| `make model-im3`: IM3 over both tuning ranges and a 64 us two-tone record, typical characterisation | model | datasheet, section 13.5 | -52.8 dBc at the model's 14 MHz setting (transistors -53.2 dBc); -45.6 dBc or better with tones scaled to the cut-off |
 
 ## 5. Open items
 
@@ -195,8 +210,6 @@ prints. In short:
 - The plan's budget for the supply current at the highest setting is
   2.0 mA at tt; the filter draws 2.14 mA (the specification's 3.0 mA is
   met).
-- Not built yet: the real-number model, its bench and its four model_fc
-  rows, the planted fault in the model, and the datasheet.
 - The crossing and bad-input runs of section 4 were made on the schematic
   view before the cell was drawn and have not been repeated on the
   extracted cell; the mismatch rows were not run at the crossings.
@@ -211,7 +224,12 @@ The design review and the run that covers each finding are in
 |---|---|
 | `make` | netlists the xschem cells (plain, and with estimated wire loads and junction areas), draws gm_cell, runs every bench at typical with `signoff sim` and prints the table of results |
 | `make layout` | draws gm_cell in Magic from `layout/gm_cell.tcl` into `build/layout/gm_cell.gds` |
-| `make check` | runs the measurement tests (`tclsh tests/all.tcl`), the ideal-ladder check (`make ladder-check`), `signoff run signoff/gm_cell.toml` and `signoff run signoff/derivedladder.toml` |
+| `make check` | runs the measurement tests (`tclsh tests/all.tcl`), the ideal-ladder check (`make ladder-check`), the model lint (`make model-lint`), `signoff run signoff/gm_cell.toml` and `signoff run signoff/derivedladder.toml`, then the model testbench on the model bench of that run |
+| `make model` | runs the model bench at tt (block runs, model in Icarus, transistor ladder) into `build/model/bench` |
+| `make model-check` | after `make model`, runs the self-checking model testbench `tb/derivedladder_tb.sv` in Icarus at the four settings |
+| `make model-lint` | `verilator --lint-only -Wall` on the model, its testbench and the two bench harnesses |
+| `make model-im3` | the records made with the model: IM3 over both tuning ranges and a 64 us two-tone spectrum, into `build/model/im3` |
+| `make datasheet` | runs the ac, noise and tuning benches and the model records, and draws the datasheet's plots into `doc/` (`make datasheet-plots` draws from existing runs; needs gnuplot) |
 | `.ci/run` | installs the packages it uses, builds from a clean tree and runs `make check`, with an empty HOME as well |
 
 The project needs `signoff`, the project's sign-off tool, which is installed
@@ -227,8 +245,9 @@ On a clean clone on 8 cores the whole of `.ci/run` took 1055 to 1263 s
 (17.6 to 21.1 minutes) in its last three runs, on 2026-12-23.
 
 Other tools used: ngspice 45, xschem, Magic, netgen and KLayout with the
-kit's set-up, tclsh 8.6 with tcllib and tcltest, and the sky130A kit under
-`$PDK_ROOT`.
+kit's set-up, Icarus Verilog 13 and Verilator 5 for the model, tclsh 8.6
+with tcllib and tcltest, gnuplot for the datasheet's plots (outside CI),
+and the sky130A kit under `$PDK_ROOT`.
 
 ## 7. Layout of the repository
 
@@ -237,10 +256,12 @@ kit's set-up, tclsh 8.6 with tcllib and tcltest, and the sky130A kit under
 | `xschem/` | schematics and symbols of gm_ota, cmfb_dda, gm_ctrl, gm_cell and bias_gen |
 | `spice/` | the hand-written ladder `derivedladder` |
 | `layout/` | `gm_cell.tcl`, the Magic script that draws gm_cell from the kit's device generators |
-| `benches/` | ngspice decks: ac, accm (source common mode), noise, im3, cell, supply, func, startup, branch (mismatch of the branch currents), latch (release from the latched states), gm_cell alone, the ideal ladder and the bias_gen check, with the bench copies of sensed devices |
+| `benches/` | ngspice decks: ac, accm (source common mode), noise, im3, cell, supply, func, startup, branch (mismatch of the branch currents), latch (release from the latched states), tuning (cut-off against ITUNE), gm_cell alone, the ideal ladder, the bias_gen check and the model's cell characterisation, with the bench copies of sensed devices; the model's step-response and two-tone harnesses |
+| `rtl/` | the real-number model `derivedladder.sv` |
+| `tb/` | the self-checking model testbench |
 | `meas/` | Tcl measurement scripts that the benches' post steps run |
 | `ladder/` | the prototype derivation and the ideal-ladder check |
-| `scripts/` | netlisting, wire-load estimate, the typical run and the layout picture |
+| `scripts/` | netlisting, wire-load estimate, the typical run, the layout picture, the datasheet's plots and the model testbench runner |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | tcltest cases, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `doc/` | design review, design notes, cell and bias generator sections, the layout picture |
+| `doc/` | datasheet and its plots, design review, design notes, cell and bias generator sections, the layout picture |
