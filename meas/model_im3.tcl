@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] model_response.tcl]
+source [file join [file dirname [file normalize [info script]]] characterise.tcl]
 
 namespace eval model_im3 {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -503,23 +504,8 @@ proc model_im3::stepped_14 {path} {
 
 # ITUNE endpoints from the benches' shared settings
 proc model_im3::endpoints {path} {
-    set scales {meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12}
-    if {![file isfile $path]} {
-        measure::fail "missing $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     foreach name {itune_lo itune_hi} {
-        if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*$" $text -> field]
-                || ![regexp -nocase {^([-+0-9.eE]+?)(meg|k|m|u|n|p)?$} $field -> number scale]} {
-            measure::fail "$path: no readable .param $name"
-        }
-        set value [measure::parse_number $number "$path: $name"]
-        if {$scale ne ""} {
-            set value [expr {$value * [dict get $scales [string tolower $scale]]}]
-        }
-        lappend result $value
+        lappend result [characterise::bench_parameter $path $name]
     }
     return $result
 }

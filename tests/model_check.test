@@ -78,6 +78,6 @@ test model_check-2.1 {endpoints of the benches' settings} -body {
 
 test model_check-2.2 {settings without itune_hi fail} -body {
     failure_of {model_check::endpoints [file join $helpers::cases model_check_no_itune_hi.inc]}
-} -match glob -result {*no readable .param itune_hi}
+} -match glob -result {*no .param itune_hi}
 
 cleanupTests
