@@ -432,7 +432,7 @@ model_reach_hi requires.
 --------------------------------
 
 The records below are too long for CI and use the model with the typical
-characterisation (``make model-im3``, run of 2026-12-23, Icarus, 159 s on
+characterisation (``make model-im3``, run of 2026-12-23, Icarus, 167 s on
 four processes). Each point of the sweep settles for 5 us and is measured
 over a whole number of cycles of both tones.
 
