@@ -241,8 +241,10 @@ against the plain schematic netlist, the capacitance extraction, one cell
 bench row and a planted layout fault); `signoff/derivedladder.toml` signs off
 the filter with the extracted cell.
 
-On a clean clone on 8 cores the whole of `.ci/run` took 1055 to 1263 s
-(17.6 to 21.1 minutes) in its last three runs, on 2026-12-23.
+On a clean clone on 8 cores the whole of `.ci/run` took 907 s (15.1
+minutes) on ecc3f17, with the model bench, the model testbench and the
+model fault, on 2026-12-23. The three runs before the model was added took
+1055 to 1263 s.
 
 Other tools used: ngspice 45, xschem, Magic, netgen and KLayout with the
 kit's set-up, Icarus Verilog 13 and Verilator 5 for the model, tclsh 8.6
