@@ -249,7 +249,7 @@ of its rest current (ss_cold).
 11 Behaviour with bad inputs
 ============================
 
-The cases below were run once on the schematic view of gm_cell, with lead
+The cases below were run once on the schematic view of gm_cell, with series
 resistors of 0.28 ns, before the cell was drawn, at tt, ss_cold and ff_hot
 (design notes, note 14). They have not been repeated on the extracted cell.
 
@@ -319,7 +319,7 @@ IREF_MIN          5.0e-6                 IREF below which every bias current sto
 ================  =====================  ==============================================
 
 The step must be at most a fifth of the shortest time constant of the
-states (0.17 ns at tt, the bridging pair through its two lead resistors),
+states (0.17 ns at tt, the bridging pair through its two series resistors),
 and the model stops with a message otherwise. At 0.02 ns the cut-off reads
 0.2 % high at 40 MHz against a step of 5 ps. Icarus runs about 36 000
 steps a second, so one microsecond takes about 1.4 s.
@@ -339,7 +339,7 @@ side is 2R. Each cell k drives the current i_k of its folding pole,
 where x is held at the peak of the cubic, 1/sqrt(3 a3), beyond it. The cell
 inputs are (IN, -V1) and (IN, -I2) for node 1, (V1, -V3) for I2, (I2, -I4)
 for V3 and (V3, -I4) for I4. Each node n holds its MIM pair C_n behind the
-lead resistor R_n, together with the wire load and the cells' own input
+series resistor R_n, together with the wire load and the cells' own input
 and output capacitance, and the driving cells' output conductance g_o. The
 node voltage follows from
 
@@ -417,9 +417,9 @@ hi_min      0.18        0.19        0.18        0.23        0.20
 hi_max      0.20        0.28        0.32        0.12        0.10
 ==========  ==========  ==========  ==========  ==========  ==========
 
-All values are absolute errors in percent. The folding pole and the lead
+All values are absolute errors in percent. The folding pole and the series
 resistors both matter: at the highest setting at tt, the model with its
-lead resistors taken out reads 5.6 % high, and with ideal integrators
+series resistors taken out reads 5.6 % high, and with ideal integrators
 (no pole and no resistor) 0.9 % low.
 
 The model's reach of each range is also held at tt, so that a slip in a
@@ -491,7 +491,7 @@ other corners.
 ------------------------
 
 The model holds the differential small-signal ladder, its folding poles,
-lead resistors and output conductance, and the cubic of the input pairs
+series resistors and output conductance, and the cubic of the input pairs
 driven in the difference sense. It leaves out the in-phase swing of each
 tail and the common-mode difference between the two inputs of a cell, the
 cell's fifth and higher-order terms, and its input capacitance as a

@@ -1039,7 +1039,7 @@ fold_min_im3).
 The model (``rtl/derivedladder.sv``) integrates the ladder's differential
 state equations with one explicit step a fixed time step. Each cell drives
 a folding-pole state from gm (x - a3 x^3), each node holds its MIM pair
-behind its lead resistor, and nodes V1 and V3 are solved together through
+behind its series resistor, and nodes V1 and V3 are solved together through
 the bridging pair. Its characterisation comes from ``meas/characterise.tcl``
 at the corner of the run, and the model bench (``meas/model.tcl``) compares
 its step-response cut-off with the ac deck on the transistor ladder. The
@@ -1058,8 +1058,8 @@ hi_max      0.20        0.28        0.32        0.12        0.10
 
 The table gives the absolute cut-off error in percent. Two trials with an
 edited copy of the typical characterisation, at the highest setting, a
-step of 2 ps and a record of 3 us, show what the folding pole and the lead
-resistors do. With the lead resistors at 10 ohm the model read 24.69 MHz
+step of 2 ps and a record of 3 us, show what the folding pole and the series
+resistors do. With the series resistors at 10 ohm the model read 24.69 MHz
 (5.6 % above the transistors' 23.39 MHz). With the resistors at 10 ohm and
 every tau at 0.02 ns, close to ideal integrators, it read 23.19 MHz
 (0.9 % below).
@@ -1079,7 +1079,7 @@ The following faults were met while the model was built.
   before the capacitors move) gave an error of the same size and opposite
   sign and a worse band-edge peak, so it was dropped. The model now stops
   when the step exceeds a fifth of its shortest time constant (0.17 ns at
-  tt, the bridging pair through its two lead resistors), which the 20 ps
+  tt, the bridging pair through its two series resistors), which the 20 ps
   default meets.
 - bias_gen's operating point converges only through gmin stepping (about
   0.5 s a solve), so a DC sweep of the third-order term would take 10 to

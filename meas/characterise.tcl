@@ -18,7 +18,7 @@ namespace eval characterise {
     variable low_frequency  1e4
     variable high_frequency 2e7
 
-    # node nets of each state, then the MIM-side nets behind its lead resistors
+    # node nets of each state, then the MIM-side nets behind its series resistors
     variable nodes {
         1 {v1p  v1n  c1p c1n}
         2 {i2p  i2n  c2p c2n}

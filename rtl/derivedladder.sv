@@ -231,7 +231,7 @@ module derivedladder #(
     // ========================================================================
 
     // Node voltages are named after the prototype's states (V1, I2, V3, I4).
-    // Behind each node's lead resistor sits the voltage of its MIM pair,
+    // Behind each node's series resistor sits the voltage of its MIM pair,
     // and each cell's current passes its folding pole (fold1 to fold5).
     real v1, i2, v3, i4;
     real mim1, mim2, mim3, mim4;
