@@ -160,13 +160,13 @@ endpoints: 5.5 uA keeps ff_cold below the lower limit of each range, and
 ====================
 
 The magnitude response at the four settings at tt is shown below (ac bench,
-extracted gm_cell). The notch sits at 1.73 times the cut-off and the stop
+extracted gm_cell, run by ``make datasheet`` on 2026-12-23). The notch sits at 1.73 times the cut-off and the stop
 band returns to about -37 dB above it.
 
 .. image:: response.png
 
-The ripple and the least attenuation beyond 1.6 times the cut-off at tt are
-listed below.
+The ripple and the least attenuation beyond 1.6 times the cut-off at tt,
+from the whole run of section 4, are listed below.
 
 ==========  ==========  ==========  ==========
 Setting     Cut-off     Ripple      Attenuation
@@ -182,7 +182,8 @@ hi_max      23.39 MHz   0.71 dB     37.0 dB
 
 Input-referred noise is integrated from 10 kHz to the cut-off of the run,
 with the source's 2 kohm excluded, from .noise on the whole filter (noise
-bench, extracted gm_cell). The table below lists it at every corner.
+bench, extracted gm_cell, whole run of section 4). The table below lists
+it at every corner.
 
 ==========  ========  ========  ========  ========  ========
 Setting     tt        ss_hot    ss_cold   ff_cold   ff_hot
@@ -193,7 +194,8 @@ hi_max      136.7     141.1     113.8     133.5     159.4
 
 All values are in uV rms. The density at 1 MHz is 89.6 nV/rtHz at the
 lowest setting and 25.5 nV/rtHz at the highest at tt, and 104.8 and
-29.2 nV/rtHz at ff_hot. The densities at both settings, at tt and ff_hot,
+29.2 nV/rtHz at ff_hot, from the noise bench run by ``make datasheet`` on
+2026-12-23. The densities at both settings, at tt and ff_hot,
 are shown below, each up to the cut-off of its run.
 
 .. image:: noise.png
@@ -203,7 +205,8 @@ are shown below, each up to the cut-off of its run.
 
 IM3 is the worse of the two third-order products for two 50 mV peak
 differential tones at 5 and 6 MHz, against the output tone, from 1 us
-windows of a two-tone transient (im3 bench, extracted gm_cell). The table
+windows of a two-tone transient (im3 bench, extracted gm_cell, whole run of
+section 4). The table
 below lists it at the highest setting and at the ITUNE that gives a 14 MHz
 cut-off, which the bench finds by bisection at each corner.
 
@@ -227,13 +230,14 @@ transistor sweep is too long for CI (section 13.5).
 ================
 
 The filter draws 2.14 mA from VDD at the highest setting at tt, taken from a
-transient (supply bench), against at most 3.0 mA. The output branch of each
+transient (supply bench, whole run of section 4), against at most 3.0 mA. The output branch of each
 cell follows ITUNE, so the current falls at lower settings.
 
 10 Start-up and RANGE change
 ============================
 
-From a supply ramp that starts every node at 0 V, the output common mode and
+The figures of this section are from the whole run of section 4. From a
+supply ramp that starts every node at 0 V, the output common mode and
 an in-band tone settle within 2.65 us at every corner (ss_hot worst). The
 ladder has a second DC state, with one input pair cut off, that the CMFB
 trim alone cannot leave. Started in either latched state, with the source
@@ -278,8 +282,8 @@ gm_cell is drawn by one Magic script (``layout/gm_cell.tcl``) from the kit's
 device generators, with common-centroid input pairs and interdigitated
 mirrors. It measures 82.98 um by 260.8 um (21 766 um2). It has no DRC error
 in the KLayout deck or in Magic's full rules, and netgen finds its LVS
-match with the schematic (``signoff run signoff/gm_cell.toml``, SIGNOFF
-PASS). The five cells, the MIM pairs and bias_gen are not drawn as a whole
+match with the schematic (``signoff run signoff/gm_cell.toml`` in the
+same ``.ci/run``, SIGNOFF PASS). The five cells, the MIM pairs and bias_gen are not drawn as a whole
 filter.
 
 .. image:: gm_cell_layout.png
@@ -385,8 +389,8 @@ MIM pairs, resistors, bridge     every kit device line of the ladder netlist, me
 CM sense time constant           the sense arms and MIM of the ladder netlist
 ===============================  ================================================================
 
-The figures of the typical characterisation at the bench endpoints are
-listed below.
+The figures of the typical characterisation at the bench endpoints, from
+the model bench of the whole run of section 4, are listed below.
 
 ==================  ============  ============  ============  ============
 Figure              lo_min        lo_max        hi_min        hi_max
