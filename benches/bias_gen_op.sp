@@ -21,7 +21,7 @@ VDD1  vdd1 0 {supply}
 IREF1 0 iref1 dc 10u
 ITUN1 0 itune1 dc 60u
 
-X1 iref1 itune1 vcm1 vbpc1 vbnc1
+X1 iref1 itune1 0 0 vcm1 vbpc1 vbnc1 rsel1 pdown1
 + t1 t2 t3 t4 t5 b1 b2 b3 b4 b5
 + vdd1 0 bias_gen
 
@@ -72,7 +72,7 @@ IREF2 0 iref2 dc 10u
 ITUN2 0 itune2 dc 60u
 VOUT  vout 0 0.5
 
-X2 iref2 itune2 vcm2 vbpc2 vbnc2
+X2 iref2 itune2 0 0 vcm2 vbpc2 vbnc2 rsel2 pdown2
 + u1 u2 u3 u4 u5 c1 c2 c3 c4 c5
 + vdd2 0 bias_gen
 

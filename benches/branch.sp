@@ -19,7 +19,7 @@ Vrng  rng  0   {vdd}
 
 Rsp vcm inp 1k
 Rsn vcm inn 1k
-XF  inp inn outp outn itune iref rng vcm vdd 0 derivedladder
+XF  inp inn outp outn itune iref rng 0 vcm vdd 0 derivedladder
 .nodeset v(outp)={0.6*vdd} v(outn)={0.6*vdd} v(xf.v1p)={0.6*vdd} v(xf.v1n)={0.6*vdd}
 .nodeset v(xf.i2p)={0.6*vdd} v(xf.i2n)={0.6*vdd} v(xf.v3p)={0.6*vdd} v(xf.v3n)={0.6*vdd}
 Clp outp 0 1p

@@ -17,7 +17,7 @@
 Vbias bsup 0 3.3
 Iit   bsup itune {itv}
 Iref  bsup iref  10u
-XB iref itune vcm vbpc vbnc it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 bias_gen
+XB iref itune rng 0 vcm vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 bias_gen
 XMl2 it2 it2 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl3 it3 it3 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl4 it4 it4 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
@@ -34,7 +34,7 @@ Gsn 0 sv outn vcm 0.5
 Rsv sv 0 1
 Csv sv 0 1600
 Gsv 0 cmo sv 0 0
-XDUT inp inn vcm vcm outp outn cmo cmc it1 ib1 rng vcm vbpc vbnc vdd 0 gm_cell
+XDUT inp inn vcm vcm outp outn cmo cmc it1 ib1 rsel pdown vcm vbpc vbnc vdd 0 gm_cell
 XRp outp cp sky130_fd_pr__res_generic_po W=2 L={rl}
 XRn outn cn sky130_fd_pr__res_generic_po W=2 L={rl}
 XCp cp 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
@@ -47,7 +47,7 @@ XCn cn 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
 Vbias bsup 0 3.3
 Iit   bsup itune {itv}
 Iref  bsup iref  10u
-XB iref itune vcm vbpc vbnc it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 bias_gen
+XB iref itune rng 0 vcm vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 bias_gen
 XMl2 it2 it2 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl3 it3 it3 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl4 it4 it4 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
@@ -59,7 +59,7 @@ XMm5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 Esp inp vcm dd 0 0.5
 Esn inn vcm dd 0 -0.5
 Vloop cmc cmo dc 0 ac 0
-XDUT inp inn inn inp outp outn cmo cmc it1 ib1 rng vcm vbpc vbnc vdd 0 gm_cell
+XDUT inp inn inn inp outp outn cmo cmc it1 ib1 rsel pdown vcm vbpc vbnc vdd 0 gm_cell
 XRp outp cp sky130_fd_pr__res_generic_po W=2 L={rl}
 XRn outn cn sky130_fd_pr__res_generic_po W=2 L={rl}
 XCp cp 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
@@ -76,7 +76,7 @@ XCn cn 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
 Vbias bsup 0 3.3
 Iit   bsup itune {itv}
 Iref  bsup iref  10u
-XB iref itune vcm vbpc vbnc it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 bias_gen
+XB iref itune rng 0 vcm vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 bias_gen
 XMl3 it3 it3 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl4 it4 it4 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl5 it5 it5 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
@@ -91,8 +91,8 @@ Gsn 0 sv outn vcm 0.5
 Rsv sv 0 1
 Csv sv 0 1600
 Gsv 0 cmo sv 0 0
-XDUT  inp inn outn outp outp outn cmo cmc it1 ib1 rng vcm vbpc vbnc vdd 0 gm_cell
-XDUT2 inp inn vcm  vcm  outp outn cmo cmc it2 ib2 rng vcm vbpc vbnc vdd 0 gm_cell
+XDUT  inp inn outn outp outp outn cmo cmc it1 ib1 rsel pdown vcm vbpc vbnc vdd 0 gm_cell
+XDUT2 inp inn vcm  vcm  outp outn cmo cmc it2 ib2 rsel pdown vcm vbpc vbnc vdd 0 gm_cell
 XRp outp cp sky130_fd_pr__res_generic_po W=2 L=4.74
 XRn outn cn sky130_fd_pr__res_generic_po W=2 L=4.74
 XCp cp 0 sky130_fd_pr__cap_mim_m3_1 W=44.33 L=44.33 MF=1

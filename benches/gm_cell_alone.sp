@@ -26,7 +26,7 @@ Vd    dd   0 dc 0 ac 1
 Esp   inp  vcm dd 0 0.5
 Esn   inn  vcm dd 0 -0.5
 Vloop cmc  cmo dc 0
-XDUT inp inn vcm vcm outp outn cmo cmc itune ibias rng vcm vbpc vbnc vdd 0 gm_cell
+XDUT inp inn vcm vcm outp outn cmo cmc itune ibias rng 0 vcm vbpc vbnc vdd 0 gm_cell
 
 * heaviest ladder load per side, lead resistor and MIM
 XRp outp cp sky130_fd_pr__res_generic_po W=2 L=2.14

@@ -20,7 +20,7 @@ Vcmo vcms vcm dc {cmoff}
 Rsp vcms inp 1k
 Rsn vcms inn 1k
 
-XF  inp inn outp outn itune iref rng vcm vdd 0 derivedladder
+XF  inp inn outp outn itune iref rng 0 vcm vdd 0 derivedladder
 Clp outp 0 1p
 Cln outn 0 1p
 

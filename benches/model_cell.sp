@@ -14,7 +14,7 @@ Iit   bsup itune {itv}
 Iref  bsup iref  10u
 
 * bias generator, the other cells' copies loaded by diodes
-XB iref itune vcm vbpc vbnc it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 bias_gen
+XB iref itune rng 0 vcm vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 bias_gen
 XMl2 it2 it2 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl3 it3 it3 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl4 it4 it4 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
@@ -51,7 +51,7 @@ Vop  outp op 0
 Von  outn on 0
 
 * cell, CMO tied to CMC as in the ladder
-XDUT inap inan bp bn outp outn cmo cmo it1 ib1 rng cm vbpc vbnc vdd 0 gm_cell
+XDUT inap inan bp bn outp outn cmo cmo it1 ib1 rsel pdown cm vbpc vbnc vdd 0 gm_cell
 
 .control
 set num_threads=1

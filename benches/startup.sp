@@ -22,7 +22,7 @@ Rsp sp inp 1k
 Rsn sn inn 1k
 
 * filter and ADC sampling load
-XF  inp inn outp outn itune iref rng vcm vdd 0 derivedladder
+XF  inp inn outp outn itune iref rng 0 vcm vdd 0 derivedladder
 Clp outp 0 1p
 Cln outn 0 1p
 

@@ -21,7 +21,7 @@ Rsp sp inp 1k
 Rsn sn inn 1k
 
 * filter and ADC sampling load
-XF  inp inn outp outn itune iref rng vcm vdd 0 derivedladder
+XF  inp inn outp outn itune iref rng 0 vcm vdd 0 derivedladder
 * Seed every state node at the common mode, so that the operating point
 * search starts on the working branch of the ladder.
 .nodeset v(outp)={0.6*vdd} v(outn)={0.6*vdd} v(xf.v1p)={0.6*vdd} v(xf.v1n)={0.6*vdd}

@@ -11,13 +11,19 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -120 -20 120 -20 120 280 -120 280 -120 -20 {}
+P 4 5 -120 -20 120 -20 120 320 -120 320 -120 -20 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=IREF dir=in}
 L 4 -140 0 -120 0 {}
 T {IREF} -115 -6 0 0 0.2 0.2 {}
 B 5 -142.5 17.5 -137.5 22.5 {name=ITUNE dir=in}
 L 4 -140 20 -120 20 {}
 T {ITUNE} -115 14 0 0 0.2 0.2 {}
+B 5 -142.5 37.5 -137.5 42.5 {name=RANGE dir=in}
+L 4 -140 40 -120 40 {}
+T {RANGE} -115 34 0 0 0.2 0.2 {}
+B 5 -142.5 57.5 -137.5 62.5 {name=PD dir=in}
+L 4 -140 60 -120 60 {}
+T {PD} -115 54 0 0 0.2 0.2 {}
 B 5 137.5 -2.5 142.5 2.5 {name=VCM dir=out}
 L 4 120 0 140 0 {}
 T {VCM} 115 -6 0 1 0.2 0.2 {}
@@ -27,41 +33,47 @@ T {VBPC} 115 14 0 1 0.2 0.2 {}
 B 5 137.5 37.5 142.5 42.5 {name=VBNC dir=out}
 L 4 120 40 140 40 {}
 T {VBNC} 115 34 0 1 0.2 0.2 {}
-B 5 137.5 57.5 142.5 62.5 {name=ITUNE1 dir=out}
+B 5 137.5 57.5 142.5 62.5 {name=RSEL dir=out}
 L 4 120 60 140 60 {}
-T {ITUNE1} 115 54 0 1 0.2 0.2 {}
-B 5 137.5 77.5 142.5 82.5 {name=ITUNE2 dir=out}
+T {RSEL} 115 54 0 1 0.2 0.2 {}
+B 5 137.5 77.5 142.5 82.5 {name=PDOWN dir=out}
 L 4 120 80 140 80 {}
-T {ITUNE2} 115 74 0 1 0.2 0.2 {}
-B 5 137.5 97.5 142.5 102.5 {name=ITUNE3 dir=out}
+T {PDOWN} 115 74 0 1 0.2 0.2 {}
+B 5 137.5 97.5 142.5 102.5 {name=ITUNE1 dir=out}
 L 4 120 100 140 100 {}
-T {ITUNE3} 115 94 0 1 0.2 0.2 {}
-B 5 137.5 117.5 142.5 122.5 {name=ITUNE4 dir=out}
+T {ITUNE1} 115 94 0 1 0.2 0.2 {}
+B 5 137.5 117.5 142.5 122.5 {name=ITUNE2 dir=out}
 L 4 120 120 140 120 {}
-T {ITUNE4} 115 114 0 1 0.2 0.2 {}
-B 5 137.5 137.5 142.5 142.5 {name=ITUNE5 dir=out}
+T {ITUNE2} 115 114 0 1 0.2 0.2 {}
+B 5 137.5 137.5 142.5 142.5 {name=ITUNE3 dir=out}
 L 4 120 140 140 140 {}
-T {ITUNE5} 115 134 0 1 0.2 0.2 {}
-B 5 137.5 157.5 142.5 162.5 {name=IBIAS1 dir=out}
+T {ITUNE3} 115 134 0 1 0.2 0.2 {}
+B 5 137.5 157.5 142.5 162.5 {name=ITUNE4 dir=out}
 L 4 120 160 140 160 {}
-T {IBIAS1} 115 154 0 1 0.2 0.2 {}
-B 5 137.5 177.5 142.5 182.5 {name=IBIAS2 dir=out}
+T {ITUNE4} 115 154 0 1 0.2 0.2 {}
+B 5 137.5 177.5 142.5 182.5 {name=ITUNE5 dir=out}
 L 4 120 180 140 180 {}
-T {IBIAS2} 115 174 0 1 0.2 0.2 {}
-B 5 137.5 197.5 142.5 202.5 {name=IBIAS3 dir=out}
+T {ITUNE5} 115 174 0 1 0.2 0.2 {}
+B 5 137.5 197.5 142.5 202.5 {name=IBIAS1 dir=out}
 L 4 120 200 140 200 {}
-T {IBIAS3} 115 194 0 1 0.2 0.2 {}
-B 5 137.5 217.5 142.5 222.5 {name=IBIAS4 dir=out}
+T {IBIAS1} 115 194 0 1 0.2 0.2 {}
+B 5 137.5 217.5 142.5 222.5 {name=IBIAS2 dir=out}
 L 4 120 220 140 220 {}
-T {IBIAS4} 115 214 0 1 0.2 0.2 {}
-B 5 137.5 237.5 142.5 242.5 {name=IBIAS5 dir=out}
+T {IBIAS2} 115 214 0 1 0.2 0.2 {}
+B 5 137.5 237.5 142.5 242.5 {name=IBIAS3 dir=out}
 L 4 120 240 140 240 {}
-T {IBIAS5} 115 234 0 1 0.2 0.2 {}
-B 5 -142.5 217.5 -137.5 222.5 {name=VDD dir=inout}
-L 4 -140 220 -120 220 {}
-T {VDD} -115 214 0 0 0.2 0.2 {}
-B 5 -142.5 237.5 -137.5 242.5 {name=VSS dir=inout}
-L 4 -140 240 -120 240 {}
-T {VSS} -115 234 0 0 0.2 0.2 {}
+T {IBIAS3} 115 234 0 1 0.2 0.2 {}
+B 5 137.5 257.5 142.5 262.5 {name=IBIAS4 dir=out}
+L 4 120 260 140 260 {}
+T {IBIAS4} 115 254 0 1 0.2 0.2 {}
+B 5 137.5 277.5 142.5 282.5 {name=IBIAS5 dir=out}
+L 4 120 280 140 280 {}
+T {IBIAS5} 115 274 0 1 0.2 0.2 {}
+B 5 -142.5 257.5 -137.5 262.5 {name=VDD dir=inout}
+L 4 -140 260 -120 260 {}
+T {VDD} -115 254 0 0 0.2 0.2 {}
+B 5 -142.5 277.5 -137.5 282.5 {name=VSS dir=inout}
+L 4 -140 280 -120 280 {}
+T {VSS} -115 274 0 0 0.2 0.2 {}
 T {@symname} -60 -45 0 0 0.3 0.3 {}
 T {@name} 120 -45 0 1 0.25 0.25 {}

@@ -42,6 +42,9 @@ T {IBIAS} -115 154 0 0 0.2 0.2 {}
 B 5 -142.5 177.5 -137.5 182.5 {name=RANGE dir=in}
 L 4 -140 180 -120 180 {}
 T {RANGE} -115 174 0 0 0.2 0.2 {}
+B 5 -142.5 197.5 -137.5 202.5 {name=PD dir=in}
+L 4 -140 200 -120 200 {}
+T {PD} -115 194 0 0 0.2 0.2 {}
 B 5 -142.5 217.5 -137.5 222.5 {name=VCM dir=in}
 L 4 -140 220 -120 220 {}
 T {VCM} -115 214 0 0 0.2 0.2 {}
