@@ -9,6 +9,9 @@ set vcm_limit      10e-3
 set amp_limit      0.05
 set undecided_span 2e-6
 
+# input tone of every deck that this script reads, peak differential
+set tone_peak      0.05
+
 measure::main {
     set folder [measure::run_folder]
     set path [file join $folder startup.dat]
@@ -86,4 +89,5 @@ measure::main {
     measure::note [format "settle vcm %.3f us, tone %.3f us" \
                        [expr {$vcm_settle * 1e6}] [expr {$tone_settle * 1e6}]]
     measure::figure settle_us [expr {$settle * 1e6}]
+    measure::figure pass_db [measure::db_ratio $amp_final $tone_peak "$path: tone"]
 }

@@ -9,16 +9,17 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 # ============================================================================
 
 # vcm rises as 0.9 (1 - exp(-t/tau_cm)) and the 1 MHz tone of 100 mV as
-# (1 - exp(-t/tau_tone)), 20 us sampled every 5 ns.  Optional glitches
+# (1 - exp(-t/tau_tone)), 20 us sampled every 5 ns; peak sets the tone's
+# final amplitude.  Optional glitches
 # are given as {start stop} spans: tone amplitude doubled, or vcm 50 mV up.
 proc write_startup {folder tau_cm tau_tone {tone_glitch {}} {cm_glitch {}}
-                    {start 0.0}} {
+                    {start 0.0} {peak 0.1}} {
     global helpers::pi
     set times [helpers::time_grid $start 20e-6 5e-9]
     set vout {}
     set vcm {}
     foreach time $times {
-        set amplitude [expr {0.1 * (1.0 - exp(-$time / $tau_tone))}]
+        set amplitude [expr {$peak * (1.0 - exp(-$time / $tau_tone))}]
         if {$tone_glitch ne "" && $time >= [lindex $tone_glitch 0]
                 && $time <= [lindex $tone_glitch 1]} {
             set amplitude [expr {2.0 * $amplitude}]
@@ -50,13 +51,13 @@ proc vcm_settle {tau_cm} {
 test startup-1.1 {tone settles last, in the window ending at 6 us} -body {
     # Window 5-6 us holds 93.6 mV against 100 mV (6.4 %), 6-7 us 96.1 mV
     set folder [write_startup [helpers::folder startup_tone] 0.5e-6 2e-6]
-    helpers::check [helpers::run startup.tcl $folder] {{settle_us 6.0 1e-6}}
+    helpers::check [helpers::run startup.tcl $folder] {{settle_us 6.0 1e-6} {pass_db 6.0206 0.01}}
 } -result {}
 
 test startup-1.2 {vcm settles last, near 8.99 us} -body {
     set folder [write_startup [helpers::folder startup_cm] 2e-6 1e-6]
     helpers::check [helpers::run startup.tcl $folder] \
-        [list [list settle_us [vcm_settle 2e-6] 0.01]]
+        [list [list settle_us [vcm_settle 2e-6] 0.01] {pass_db 6.0206 0.01}]
 } -result {}
 
 test startup-1.3 {the vcm settling time of startup-1.2 in closed form} -body {
@@ -65,13 +66,18 @@ test startup-1.3 {the vcm settling time of startup-1.2 in closed form} -body {
 
 test startup-1.4 {settled from the start reads 0} -body {
     set folder [write_startup [helpers::folder startup_none] 1e-12 1e-12]
-    helpers::check [helpers::run startup.tcl $folder] {{settle_us 0.0 1e-9}}
+    helpers::check [helpers::run startup.tcl $folder] {{settle_us 0.0 1e-9} {pass_db 6.0206 0.01}}
 } -result {}
 
 test startup-1.5 {a tone glitch at 12 us sets the time to 13 us} -body {
     set folder [write_startup [helpers::folder startup_late_tone] 0.5e-6 0.5e-6 \
                     {12.2e-6 12.6e-6}]
-    helpers::check [helpers::run startup.tcl $folder] {{settle_us 13.0 1e-6}}
+    helpers::check [helpers::run startup.tcl $folder] {{settle_us 13.0 1e-6} {pass_db 6.0206 0.01}}
+} -result {}
+
+test startup-1.6 {a 25 mV tone reads 6 dB below the 50 mV input} -body {
+    set folder [write_startup [helpers::folder startup_small] 0.5e-6 0.5e-6 {} {} 0.0 0.025]
+    helpers::check [helpers::run startup.tcl $folder] {{settle_us 2.25 0.01} {pass_db -6.0206 0.01}}
 } -result {}
 
 # ============================================================================
