@@ -284,14 +284,40 @@ proc datasheet::tuning_blocks {build} {
     return $blocks
 }
 
-# Tones at 5 and 6 MHz, then tones at 5/14 and 6/14 of each cut-off
+# Tones at 5 and 6 MHz where both lie in the passband, then tones at 5/14 and
+# 6/14 of each cut-off, then the 5 and 6 MHz points whose 6 MHz tone lies
+# above the ripple edge (fc / 1.0882). Those points read the tones' own
+# loss, not intermodulation, so they are drawn apart as bare markers.
 proc datasheet::im3_blocks {path} {
-    set blocks [concat [range_blocks $path fc_mhz im3_dbc ", 5 and 6 MHz"] \
-                    [range_blocks $path fc_mhz im3_scaled_dbc ", 0.36 and 0.43 fc"]]
-    foreach block $blocks {
+    set edge_fc [expr {6.0 * 1.0882}]
+    set fixed [range_blocks $path fc_mhz im3_dbc ", 5 and 6 MHz"]
+    set scaled [range_blocks $path fc_mhz im3_scaled_dbc ", 0.36 and 0.43 fc"]
+    foreach block [concat $fixed $scaled] {
         check_positive [lmap row [lindex $block 1] {lindex $row 0}] "$path fc_mhz"
     }
-    return $blocks
+    set inside {}
+    set outside {}
+    foreach block $fixed {
+        lassign $block title rows
+        set in_rows {}
+        set out_rows {}
+        foreach row $rows {
+            if {[lindex $row 0] >= $edge_fc} {
+                lappend in_rows $row
+            } else {
+                lappend out_rows $row
+            }
+        }
+        if {[llength $in_rows] < 2} {
+            fail "$path: [llength $in_rows] point(s) of [lindex $title 0] [lindex $title 1]\
+                  with both tones in the passband, need two"
+        }
+        lappend inside [list $title $in_rows]
+        if {[llength $out_rows] > 0} {
+            lappend outside [list "$title above the passband, no IM3 reading" $out_rows]
+        }
+    }
+    return [concat $inside $scaled $outside]
 }
 
 # Blocks separated by two blank lines, so gnuplot takes each as an index
@@ -439,8 +465,15 @@ proc datasheet::im3_script {terminal png data blocks} {
         "set arrow from graph 0, first -36 to graph 1, first -36 nohead front dt 4 lw 1.5 lc rgb [quote #808080]" \
         "set label [quote {-36 dBc}] at graph 0.99, first -36 right offset 0,0.6 tc rgb [quote #606060]"] \n]
     set styles {}
-    foreach dash {1 1 2 2} colour {#1f4e9c #b2361e #1f4e9c #b2361e} {
-        lappend styles "linespoints lw 1.5 pt 7 ps 0.6 dt $dash lc rgb [quote $colour]"
+    foreach block $blocks {
+        set colour [expr {[string match "RANGE 0*" [lindex $block 0]] ? "#1f4e9c" : "#b2361e"}]
+        if {[string match "*no IM3 reading" [lindex $block 0]]} {
+            lappend styles "points pt 6 ps 1.0 lc rgb [quote $colour]"
+        } elseif {[string match "*fc" [lindex $block 0]]} {
+            lappend styles "linespoints lw 1.5 pt 7 ps 0.6 dt 2 lc rgb [quote $colour]"
+        } else {
+            lappend styles "linespoints lw 1.5 pt 7 ps 0.6 dt 1 lc rgb [quote $colour]"
+        }
     }
     append text \n [plot_clauses $data $blocks $styles] \n
     return $text

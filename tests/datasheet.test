@@ -79,12 +79,31 @@ test datasheet-1.7 {a header without rows fails} -body {
 # ============================================================================
 
 test datasheet-2.1 {each range and tone pair a curve, sorted on the cut-off} -body {
-    # the file holds both ranges out of order, rising and falling
+    # The file holds both ranges out of order, rising and falling. A 5 and
+    # 6 MHz point with a cut-off under 6.53 MHz goes to its own block.
     datasheet::im3_blocks [case im3_sweep_small.dat]
-} -result {{{RANGE 0, 5 and 6 MHz} {{2.61 -70.4} {6.99 -66.0} {12.05 -61.2}}}\
-           {{RANGE 1, 5 and 6 MHz} {{5.25 -68.3} {13.9 -49.5} {23.36 -58.9}}}\
+} -result {{{RANGE 0, 5 and 6 MHz} {{6.99 -66.0} {12.05 -61.2}}}\
+           {{RANGE 1, 5 and 6 MHz} {{13.9 -49.5} {23.36 -58.9}}}\
            {{RANGE 0, 0.36 and 0.43 fc} {{2.61 -46.1} {6.99 -52.9} {12.05 -60.5}}}\
-           {{RANGE 1, 0.36 and 0.43 fc} {{5.25 -45.6} {13.9 -53.0} {23.36 -61.8}}}}
+           {{RANGE 1, 0.36 and 0.43 fc} {{5.25 -45.6} {13.9 -53.0} {23.36 -61.8}}}\
+           {{RANGE 0, 5 and 6 MHz above the passband, no IM3 reading} {{2.61 -70.4}}}\
+           {{RANGE 1, 5 and 6 MHz above the passband, no IM3 reading} {{5.25 -68.3}}}}
+
+test datasheet-2.1b {the split takes the edge at 6 MHz times 1.0882} -body {
+    set path [file join [temporaryDirectory] im3_edge.dat]
+    set channel [open $path w]
+    puts $channel "range itune_ua fc_mhz im3_dbc vout_mv im3_scaled_dbc"
+    foreach {range fc} {0 6.52 0 6.54 0 9.0 1 6.52 1 6.54 1 9.0} {
+        puts $channel "$range 10.0 $fc -50.0 48.0 -55.0"
+    }
+    close $channel
+    lmap block [datasheet::im3_blocks $path] {
+        list [lindex $block 0] [lmap row [lindex $block 1] {lindex $row 0}]
+    }
+} -result {{{RANGE 0, 5 and 6 MHz} {6.54 9.0}} {{RANGE 1, 5 and 6 MHz} {6.54 9.0}}\
+           {{RANGE 0, 0.36 and 0.43 fc} {6.52 6.54 9.0}} {{RANGE 1, 0.36 and 0.43 fc} {6.52 6.54 9.0}}\
+           {{RANGE 0, 5 and 6 MHz above the passband, no IM3 reading} 6.52}\
+           {{RANGE 1, 5 and 6 MHz above the passband, no IM3 reading} 6.52}}
 
 test datasheet-2.2 {a sweep of one range fails} -body {
     fails {datasheet::im3_blocks [case im3_sweep_one_range.dat]}
