@@ -14,21 +14,22 @@ namespace eval characterise {
     variable result    derivedladder.char
 
     # analysis frequencies in Hz
-    variable part_frequency 1e6
     variable low_frequency  1e4
     variable high_frequency 2e7
 
-    # node nets of each state, then the MIM-side nets behind its series resistors
-    variable nodes {
-        1 {v1p  v1n  c1p c1n}
-        2 {i2p  i2n  c2p c2n}
-        3 {v3p  v3n  c3p c3n}
-        4 {OUTP OUTN c4p c4n}
-    }
+    # The passive block is measured at two frequencies, a decade either side
+    # of the series resistors' zero (near 330 MHz), where the fit is best
+    # conditioned.
+    variable block        ladder_rc
+    variable block_ports  {V1P V1N I2P I2N V3P V3N OUTP OUTN INP INN VCMI VSS}
+    variable fit_frequencies {1e8 1e9}
 
-    variable models {
-        resistor  {sky130_fd_pr__res_generic_po sky130_fd_pr__res_high_po}
-        capacitor {sky130_fd_pr__cap_mim_m3_1}
+    # node nets of each state at the level above, and the block's ports
+    variable nodes {
+        1 {v1p  v1n  V1P  V1N}
+        2 {i2p  i2n  I2P  I2N}
+        3 {v3p  v3n  V3P  V3N}
+        4 {OUTP OUTN OUTP OUTN}
     }
 
     # keys of the characterisation file in the order they are written
@@ -124,30 +125,6 @@ proc characterise::subcircuit {lines name path} {
     measure::fail "$path: no .subckt $name"
 }
 
-# Kit device line: X, nets, a sky130_fd_pr model, then NAME=VALUE parameters
-proc characterise::kit_device {entry path} {
-    lassign $entry number words
-    set where "$path line $number"
-    set positional {}
-    set parameters {}
-    foreach word [lrange $words 1 end] {
-        if {[llength $parameters] > 0 || [string first = $word] >= 0} {
-            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*=[^=]+$} $word]} {
-                measure::fail "$where: garbled parameter '$word' in '[join $words]'"
-            }
-            lappend parameters $word
-        } else {
-            lappend positional $word
-        }
-    }
-    set model [lindex $positional end]
-    if {[llength $positional] < 3 || ![string match -nocase sky130_fd_pr__* $model]} {
-        measure::fail "$where: not a kit device line: '[join $words]'"
-    }
-    return [dict create name [lindex $words 0] nets [lrange $positional 0 end-1] \
-                model $model parameters $parameters line $number]
-}
-
 # Plain capacitor line: C, two nets, a value
 proc characterise::plain_capacitor {entry path} {
     lassign $entry number words
@@ -165,24 +142,6 @@ proc characterise::plain_capacitor {entry path} {
 # ============================================================================
 # Ladder netlist
 # ============================================================================
-
-# Devices to measure as {name kind nets}
-proc characterise::expected_devices {} {
-    variable nodes
-    set devices {}
-    dict for {node nets} $nodes {
-        lassign $nets plus minus mim_plus mim_minus
-        lappend devices [list XR${node}p resistor  [list $plus $mim_plus]]
-        lappend devices [list XR${node}n resistor  [list $minus $mim_minus]]
-        lappend devices [list XC${node}p capacitor [list $mim_plus VSS]]
-        lappend devices [list XC${node}n capacitor [list $mim_minus VSS]]
-    }
-    lappend devices {XCBp capacitor {v1p v3p}}
-    lappend devices {XCBn capacitor {v1n v3n}}
-    lappend devices {XRSp resistor {INP vcmi VSS}}
-    lappend devices {XCS capacitor {vcmi VSS}}
-    return $devices
-}
 
 # Wire load on one net: the plain capacitors from it to VSS. A port may
 # carry none, since the wire-load step loads internal nets only.
@@ -209,120 +168,208 @@ proc characterise::wire_load {capacitors net ports path} {
     return $total
 }
 
-# Kit devices and wire loads of the ladder, every one found and parsed
+# Wire loads of the level above on the node nets, and the passive block
+# instantiated once with the block's ports
 proc characterise::ladder_parts {path} {
     variable ladder
+    variable block
+    variable block_ports
     variable nodes
-    variable models
 
     set circuit [subcircuit [logical_lines $path] $ladder $path]
     set ports [dict get $circuit ports]
 
-    # instances by name, and every plain capacitor
-    set instances {}
+    set names {}
     set capacitors {}
+    set instances 0
     foreach entry [dict get $circuit body] {
-        set name [string tolower [lindex $entry 1 0]]
-        if {[dict exists $instances $name]} {
-            measure::fail "$path line [lindex $entry 0]: instance [lindex $entry 1 0] appears twice"
+        set words [lindex $entry 1]
+        set name [string tolower [lindex $words 0]]
+        if {[dict exists $names $name]} {
+            measure::fail "$path line [lindex $entry 0]: instance [lindex $words 0] appears twice"
         }
-        dict set instances $name $entry
+        dict set names $name 1
         if {[string index $name 0] eq "c"} {
             lappend capacitors [plain_capacitor $entry $path]
+        } elseif {[string equal -nocase [lindex $words end] $block]} {
+            if {[llength $words] != [llength $block_ports] + 2} {
+                measure::fail "$path line [lindex $entry 0]: $block takes\
+                               [llength $block_ports] nets, not [expr {[llength $words] - 2}]"
+            }
+            set expected {}
+            dict for {node nets} $nodes {
+                lappend expected {*}[lrange $nets 0 1]
+            }
+            if {[string tolower [lrange $words 1 8]] ne [string tolower $expected]} {
+                measure::fail "$path line [lindex $entry 0]: $block is on\
+                               [lrange $words 1 8], expected $expected"
+            }
+            incr instances
         }
     }
-
-    # kit devices, each on its expected nets
-    set devices {}
-    foreach expected [expected_devices] {
-        lassign $expected name kind nets
-        set key [string tolower $name]
-        if {![dict exists $instances $key]} {
-            measure::fail "$path: no instance $name in $ladder"
-        }
-        set device [kit_device [dict get $instances $key] $path]
-        set line [dict get $device line]
-        if {[string tolower [dict get $device nets]] ne [string tolower $nets]} {
-            measure::fail "$path line $line: $name is on [dict get $device nets],\
-                           expected $nets"
-        }
-        if {[string tolower [dict get $device model]] ni [dict get $models $kind]} {
-            measure::fail "$path line $line: $name is a [dict get $device model],\
-                           expected a $kind ([join [dict get $models $kind] {, }])"
-        }
-        dict set device kind $kind
-        dict set devices $name $device
+    if {$instances != 1} {
+        measure::fail "$path: $instances instances of $block in $ladder, expected one"
     }
 
-    # wire loads on the node nets and the MIM-side nets
     set wire {}
     dict for {node nets} $nodes {
-        foreach net $nets {
+        foreach net [lrange $nets 0 1] {
             dict set wire $net [wire_load $capacitors $net $ports $path]
         }
     }
-    return [dict create devices $devices wire $wire]
+    return [dict create wire $wire]
 }
 
 # ============================================================================
-# Ladder parts deck
+# Passive block deck
 # ============================================================================
 
-proc characterise::vector_name {name} {
-    return [string tolower $name]
-}
-
-# Each kit device as it stands, its first terminal driven and the others
-# grounded
-proc characterise::parts_deck {devices header} {
-    variable part_frequency
-    set lines [list "* derivedladder model parts bench" ".include $header" ""]
-    set vectors {}
-    dict for {name device} $devices {
-        set node "d_[vector_name $name]"
-        set others [lrepeat [expr {[llength [dict get $device nets]] - 1}] 0]
-        lappend lines "V[vector_name $name] $node 0 dc 0 ac 1"
-        lappend lines [join [concat $name $node $others [dict get $device model] \
-                                 [dict get $device parameters]]]
+# One copy of the block for each node port, that port driven and every
+# other port held at 0 V through its own source, so that each current is
+# read; one more copy with INP and INN driven together and VCMI open.
+proc characterise::block_deck {header library} {
+    variable block
+    variable block_ports
+    variable fit_frequencies
+    set lines [list "* derivedladder model ladder bench" ".include $header" ".include $library" ""]
+    set driven [lrange $block_ports 0 7]
+    foreach port $driven {
+        set copy [string tolower $port]
+        set nets {}
+        foreach net $block_ports {
+            if {$net eq "VSS"} {
+                lappend nets 0
+                continue
+            }
+            set node "${copy}_[string tolower $net]"
+            lappend nets $node
+            set level [expr {$net eq $port ? 1 : 0}]
+            lappend lines "V${copy}_[string tolower $net] $node 0 dc 0 ac $level"
+        }
+        lappend lines "X$copy [join $nets] $block"
     }
+    lappend lines "Vsense sense_in 0 dc 0 ac 1"
+    lappend lines "Xsense 0 0 0 0 0 0 0 0 sense_in sense_in sense_out 0 $block"
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
-    lappend lines [format "ac lin 1 %g %g" $part_frequency $part_frequency]
-    dict for {name device} $devices {
-        set vector [vector_name $name]
-        lappend lines "let ${vector}_re = real(-i(v$vector))"
-        lappend lines "let ${vector}_im = imag(-i(v$vector))"
-        lappend vectors ${vector}_re ${vector}_im
+    lappend lines [format "ac lin 2 %g %g" {*}$fit_frequencies]
+    set vectors {}
+    foreach port $driven {
+        set copy [string tolower $port]
+        lappend lines "let y_${copy}_re = real(-i(v${copy}_${copy}))"
+        lappend lines "let y_${copy}_im = imag(-i(v${copy}_${copy}))"
+        lappend vectors y_${copy}_re y_${copy}_im
     }
+    foreach {from to} {v1p v3p v1n v3n} {
+        lappend lines "let b_${from}_re = real(i(v${from}_${to}))"
+        lappend lines "let b_${from}_im = imag(i(v${from}_${to}))"
+        lappend vectors b_${from}_re b_${from}_im
+    }
+    lappend lines "let h_re = real(v(sense_out))" "let h_im = imag(v(sense_out))"
+    lappend vectors h_re h_im
     lappend lines "wrdata model_parts.dat [join $vectors]" ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
-# Value of every device from the parts table: C = Im(I) / (2 pi f V),
-# R = V / Re(I), with 1 V applied
-proc characterise::part_values {table devices} {
-    variable part_frequency
-    set frequency [lindex [measure::column $table frequency] 0]
-    if {[dict get $table rows] != 1 || abs($frequency - $part_frequency) > 1e-6 * $part_frequency} {
-        measure::fail "parts table: expected one row at [format %g $part_frequency] Hz"
+# ============================================================================
+# Passive block values
+# ============================================================================
+
+# A node port sees Cw to ground and C behind R, so u = Y / (j w) is
+# Cw + C / (1 + j w R C). Im(u) / (w (Re(u) - Cw)) is -RC at every
+# frequency, which fixes Cw from two frequencies in closed form; then
+# C = |u - Cw|^2 / (Re(u) - Cw) and R = RC / C.
+proc characterise::port_fit {frequencies admittances what} {
+    lassign $frequencies f1 f2
+    lassign $admittances y1 y2
+    set w1 [expr {2.0 * $::measure::pi * $f1}]
+    set w2 [expr {2.0 * $::measure::pi * $f2}]
+    lassign $y1 g1 b1
+    lassign $y2 g2 b2
+    # u = (g + j b) / (j w) = b / w - j g / w
+    set re1 [expr {$b1 / $w1}]
+    set im1 [expr {-$g1 / $w1}]
+    set re2 [expr {$b2 / $w2}]
+    set im2 [expr {-$g2 / $w2}]
+    set denominator [expr {$im1 * $w2 - $im2 * $w1}]
+    if {!($f2 > $f1) || abs($denominator) < 1e-30} {
+        measure::fail "$what: no series resistor seen between [format %g $f1] and [format %g $f2] Hz"
     }
-    set values {}
-    dict for {name device} $devices {
-        set vector [vector_name $name]
-        set real [lindex [measure::column $table ${vector}_re] 0]
-        set imag [lindex [measure::column $table ${vector}_im] 0]
-        if {[dict get $device kind] eq "capacitor"} {
-            set value [expr {$imag / (2.0 * $::measure::pi * $frequency)}]
-        } elseif {$real > 0} {
-            set value [expr {1.0 / $real}]
-        } else {
-            set value -1
-        }
-        if {!($value > 0)} {
-            measure::fail "$name: measured [dict get $device kind] is not positive"
-        }
-        dict set values $name $value
+    set wire [expr {($im1 * $w2 * $re2 - $im2 * $w1 * $re1) / $denominator}]
+    set real [expr {$re1 - $wire}]
+    if {!($real > 0)} {
+        measure::fail "$what: fit leaves no capacitor behind the resistor"
     }
-    return $values
+    set capacitance [expr {($real ** 2 + $im1 ** 2) / $real}]
+    set tau [expr {-$im1 / ($w1 * $real)}]
+    set resistance [expr {$tau / $capacitance}]
+    if {!($wire >= 0) || !($resistance > 0)} {
+        measure::fail [format "%s: fit gives Cw %.4g F and R %.4g ohm" $what $wire $resistance]
+    }
+    return [list $wire $capacitance $resistance]
+}
+
+# Ladder entries of the characterisation file from the block table and the
+# wire loads of the level above. The bridge pair is read from the current
+# that V1 drives into V3, and taken off both ports before the fit.
+proc characterise::ladder_values {parts table} {
+    variable nodes
+    variable fit_frequencies
+    set frequencies [measure::column $table frequency]
+    if {[dict get $table rows] != 2} {
+        measure::fail "block table: [dict get $table rows] rows, expected 2"
+    }
+    foreach frequency $frequencies expected $fit_frequencies {
+        if {abs($frequency - $expected) > 1e-6 * $expected} {
+            measure::fail "block table: frequency [format %g $frequency] Hz, expected [format %g $expected] Hz"
+        }
+    }
+    set column {{name index} {upvar table table; lindex [measure::column $table $name] $index}}
+
+    foreach side {p n} {
+        set w [expr {2.0 * $::measure::pi * [lindex $frequencies 0]}]
+        set bridge($side) [expr {[apply $column b_v1${side}_im 0] / $w}]
+        if {!($bridge($side) > 0)} {
+            measure::fail "block table: no bridge capacitor from V1 to V3 on the $side side"
+        }
+    }
+
+    set wire [dict get $parts wire]
+    set entries {}
+    dict for {node nets} $nodes {
+        foreach side {p n} net [lrange $nets 0 1] port [lrange $nets 2 3] {
+            set copy [string tolower $port]
+            set admittances {}
+            foreach index {0 1} frequency $frequencies {
+                set g [apply $column y_${copy}_re $index]
+                set b [apply $column y_${copy}_im $index]
+                if {$node == 1 || $node == 3} {
+                    set b [expr {$b - 2.0 * $::measure::pi * $frequency * $bridge($side)}]
+                }
+                lappend admittances [list $g $b]
+            }
+            lassign [port_fit $frequencies $admittances "port $port"] cw($side) c($side) r($side)
+            set cw($side) [expr {$cw($side) + [dict get $wire $net]}]
+        }
+        dict set entries c$node [pair_capacitance $c(p) $c(n)]
+        dict set entries r$node [pair_resistance $r(p) $r(n)]
+        dict set entries cwire$node [pair_capacitance $cw(p) $cw(n)]
+    }
+    dict set entries cbridge [pair_capacitance $bridge(p) $bridge(n)]
+
+    # sense: VCMI / IN = 1 / (1 + j w tau)
+    set w [expr {2.0 * $::measure::pi * [lindex $frequencies 0]}]
+    set h_re [apply $column h_re 0]
+    set h_im [apply $column h_im 0]
+    set magnitude [expr {$h_re ** 2 + $h_im ** 2}]
+    if {!($magnitude > 0)} {
+        measure::fail "block table: no signal at VCMI"
+    }
+    set tau [expr {-$h_im / $magnitude / $w}]
+    if {!($tau > 0)} {
+        measure::fail "block table: the input common-mode sense shows no lag"
+    }
+    dict set entries tau_cm $tau
+    return $entries
 }
 
 # ============================================================================
@@ -336,27 +383,6 @@ proc characterise::pair_capacitance {plus minus} {
 
 proc characterise::pair_resistance {plus minus} {
     return [expr {$plus + $minus}]
-}
-
-# Ladder entries of the characterisation file from the measured devices
-# and the wire loads
-proc characterise::ladder_values {parts values} {
-    variable nodes
-    set wire [dict get $parts wire]
-    set entries {}
-    dict for {node nets} $nodes {
-        lassign $nets plus minus mim_plus mim_minus
-        set c_plus  [expr {[dict get $values XC${node}p] + [dict get $wire $mim_plus]}]
-        set c_minus [expr {[dict get $values XC${node}n] + [dict get $wire $mim_minus]}]
-        dict set entries c$node [pair_capacitance $c_plus $c_minus]
-        dict set entries r$node [pair_resistance [dict get $values XR${node}p] \
-                                     [dict get $values XR${node}n]]
-        dict set entries cwire$node [pair_capacitance [dict get $wire $plus] \
-                                         [dict get $wire $minus]]
-    }
-    dict set entries cbridge [pair_capacitance [dict get $values XCBp] [dict get $values XCBn]]
-    dict set entries tau_cm [expr {[dict get $values XRSp] / 2.0 * [dict get $values XCS]}]
-    return $entries
 }
 
 # ============================================================================
@@ -580,13 +606,14 @@ proc characterise::endpoint {cells range itune} {
 # Ladder entries, cell entries and tuning points from the data files of a
 # run. A negative A3 is written as 0 and reported in the notes.
 proc characterise::evaluate {folder parts} {
+    variable block_ports
     set required {frequency}
-    foreach name [dict keys [dict get $parts devices]] {
-        lappend required [vector_name $name]_re [vector_name $name]_im
+    foreach port [lrange $block_ports 0 7] {
+        lappend required y_[string tolower $port]_re y_[string tolower $port]_im
     }
-    set table [measure::read_table [file join $folder model_parts.dat] $required 1]
-    set values [part_values $table [dict get $parts devices]]
-    set entries [ladder_values $parts $values]
+    lappend required b_v1p_re b_v1p_im b_v1n_re b_v1n_im h_re h_im
+    set table [measure::read_table [file join $folder model_parts.dat] $required 2]
+    set entries [ladder_values $parts $table]
 
     set cells {}
     set notes {}
@@ -734,7 +761,7 @@ proc characterise::run {folder} {
         "setcs sourcepath = ( \$sourcepath '$root' )"] \n]\n
 
     # ladder parts, then the cell
-    write_file [file join $folder model_parts.sp] [parts_deck [dict get $parts devices] $header]
+    write_file [file join $folder model_parts.sp] [block_deck $header $library]
     run_ngspice $folder model_parts.sp
     write_file [file join $folder model_cell.sp] \
         [deck_copy [file join $root $cell_deck] $header $library]
@@ -744,7 +771,7 @@ proc characterise::run {folder} {
     set entries [dict get $evaluation entries]
     set cells [dict get $evaluation cells]
 
-    set comments [list "derivedladder characterisation from gm_cell, bias_gen and the ladder netlist"]
+    set comments [list "derivedladder characterisation from gm_cell, bias_gen and ladder_rc"]
     set corner {}
     foreach {name label unit} {SIGNOFF_CORNER corner "" SIGNOFF_VDD VDD " V" SIGNOFF_TEMP temperature " C"} {
         if {[info exists env($name)] && $env($name) ne ""} {

@@ -64,32 +64,23 @@ test characterise-1.2 {garbled numbers fail} -body {
     }
 } -result {1 1 1 1 1}
 
-test characterise-1.3 {ladder devices found by name and nets} -body {
-    set parts [characterise::ladder_parts $ladder_case]
-    set devices [dict get $parts devices]
-    list [dict size $devices] \
-         [dict get $devices XR1p nets] [dict get $devices XR1p model] \
-         [dict get $devices XRSp nets] [dict get $devices XCS kind] \
-         [dict get $devices XCBn nets] [dict get $devices XR3n parameters]
-} -result {20 {v1p c1p} sky130_fd_pr__res_generic_po {INP vcmi VSS} capacitor {v1n v3n} {W=2 L=3.66}}
-
-test characterise-1.4 {wire loads on node and MIM-side nets, none on the ports} -body {
+test characterise-1.3 {wire loads on the node nets, none on the ports} -body {
     set wire [dict get [characterise::ladder_parts $ladder_case] wire]
-    lmap net {v1p v1n i2p v3n OUTP OUTN c1p c3p c3n c4n} {
+    lmap net {v1p v1n i2p i2n v3p v3n OUTP OUTN} {
         format %.6g [dict get $wire $net]
     }
-} -result {4e-15 4e-15 3e-15 3.5e-15 0 0 2e-15 2.5e-15 1.5e-15 1e-15}
+} -result {4e-15 4e-15 3e-15 3e-15 2.5e-15 3.5e-15 0 0}
 
-test characterise-1.5 {parts deck drives the first terminal and grounds the others} -body {
-    set devices [dict get [characterise::ladder_parts $ladder_case] devices]
-    set lines [split [characterise::parts_deck $devices /corner/header.spice] \n]
-    list [lindex $lines 0] [lindex $lines 1] \
-         [expr {"XRSp d_xrsp 0 0 sky130_fd_pr__res_high_po W=0.69 L=200" in $lines}] \
-         [expr {"XCBp d_xcbp 0 sky130_fd_pr__cap_mim_m3_1 W=20.21 L=20.21 MF=1" in $lines}] \
-         [expr {"Vxcbp d_xcbp 0 dc 0 ac 1" in $lines}] \
-         [expr {"let xr4n_re = real(-i(vxr4n))" in $lines}] \
-         [expr {"ac lin 1 1e+06 1e+06" in $lines}] [lindex $lines end-1]
-} -result {{* derivedladder model parts bench} {.include /corner/header.spice} 1 1 1 1 1 .end}
+test characterise-1.4 {the block deck drives one port of each copy} -body {
+    set lines [split [characterise::block_deck /corner/header.spice /corner/cells.spice] \n]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] \
+         [expr {"Vv1p_v1p v1p_v1p 0 dc 0 ac 1" in $lines}] \
+         [expr {"Vv1p_v3p v1p_v3p 0 dc 0 ac 0" in $lines}] \
+         [expr {"Xoutn outn_v1p outn_v1n outn_i2p outn_i2n outn_v3p outn_v3n outn_outp outn_outn outn_inp outn_inn outn_vcmi 0 ladder_rc" in $lines}] \
+         [expr {"Xsense 0 0 0 0 0 0 0 0 sense_in sense_in sense_out 0 ladder_rc" in $lines}] \
+         [expr {"let b_v1n_im = imag(i(vv1n_v3n))" in $lines}] \
+         [expr {"ac lin 2 1e+08 1e+09" in $lines}] [lindex $lines end-1]
+} -result {{* derivedladder model ladder bench} {.include /corner/header.spice} {.include /corner/cells.spice} 1 1 1 1 1 1 .end}
 
 # ============================================================================
 # Netlist faults
@@ -104,50 +95,43 @@ test characterise-2.2 {a netlist without the ladder fails} -body {
     fails {characterise::ladder_parts $path}
 } -match glob -result "*no .subckt derivedladder"
 
-test characterise-2.3 {a missing instance fails} -body {
-    set path [ladder_variant ladder_no_r2n {"XR2n i2n" "XR2x i2n"}]
+test characterise-2.3 {a ladder without its passive block fails} -body {
+    set path [ladder_variant ladder_no_block {"+ INP INN vcmi VSS ladder_rc" "+ INP INN vcmi VSS other"}]
     fails {characterise::ladder_parts $path}
-} -match glob -result "*no instance XR2n in derivedladder"
+} -match glob -result "*0 instances of ladder_rc in derivedladder, expected one"
 
-test characterise-2.4 {a device on other nets fails} -body {
-    set path [ladder_variant ladder_nets {"XC3p c3p VSS" "XC3p c3p v3p"}]
+test characterise-2.4 {the block on swapped nodes fails} -body {
+    set path [ladder_variant ladder_nets {"XL v1p v1n i2p i2n v3p v3n" "XL v1p v1n v3p v3n i2p i2n"}]
     fails {characterise::ladder_parts $path}
-} -match glob -result "*XC3p is on c3p v3p, expected c3p VSS"
+} -match glob -result "*ladder_rc is on v1p v1n v3p v3n i2p i2n OUTP OUTN, expected*"
 
-test characterise-2.5 {a capacitor where a resistor belongs fails} -body {
-    set path [ladder_variant ladder_kind \
-        {"XR1p v1p c1p sky130_fd_pr__res_generic_po W=2 L=4.74"
-         "XR1p v1p c1p sky130_fd_pr__cap_mim_m3_1 W=2 L=4.74"}]
+test characterise-2.5 {the block with a port missing fails} -body {
+    set path [ladder_variant ladder_short {"+ INP INN vcmi VSS ladder_rc" "+ INP INN VSS ladder_rc"}]
     fails {characterise::ladder_parts $path}
-} -match glob -result "*XR1p is a sky130_fd_pr__cap_mim_m3_1, expected a resistor*"
+} -match glob -result "*ladder_rc takes 12 nets, not 11"
 
 test characterise-2.6 {garbled capacitor lines fail} -body {
-    list [fails {characterise::ladder_parts [ladder_variant ladder_value {"c2n VSS 2f" "c2n VSS 2q"}]}] \
-         [fails {characterise::ladder_parts [ladder_variant ladder_field {"v3p VSS 3.5f" "v3p VSS 3.5f 1"}]}]
-} -match glob -result {{*line 54: value of Cwire27 is not a number: '2q'} {*line 50: garbled capacitor line 'Cwire20 v3p VSS 3.5f 1'}}
+    list [fails {characterise::ladder_parts [ladder_variant ladder_value {"i2n VSS 3f" "i2n VSS 3q"}]}] \
+         [fails {characterise::ladder_parts [ladder_variant ladder_field {"v3n VSS 3.5f" "v3n VSS 3.5f 1"}]}]
+} -match glob -result {{*line 22: value of Cwire17 is not a number: '3q'} {*line 24: garbled capacitor line 'Cwire19 v3n VSS 3.5f 1'}}
 
 test characterise-2.7 {an internal net without a wire load fails} -body {
-    set path [ladder_variant ladder_bare {"Cwire26 c2p VSS 2f\n" ""}]
+    set path [ladder_variant ladder_bare {"Cwire18 i2p VSS 3f\n" ""}]
     fails {characterise::ladder_parts $path}
-} -match glob -result "*internal net c2p carries no wire-load capacitor"
+} -match glob -result "*internal net i2p carries no wire-load capacitor"
 
 test characterise-2.8 {a capacitor between two signal nets fails} -body {
     set path [ladder_variant ladder_between {"Cwire14 v1p VSS" "Cwire14 v1p v1n"}]
     fails {characterise::ladder_parts $path}
 } -match glob -result "*Cwire14 runs from v1? to v1?, not to VSS"
 
-test characterise-2.9 {a garbled kit parameter fails} -body {
-    set path [ladder_variant ladder_parameter {"W=2 L=4.28" "W=2 L="}]
-    fails {characterise::ladder_parts $path}
-} -match glob -result "*garbled parameter 'L=' in 'XR2p *"
-
 test characterise-2.10 {a repeated instance fails} -body {
-    set path [ladder_variant ladder_twice {"XCS vcmi" "XCBp vcmi"}]
+    set path [ladder_variant ladder_twice {"Cwire16 vcmi" "Cwire13 vcmi"}]
     fails {characterise::ladder_parts $path}
-} -match glob -result "*instance XCBp appears twice"
+} -match glob -result "*instance Cwire13 appears twice"
 
 test characterise-2.11 {a ladder without .ends fails} -body {
-    set path [ladder_variant ladder_open {"Cwire31 VSS c4n 1f\n.ends" "Cwire31 VSS c4n 1f"}]
+    set path [ladder_variant ladder_open {"Cwire20 VSS v3p 2.5f\n.ends" "Cwire20 VSS v3p 2.5f"}]
     fails {characterise::ladder_parts $path}
 } -match glob -result "*derivedladder has no .ends"
 
@@ -215,61 +199,120 @@ test characterise-4.1 {pairs of unequal parts in both orders} -body {
          [format %.6g [characterise::pair_resistance 120.0 100.0]]
 } -result {2e-12 1.5e-12 1.5e-12 220 220}
 
-# Measured values for every device of the case: capacitors in pF and
-# resistors in ohm, each its own number so that a swap shows
-proc case_values {} {
-    set values {}
-    set index 0
-    foreach entry [characterise::expected_devices] {
-        lassign $entry name kind
-        incr index
-        if {$kind eq "capacitor"} {
-            dict set values $name [expr {$index * 1e-13}]
-        } else {
-            dict set values $name [expr {100.0 + $index}]
-        }
-    }
-    dict set values XRSp 94e3
-    dict set values XCS 2e-12
-    return $values
+# Block values of the case: every port its own wire, capacitor and
+# resistor so that a swap shows, the bridge pair and the sense
+set block_ports {V1P V1N I2P I2N V3P V3N OUTP OUTN}
+set bridge_p 0.41e-12
+set bridge_n 0.43e-12
+set sense_tau 94e-9
+
+proc port_values {index} {
+    return [list [expr {(10 + $index) * 1e-15}] [expr {(4.0 + 0.1 * $index) * 1e-12}] \
+                [expr {100.0 + $index}]]
 }
 
-test characterise-4.2 {ladder entries from devices and wire loads} -body {
-    set parts [characterise::ladder_parts $ladder_case]
-    set values [case_values]
-    set entries [characterise::ladder_values $parts $values]
-    set c3 [expr {([dict get $values XC3p] + 2.5e-15 + [dict get $values XC3n] + 1.5e-15) / 4}]
-    set r2 [expr {[dict get $values XR2p] + [dict get $values XR2n]}]
-    set bridge [expr {([dict get $values XCBp] + [dict get $values XCBn]) / 4}]
-    list [within [dict get $entries c3] $c3 1e-12] [within [dict get $entries r2] $r2 1e-12] \
-         [within [dict get $entries cbridge] $bridge 1e-12] \
-         [format %.6g [dict get $entries cwire1]] [format %.6g [dict get $entries cwire3]] \
-         [format %.6g [dict get $entries cwire4]] [format %.6g [dict get $entries tau_cm]]
-} -result {1 1 1 2e-15 1.75e-15 0 9.4e-08}
+# Y = j w Cw + j w C / (1 + j w R C), as {G B}
+proc port_admittance {wire capacitance resistance frequency} {
+    set w [expr {2.0 * $helpers::pi * $frequency}]
+    set tau [expr {$resistance * $capacitance}]
+    set scale [expr {1.0 + ($w * $tau) ** 2}]
+    return [list [expr {$w ** 2 * $capacitance * $tau / $scale}] \
+                 [expr {$w * $wire + $w * $capacitance / $scale}]]
+}
+
+# Block table at 100 MHz and 1 GHz from the case values
+proc write_parts {folder {frequencies {1e8 1e9}}} {
+    global block_ports bridge_p bridge_n sense_tau
+    set names frequency
+    set columns [list $frequencies]
+    set index 0
+    foreach port $block_ports {
+        set re {}
+        set im {}
+        foreach frequency $frequencies {
+            lassign [port_admittance {*}[port_values $index] $frequency] g b
+            set w [expr {2.0 * $helpers::pi * $frequency}]
+            if {$port in {V1P V3P}} {
+                set b [expr {$b + $w * $bridge_p}]
+            } elseif {$port in {V1N V3N}} {
+                set b [expr {$b + $w * $bridge_n}]
+            }
+            lappend re $g
+            lappend im $b
+        }
+        lappend names y_[string tolower $port]_re y_[string tolower $port]_im
+        lappend columns $re $im
+        incr index
+    }
+    foreach side {p n} bridge [list $bridge_p $bridge_n] {
+        lappend names b_v1${side}_re b_v1${side}_im
+        lappend columns [lrepeat 2 0.0] \
+            [lmap frequency $frequencies {expr {2.0 * $helpers::pi * $frequency * $bridge}}]
+    }
+    set h_re {}
+    set h_im {}
+    foreach frequency $frequencies {
+        set x [expr {2.0 * $helpers::pi * $frequency * $sense_tau}]
+        lappend h_re [expr {1.0 / (1.0 + $x ** 2)}]
+        lappend h_im [expr {-$x / (1.0 + $x ** 2)}]
+    }
+    lappend names h_re h_im
+    lappend columns $h_re $h_im
+    helpers::write_columns [file join $folder model_parts.dat] $names $columns
+}
+
+test characterise-4.2 {the port fit recovers Cw, C and R} -body {
+    set frequencies {1e8 1e9}
+    set admittances [lmap frequency $frequencies {port_admittance 12e-15 4e-12 120.0 $frequency}]
+    lassign [characterise::port_fit $frequencies $admittances test] wire capacitance resistance
+    list [within $wire 12e-15 1e-6] [within $capacitance 4e-12 1e-9] [within $resistance 120.0 1e-9]
+} -result {1 1 1}
+
+test characterise-4.3 {the port fit with the wire and the capacitor far apart} -body {
+    set frequencies {1e8 1e9}
+    set admittances [lmap frequency $frequencies {port_admittance 2e-12 1e-13 60.0 $frequency}]
+    lassign [characterise::port_fit $frequencies $admittances test] wire capacitance resistance
+    list [within $wire 2e-12 1e-6] [within $capacitance 1e-13 1e-6] [within $resistance 60.0 1e-6]
+} -result {1 1 1}
+
+test characterise-4.4 {frequencies out of order, or no resistor, fail} -body {
+    set pure [lmap frequency {1e8 1e9} {port_admittance 0.0 4e-12 0.0 $frequency}]
+    list [fails {characterise::port_fit {1e9 1e8} [lreverse $pure] swapped}] \
+         [fails {characterise::port_fit {1e8 1e9} $pure bare}]
+} -result {{swapped: no series resistor seen between 1e+09 and 1e+08 Hz} {bare: no series resistor seen between 1e+08 and 1e+09 Hz}}
+
+test characterise-4.5 {ladder entries from the block table and wire loads} -body {
+    set folder [helpers::folder char_block]
+    write_parts $folder
+    set table [measure::read_table [file join $folder model_parts.dat] {frequency} 2]
+    set entries [characterise::ladder_values [characterise::ladder_parts $ladder_case] $table]
+    lassign [port_values 0] w1p c1p r1p
+    lassign [port_values 1] w1n c1n r1n
+    lassign [port_values 2] w2p c2p r2p
+    lassign [port_values 3] w2n c2n r2n
+    lassign [port_values 4] w3p c3p r3p
+    lassign [port_values 7] w4n c4n r4n
+    lassign [port_values 6] w4p c4p r4p
+    list [within [dict get $entries c1] [expr {($c1p + $c1n) / 4}] 1e-7] \
+         [within [dict get $entries r2] [expr {$r2p + $r2n}] 1e-7] \
+         [within [dict get $entries cwire1] [expr {($w1p + 4e-15 + $w1n + 4e-15) / 4}] 1e-5] \
+         [within [dict get $entries cwire3] [expr {($w3p + 2.5e-15 + 15e-15 + 3.5e-15) / 4}] 1e-5] \
+         [within [dict get $entries cwire4] [expr {($w4p + $w4n) / 4}] 1e-5] \
+         [within [dict get $entries c4] [expr {($c4p + $c4n) / 4}] 1e-7] \
+         [within [dict get $entries cbridge] [expr {($bridge_p + $bridge_n) / 4}] 1e-9] \
+         [within [dict get $entries tau_cm] $sense_tau 1e-6]
+} -result {1 1 1 1 1 1 1 1}
+
+test characterise-4.6 {a table at other frequencies fails} -body {
+    set folder [helpers::folder char_block_frequency]
+    write_parts $folder {1e7 1e9}
+    set table [measure::read_table [file join $folder model_parts.dat] {frequency} 2]
+    fails {characterise::ladder_values [characterise::ladder_parts $ladder_case] $table}
+} -result {block table: frequency 1e+07 Hz, expected 1e+08 Hz}
 
 # ============================================================================
 # Run folder without ngspice
 # ============================================================================
-
-# Parts table of the case values at 1 MHz, 1 V applied
-proc write_parts {folder values} {
-    set names frequency
-    set columns [list 1e6]
-    foreach entry [characterise::expected_devices] {
-        lassign $entry name kind
-        set value [dict get $values $name]
-        if {$kind eq "capacitor"} {
-            set current [list 1e-12 [expr {2.0 * $helpers::pi * 1e6 * $value}]]
-        } else {
-            set current [list [expr {1.0 / $value}] 1e-12]
-        }
-        set vector [string tolower $name]
-        lappend names ${vector}_re ${vector}_im
-        lappend columns [lindex $current 0] [lindex $current 1]
-    }
-    helpers::write_columns [file join $folder model_parts.dat] $names \
-        [lmap value $columns {list $value}]
-}
 
 # Cell tables of one point: gm, tau, go, cin and cout, and the curve
 # coefficients g1 g3 g5 of the ramp with an even offset
@@ -297,7 +340,7 @@ proc write_point {folder range point gm tau go cin cout curve} {
 
 # Two points a range; the second of range 1 has an expanding cubic
 proc write_run {folder} {
-    write_parts $folder [case_values]
+    write_parts $folder
     helpers::write_columns [file join $folder model_cell_points.dat] \
         {setting range point itune} \
         {{0 1 2 3} {0 0 1 1} {0 1 0 1} {5.5e-6 5e-5 5.5e-6 5e-5}}
@@ -351,8 +394,8 @@ test characterise-5.2 {cell entries are the mean over the points} -body {
     list [within [dict get $entries cin_cell] 8.9e-15 1e-7] \
          [within [dict get $entries cout_cell] 6.05e-14 1e-7] \
          [within [dict get $entries vcm_ratio] 0.6 1e-12] \
-         [within [dict get $entries c1] [expr {([dict get [case_values] XC1p] + 2e-15
-                                              + [dict get [case_values] XC1n] + 2e-15) / 4}] 1e-7]
+         [within [dict get $entries c1] [expr {([lindex [port_values 0] 1]
+                                              + [lindex [port_values 1] 1]) / 4}] 1e-7]
 } -result {1 1 1 1}
 
 test characterise-5.3 {the written file holds every key and the points in order} -body {
@@ -402,9 +445,9 @@ test characterise-5.7 {points out of order fail} -body {
 
 test characterise-5.8 {a garbled parts table fails} -body {
     set folder [write_run [helpers::folder char_parts]]
-    helpers::replace_line [file join $folder model_parts.dat] 2 " 1.00000000e+06 abc"
+    helpers::replace_line [file join $folder model_parts.dat] 2 " 1.00000000e+08 abc"
     fails {characterise::evaluate $folder [characterise::ladder_parts $ladder_case]}
-} -match glob -result "*model_parts.dat line 2: 2 fields, expected 41"
+} -match glob -result "*model_parts.dat line 2: 2 fields, expected 23"
 
 test characterise-5.9 {a negative transconductance fails} -body {
     set folder [write_run [helpers::folder char_sign]]
