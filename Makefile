@@ -121,3 +121,17 @@ datasheet: netlists layout model-im3
 # draws the plots from the runs already in build/datasheet and build/model
 datasheet-plots:
 	tclsh scripts/datasheet.tcl $(DATASHEET_PLOTS)
+
+# ----------------------------------------------------------------------------
+# Records outside CI: corner crossings and bad inputs
+# ----------------------------------------------------------------------------
+
+.PHONY: crossings badinputs
+
+# every bench with a row at the four crossings of the corner list
+crossings: netlists layout
+	tclsh scripts/crossings.tcl
+
+# bad inputs for 6 us and the recovery after them, at tt, ss_cold and ff_hot
+badinputs: netlists layout
+	signoff sim $(CONFIG) badinput --corner tt,ss_cold,ff_hot -j 3 --out build/badinputs
