@@ -78,6 +78,26 @@ layout-png: layout
 	    -rd png=doc/gm_cell_layout.png
 
 # ----------------------------------------------------------------------------
+# Layout of bias_gen, drawn by Magic into build/layout
+# ----------------------------------------------------------------------------
+
+.PHONY: layout-bias_gen layout-png-bias_gen signoff-bias_gen
+
+# The gm_cell script empties build/layout, so draw gm_cell first.
+layout-bias_gen:
+	rm -f build/layout/bias_gen.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias_gen.tcl < /dev/null
+	test -s build/layout/bias_gen.gds
+
+layout-png-bias_gen: layout-bias_gen
+	klayout -b -r scripts/layout_png.py -rd gds=build/layout/bias_gen.gds \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+	    -rd png=doc/bias_gen_layout.png
+
+signoff-bias_gen: netlists layout-bias_gen
+	signoff run signoff/bias_gen.toml
+
+# ----------------------------------------------------------------------------
 # Real-number model, its testbench and the records made with it
 # ----------------------------------------------------------------------------
 
