@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# layout_png.py   generates the gm_cell layout picture in doc
+# layout_png.py   picture of a drawn layout for doc
 # ----------------------------------------------------------------------------
 
 # run by make layout-png in KLayout batch mode, with gds, lyp and png given by -rd
