@@ -76,10 +76,19 @@ set devices {
     Msccb  nfet_01v8_lvt   1     0.5   2   shareb VCM     scb
     Msdcb  pfet_01v8_lvt   24    0.5   1   shareb VBPC    sdmb
     Msdb   pfet_01v8_lvt   40    2     1   sdmb   shareb  VDD
+    MPDI   pfet_01v8       1     0.15  1   pdb    PD      VDD
+    MNDI   nfet_01v8       0.5   0.15  1   pdb    PD      VSS
+    MZOP   nfet_01v8       0.42  0.15  1   OUTP   PD      VSS
+    MZON   nfet_01v8       0.42  0.15  1   OUTN   PD      VSS
+    MZIT   nfet_01v8       0.42  0.15  1   ITUNE  PD      VSS
+    MZIB   nfet_01v8       0.42  0.15  1   IBIAS  PD      VSS
+    MZSA   pfet_01v8       0.42  0.15  1   sharea pdb     VDD
+    MZSB   pfet_01v8       0.42  0.15  1   shareb pdb     VDD
+    MZCM   pfet_01v8       0.42  0.15  1   CMO    pdb     VDD
 }
 
-set ports {INAP INAN INBP INBN OUTP OUTN CMO CMC ITUNE IBIAS RANGE VCM VBPC
-           VBNC VDD VSS}
+set ports {INAP INAN INBP INBN OUTP OUTN CMO CMC ITUNE IBIAS RANGE PD VCM
+           VBPC VBNC VDD VSS}
 
 # ----------------------------------------------------------------------------
 # Floorplan, bottom row first
@@ -89,16 +98,18 @@ set ports {INAP INAN INBP INBN OUTP OUTN CMO CMC ITUNE IBIAS RANGE VCM VBPC
 # every device's units evenly over the rows, mirrors them about the group's
 # centre and ends in a dummy on each side; a plain group is placed in order.
 set floorplan {
-    1  {{plain {Min Mtgtn Mtoff Mtgkn Mkoff}} {plain {Mka}}}
+    1  {{plain {Min Mtgtn Mtoff Mtgkn Mkoff}} {plain {Mka}}
+        {plain {MZIT MZIB}}}
     1  {{matched {Msc Mscb Mkc}} {matched {Mscc Mkcc Msccb}}}
     4  {{matched {Mtaa Mtba Mtab Mtbb Mrt}}}
     1  {{matched {Maap Mban Mbap Maan Mabp Mbbn Mbbp Mabn Mri}}}
     1  {{matched {Mfd Mkpd Mkp Mkpb Mfp}} {matched {Mkpdc Mkpc Mkpbc}}
         {plain {Mip Mtgtp Mtgkp}}}
     1  {{matched {Msap Msan Msbp Msbn Msd Msdb}}}
-    1  {{matched {Mpcp Mpcn Msdc Msdcb}} {matched {Mtrp Mtrn Mla Mlb}}}
+    1  {{matched {Mpcp Mpcn Msdc Msdcb}} {matched {Mtrp Mtrn Mla Mlb}}
+        {plain {MPDI MZSA MZSB MZCM}}}
     1  {{matched {Md1 Md2 Md3 Md4}} {matched {Mt1 Mt2 Mbd Mfn}}}
-    1  {{matched {Mncp Mncn Mkdc Mkdbc}}}
+    1  {{matched {Mncp Mncn Mkdc Mkdbc}} {plain {MNDI MZOP MZON}}}
     4  {{matched {Mkap Mkan Mkbp Mkbn Mkd Mkdb}}}
 }
 
@@ -161,9 +172,10 @@ proc layer_box {layer x1 y1 x2 y2} {
 # Device cells from the kit's generator, one per model and size
 # ----------------------------------------------------------------------------
 
-# Magic would load an old gm_cell.mag and paint over it
-file delete -force build/layout
+# Magic would load an old gm_cell.mag and paint over it. Other blocks'
+# layouts share the folder, so only this cell's own files go.
 file mkdir build/layout
+file delete -force {*}[glob -nocomplain build/layout/gm_cell.*]
 cd build/layout
 load gm_cell -silent
 drc off
