@@ -113,6 +113,15 @@ set floorplan {
     4  {{matched {Mkap Mkan Mkbp Mkbn Mkd Mkdb}}}
 }
 
+# Track order from the bottom of the row that holds the named device; nets
+# left out follow in their usual order. The input gates take one common
+# span, and VSS keeps VCM off them, so the a and b gates of every tail see
+# the same length and the same crossings.
+set track_plan {
+    Maap  {gate {VCM VSS INAP INBN INBP INAN}
+           even {INAP INBN INBP INAN}}
+}
+
 # ----------------------------------------------------------------------------
 # Drawing rules, in Magic's internal unit of 5 nm
 # ----------------------------------------------------------------------------
@@ -293,11 +302,14 @@ if {[lsort $planned] ne [lsort -unique $device_order]} {
 
 # rows as lists of groups, each a list of units
 set rows {}
+set row_devices {}
 foreach {copies groups} $floorplan {
     for {set row 0} {$row < $copies} {incr row} {
         set placed {}
+        set members {}
         foreach group $groups {
             lassign $group style names
+            lappend members {*}$names
             if {$style eq "matched"} {
                 lappend placed [matched_row $names $row $copies]
             } else {
@@ -305,7 +317,20 @@ foreach {copies groups} $floorplan {
             }
         }
         lappend rows $placed
+        lappend row_devices $members
     }
+}
+
+# planned order first, then the rest as found
+proc track_order {found planned} {
+    foreach net $planned {
+        if {$net ni $found} {error "track plan names $net, not in the row"}
+    }
+    set order $planned
+    foreach net $found {
+        if {$net ni $order} {lappend order $net}
+    }
+    return $order
 }
 
 # ----------------------------------------------------------------------------
@@ -338,7 +363,8 @@ foreach placed $rows {
 set y 0
 set previous ""
 set index 0
-foreach placed $rows width $row_width height $row_height gap $row_spacing {
+foreach placed $rows width $row_width height $row_height gap $row_spacing \
+        members $row_devices {
     set kind [lindex $placed 0 0 0]
     set type [polarity $kind]
     if {$previous ne ""} {
@@ -355,6 +381,15 @@ foreach placed $rows width $row_width height $row_height gap $row_spacing {
         if {$gate ni $gate_nets} {lappend gate_nets $gate}
         foreach net [list $drain $source] {
             if {$net ni $sd_nets} {lappend sd_nets $net}
+        }
+    }
+    set plan {}
+    foreach name $members {
+        if {[dict exists $track_plan $name]} {set plan [dict get $track_plan $name]}
+    }
+    foreach side {gate sd} {
+        if {[dict exists $plan $side]} {
+            set ${side}_nets [track_order [set ${side}_nets] [dict get $plan $side]]
         }
     }
 
@@ -412,6 +447,27 @@ foreach placed $rows width $row_width height $row_height gap $row_spacing {
         incr x -$gap
     }
     unset -nocomplain last_end
+
+    # tracks of one span
+    if {[dict exists $plan even]} {
+        set reach {}
+        foreach net [dict get $plan even] {
+            foreach side {gate sd} {
+                if {[info exists track_x($index,$side,$net)]} {
+                    lappend reach {*}$track_x($index,$side,$net)
+                }
+            }
+        }
+        set low [tcl::mathfunc::min {*}$reach]
+        set high [tcl::mathfunc::max {*}$reach]
+        foreach net [dict get $plan even] {
+            foreach side {gate sd} {
+                if {[info exists track_x($index,$side,$net)]} {
+                    lappend track_x($index,$side,$net) $low $high
+                }
+            }
+        }
+    }
 
     # supply tracks reach the ring on both sides
     set left  [expr {$x0 + $tap_width / 2}]
