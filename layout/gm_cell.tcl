@@ -116,10 +116,13 @@ set floorplan {
 # Track order from the bottom of the row that holds the named device; nets
 # left out follow in their usual order. The input gates take one common
 # span, and VSS keeps VCM off them, so the a and b gates of every tail see
-# the same length and the same crossings.
+# the same length and the same crossings. The tails lie next to the devices
+# and the folding nodes beyond them, all on one span, so every tail track
+# crosses each folding node's straps equally often.
 set track_plan {
     Maap  {gate {VCM VSS INAP INBN INBP INAN}
-           even {INAP INBN INBP INAN}}
+           sd   {VSS taa tba tab tbb ITUNE rt fn fp}
+           even {INAP INBN INBP INAN taa tba tab tbb fn fp}}
 }
 
 # ----------------------------------------------------------------------------
@@ -448,24 +451,23 @@ foreach placed $rows width $row_width height $row_height gap $row_spacing \
     }
     unset -nocomplain last_end
 
-    # tracks of one span
-    if {[dict exists $plan even]} {
+    # tracks of one span on each side
+    foreach side {gate sd} {
+        set nets {}
         set reach {}
-        foreach net [dict get $plan even] {
-            foreach side {gate sd} {
+        if {[dict exists $plan even]} {
+            foreach net [dict get $plan even] {
                 if {[info exists track_x($index,$side,$net)]} {
+                    lappend nets $net
                     lappend reach {*}$track_x($index,$side,$net)
                 }
             }
         }
+        if {![llength $nets]} continue
         set low [tcl::mathfunc::min {*}$reach]
         set high [tcl::mathfunc::max {*}$reach]
-        foreach net [dict get $plan even] {
-            foreach side {gate sd} {
-                if {[info exists track_x($index,$side,$net)]} {
-                    lappend track_x($index,$side,$net) $low $high
-                }
-            }
+        foreach net $nets {
+            lappend track_x($index,$side,$net) $low $high
         }
     }
 
