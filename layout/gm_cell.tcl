@@ -76,10 +76,19 @@ set devices {
     Msccb  nfet_01v8_lvt   1     0.5   2   shareb VCM     scb
     Msdcb  pfet_01v8_lvt   24    0.5   1   shareb VBPC    sdmb
     Msdb   pfet_01v8_lvt   40    2     1   sdmb   shareb  VDD
+    MPDI   pfet_01v8       1     0.15  1   pdb    PD      VDD
+    MNDI   nfet_01v8       0.5   0.15  1   pdb    PD      VSS
+    MZOP   nfet_01v8       0.42  0.15  1   OUTP   PD      VSS
+    MZON   nfet_01v8       0.42  0.15  1   OUTN   PD      VSS
+    MZIT   nfet_01v8       0.42  0.15  1   ITUNE  PD      VSS
+    MZIB   nfet_01v8       0.42  0.15  1   IBIAS  PD      VSS
+    MZSA   pfet_01v8       0.42  0.15  1   sharea pdb     VDD
+    MZSB   pfet_01v8       0.42  0.15  1   shareb pdb     VDD
+    MZCM   pfet_01v8       0.42  0.15  1   CMO    pdb     VDD
 }
 
-set ports {INAP INAN INBP INBN OUTP OUTN CMO CMC ITUNE IBIAS RANGE VCM VBPC
-           VBNC VDD VSS}
+set ports {INAP INAN INBP INBN OUTP OUTN CMO CMC ITUNE IBIAS RANGE PD VCM
+           VBPC VBNC VDD VSS}
 
 # ----------------------------------------------------------------------------
 # Floorplan, bottom row first
@@ -89,17 +98,31 @@ set ports {INAP INAN INBP INBN OUTP OUTN CMO CMC ITUNE IBIAS RANGE VCM VBPC
 # every device's units evenly over the rows, mirrors them about the group's
 # centre and ends in a dummy on each side; a plain group is placed in order.
 set floorplan {
-    1  {{plain {Min Mtgtn Mtoff Mtgkn Mkoff}} {plain {Mka}}}
+    1  {{plain {Min Mtgtn Mtoff Mtgkn Mkoff}} {plain {Mka}}
+        {plain {MZIT MZIB}}}
     1  {{matched {Msc Mscb Mkc}} {matched {Mscc Mkcc Msccb}}}
     4  {{matched {Mtaa Mtba Mtab Mtbb Mrt}}}
     1  {{matched {Maap Mban Mbap Maan Mabp Mbbn Mbbp Mabn Mri}}}
     1  {{matched {Mfd Mkpd Mkp Mkpb Mfp}} {matched {Mkpdc Mkpc Mkpbc}}
         {plain {Mip Mtgtp Mtgkp}}}
     1  {{matched {Msap Msan Msbp Msbn Msd Msdb}}}
-    1  {{matched {Mpcp Mpcn Msdc Msdcb}} {matched {Mtrp Mtrn Mla Mlb}}}
+    1  {{matched {Mpcp Mpcn Msdc Msdcb}} {matched {Mtrp Mtrn Mla Mlb}}
+        {plain {MPDI MZSA MZSB MZCM}}}
     1  {{matched {Md1 Md2 Md3 Md4}} {matched {Mt1 Mt2 Mbd Mfn}}}
-    1  {{matched {Mncp Mncn Mkdc Mkdbc}}}
+    1  {{matched {Mncp Mncn Mkdc Mkdbc}} {plain {MNDI MZOP MZON}}}
     4  {{matched {Mkap Mkan Mkbp Mkbn Mkd Mkdb}}}
+}
+
+# Track order from the bottom of the row that holds the named device; nets
+# left out follow in their usual order. The input gates take one common
+# span, and VSS keeps VCM off them, so the a and b gates of every tail see
+# the same length and the same crossings. The tails lie next to the devices
+# and the folding nodes beyond them, all on one span, so every tail track
+# crosses each folding node's straps equally often.
+set track_plan {
+    Maap  {gate {VCM VSS INAP INBN INBP INAN}
+           sd   {VSS taa tba tab tbb ITUNE rt fn fp}
+           even {INAP INBN INBP INAN taa tba tab tbb fn fp}}
 }
 
 # ----------------------------------------------------------------------------
@@ -161,9 +184,10 @@ proc layer_box {layer x1 y1 x2 y2} {
 # Device cells from the kit's generator, one per model and size
 # ----------------------------------------------------------------------------
 
-# Magic would load an old gm_cell.mag and paint over it
-file delete -force build/layout
+# Magic would load an old gm_cell.mag and paint over it. Other blocks'
+# layouts share the folder, so only this cell's own files go.
 file mkdir build/layout
+file delete -force {*}[glob -nocomplain build/layout/gm_cell.*]
 cd build/layout
 load gm_cell -silent
 drc off
@@ -281,11 +305,14 @@ if {[lsort $planned] ne [lsort -unique $device_order]} {
 
 # rows as lists of groups, each a list of units
 set rows {}
+set row_devices {}
 foreach {copies groups} $floorplan {
     for {set row 0} {$row < $copies} {incr row} {
         set placed {}
+        set members {}
         foreach group $groups {
             lassign $group style names
+            lappend members {*}$names
             if {$style eq "matched"} {
                 lappend placed [matched_row $names $row $copies]
             } else {
@@ -293,7 +320,20 @@ foreach {copies groups} $floorplan {
             }
         }
         lappend rows $placed
+        lappend row_devices $members
     }
+}
+
+# planned order first, then the rest as found
+proc track_order {found planned} {
+    foreach net $planned {
+        if {$net ni $found} {error "track plan names $net, not in the row"}
+    }
+    set order $planned
+    foreach net $found {
+        if {$net ni $order} {lappend order $net}
+    }
+    return $order
 }
 
 # ----------------------------------------------------------------------------
@@ -326,7 +366,8 @@ foreach placed $rows {
 set y 0
 set previous ""
 set index 0
-foreach placed $rows width $row_width height $row_height gap $row_spacing {
+foreach placed $rows width $row_width height $row_height gap $row_spacing \
+        members $row_devices {
     set kind [lindex $placed 0 0 0]
     set type [polarity $kind]
     if {$previous ne ""} {
@@ -343,6 +384,15 @@ foreach placed $rows width $row_width height $row_height gap $row_spacing {
         if {$gate ni $gate_nets} {lappend gate_nets $gate}
         foreach net [list $drain $source] {
             if {$net ni $sd_nets} {lappend sd_nets $net}
+        }
+    }
+    set plan {}
+    foreach name $members {
+        if {[dict exists $track_plan $name]} {set plan [dict get $track_plan $name]}
+    }
+    foreach side {gate sd} {
+        if {[dict exists $plan $side]} {
+            set ${side}_nets [track_order [set ${side}_nets] [dict get $plan $side]]
         }
     }
 
@@ -400,6 +450,26 @@ foreach placed $rows width $row_width height $row_height gap $row_spacing {
         incr x -$gap
     }
     unset -nocomplain last_end
+
+    # tracks of one span on each side
+    foreach side {gate sd} {
+        set nets {}
+        set reach {}
+        if {[dict exists $plan even]} {
+            foreach net [dict get $plan even] {
+                if {[info exists track_x($index,$side,$net)]} {
+                    lappend nets $net
+                    lappend reach {*}$track_x($index,$side,$net)
+                }
+            }
+        }
+        if {![llength $nets]} continue
+        set low [tcl::mathfunc::min {*}$reach]
+        set high [tcl::mathfunc::max {*}$reach]
+        foreach net $nets {
+            lappend track_x($index,$side,$net) $low $high
+        }
+    }
 
     # supply tracks reach the ring on both sides
     set left  [expr {$x0 + $tap_width / 2}]
