@@ -5,7 +5,7 @@
 CELLS   := gm_cell bias_gen
 NETLIST := build/netlist
 CONFIG  := signoff/derivedladder.toml
-DRAWN   := signoff/gm_cell.toml
+DRAWN   := signoff/gm_cell.toml signoff/bias_gen.toml
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
 .PHONY: all netlists typical check test ladder-check signoff clean
@@ -48,7 +48,7 @@ ladder-check:
 # either failing fails the target.
 signoff: netlists layout
 	status=0; \
-	signoff run $(DRAWN) || status=1; \
+	for config in $(DRAWN); do signoff run $$config || status=1; done; \
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
 
@@ -56,16 +56,18 @@ clean:
 	rm -rf build
 
 # ----------------------------------------------------------------------------
-# Layout of gm_cell, drawn by Magic into build/layout
+# Layouts of the leaf blocks, drawn by Magic into build/layout
 # ----------------------------------------------------------------------------
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout
+.PHONY: layout layout-gm_cell
 
 # Magic stays at its prompt after a script error, so it reads from /dev/null
 # and the GDS is checked afterwards
-layout:
+layout: layout-gm_cell layout-bias_gen
+
+layout-gm_cell:
 	rm -f build/layout/gm_cell.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gm_cell.tcl < /dev/null
 	test -s build/layout/gm_cell.gds
@@ -81,9 +83,8 @@ layout-png: layout
 # Layout of bias_gen, drawn by Magic into build/layout
 # ----------------------------------------------------------------------------
 
-.PHONY: layout-bias_gen layout-png-bias_gen signoff-bias_gen
+.PHONY: layout-bias_gen layout-png-bias_gen
 
-# The gm_cell script empties build/layout, so draw gm_cell first.
 layout-bias_gen:
 	rm -f build/layout/bias_gen.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias_gen.tcl < /dev/null
@@ -93,9 +94,6 @@ layout-png-bias_gen: layout-bias_gen
 	klayout -b -r scripts/layout_png.py -rd gds=build/layout/bias_gen.gds \
 	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
 	    -rd png=doc/bias_gen_layout.png
-
-signoff-bias_gen: netlists layout-bias_gen
-	signoff run signoff/bias_gen.toml
 
 # ----------------------------------------------------------------------------
 # Real-number model, its testbench and the records made with it
