@@ -1101,3 +1101,94 @@ The model's IM3 at its 14 MHz setting at tt is -52.8 dBc against -53.2 dBc
 from the transistor im3 bench. The model takes its cubic from a drive in
 the difference sense only, with the tails held still, so this agreement
 was not expected to hold at every corner, and it was not checked there.
+
+23. Power-down and the mode inputs
+==================================
+
+PD and RANGE enter bias_gen through Schmitt-trigger inverters (thresholds
+0.72 and 1.16 V at 1.8 V and tt, from a 20 us ramp of a stand-alone copy)
+and a second inverter, so the cells see a clean level at any input
+voltage. With PD high, bias_gen shorts IREF and ITUNE to VSS through
+nfet_01v8 switches of W/L = 2/0.15 (about 10 mV at 60 uA), opens the VCM
+divider with a PMOS of W/L = 10/0.15 at its top, pulls VCM and VBNC to VSS
+and pulls VBPC and the gates of the IBIAS and ITUNE copy sources to VDD.
+In each cell a local inverter makes pdb, and small switches pull OUTP,
+OUTN, ITUNE and IBIAS to VSS and the share gates and CMO to VDD. Every state
+node is the output of at least one cell, so the output shunts of the five
+cells reach V1, I2, V3 and the output, and the bridging pair with them.
+
+The pd bench raises PD from the working state (after 4 us) and from each of
+the latch bench's latched states (at 0.2 us, before either can release by
+itself), holds it for 8 us with IREF and ITUNE still driven, and lowers it.
+The supply current is the mean over the last 2 us of power-down. Wake-up is
+taken from the falling edge to the later of two times: the output common
+mode within 10 mV of its final value, and the last 1 MHz window (one period,
+slid by a tenth of a period) more than 0.1 dB off the final gain. On the
+schematic view the bench gave 0.18, 1.36 and 0.14 uA at tt, ff_hot and
+ss_cold, and wake-up in 2.1 to 2.5 us from every start. The first run on the
+extracted gm_cell and bias_gen gave 0.03 uA and 2.3 us at tt. The rows
+pd_idd_tt (1 uA), pd_idd (5 uA at every corner) and wake (5 us) judge it.
+
+With RANGE held at half the supply from the ramp, the filter came up in one
+range at every corner (rangemid bench, 2.0 to 2.6 us, 1 MHz gain -0.19 to
+-0.24 dB on the schematic view). With ITUNE at 64 uA in the high range it
+started in 2.0 to 3.3 us at every corner with -0.21 to -0.33 dB of gain
+(itune64 bench). Both are rows. A Schmitt input held between its thresholds
+draws crossbar current through its feedback devices, up to 53 uA at the
+middle of a ramp at tt; the filter still works, and a pin held there is a
+fault of the driver.
+
+24. bias_gen drawn
+==================
+
+bias_gen is drawn by ``layout/bias_gen.tcl`` in six rows, 103.1 um by
+295.1 um: the IREF and ITUNE input units with their cascodes and dummies,
+the IBIAS sources, the ITUNE/4 reference and its five copies with their
+cascodes, the PMOS and NMOS devices of the mode inputs and power-down, and
+the VCM divider (RCM5 RCM2 RCM4 RCM1 RCM3 between dummies) with RT and the
+2 pF MIM. The IREF, ITUNE input, IBIAS and divider groups are exactly
+common-centroid. The ITUNE/4 row (MPT4 MPT2 MPT0 MPT1 MPT3 MPT5) is not:
+six single devices leave the reference 0.6 of a pitch from the copies'
+centroid at best. Splitting each device in two would need m = 2, whose
+copies share one mismatch draw in ngspice, so it was not done.
+
+``signoff/bias_gen.toml`` holds the block's own row, itune_copy_err: the
+largest departure of ITUNE1 to ITUNE5 from ITUNE/4 with the outputs held at
+0.45 and 0.8 V, at 5.5 and 50 uA. The extracted block gives 1.84 % at tt and
+3.12 % at ff_hot (5.5 uA, outputs at 0.45 V) against a limit of 3.5 %; at
+50 uA it is at most 0.44 %. Most of the error comes from MNTO, whose drain
+sits 0.24 V above the input diodes' at the lowest current. The planted
+fault itune_copy_halved now draws MNTO at half width in the layout as well,
+since the filter simulates the extracted block, and the block's own row
+reads 52 to 56 % with it. The power-down fault vcm_divider_closed ties the
+divider switch's gate to VSS in schematic and layout. In power-down VCM is
+then held at VSS across two divider units, and the pd bench read 23.5 uA
+at tt on the schematic view.
+
+25. In-phase rejection on the drawn cell
+========================================
+
+The row inphase_reject (at least 40 dB over the whole sweep to 1 GHz) was
+missed at 36.1 to 37.2 dB on the first drawn cell, and note 21 put it down
+to the gate wiring. Two attempts were made on the layout, each measured
+with the cell bench (``signoff sim``) at tt and ff_cold.
+
+1. The four input gate tracks were put on one span in the order VCM, VSS,
+   INAP, INBN, INBP, INAN, so that each tail's two gates have the same
+   length and crossings and VSS shields VCM from the inputs. The figure
+   moved from 36.60 / 36.20 dB to 36.41 / 36.05 dB (tt / ff_cold).
+2. Copies of the extracted netlist with parts of its coupling capacitance
+   removed, run in the in-phase rig at tt and the lowest setting, showed
+   the cause. Without the 66 couplings of the input nets the figure read
+   36.2 dB; without only the eight couplings between the tail nodes and the
+   folding nodes it read 52.0 dB. Summed the way the in-phase drive excites
+   them (taa + tab - tba - tbb), the tail tracks coupled 2.5 fF more to fn
+   than to fp. The tail tracks were moved next to the devices, with the
+   folding nodes beyond them on the same span, which brought the imbalance
+   to 0.15 fF. The figure rose to 50.82 / 51.11 dB, and to at least
+   50.8 dB at all five corners.
+
+The second layout is kept. It adds a little folding-node capacitance: the
+integrator excess phase at ff_hot moved from 1.10 to 1.15 deg (row at
+1.4 deg), and every other cell figure moved by less than 0.05 dB or
+0.1 deg. No third attempt was needed, and the row left the pending list.
