@@ -2,10 +2,12 @@
 derivedladder design review
 =====================================
 
-The plan was reviewed three times by reading and hand calculation: before
+The plan was reviewed four times by reading and hand calculation: before
 design work began (section 1), in a second reading of the same plan
-(section 2), and after the input pairs were changed to share each tail
-between two gates that are in phase in the passband (section 3). Each table
+(section 2), after the input pairs were changed to share each tail between
+two gates that are in phase in the passband (section 3), and when the plan
+gained power-down, every block drawn and the on-chip tuning loop
+(section 4). Each table
 keeps the failing case, the fix taken and the run that covers it. The status
 column says whether that run has been made and what it gave.
 
@@ -188,11 +190,11 @@ of that change found four cases.
        subtracting sense (rows inphase_band, to 40 MHz, and
        inphase_reject, to 1 GHz); the startup and latch benches; every ac
        row.
-     - Made. In-phase output at least 46.5 dB below the single-input
-       output up to 40 MHz (a b input of the wrong sign reads -6 dB). Over
-       the whole sweep to 1 GHz the drawn cell gives 36.1 to 37.2 dB,
-       under the 40 dB of inphase_reject, which stays open in the pending
-       list.
+     - Made. In-phase output at least INBAND_WORST dB below the single-input
+       output up to 40 MHz (a b input of the wrong sign reads -6 dB), and
+       at least INPHASE_WORST dB over the whole sweep to 1 GHz. The first drawn
+       cell gave 36.1 dB there; the tail and folding tracks were
+       rebalanced (design notes, note 25).
        Start-up settles in at most 2.65 us and every ac row is met.
    * - 10
      - The node-1 pairs compare the input with V1 and I2, so a source
@@ -238,3 +240,85 @@ of that change found four cases.
        RANGE edge included (46.8 % before the edge and from 1 us after it).
        The edge first took the branch to 20 % of rest; unit B's tail
        switches were made slower (design notes, note 21).
+
+4 Review of the power-down, drawn-block and tuning-loop plan
+=============================================================
+
+The plan gained a power-down mode, every block of the filter drawn, and a
+tuning loop that counts a master oscillator built from gm_cell against the
+reference clock and searches a current DAC. Power-down and the drawn blocks
+are built; the tuning loop is not, so its runs are listed as not yet made.
+Figures marked as from the whole run are from the run named in the README.
+
+.. list-table:: Findings on the power-down, drawn-block and tuning-loop plan
+   :header-rows: 1
+   :widths: 4 30 7 25 17 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Status
+   * - 13
+     - A master whose amplitude is left to a small negative-conductance
+       cell either fails to start (a 1.6 deg lead at ss_cold) or grows
+       until compression halves Gm (a 1.1 deg lag at ff_hot), because its
+       cells see the whole node swing.
+     - high
+     - A fixed positive loss of about 0.05 Gm, larger than the worst lag,
+       and an amplitude loop holding 20 to 25 mV peak; comparator
+       hysteresis under a quarter of that.
+     - Loop bench: master amplitude and f_osc against Gm / (2 pi q C0) at
+       the four range ends and every corner.
+     - Not yet made; the master is not built.
+   * - 14
+     - The loop locks Gm / C, but the cut-off also moves 1.4 to 2.2 % a
+       degree of integrator excess phase, which spans about 2.7 deg over
+       the corners; a 3 % locked error cannot be reached with a fixed
+       series resistor.
+     - high
+     - k = fc / f_osc from tt at each range end; locked error held at 5 %
+       and printed against a 2 % goal, with the split between the master
+       and the change of k.
+     - Loop bench at every corner.
+     - Not yet made. The excess phase on the present drawn cell spans
+       -1.56 deg (ss_cold) to 1.15 deg (ff_hot) in the cell bench.
+   * - 15
+     - PD pulled only the outputs and VCM, so V1, I2 and V3 kept a latched
+       charge and a wake-up could start latched and take up to 7.3 us.
+     - medium
+     - PD pulls every state node pair to VSS through shunts in the cells
+       that drive them, with the bias nodes and VCM, so every wake-up
+       starts from zero.
+     - pd bench at every corner: PD raised from the working state and from
+       both latched states (row wake, at most 5 us; rows pd_idd_tt and
+       pd_idd for the current in power-down).
+     - Made. Wake-up in at most WAKE_WORST us and power-down current at
+       most PD_WORST uA (ff_hot), PD_TT uA at tt, in the whole run.
+   * - 16
+     - A whole calibration of 32 768 reference cycles on transistors is
+       over 30 CPU minutes a corner against a 10-minute budget.
+     - high
+     - CI runs the last decisions of the search on transistors from a
+       preset code; the whole calibration runs on the logic with a
+       characterised real-number master, comparator and DAC; the full
+       transistor calibration is a make target.
+     - Loop bench in CI; the recorded make target.
+     - Not yet made.
+   * - 17
+     - tune_ctrl had no RANGE, TARGET or PD input, raised LOCKED at an end
+       code, left OSC_EN high with CLK stopped, and a DAC near 100 uA
+       would latch the ladder (80 uA at ss_cold latches).
+     - medium
+     - Synchronised RANGE, TARGET and PD that restart the search; LOCKED
+       only within one code step of TARGET; FAULT at either end code, on a
+       zero count and from a CLK watchdog; DAC full scale at most 48 uA.
+     - Logic bench around the model; loop bench from the top code at
+       ss_cold; for the filter, the itune64 bench (rows itune64_settle and
+       itune64_pass) at every corner.
+     - The filter's part is made: with ITUNE at 64 uA in the high range
+       the filter starts and holds its working state at every corner
+       (ITUNE64_WORST us, whole run). The logic and DAC runs are not yet
+       made.
+
