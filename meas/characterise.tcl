@@ -251,7 +251,9 @@ proc characterise::block_deck {header library} {
     lappend lines "Vsense sense_in 0 dc 0 ac 1"
     lappend lines "Xsense 0 0 0 0 0 0 0 0 sense_in sense_in sense_out 0 $block"
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
-    lappend lines [format "ac lin 2 %g %g" {*}$fit_frequencies]
+    # ngspice's "ac lin 2" gives one point; a decade sweep of one point a
+    # decade gives exactly the two frequencies, a decade apart
+    lappend lines [format "ac dec 1 %g %g" {*}$fit_frequencies]
     set vectors {}
     foreach port $driven {
         set copy [string tolower $port]
@@ -300,6 +302,11 @@ proc characterise::port_fit {frequencies admittances what} {
         measure::fail "$what: fit leaves no capacitor behind the resistor"
     }
     set capacitance [expr {($real ** 2 + $im1 ** 2) / $real}]
+
+    # a port with no wire of its own fits to a rounding error either side
+    if {$wire < 0 && $wire > -1e-6 * $capacitance} {
+        set wire 0.0
+    }
     set tau [expr {-$im1 / ($w1 * $real)}]
     set resistance [expr {$tau / $capacitance}]
     if {!($wire >= 0) || !($resistance > 0)} {

@@ -79,7 +79,7 @@ test characterise-1.4 {the block deck drives one port of each copy} -body {
          [expr {"Xoutn outn_v1p outn_v1n outn_i2p outn_i2n outn_v3p outn_v3n outn_outp outn_outn outn_inp outn_inn outn_vcmi 0 ladder_rc" in $lines}] \
          [expr {"Xsense 0 0 0 0 0 0 0 0 sense_in sense_in sense_out 0 ladder_rc" in $lines}] \
          [expr {"let b_v1n_im = imag(i(vv1n_v3n))" in $lines}] \
-         [expr {"ac lin 2 1e+08 1e+09" in $lines}] [lindex $lines end-1]
+         [expr {"ac dec 1 1e+08 1e+09" in $lines}] [lindex $lines end-1]
 } -result {{* derivedladder model ladder bench} {.include /corner/header.spice} {.include /corner/cells.spice} 1 1 1 1 1 1 .end}
 
 # ============================================================================
