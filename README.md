@@ -83,7 +83,8 @@ The filter is the SPICE subcircuit `derivedladder` in `spice/derivedladder.spice
 | OUTP, OUTN | output | differential output, loaded by 1 pF per side |
 | ITUNE | input | tuning current into the filter, 5.5 to 50 uA for the full span of both ranges |
 | IREF | input | 10 uA bias current into the filter |
-| RANGE | input | CMOS level; 0 selects 4.0 to 7.5 MHz, 1 selects 7.0 to 14 MHz |
+| RANGE | input | CMOS level through a Schmitt trigger; 0 selects 4.0 to 7.5 MHz, 1 selects 7.0 to 14 MHz |
+| PD | input | CMOS level through a Schmitt trigger; 1 powers the filter down, with IREF and ITUNE shunted to VSS and every node pulled to VSS |
 | VCM | output | common-mode reference for the source stage, 0.6 VDD |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
@@ -255,15 +256,15 @@ and the sky130A kit under `$PDK_ROOT`.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | schematics and symbols of gm_ota, cmfb_dda, gm_ctrl, gm_cell and bias_gen |
-| `spice/` | the hand-written ladder `derivedladder` |
-| `layout/` | `gm_cell.tcl`, the Magic script that draws gm_cell from the kit's device generators |
-| `benches/` | ngspice decks: ac, accm (source common mode), noise, im3, cell, supply, func, startup, branch (mismatch of the branch currents), latch (release from the latched states), tuning (cut-off against ITUNE), gm_cell alone, the ideal ladder, the bias_gen check and the model's cell characterisation, with the bench copies of sensed devices; the model's step-response and two-tone harnesses |
+| `xschem/` | schematics and symbols of gm_ota, cmfb_dda, gm_ctrl, gm_cell, bias_gen and ladder_rc |
+| `spice/` | the hand-written level above the leaf blocks, `derivedladder` |
+| `layout/` | `gm_cell.tcl`, `bias_gen.tcl` and `ladder_rc.tcl`, the Magic scripts that draw the leaf blocks from the kit's device generators |
+| `benches/` | ngspice decks: ac, accm (source common mode), noise, im3, cell, supply, func, startup, branch (mismatch of the branch currents), latch (release from the latched states), pd (power-down and wake-up), rangemid (RANGE at mid-supply), itune64 (ITUNE at 64 uA), badinput (bad inputs and recovery), tuning (cut-off against ITUNE), gm_cell, bias_gen and ladder_rc alone, the ideal ladder, the bias_gen check and the model's cell characterisation, with the bench copies of sensed devices; the model's step-response and two-tone harnesses |
 | `rtl/` | the real-number model `derivedladder.sv` |
 | `tb/` | the self-checking model testbench |
 | `meas/` | Tcl measurement scripts that the benches' post steps run |
 | `ladder/` | the prototype derivation and the ideal-ladder check |
-| `scripts/` | netlisting, wire-load estimate, the typical run, the layout picture, the datasheet's plots and the model testbench runner |
+| `scripts/` | netlisting, wire-load estimate, the typical run, the crossing runs, the layout pictures, the datasheet's plots and the model testbench runner |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | tcltest cases, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | datasheet and its plots, design review, design notes, cell and bias generator sections, the layout picture |
