@@ -78,6 +78,27 @@ layout-png: layout
 	    -rd png=doc/gm_cell_layout.png
 
 # ----------------------------------------------------------------------------
+# Ladder passives, ladder_rc, drawn by Magic into build/layout
+# ----------------------------------------------------------------------------
+
+.PHONY: ladder-rc-layout ladder-rc-png
+
+netlists: $(NETLIST)/ladder_rc.spice
+
+$(NETLIST)/ladder_rc.spice: $(SCHEMATICS) scripts/netlist.tcl
+	tclsh scripts/netlist.tcl ladder_rc
+
+ladder-rc-layout:
+	rm -f build/layout/ladder_rc.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ladder_rc.tcl < /dev/null
+	test -s build/layout/ladder_rc.gds
+
+ladder-rc-png: ladder-rc-layout
+	klayout -b -r scripts/layout_png.py -rd gds=build/layout/ladder_rc.gds \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+	    -rd png=doc/ladder_rc_layout.png -rd width=700 -rd height=420
+
+# ----------------------------------------------------------------------------
 # Real-number model, its testbench and the records made with it
 # ----------------------------------------------------------------------------
 

@@ -1,9 +1,12 @@
 # ----------------------------------------------------------------------------
-# layout_png.py   generates the gm_cell layout picture in doc
+# layout_png.py   layout pictures for the documents
 # ----------------------------------------------------------------------------
 
-# run by make layout-png in KLayout batch mode, with gds, lyp and png given by -rd
+# run by make in KLayout batch mode, with gds, lyp and png given by -rd and
+# the picture's size in pixels by width and height (gm_cell's by default)
 import pya
+
+size = (int(globals().get("width", 280)), int(globals().get("height", 820)))
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)
@@ -13,4 +16,4 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 280, 820)
+view.save_image(png, *size)
