@@ -28,15 +28,15 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -670 0 1 {name=l1 sig_type=std_logic lab=V1P}
 C {devices/lab_pin.sym} 0 -610 0 1 {name=l2 sig_type=std_logic lab=c1p}
-T {119 ohm: 0.48 ns over its capacitor} 100 -662 0 0 0.2 0.2 {layer=8}
+T {119 ohm: 0.48 ns over its capacitor} 140 -662 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -640 0 0 {name=C1p model=cap_mim_m3_1 W=14.25 L=14.25 MF=9 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -670 0 1 {name=l3 sig_type=std_logic lab=c1p}
 C {devices/lab_pin.sym} 420 -610 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {9 units of the 14.25 um unit} 520 -662 0 0 0.2 0.2 {layer=8}
+T {9 units of the 14.25 um unit} 560 -662 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -480 0 0 {name=C1pr model=cap_mim_m3_1 W=14.25 L=7.64 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -510 0 1 {name=l5 sig_type=std_logic lab=c1p}
 C {devices/lab_pin.sym} 420 -450 0 1 {name=l6 sig_type=std_logic lab=VSS}
-T {remainder, 224.4 fF} 520 -502 0 0 0.2 0.2 {layer=8}
+T {remainder, 224.4 fF} 560 -502 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_generic_po.sym} 1100 -640 0 0 {name=R1n
 W=2
 L=4.74
@@ -45,15 +45,15 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1100 -670 0 1 {name=l7 sig_type=std_logic lab=V1N}
 C {devices/lab_pin.sym} 1100 -610 0 1 {name=l8 sig_type=std_logic lab=c1n}
-T {119 ohm: 0.48 ns over its capacitor} 1200 -662 0 0 0.2 0.2 {layer=8}
+T {119 ohm: 0.48 ns over its capacitor} 1240 -662 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -640 0 0 {name=C1n model=cap_mim_m3_1 W=14.25 L=14.25 MF=9 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -670 0 1 {name=l9 sig_type=std_logic lab=c1n}
 C {devices/lab_pin.sym} 1520 -610 0 1 {name=l10 sig_type=std_logic lab=VSS}
-T {9 units of the 14.25 um unit} 1620 -662 0 0 0.2 0.2 {layer=8}
+T {9 units of the 14.25 um unit} 1660 -662 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -480 0 0 {name=C1nr model=cap_mim_m3_1 W=14.25 L=7.64 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -510 0 1 {name=l11 sig_type=std_logic lab=c1n}
 C {devices/lab_pin.sym} 1520 -450 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {remainder, 224.4 fF} 1620 -502 0 0 0.2 0.2 {layer=8}
+T {remainder, 224.4 fF} 1660 -502 0 0 0.2 0.2 {layer=8}
 T {L2 = 1.219: 4.388 pF a side} -40 -340 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_generic_po.sym} 0 -280 0 0 {name=R2p
 W=2
@@ -63,15 +63,15 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -310 0 1 {name=l13 sig_type=std_logic lab=I2P}
 C {devices/lab_pin.sym} 0 -250 0 1 {name=l14 sig_type=std_logic lab=c2p}
-T {109 ohm: 0.48 ns over its capacitor} 100 -302 0 0 0.2 0.2 {layer=8}
+T {109 ohm: 0.48 ns over its capacitor} 140 -302 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -280 0 0 {name=C2p model=cap_mim_m3_1 W=14.25 L=14.25 MF=10 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -310 0 1 {name=l15 sig_type=std_logic lab=c2p}
 C {devices/lab_pin.sym} 420 -250 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {10 units of the 14.25 um unit} 520 -302 0 0 0.2 0.2 {layer=8}
+T {10 units of the 14.25 um unit} 560 -302 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -120 0 0 {name=C2pr model=cap_mim_m3_1 W=14.25 L=8.21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -150 0 1 {name=l17 sig_type=std_logic lab=c2p}
 C {devices/lab_pin.sym} 420 -90 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {remainder, 240.8 fF} 520 -142 0 0 0.2 0.2 {layer=8}
+T {remainder, 240.8 fF} 560 -142 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_generic_po.sym} 1100 -280 0 0 {name=R2n
 W=2
 L=4.28
@@ -80,15 +80,15 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1100 -310 0 1 {name=l19 sig_type=std_logic lab=I2N}
 C {devices/lab_pin.sym} 1100 -250 0 1 {name=l20 sig_type=std_logic lab=c2n}
-T {109 ohm: 0.48 ns over its capacitor} 1200 -302 0 0 0.2 0.2 {layer=8}
+T {109 ohm: 0.48 ns over its capacitor} 1240 -302 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -280 0 0 {name=C2n model=cap_mim_m3_1 W=14.25 L=14.25 MF=10 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -310 0 1 {name=l21 sig_type=std_logic lab=c2n}
 C {devices/lab_pin.sym} 1520 -250 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {10 units of the 14.25 um unit} 1620 -302 0 0 0.2 0.2 {layer=8}
+T {10 units of the 14.25 um unit} 1660 -302 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -120 0 0 {name=C2nr model=cap_mim_m3_1 W=14.25 L=8.21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -150 0 1 {name=l23 sig_type=std_logic lab=c2n}
 C {devices/lab_pin.sym} 1520 -90 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {remainder, 240.8 fF} 1620 -142 0 0 0.2 0.2 {layer=8}
+T {remainder, 240.8 fF} 1660 -142 0 0 0.2 0.2 {layer=8}
 T {C3 = 1.417: 5.101 pF a side} -40 20 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_generic_po.sym} 0 80 0 0 {name=R3p
 W=2
@@ -98,15 +98,15 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 50 0 1 {name=l25 sig_type=std_logic lab=V3P}
 C {devices/lab_pin.sym} 0 110 0 1 {name=l26 sig_type=std_logic lab=c3p}
-T {93 ohm: 0.48 ns over its capacitor} 100 58 0 0 0.2 0.2 {layer=8}
+T {93 ohm: 0.48 ns over its capacitor} 140 58 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 80 0 0 {name=C3p model=cap_mim_m3_1 W=14.25 L=14.25 MF=12 spiceprefix=X}
 C {devices/lab_pin.sym} 420 50 0 1 {name=l27 sig_type=std_logic lab=c3p}
 C {devices/lab_pin.sym} 420 110 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {12 units of the 14.25 um unit} 520 58 0 0 0.2 0.2 {layer=8}
+T {12 units of the 14.25 um unit} 560 58 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 240 0 0 {name=C3pr model=cap_mim_m3_1 W=14.25 L=4.15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 210 0 1 {name=l29 sig_type=std_logic lab=c3p}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l30 sig_type=std_logic lab=VSS}
-T {remainder, 123.8 fF} 520 218 0 0 0.2 0.2 {layer=8}
+T {remainder, 123.8 fF} 560 218 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_generic_po.sym} 1100 80 0 0 {name=R3n
 W=2
 L=3.66
@@ -115,15 +115,15 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1100 50 0 1 {name=l31 sig_type=std_logic lab=V3N}
 C {devices/lab_pin.sym} 1100 110 0 1 {name=l32 sig_type=std_logic lab=c3n}
-T {93 ohm: 0.48 ns over its capacitor} 1200 58 0 0 0.2 0.2 {layer=8}
+T {93 ohm: 0.48 ns over its capacitor} 1240 58 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 80 0 0 {name=C3n model=cap_mim_m3_1 W=14.25 L=14.25 MF=12 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 50 0 1 {name=l33 sig_type=std_logic lab=c3n}
 C {devices/lab_pin.sym} 1520 110 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {12 units of the 14.25 um unit} 1620 58 0 0 0.2 0.2 {layer=8}
+T {12 units of the 14.25 um unit} 1660 58 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 240 0 0 {name=C3nr model=cap_mim_m3_1 W=14.25 L=4.15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 210 0 1 {name=l35 sig_type=std_logic lab=c3n}
 C {devices/lab_pin.sym} 1520 270 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {remainder, 123.8 fF} 1620 218 0 0 0.2 0.2 {layer=8}
+T {remainder, 123.8 fF} 1660 218 0 0 0.2 0.2 {layer=8}
 T {L4 = 1.297 less the 1 pF ADC load: 3.669 pF a side} -40 380 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_generic_po.sym} 0 440 0 0 {name=R4p
 W=2
@@ -133,15 +133,15 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 410 0 1 {name=l37 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 0 470 0 1 {name=l38 sig_type=std_logic lab=c4p}
-T {165 ohm: 0.48 ns over its capacitor} 100 418 0 0 0.2 0.2 {layer=8}
+T {165 ohm: 0.48 ns over its capacitor} 140 418 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 440 0 0 {name=C4p model=cap_mim_m3_1 W=14.25 L=14.25 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 410 0 1 {name=l39 sig_type=std_logic lab=c4p}
 C {devices/lab_pin.sym} 420 470 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {8 units of the 14.25 um unit} 520 418 0 0 0.2 0.2 {layer=8}
+T {8 units of the 14.25 um unit} 560 418 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 600 0 0 {name=C4pr model=cap_mim_m3_1 W=14.25 L=12.04 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l41 sig_type=std_logic lab=c4p}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {remainder, 351.1 fF} 520 578 0 0 0.2 0.2 {layer=8}
+T {remainder, 351.1 fF} 560 578 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_generic_po.sym} 1100 440 0 0 {name=R4n
 W=2
 L=6.48
@@ -150,32 +150,32 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1100 410 0 1 {name=l43 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1100 470 0 1 {name=l44 sig_type=std_logic lab=c4n}
-T {165 ohm: 0.48 ns over its capacitor} 1200 418 0 0 0.2 0.2 {layer=8}
+T {165 ohm: 0.48 ns over its capacitor} 1240 418 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 440 0 0 {name=C4n model=cap_mim_m3_1 W=14.25 L=14.25 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 410 0 1 {name=l45 sig_type=std_logic lab=c4n}
 C {devices/lab_pin.sym} 1520 470 0 1 {name=l46 sig_type=std_logic lab=VSS}
-T {8 units of the 14.25 um unit} 1620 418 0 0 0.2 0.2 {layer=8}
+T {8 units of the 14.25 um unit} 1660 418 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 600 0 0 {name=C4nr model=cap_mim_m3_1 W=14.25 L=12.04 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 570 0 1 {name=l47 sig_type=std_logic lab=c4n}
 C {devices/lab_pin.sym} 1520 630 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {remainder, 351.1 fF} 1620 578 0 0 0.2 0.2 {layer=8}
+T {remainder, 351.1 fF} 1660 578 0 0 0.2 0.2 {layer=8}
 T {C2 = 0.2304: 0.829 pF a side, one unit with its top plate on each node} -40 740 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=CBpa model=cap_mim_m3_1 W=14.25 L=14.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 1 {name=l49 sig_type=std_logic lab=V1P}
 C {devices/lab_pin.sym} 0 830 0 1 {name=l50 sig_type=std_logic lab=V3P}
-T {1 unit, top plate on V1P} 100 778 0 0 0.2 0.2 {layer=8}
+T {1 unit, top plate on V1P} 140 778 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 960 0 0 {name=CBpb model=cap_mim_m3_1 W=14.25 L=14.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l51 sig_type=std_logic lab=V3P}
 C {devices/lab_pin.sym} 0 990 0 1 {name=l52 sig_type=std_logic lab=V1P}
-T {1 unit, top plate on V3P} 100 938 0 0 0.2 0.2 {layer=8}
+T {1 unit, top plate on V3P} 140 938 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 800 0 0 {name=CBna model=cap_mim_m3_1 W=14.25 L=14.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 770 0 1 {name=l53 sig_type=std_logic lab=V1N}
 C {devices/lab_pin.sym} 1100 830 0 1 {name=l54 sig_type=std_logic lab=V3N}
-T {1 unit, top plate on V1N} 1200 778 0 0 0.2 0.2 {layer=8}
+T {1 unit, top plate on V1N} 1240 778 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 960 0 0 {name=CBnb model=cap_mim_m3_1 W=14.25 L=14.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 930 0 1 {name=l55 sig_type=std_logic lab=V3N}
 C {devices/lab_pin.sym} 1100 990 0 1 {name=l56 sig_type=std_logic lab=V1N}
-T {1 unit, top plate on V3N} 1200 938 0 0 0.2 0.2 {layer=8}
+T {1 unit, top plate on V3N} 1240 938 0 0 0.2 0.2 {layer=8}
 T {input common-mode sense} -40 1100 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_high_po.sym} 0 1160 0 0 {name=RSp
 W=0.69
@@ -186,7 +186,7 @@ mult=1}
 C {devices/lab_pin.sym} 0 1130 0 1 {name=l57 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 0 1190 0 1 {name=l58 sig_type=std_logic lab=VCMI}
 C {devices/lab_pin.sym} -20 1160 0 0 {name=l59 sig_type=std_logic lab=VSS}
-T {94 kohm: loads the 2 kohm source by 0.09 dB} 100 1138 0 0 0.2 0.2 {layer=8}
+T {94 kohm: loads the 2 kohm source by 0.09 dB} 140 1138 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po.sym} 1100 1160 0 0 {name=RSn
 W=0.69
 L=200
@@ -196,13 +196,13 @@ mult=1}
 C {devices/lab_pin.sym} 1100 1130 0 1 {name=l60 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1100 1190 0 1 {name=l61 sig_type=std_logic lab=VCMI}
 C {devices/lab_pin.sym} 1080 1160 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {94 kohm, same as RSp} 1200 1138 0 0 0.2 0.2 {layer=8}
+T {94 kohm, same as RSp} 1240 1138 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1360 0 0 {name=CS model=cap_mim_m3_1 W=14.25 L=14.25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1330 0 1 {name=l63 sig_type=std_logic lab=VCMI}
 C {devices/lab_pin.sym} 0 1390 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {4 units of the 14.25 um unit: 2.003 pF with CSr} 100 1338 0 0 0.2 0.2 {layer=8}
+T {4 units of the 14.25 um unit: 2.003 pF with CSr} 140 1338 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1520 0 0 {name=CSr model=cap_mim_m3_1 W=14.25 L=11.81 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1490 0 1 {name=l65 sig_type=std_logic lab=VCMI}
 C {devices/lab_pin.sym} 0 1550 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {remainder, 344.4 fF} 100 1498 0 0 0.2 0.2 {layer=8}
+T {remainder, 344.4 fF} 140 1498 0 0 0.2 0.2 {layer=8}
 T {the pole at VCMI is 1.7 MHz} 1100 1340 0 0 0.2 0.2 {layer=8}
