@@ -2,10 +2,10 @@
 # Makefile   netlists, typical run and checks of derivedladder
 # ----------------------------------------------------------------------------
 
-CELLS   := gm_cell bias_gen
+CELLS   := gm_cell bias_gen ladder_rc
 NETLIST := build/netlist
 CONFIG  := signoff/derivedladder.toml
-DRAWN   := signoff/gm_cell.toml signoff/bias_gen.toml
+DRAWN   := signoff/gm_cell.toml signoff/bias_gen.toml signoff/ladder_rc.toml
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
 .PHONY: all netlists typical check test ladder-check signoff clean
@@ -65,7 +65,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Magic stays at its prompt after a script error, so it reads from /dev/null
 # and the GDS is checked afterwards
-layout: layout-gm_cell layout-bias_gen
+layout: layout-gm_cell layout-bias_gen layout-ladder_rc
 
 layout-gm_cell:
 	rm -f build/layout/gm_cell.gds
@@ -80,20 +80,30 @@ layout-png: layout
 	    -rd png=doc/gm_cell_layout.png
 
 # ----------------------------------------------------------------------------
-# Layout of bias_gen, drawn by Magic into build/layout
+# Layouts of bias_gen and ladder_rc, drawn by Magic into build/layout
 # ----------------------------------------------------------------------------
 
-.PHONY: layout-bias_gen layout-png-bias_gen
+.PHONY: layout-bias_gen layout-ladder_rc layout-png-bias_gen layout-png-ladder_rc
 
 layout-bias_gen:
 	rm -f build/layout/bias_gen.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias_gen.tcl < /dev/null
 	test -s build/layout/bias_gen.gds
 
+layout-ladder_rc:
+	rm -f build/layout/ladder_rc.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ladder_rc.tcl < /dev/null
+	test -s build/layout/ladder_rc.gds
+
 layout-png-bias_gen: layout-bias_gen
 	klayout -b -r scripts/layout_png.py -rd gds=build/layout/bias_gen.gds \
 	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
 	    -rd png=doc/bias_gen_layout.png
+
+layout-png-ladder_rc: layout-ladder_rc
+	klayout -b -r scripts/layout_png.py -rd gds=build/layout/ladder_rc.gds \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+	    -rd png=doc/ladder_rc_layout.png -rd width=700 -rd height=420
 
 # ----------------------------------------------------------------------------
 # Real-number model, its testbench and the records made with it
