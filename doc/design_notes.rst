@@ -1192,3 +1192,52 @@ The second layout is kept. It adds a little folding-node capacitance: the
 integrator excess phase at ff_hot moved from 1.10 to 1.15 deg (row at
 1.4 deg), and every other cell figure moved by less than 0.05 dB or
 0.1 deg. No third attempt was needed, and the row left the pending list.
+
+26. ladder_rc drawn
+===================
+
+The MIM pairs, their series resistors, the floating pair and the input
+common-mode sense are now one drawn leaf block, ladder_rc, in place of the
+hand-written devices of the ladder. Every capacitor is built from one unit
+MIM of 14.25 by 14.25 um (414.7 fF), chosen so that C2 is exactly two units
+a side, one with its top plate on V1 and one on V3, which gives V1 and V3
+the same bottom-plate load on both sides. The other capacitors take 9, 10,
+12, 8 and 4 full units (C1, L2, C3, L4 and the sense MIM) and one shorter
+unit of the same width. The kit's generator draws MIMs of 30 um at most, so
+the earlier single MIMs of 31.5 to 50 um could not have been drawn as they
+were. The array has eight rows of twelve columns around a central spine
+with p and n crossed over it, a ring of dummies and a dummy column either
+side of the spine. The block is 290.5 um by 172.2 um.
+
+On the schematic every capacitor is within 0.05 % of the single MIM it
+replaces. Extracted, the grounded pairs read 2.0 to 2.4 % above their
+targets and C2 1.9 % above, with 1.7 to 40 fF on the ladder ports. Part of
+this is Magic counting the metal4 and metal5 straps over a top plate as
+capacitance to the bottom plate, which the top plate screens; the filter
+is simulated with the extracted figure as it stands. The cut-off at tt fell
+by about 2 %, and every row at tt stayed met. The block's own row,
+ratio_err_max (at most 1 %), compares each pair's capacitance ratio to C1
+with the prototype's and reads 0.56 to 0.64 % over the corners on the
+extracted block, worst for C2 on the n side. L4 is judged by its MIM part,
+because the 1 pF ADC load outside the block does not follow the MIM corner.
+The planted fault c1p_unit_without_via4 leaves out the via from one C1 unit's
+top plate to its strap and is caught by LVS.
+
+27. Characterisation of the drawn passives
+==========================================
+
+The model's characterisation read each capacitor and resistor of the
+hand-written ladder by its instance name. Extraction renames devices and
+splits the capacitors into units, so the passives are now read from AC runs
+of the ladder_rc netlist that the filter simulates. One copy of the block is
+made for each node port, with that port driven and every other port held at
+0 V through its own source. At each port u = Y / (j w) equals
+Cw + C / (1 + j w R C), and Im(u) / (w (Re(u) - Cw)) is -RC at every
+frequency, so two frequencies a decade apart (100 MHz and 1 GHz, either
+side of the series resistors' zero) give the node-side capacitance, the
+capacitor and the resistor in closed form. The bridging pair is read from
+the current that V1 drives into V3, and the sense time constant from a copy
+with INP and INN driven together. The first run used ``ac lin 2``, which
+ngspice turns into a single point; the sweep is now one point a decade. On
+the schematic block the model's cut-off agreed with the transistors within
+0.12 % at tt, and on the extracted block within 0.26 %.
