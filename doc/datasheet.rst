@@ -20,7 +20,15 @@ fraction of the input pair's. RANGE selects the upper range by biasing a
 second input unit that sits in parallel with the first, which doubles the
 transconductance at the same ITUNE. No switch sits in the signal path and
 the capacitors never change. The same ITUNE endpoints, 5.5 uA and 50 uA,
-cover both ranges at every corner without trimming.
+cover both ranges at every corner without trimming. RANGE and PD enter
+through Schmitt triggers, and PD turns every current off and pulls every
+node to VSS, so each wake-up starts from the same state as power-up.
+
+Every block is drawn in Magic from the kit's device generators: gm_cell,
+the bias generator bias_gen with the mode inputs, and ladder_rc, which holds
+the MIM pairs built from one unit MIM, their series resistors, the floating
+pair and the input common-mode sense. Each passes DRC and LVS in its own
+sign-off, and the filter is simulated from their capacitance extractions.
 
 The ladder and its cells are shown below. Each cell forms gm (a + b), and a
 minus sign is a pair of crossed wires.
@@ -35,6 +43,7 @@ minus sign is a pair of crossed wires.
      V1: C1   I2: L2   V3: C3   I4: L4 with the 1 pF load   C2: floating, V1 to V3
      INP, INN -> 2 x 94 kohm and 2 pF -> sensed input common mode, the VCM pin of every cell
      IREF, ITUNE -> bias_gen -> one ITUNE/4 copy and one 5 uA copy per cell, VBPC, VBNC, VCM
+     RANGE, PD -> Schmitt triggers in bias_gen -> every cell
 
 2 Ports
 =======
@@ -51,6 +60,7 @@ ITUNE           input      tuning current into the pin
 IREF            input      10 uA bias current into the pin
 RANGE           input      CMOS level, 0 selects 4.0 to 7.5 MHz, 1 selects 7.0 to
                            14 MHz
+PD              input      CMOS level, 1 powers the filter down
 VCM             output     common-mode reference for the source stage, 0.6 VDD
 VDD, VSS        supply     supply and ground
 ==============  =========  =====================================================
