@@ -12,9 +12,12 @@ input unit, so no switch sits in the signal path. Each input tail holds two
 gates, one from each input of the cell, that are in phase in the passband,
 which keeps IM3 low at every setting.
 
-Every block is on transistors. The Gm cell is drawn in Magic, passes DRC and
-LVS, and its capacitance extraction is what the filter simulates in all five
-ladder positions, at five corners and on 20 mismatch seeds. A real-number
+Every block is on transistors and drawn in Magic: the Gm cell, the bias
+generator with the Schmitt-trigger mode inputs, and ladder_rc, the MIM pairs
+and resistors of the ladder. Each passes DRC and LVS in its own sign-off,
+and their capacitance extractions are what the filter simulates, at five
+corners and on 20 mismatch seeds. PD powers the filter down to leakage with
+the reference currents still driven. A real-number
 SystemVerilog model (`rtl/derivedladder.sv`), characterised from block runs
 of the same netlists, follows the transistors' cut-off within 0.2 % at
 typical. The datasheet is `doc/datasheet.rst`; the open items are in
@@ -44,6 +47,8 @@ the floating MIM pair between V1 and V3.
   V1: C1    I2: L2    V3: C3    I4: L4 and the 1 pF ADC load    C2: floating pair between V1 and V3
   INP, INN --> two 94 kohm res_high_po arms and a 2 pF MIM --> vcmi, the VCM pin of every cell
   IREF, ITUNE --> bias_gen --> ITUNE1..5, IBIAS1..5 (one each per cell), VBPC, VBNC, VCM (0.6 VDD)
+  RANGE, PD --> Schmitt triggers in bias_gen --> RANGE and PD of every cell
+  ladder_rc: the MIM pairs with their series resistors, the floating pair and the common-mode sense
 ```
 
 | Node | State | Cells that drive it | Capacitor per side |
