@@ -73,10 +73,9 @@ every device size with its reason are in `doc/gm_cell.rst`; the bias
 generator is in `doc/bias_gen.rst`; the ladder prototype is in
 `ladder/README.rst`.
 
-![gm_cell layout](doc/gm_cell_layout.png)
-
-The drawn gm_cell (83.0 um by 260.8 um), made by `make layout-png` from the
-GDS that `make layout` draws.
+The layout pictures in section 3 are made by `make layout-png`,
+`make layout-png-bias_gen` and `make layout-png-ladder_rc` from the GDS
+that `make layout` draws.
 
 ## 2. Ports
 
@@ -103,10 +102,11 @@ The tables below give the worst value of each row over the five corners
 -20 C; ff_hot 1.62 V 85 C; resistors and capacitors at their high corner
 with ss and low with ff) or over 20 mismatch seeds at tt. Every figure is
 from one run of `signoff run signoff/derivedladder.toml` in `.ci/run` on a
-clean clone (2026-12-23), on the extracted gm_cell (Magic, capacitance only)
-in all five ladder positions, with the bias_gen schematic and its estimated
-wire loads. signoff's own table labels these rows "on the schematic" because
-bias_gen is not drawn. The tuning endpoints are ITUNE = 5.5 uA and 50 uA in
+clean clone of ce6bc45 (2026-12-23). Every leaf block is simulated from its
+Magic extraction (capacitance only): gm_cell in all five ladder positions,
+bias_gen and ladder_rc. Only the wires of the level above, in
+`spice/derivedladder.spice`, carry estimated loads. The view column says
+"extracted" for that. The tuning endpoints are ITUNE = 5.5 uA and 50 uA in
 both ranges. The model rows come from the model bench of the same run,
 which signoff holds at tt only.
 
@@ -114,78 +114,88 @@ Rows of the specification:
 
 | Row | Bench | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|---|
-| cut-off, low range, lowest ITUNE | ac | at most 4.0 MHz | 3.24 MHz | ff_cold | extracted gm_cell | met |
-| cut-off, low range, highest ITUNE | ac | at least 7.5 MHz | 9.40 MHz | ss_hot | extracted gm_cell | met |
-| cut-off, high range, lowest ITUNE | ac | at most 7.0 MHz | 6.52 MHz | ff_cold | extracted gm_cell | met |
-| cut-off, high range, highest ITUNE | ac | at least 14 MHz | 18.2 MHz | ss_hot | extracted gm_cell | met |
-| ITUNE span, each range | ac | at most 12 | 9.09 | all | extracted gm_cell | met |
-| passband ripple, four settings | ac | at most 2 dB | 1.76 dB | ff_hot, high range lowest ITUNE | extracted gm_cell | met |
-| attenuation beyond 1.6 fc, four settings | ac | at least 30 dB | 34.5 dB | ss_cold, highest setting | extracted gm_cell | met |
-| ripple with mismatch, lowest / highest setting | ac | at most 2 dB | 1.09 / 0.85 dB | 20 seeds, tt | extracted gm_cell | met |
-| attenuation with mismatch, lowest / highest setting | ac | at least 30 dB | 37.0 / 36.4 dB | 20 seeds, tt | extracted gm_cell | met |
-| input noise, lowest setting | noise | at most 250 uV rms | 191 uV | ff_hot | extracted gm_cell | met (stretch 180 uV missed) |
-| input noise, highest setting | noise | at most 250 uV rms | 159 uV | ff_hot | extracted gm_cell | met (stretch 180 uV met) |
-| IM3, 5 and 6 MHz, 50 mV peak tones | im3 | at most -36 dBc | -48.4 dBc | ff_cold, 14 MHz setting | extracted gm_cell | met (stretch -42 dBc met) |
-| CM loop phase margin, lowest / highest setting | cell | at least 55 deg | 84.3 / 86.3 deg | ff_hot / ff_cold | extracted gm_cell | met |
-| cell DC gain, lowest / highest setting | cell | at least 40 dB | 44.6 / 44.3 dB | ff_hot | extracted gm_cell | met |
-| supply current, highest setting | supply | at most 3.0 mA | 2.14 mA | tt | extracted gm_cell | met |
-| function: reject / pass, typical | func | at least 30 dB / -6 dB | 54.2 / -0.36 dB | tt | extracted gm_cell | met |
-| function: reject / pass, all corners | func | at least 30 dB / -6 dB | 50.8 / -0.53 dB | ff_cold / ss_hot | extracted gm_cell | met |
-| start-up from the supply ramp | startup | at most 20 us | 2.65 us | ss_hot | extracted gm_cell | met |
-| model cut-off against transistors, lo_min / lo_max / hi_min / hi_max | model | at most 3 % | 0.10 / 0.17 / 0.18 / 0.20 % | tt | model against extracted gm_cell | met |
+| cut-off, low range, lowest ITUNE | ac | at most 4.0 MHz | 3.19 MHz | ff_cold | extracted | met |
+| cut-off, low range, highest ITUNE | ac | at least 7.5 MHz | 9.13 MHz | ss_hot | extracted | met |
+| cut-off, high range, lowest ITUNE | ac | at most 7.0 MHz | 6.41 MHz | ff_cold | extracted | met |
+| cut-off, high range, highest ITUNE | ac | at least 14 MHz | 17.6 MHz | ss_hot | extracted | met |
+| ITUNE span, each range | ac | at most 12 | 9.09 | all | extracted | met |
+| passband ripple, four settings | ac | at most 2 dB | 1.77 dB | ff_hot, high range lowest ITUNE | extracted | met |
+| attenuation beyond 1.6 fc, four settings | ac | at least 30 dB | 34.2 dB | ss_cold, highest setting | extracted | met |
+| ripple with mismatch, lowest / highest setting | ac | at most 2 dB | 1.13 / 0.79 dB | 20 seeds, tt | extracted | met |
+| attenuation with mismatch, lowest / highest setting | ac | at least 30 dB | 37.0 / 36.6 dB | 20 seeds, tt | extracted | met |
+| input noise, lowest setting | noise | at most 250 uV rms | 194 uV | ff_hot | extracted | met (stretch 180 uV missed) |
+| input noise, highest setting | noise | at most 250 uV rms | 162 uV | ff_hot | extracted | met (stretch 180 uV met) |
+| IM3, 5 and 6 MHz, 50 mV peak tones | im3 | at most -36 dBc | -48.6 dBc | ff_cold, 14 MHz setting | extracted | met (stretch -42 dBc met) |
+| CM loop phase margin, lowest / highest setting | cell | at least 55 deg | 84.3 / 86.3 deg | ff_hot / ff_cold | extracted | met |
+| cell DC gain, lowest / highest setting | cell | at least 40 dB | 44.7 / 44.3 dB | ff_hot | extracted | met |
+| supply current, highest setting | supply | at most 3.0 mA | 2.14 mA | tt | extracted | met |
+| function: reject / pass, typical | func | at least 30 dB / -6 dB | 54.5 / -0.38 dB | tt | extracted | met |
+| function: reject / pass, all corners | func | at least 30 dB / -6 dB | 51.1 / -0.55 dB | ff_cold / ss_hot | extracted | met |
+| start-up from the supply ramp | startup | at most 20 us | 2.74 us | ss_hot | extracted | met |
+| model cut-off against transistors, lo_min / lo_max / hi_min / hi_max | model | at most 3 % | 0.17 / 0.11 / 0.26 / 0.17 % | tt | model against extracted | met |
 
-IM3 at the top setting is -69.3 dBc or better; the worst figure is at the
-tuning current that gives a 14 MHz cut-off (found by bisection at each
-corner), where the output branch carries 24.6 uA (ff_cold) to 39.8 uA
-(ss_hot).
-
-In the same run signoff noted that at ss_cold one operating point of the
-im3 bench (the two-tone run at the top setting) and one of the accm bench
-converged only through ngspice's transient fallback, after gmin and source
-stepping failed. Both runs' figures are within their rows, and IM3 at that
-corner (-53.5 dBc at the 14 MHz setting, -71.6 dBc at the top) is within
-1.2 dB of the whole run made before unit B's tail switches were resized.
+In the same run signoff noted that some operating points of the ac, noise,
+im3 and accm benches (16 of their runs, at ss_cold, ss_hot, ff_hot and five
+mismatch seeds) converged only through ngspice's transient fallback, after
+gmin and source stepping failed. Every figure of those runs is within its
+row and close to its neighbours; the cause has not been traced (design
+notes, note 28).
 
 The project's own rows keep the runs that the design review asked for
-(`doc/design_review.rst`):
+(`doc/design_review.rst`) and the power-down and mode-input runs:
 
 | Row | Bench | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|---|
-| cut-off shift, source common mode +-20 mV, highest setting | accm | at most 5 % | 0.18 % | ff_hot | extracted gm_cell | met |
-| cut-off shift, source common mode +-50 mV, lowest / highest setting | accm | at most 3 % | 0.51 / 0.51 % | ff_cold / ff_hot | extracted gm_cell | met |
-| ripple, source common mode +-50 mV, lowest / highest setting | accm | at most 2 dB | 1.21 / 1.64 dB | ff_hot | extracted gm_cell | met |
-| branch current departure from the mean of the five cells | branch | at most 10 % | 8.0 % | 20 seeds, tt | extracted gm_cell | met |
-| saturation margin of tails and replica, highest setting | cell | at least 50 mV | 76 mV | ff_cold | extracted gm_cell | met |
-| integrator excess phase at the highest cut-off (signed; negative is a lead) | cell | at most 1.4 deg | 1.10 deg (-1.60 at ss_cold) | ff_hot | extracted gm_cell | met |
-| release from either latched DC state | latch | at most 20 us | 7.3 us | ss_cold | extracted gm_cell | met |
-| output CM step through the RANGE change | func | at most 50 mV | 40.2 mV | ff_hot | extracted gm_cell | met |
-| in-phase rejection of a and b, up to 40 MHz | cell | at least 40 dB | 46.5 dB | ss_hot | extracted gm_cell | met |
-| in-phase rejection of a and b, whole sweep to 1 GHz | cell | at least 40 dB | 36.1 dB | ff_cold | extracted gm_cell | open |
-| tail saturation margin over the two tones, 14 MHz setting | im3 | at least 0 mV | 125 mV | ss_hot | extracted gm_cell | met |
-| folding cascode current, two tones and a 100 mV 40 MHz blocker, 14 MHz setting | im3 | at least 33 % of rest | 46.3 % | ss_cold | extracted gm_cell | met |
-| folding cascode current in the func run, before the RANGE edge and from 1 us after it | func | at least 33 % of rest | 46.8 % | ss_cold | extracted gm_cell | met |
-| folding cascode current in the whole func run, RANGE edge included | func | at least 33 % of rest | 45.2 % | ss_cold | extracted gm_cell | met |
-| model's highest cut-off, low range (10 % reach left at ss_hot) | model | at least 10.6 MHz | 12.03 MHz | tt | model | met |
-| model's highest cut-off, high range (10 % reach left at ss_hot) | model | at least 19.8 MHz | 23.35 MHz | tt | model | met |
+| cut-off shift, source common mode +-20 mV, highest setting | accm | at most 5 % | 0.18 % | ff_hot | extracted | met |
+| cut-off shift, source common mode +-50 mV, lowest / highest setting | accm | at most 3 % | 0.52 / 0.51 % | ff_cold / ff_hot | extracted | met |
+| ripple, source common mode +-50 mV, lowest / highest setting | accm | at most 2 dB | 1.20 / 1.65 dB | ff_hot | extracted | met |
+| branch current departure from the mean of the five cells | branch | at most 10 % | 4.2 % | 20 seeds, tt | extracted | met |
+| saturation margin of tails and replica, highest setting | cell | at least 50 mV | 78 mV | ff_cold | extracted | met |
+| integrator excess phase at the highest cut-off (signed; negative is a lead) | cell | at most 1.4 deg | 1.15 deg (-1.56 at ss_cold) | ff_hot | extracted | met |
+| release from either latched DC state | latch | at most 20 us | 18.3 us | ss_cold, node 2 low, source CM 50 mV low | extracted | met |
+| output CM step through the RANGE change | func | at most 50 mV | 41.7 mV | ss_hot | extracted | met |
+| in-phase rejection of a and b, up to 40 MHz | cell | at least 40 dB | 67.3 dB | ss_hot | extracted | met |
+| in-phase rejection of a and b, whole sweep to 1 GHz | cell | at least 40 dB | 50.8 dB | tt | extracted | met |
+| tail saturation margin over the two tones, 14 MHz setting | im3 | at least 0 mV | 118 mV | ss_hot | extracted | met |
+| folding cascode current, two tones and a 100 mV 40 MHz blocker, 14 MHz setting | im3 | at least 33 % of rest | 46.3 % | ss_cold | extracted | met |
+| folding cascode current in the func run, before the RANGE edge and from 1 us after it | func | at least 33 % of rest | 45.3 % | ss_cold | extracted | met |
+| folding cascode current in the whole func run, RANGE edge included | func | at least 33 % of rest | 45.0 % | ss_cold | extracted | met |
+| supply current with PD high, IREF and ITUNE driven, tt | pd | at most 1 uA | 0.033 uA | tt | extracted | met |
+| supply current with PD high, IREF and ITUNE driven, every corner | pd | at most 5 uA | 1.24 uA | ff_hot | extracted | met |
+| wake-up from PD, from the working state and both latched states | pd | at most 5 us | 2.6 us | ss_hot | extracted | met |
+| start-up with RANGE held at mid-supply: settling / 1 MHz gain | rangemid | at most 20 us / at least -2 dB | 2.74 us / -0.24 dB | ss_hot / ff_hot | extracted | met |
+| start-up in the high range with ITUNE at 64 uA: settling / 1 MHz gain | itune64 | at most 20 us / at least -2 dB | 3.41 us / -0.33 dB | ss_cold / ff_hot | extracted | met |
+| model's highest cut-off, low range (10 % reach left at ss_hot) | model | at least 10.6 MHz | 11.76 MHz | tt | model | met |
+| model's highest cut-off, high range (10 % reach left at ss_hot) | model | at least 19.8 MHz | 22.82 MHz | tt | model | met |
 
-Figures printed without a row: with the source common mode 100 mV from VCM
-the cut-off moves by at most 1.4 % wherever the filter works, but at 100 mV
-below VCM the highest setting has no working state at ss_cold and ss_hot
-(printed as a 100 % shift; design notes, note 17). The in-phase rejection
-would read 120 dB (the cap) on the schematic; on the drawn cell it is set by
-the wiring of the a and b gates.
+The latch release at ss_cold with the source common mode 50 mV low, node 2
+and the output starting low, took 18.3 us, against 6.4 us before power-down
+and the drawn passives; the state drifts for 16 us before it leaves. Every
+other start released within 3.3 us. A wake-up from power-down never meets
+this state, since PD pulls every node to VSS first.
 
-The drawn cell alone (`signoff run signoff/gm_cell.toml`, same run): zero
-DRC errors in the KLayout deck and in Magic's full rules, LVS match against
-the plain schematic netlist, and its DC gain on bench bias at the highest
-setting, 44.3 dB at worst (ff_hot) against at least 40 dB (row
-gain_hi_max_alone, met). Its planted fault (guard rings without contacts)
-is caught by LVS, and that run ended in SIGNOFF PASS. The filter's three
-planted faults, unit B's range select inverted (caught by fc_hi_max), the
-CMFB sense swapped (caught by cm_pm_hi_max) and bias_gen's ITUNE/4
-reference drawn at half width (caught by the model's reach, row
-model_reach_hi), are all caught; the filter's run ended in SIGNOFF OPEN,
-with only the row of section 5 open.
+Each drawn block signs off on its own, and all four configurations of the
+run ended in SIGNOFF PASS. Each block's own row and planted fault are listed
+below.
+
+| Block | Size | Own row | Worst | Planted fault | Caught by |
+|---|---|---|---|---|---|
+| gm_cell | 83.4 um x 265.3 um (0.0221 mm2), five in the filter | DC gain on bench bias, highest setting, at least 40 dB | 44.3 dB (ff_hot) | guard rings without contacts (ring_without_mcon) | LVS |
+| bias_gen | 103.1 um x 295.1 um (0.0304 mm2) | ITUNE copy error, at most 3.5 % | 3.12 % (ff_hot, 5.5 uA) | ITUNE/4 reference at half width (itune_copy_halved) | its own row |
+| ladder_rc | 290.5 um x 172.2 um (0.0500 mm2) | capacitance ratio of each pair to C1 against the prototype, at most 1 % | 0.64 % (ff corners) | a C1 unit's top-plate via left out (c1p_unit_without_via4) | LVS |
+
+Every block is clean in the KLayout deck and in Magic's full rules and
+matches its schematic in netgen. The filter's four planted faults, unit B's
+range select inverted (caught by fc_hi_max), the CMFB sense swapped (caught
+by cm_pm_hi_max), bias_gen's ITUNE/4 reference drawn at half width (caught
+by the model's reach, model_reach_hi) and the VCM divider's power-down
+switch tied on (caught by pd_idd_tt), were all caught. The leaf blocks
+together take 0.191 mm2; the filter has not been assembled and drawn as a
+whole.
+
+![gm_cell layout](doc/gm_cell_layout.png) ![bias_gen layout](doc/bias_gen_layout.png)
+
+![ladder_rc layout](doc/ladder_rc_layout.png)
 
 ## 4. Runs outside CI
 
