@@ -1241,3 +1241,28 @@ with INP and INN driven together. The first run used ``ac lin 2``, which
 ngspice turns into a single point; the sweep is now one point a decade. On
 the schematic block the model's cut-off agreed with the transistors within
 0.12 % at tt, and on the extracted block within 0.26 %.
+
+28. Operating points and the latch release after the drawn blocks
+=================================================================
+
+The first whole run with every leaf block extracted (``.ci/run`` on a clean
+clone of ce6bc45) met every row, with two findings.
+
+In 16 runs of the ac, noise, im3 and accm benches (at ss_cold, ss_hot and
+ff_hot, and five mismatch seeds at tt) the operating point converged only
+through ngspice's transient fallback, after gmin and source stepping
+failed. Before power-down and the drawn blocks this was seen in one im3 and
+one accm run at ss_cold. The new nodes (the Schmitt triggers with their
+feedback, the PD inverters and the pull devices) are the likely cause, but
+this has not been traced. The benches seed every state node at the common
+mode with .nodeset, and every figure of those runs lies within its row and
+close to the same figure at the neighbouring corners, which is what a run
+on the working branch gives.
+
+The latch bench's slowest release moved from 6.4 us to 18.3 us (row
+latch_release at 20 us). It is the start with node 2 and the output low and
+node 3 high, the source common mode 50 mV below VCM, at ss_cold. Its state
+drifts for about 16 us and then leaves within 1 us; every other start
+released within 3.3 us at every corner. A wake-up from power-down does not
+meet this state, because PD pulls every node to VSS first (pd bench). The
+release was not studied further.
