@@ -91,45 +91,49 @@ corner on ff.
 4 Results
 =========
 
-The table below gives each row of the specification with the worst figure
-over the five corners, or over 20 mismatch seeds at tt where it says so.
-The transistor figures are from the whole run of ``signoff run
-signoff/derivedladder.toml`` in ``.ci/run`` on a clean clone on 2026-12-23,
-with the extracted gm_cell (Magic, capacitance only) in all five ladder
-positions and the bias_gen schematic with its estimated wire loads. The
-model figures are from the model bench of the same run, which signoff holds
-at tt only.
+The table below gives each row of the specification, and the power-down
+rows, with the worst figure over the five corners, or over 20 mismatch
+seeds at tt where it says so. The transistor figures are from the whole run
+of ``signoff run signoff/derivedladder.toml`` in ``.ci/run`` on a clean
+clone of ce6bc45 on 2026-12-23, with every leaf block (gm_cell in all five
+ladder positions, bias_gen and ladder_rc) simulated from its Magic
+extraction, capacitance only, and estimated loads on the wires between
+them. The model figures are from the model bench of the same run, which
+signoff holds at tt only.
 
 =================================================  ===========  ==================  ==============================  =====================  ======
 Row                                                Limit        Worst               Where                           View                   Status
 =================================================  ===========  ==================  ==============================  =====================  ======
-cut-off, low range, lowest ITUNE                   <= 4.0 MHz   3.24 MHz            ff_cold                         extracted gm_cell      met
-cut-off, low range, highest ITUNE                  >= 7.5 MHz   9.40 MHz            ss_hot                          extracted gm_cell      met
-cut-off, high range, lowest ITUNE                  <= 7.0 MHz   6.52 MHz            ff_cold                         extracted gm_cell      met
-cut-off, high range, highest ITUNE                 >= 14 MHz    18.2 MHz            ss_hot                          extracted gm_cell      met
-ITUNE span within a range                          <= 12        9.09                every corner                    extracted gm_cell      met
-passband ripple, four settings                     <= 2 dB      1.76 dB             ff_hot, high range lowest       extracted gm_cell      met
-attenuation beyond 1.6 fc, four settings           >= 30 dB     34.5 dB             ss_cold, highest setting        extracted gm_cell      met
-ripple with mismatch, lowest / highest             <= 2 dB      1.09 / 0.85 dB      20 seeds, tt                    extracted gm_cell      met
-attenuation with mismatch, lowest / highest        >= 30 dB     37.0 / 36.4 dB      20 seeds, tt                    extracted gm_cell      met
-input noise, lowest setting                        <= 250 uV    191 uV rms          ff_hot                          extracted gm_cell      met
-input noise, highest setting                       <= 250 uV    159 uV rms          ff_hot                          extracted gm_cell      met
-IM3, 5 and 6 MHz tones of 50 mV peak               <= -36 dBc   -48.4 dBc           ff_cold, 14 MHz setting         extracted gm_cell      met
-CM loop phase margin, lowest / highest             >= 55 deg    84.3 / 86.3 deg     ff_hot / ff_cold                extracted gm_cell      met
-cell DC gain, lowest / highest                     >= 40 dB     44.6 / 44.3 dB      ff_hot                          extracted gm_cell      met
-supply current, highest setting                    <= 3.0 mA    2.14 mA             tt                              extracted gm_cell      met
-function, 40 MHz reject / 1 MHz pass, tt           >= 30 / -6   54.2 / -0.36 dB     tt                              extracted gm_cell      met
-function, 40 MHz reject / 1 MHz pass               >= 30 / -6   50.8 / -0.53 dB     ff_cold / ss_hot                extracted gm_cell      met
-start-up from the supply ramp                      <= 20 us     2.65 us             ss_hot                          extracted gm_cell      met
-model cut-off against transistors, lo_min          <= 3 %       0.10 %              tt                              model                  met
-model cut-off against transistors, lo_max          <= 3 %       0.17 %              tt                              model                  met
-model cut-off against transistors, hi_min          <= 3 %       0.18 %              tt                              model                  met
-model cut-off against transistors, hi_max          <= 3 %       0.20 %              tt                              model                  met
+cut-off, low range, lowest ITUNE                   <= 4.0 MHz   3.19 MHz            ff_cold                         extracted              met
+cut-off, low range, highest ITUNE                  >= 7.5 MHz   9.13 MHz            ss_hot                          extracted              met
+cut-off, high range, lowest ITUNE                  <= 7.0 MHz   6.41 MHz            ff_cold                         extracted              met
+cut-off, high range, highest ITUNE                 >= 14 MHz    17.6 MHz            ss_hot                          extracted              met
+ITUNE span within a range                          <= 12        9.09                every corner                    extracted              met
+passband ripple, four settings                     <= 2 dB      1.77 dB             ff_hot, high range lowest       extracted              met
+attenuation beyond 1.6 fc, four settings           >= 30 dB     34.2 dB             ss_cold, highest setting        extracted              met
+ripple with mismatch, lowest / highest             <= 2 dB      1.13 / 0.79 dB      20 seeds, tt                    extracted              met
+attenuation with mismatch, lowest / highest        >= 30 dB     37.0 / 36.6 dB      20 seeds, tt                    extracted              met
+input noise, lowest setting                        <= 250 uV    194 uV rms          ff_hot                          extracted              met
+input noise, highest setting                       <= 250 uV    162 uV rms          ff_hot                          extracted              met
+IM3, 5 and 6 MHz tones of 50 mV peak               <= -36 dBc   -48.6 dBc           ff_cold, 14 MHz setting         extracted              met
+CM loop phase margin, lowest / highest             >= 55 deg    84.3 / 86.3 deg     ff_hot / ff_cold                extracted              met
+cell DC gain, lowest / highest                     >= 40 dB     44.7 / 44.3 dB      ff_hot                          extracted              met
+supply current, highest setting                    <= 3.0 mA    2.14 mA             tt                              extracted              met
+function, 40 MHz reject / 1 MHz pass, tt           >= 30 / -6   54.5 / -0.38 dB     tt                              extracted              met
+function, 40 MHz reject / 1 MHz pass               >= 30 / -6   51.1 / -0.55 dB     ff_cold / ss_hot                extracted              met
+start-up from the supply ramp                      <= 20 us     2.74 us             ss_hot                          extracted              met
+power-down current, tt                             <= 1 uA      0.033 uA            tt                              extracted              met
+power-down current, every corner                   <= 5 uA      1.24 uA             ff_hot                          extracted              met
+wake-up from PD, working and latched starts        <= 5 us      2.6 us              ss_hot                          extracted              met
+model cut-off against transistors, lo_min          <= 3 %       0.17 %              tt                              model                  met
+model cut-off against transistors, lo_max          <= 3 %       0.11 %              tt                              model                  met
+model cut-off against transistors, hi_min          <= 3 %       0.26 %              tt                              model                  met
+model cut-off against transistors, hi_max          <= 3 %       0.17 %              tt                              model                  met
 =================================================  ===========  ==================  ==============================  =====================  ======
 
 The stretch rows are printed and gate nothing. IM3 of -42 dBc is met
-(-48.4 dBc), and noise of 180 uV rms is met at the highest setting (159 uV)
-and missed at the lowest (191 uV at ff_hot).
+(-48.6 dBc), and noise of 180 uV rms is met at the highest setting (162 uV)
+and missed at the lowest (194 uV at ff_hot).
 
 5 Tuning law
 ============
