@@ -244,25 +244,53 @@ transistor sweep is too long for CI (section 13.5).
 ================
 
 The filter draws 2.14 mA from VDD at the highest setting at tt, taken from a
-transient (supply bench, whole run of section 4), against at most 3.0 mA. The output branch of each
+transient (supply bench, whole run of section 4), against at most 3.0 mA,
+and 0.033 uA with PD = 1 (section 10). The output branch of each
 cell follows ITUNE, so the current falls at lower settings.
 
-10 Start-up and RANGE change
-============================
+10 Start-up, RANGE change and power-down
+========================================
 
 The figures of this section are from the whole run of section 4. From a
 supply ramp that starts every node at 0 V, the output common mode and
-an in-band tone settle within 2.65 us at every corner (ss_hot worst). The
+an in-band tone settle within 2.74 us at every corner (ss_hot worst). The
 ladder has a second DC state, with one input pair cut off, that the CMFB
 trim alone cannot leave. Started in either latched state, with the source
 common mode at VCM and 50 mV each way, the filter leaves it and settles
-within 7.3 us (latch bench, ss_cold worst).
+within 18.3 us (latch bench, ss_cold with the source common mode 50 mV low;
+every other start within 3.3 us).
 
 RANGE can be changed while the filter runs. In the func bench RANGE
 switches in the middle of a run at the lowest ITUNE with 1 MHz and 40 MHz
-tones applied. The output common mode moves by at most 40.2 mV (ff_hot)
-through the change, and every cell's folding cascode keeps at least 45.2 %
-of its rest current (ss_cold).
+tones applied. The output common mode moves by at most 41.7 mV (ss_hot)
+through the change, and every cell's folding cascode keeps at least 45.0 %
+of its rest current (ss_cold). RANGE enters through a Schmitt trigger
+(thresholds 0.72 and 1.16 V at 1.8 V), so a level held between them keeps
+the last range: held at half the supply from power-up, the filter starts
+in one range at every corner (settled in 2.74 us, 1 MHz gain -0.24 dB at
+worst).
+
+PD = 1 powers the filter down. IREF and ITUNE are shunted to VSS inside
+the IP, so a source that keeps driving them spends its own current. The
+VCM divider is opened and VCM, the bias nodes, the outputs and every state
+node are pulled to the rail that turns their devices off, so every wake-up
+starts from the all-zero state of power-up. The figures below are from the
+pd bench, with PD raised from the working state and from both latched
+states and held for 8 us.
+
+==========================================  ===========  ===========  ======================
+Figure                                      Limit        Worst        Where
+==========================================  ===========  ===========  ======================
+supply current with PD = 1, tt              <= 1 uA      0.033 uA     tt
+supply current with PD = 1                  <= 5 uA      1.24 uA      ff_hot
+wake-up: output CM within 10 mV, 1 MHz      <= 5 us      2.6 us       ss_hot
+gain within 0.1 dB, from PD falling
+==========================================  ===========  ===========  ======================
+
+The tuning loop will drive ITUNE from a DAC of at most 48 uA. With ITUNE at
+64 uA in the high range the filter starts and holds its working state at
+every corner (itune64 bench, settled in 3.41 us, 1 MHz gain -0.33 dB at
+worst).
 
 11 Behaviour with bad inputs
 ============================
@@ -289,18 +317,33 @@ RANGE at 0.9 V          unit B runs part on at tt and fully on at ss_cold; at
 Each latched state is left once the inputs are valid again, as the latch
 bench shows.
 
-12 Layout of gm_cell
-====================
+12 Layout
+=========
 
-gm_cell is drawn by one Magic script (``layout/gm_cell.tcl``) from the kit's
-device generators, with common-centroid input pairs and interdigitated
-mirrors. It measures 82.98 um by 260.8 um (21 766 um2). It has no DRC error
-in the KLayout deck or in Magic's full rules, and netgen finds its LVS
-match with the schematic (``signoff run signoff/gm_cell.toml`` in the
-same ``.ci/run``, SIGNOFF PASS). The five cells, the MIM pairs and bias_gen are not drawn as a whole
-filter.
+Each leaf block is drawn by one Magic script from the kit's device
+generators and signs off on its own (``signoff run`` on its configuration in
+the ``.ci/run`` of section 4, SIGNOFF PASS for each): no DRC error in the
+KLayout deck or in Magic's full rules, an LVS match with its schematic in
+netgen, a capacitance extraction and one row on the block alone. The
+blocks are listed below. The filter has not been assembled and drawn as a
+whole; the five cells and the two other blocks take 0.191 mm2.
+
+=========  ====================  ==============================================================
+Block      Size                  Matching
+=========  ====================  ==============================================================
+gm_cell    83.4 um x 265.3 um    common-centroid input pairs, interdigitated mirrors, the a and
+                                 b gate tracks and the tail tracks on one span
+bias_gen   103.1 um x 295.1 um   common-centroid IREF, ITUNE and IBIAS groups with dummies,
+                                 interdigitated VCM divider
+ladder_rc  290.5 um x 172.2 um   every capacitor from one 14.25 um unit MIM, p and n crossed
+                                 over a central spine, dummy ring
+=========  ====================  ==============================================================
 
 .. image:: gm_cell_layout.png
+
+.. image:: bias_gen_layout.png
+
+.. image:: ladder_rc_layout.png
 
 13 Real-number model
 ====================
