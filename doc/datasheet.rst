@@ -142,7 +142,9 @@ The cut-off is the -3 dB point against the gain at 10 kHz. The table below
 gives it against ITUNE in both ranges at tt and at the slowest and fastest
 corners, from the tuning bench (``make datasheet``, extracted gm_cell, run
 of 2026-12-23 at 50 points a decade, which reads 0.05 to 0.15 % below the
-ac bench's 100 points a decade).
+ac bench's 100 points a decade). That run predates the drawn bias_gen and
+ladder_rc, which lowered the cut-off at tt by 1.5 to 2.3 % at the ends of
+the ranges (section 6), and has not been repeated.
 
 ==========  =========  =========  =========  =========  =========  =========
 ITUNE (uA)  low, tt    low,       low,       high, tt   high,      high,
@@ -174,7 +176,8 @@ endpoints: 5.5 uA keeps ff_cold below the lower limit of each range, and
 ====================
 
 The magnitude response at the four settings at tt is shown below (ac bench,
-extracted gm_cell, run by ``make datasheet`` on 2026-12-23). The notch sits at 1.73 times the cut-off and the stop
+extracted gm_cell, run by ``make datasheet`` on 2026-12-23, before bias_gen
+and ladder_rc were drawn). The notch sits at 1.73 times the cut-off and the stop
 band returns to about -37 dB above it.
 
 .. image:: response.png
@@ -185,10 +188,10 @@ from the whole run of section 4, are listed below.
 ==========  ==========  ==========  ==========
 Setting     Cut-off     Ripple      Attenuation
 ==========  ==========  ==========  ==========
-lo_min      2.61 MHz    1.03 dB     37.6 dB
-lo_max      12.05 MHz   1.11 dB     37.3 dB
-hi_min      5.25 MHz    1.44 dB     37.1 dB
-hi_max      23.39 MHz   0.71 dB     37.0 dB
+lo_min      2.56 MHz    1.03 dB     37.6 dB
+lo_max      11.78 MHz   1.10 dB     37.3 dB
+hi_min      5.13 MHz    1.43 dB     37.2 dB
+hi_max      22.86 MHz   0.70 dB     37.1 dB
 ==========  ==========  ==========  ==========
 
 7 Noise
@@ -202,14 +205,14 @@ it at every corner.
 ==========  ========  ========  ========  ========  ========
 Setting     tt        ss_hot    ss_cold   ff_cold   ff_hot
 ==========  ========  ========  ========  ========  ========
-lo_min      157.5     166.4     136.7     153.9     191.1
-hi_max      136.7     141.1     113.8     133.5     159.4
+lo_min      160.1     169.9     139.6     156.1     194.0
+hi_max      131.5     143.8     115.8     127.5     161.6
 ==========  ========  ========  ========  ========  ========
 
 All values are in uV rms. The density at 1 MHz is 89.6 nV/rtHz at the
 lowest setting and 25.5 nV/rtHz at the highest at tt, and 104.8 and
 29.2 nV/rtHz at ff_hot, from the noise bench run by ``make datasheet`` on
-2026-12-23. The densities at both settings, at tt and ff_hot,
+2026-12-23 before bias_gen and ladder_rc were drawn. The densities at both settings, at tt and ff_hot,
 are shown below, each up to the cut-off of its run.
 
 .. image:: noise.png
@@ -227,13 +230,13 @@ cut-off, which the bench finds by bisection at each corner.
 ===============  ========  ========  ========  ========  ========
 Setting          tt        ss_hot    ss_cold   ff_cold   ff_hot
 ===============  ========  ========  ========  ========  ========
-14 MHz cut-off   -53.2     -59.0     -53.5     -48.4     -53.1
+14 MHz cut-off   -53.5     -59.3     -53.7     -48.6     -53.3
 ===============  ========  ========  ========  ========  ========
 
-All values are in dBc. At the highest setting IM3 is -69.3 dBc or better at
+All values are in dBc. At the highest setting IM3 is -68.4 dBc or better at
 every corner. Each input tail holds two gates that are in phase in the
 passband, so the pairs see only the difference of two nearly equal ladder
-signals. The tails keep at least 125 mV of saturation margin through the
+signals. The tails keep at least 118 mV of saturation margin through the
 tones (ss_hot), and the folding cascodes keep 46.3 % of their rest current
 with the tones and with a 100 mV, 40 MHz blocker (ss_cold).
 
