@@ -143,7 +143,7 @@ gives it against ITUNE in both ranges at tt and at the slowest and fastest
 corners, from the tuning bench (``make datasheet``, extracted gm_cell, run
 of 2026-12-23 at 50 points a decade, which reads 0.05 to 0.15 % below the
 ac bench's 100 points a decade). That run predates the drawn bias_gen and
-ladder_rc, which lowered the cut-off at tt by 1.5 to 2.3 % at the ends of
+ladder_rc, which lowered the cut-off at tt by 2.1 to 2.3 % at the ends of
 the ranges (section 6), and has not been repeated.
 
 ==========  =========  =========  =========  =========  =========  =========
