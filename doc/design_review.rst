@@ -12,10 +12,11 @@ keeps the failing case, the fix taken and the run that covers it. The status
 column says whether that run has been made and what it gave.
 
 Unless a status says otherwise, the figures are from one whole run of
-``signoff run signoff/derivedladder.toml`` (a run of 2026-12-23 in ``.ci/run`` on a clean clone) at the five corners tt,
-ss_hot, ss_cold, ff_cold and ff_hot, on the extracted gm_cell (capacitance
-only) in all five ladder positions and the bias_gen schematic with estimated
-wire loads.
+``signoff run signoff/derivedladder.toml`` (a run of 2026-12-23 in
+``.ci/run`` on a clean clone of ce6bc45) at the five corners tt, ss_hot,
+ss_cold, ff_cold and ff_hot, with every leaf block simulated from its
+capacitance extraction: gm_cell in all five ladder positions, bias_gen and
+ladder_rc.
 
 1 Findings on the plan
 ======================
@@ -52,10 +53,11 @@ wire loads.
        the model.
      - Made. The drawn cell's wiring lowered the folding pole, and the series
        resistors were moved to 0.48 ns (design notes, note 19). Excess
-       phase from -1.60 deg (a lead, ss_cold) to 1.10 deg (ff_hot); ripple
-       at most 1.76 dB over the corners and 1.09 dB on 20 seeds. The model
-       carries both, and model_fc_hi_max reads 0.20 % at tt (0.32 % at
-       worst over the corners in a run outside CI, design notes, note 22).
+       phase from -1.56 deg (a lead, ss_cold) to 1.15 deg (ff_hot); ripple
+       at most 1.77 dB over the corners and 1.13 dB on 20 seeds. The model
+       carries both, and model_fc_hi_max reads 0.17 % at tt (0.32 % at
+       worst over the corners in a run outside CI before bias_gen and
+       ladder_rc were drawn, design notes, note 22).
    * - 3
      - An input pair at gm/Id 10 with a +2.5 dB ladder gives -33 to
        -37 dBc at the slow and cold corners.
@@ -65,7 +67,7 @@ wire loads.
      - im3 bench at every corner, at the top setting and at the 14 MHz
        setting.
      - Made. Met at every corner after the in-phase pairing (section 3):
-       worst -48.4 dBc at ff_cold at the 14 MHz setting.
+       worst -48.6 dBc at ff_cold at the 14 MHz setting.
    * - 4
      - Constant 35 uA folding sources and sinks add 3 to 7 times the input
        pair's noise at the lowest setting.
@@ -74,8 +76,8 @@ wire loads.
        sinks with long L.
      - noise bench, lowest and highest settings, each device's share
        printed.
-     - Made. At most 191 uV rms at the lowest setting (limit 250,
-       stretch 180) and 159 uV rms at the highest, after the sinks
+     - Made. At most 194 uV rms at the lowest setting (limit 250,
+       stretch 180) and 162 uV rms at the highest, after the sinks
        were made longer and narrower (design notes, note 16).
    * - 5
      - A CMFB on the NMOS sinks makes the branch current the small
@@ -85,7 +87,7 @@ wire loads.
        trims a PMOS part (0 to 17 uA).
      - branch bench on 20 seeds (row branch_spread_mismatch); im3 bench
        ``branch_fc14_ua``.
-     - Made. At most 8.0 % from the mean of the five cells on 20
+     - Made. At most 4.2 % from the mean of the five cells on 20
        seeds.
    * - 6
      - VCM = 0.55 VDD leaves the tails and the replica in triode at ss_cold.
@@ -94,7 +96,7 @@ wire loads.
        the highest setting.
      - cell bench ``sat_margin_hi_max_mv`` (row sat_margin_hi_max); accm
        bench with the source common mode 20 mV each way (row fc_cm_shift).
-     - Made. Margin at least 76 mV; cut-off shift at most 0.18 %.
+     - Made. Margin at least 78 mV; cut-off shift at most 0.18 %.
        The second DC state met on the way is covered by the latch bench
        (section 3, and design notes, notes 11 and 18).
    * - 7
@@ -117,8 +119,8 @@ wire loads.
        of unit B.
      - func bench (rows function_*, range_cm_step); fault
        range_select_inverted against fc_hi_max.
-     - Made. Reject at least 50.8 dB, pass at least -0.53 dB, CM step
-       at most 40.2 mV, and the fault is caught.
+     - Made. Reject at least 51.1 dB, pass at least -0.55 dB, CM step
+       at most 41.7 mV, and the fault is caught.
 
 2 Second reading of the plan
 ============================
@@ -190,9 +192,9 @@ of that change found four cases.
        subtracting sense (rows inphase_band, to 40 MHz, and
        inphase_reject, to 1 GHz); the startup and latch benches; every ac
        row.
-     - Made. In-phase output at least INBAND_WORST dB below the single-input
+     - Made. In-phase output at least 67.3 dB below the single-input
        output up to 40 MHz (a b input of the wrong sign reads -6 dB), and
-       at least INPHASE_WORST dB over the whole sweep to 1 GHz. The first drawn
+       at least 50.8 dB over the whole sweep to 1 GHz. The first drawn
        cell gave 36.1 dB there; the tail and folding tracks were
        rebalanced (design notes, note 25).
        Start-up settles in at most 2.65 us and every ac row is met.
@@ -206,16 +208,17 @@ of that change found four cases.
        mode at VCM +-50 mV (rows cm50_shift_* and cm50_ripple_*, every
        corner) and +-100 mV (printed); the noise bench at +-50 mV at ff_hot,
        run once.
-     - Made. At +-50 mV the cut-off moves by at most 0.51 % and the
-       ripple is at most 1.64 dB. At -100 mV the highest setting
+     - Made. At +-50 mV the cut-off moves by at most 0.52 % and the
+       ripple is at most 1.65 dB. At -100 mV the highest setting
        has no working state at ss_cold and ss_hot (printed as a 100 %
        shift; design notes, note 17). Noise at ff_hot at the lowest setting
        is 191.2 uV rms at VCM, 191.2 at +50 mV and 191.6 at -50 mV
        (highest setting 159.4, 160.4 and 158.8), from
        ``signoff sim`` on copies of the noise bench with the source common
        mode moved, not kept. These three runs came before unit B's tail
-       switches were resized (note 21); the whole run after it gives
-       191.1 and 159.4 uV rms at VCM.
+       switches were resized (note 21) and before bias_gen and ladder_rc were
+       drawn; the whole run with every block drawn gives 194.0 and
+       161.6 uV rms at VCM.
    * - 11
      - Each tail follows the mean of two gates, so it falls with the
        in-phase signal and can leave saturation during the two tones.
@@ -224,7 +227,7 @@ of that change found four cases.
        W/L = 5/2 with a low saturation voltage.
      - im3 bench ``tail_margin_mv``, the least Vds - Vdsat of every tail
        over the 14 MHz two-tone run (row tail_margin_im3).
-     - Made. At least 125 mV at every corner.
+     - Made. At least 118 mV at every corner.
    * - 12
      - A 40 MHz blocker of 100 mV peak needs twice the current of a branch
        sized for the in-band signal alone.
@@ -236,8 +239,8 @@ of that change found four cases.
        40 MHz blocker); func bench with its 40 MHz tone at 100 mV peak
        (rows fold_settled_func and fold_min_func).
      - Made. At least 46.3 % of rest with the tones and the blocker at
-       the 14 MHz setting, and 45.2 % over the whole func run with the
-       RANGE edge included (46.8 % before the edge and from 1 us after it).
+       the 14 MHz setting, and 45.0 % over the whole func run with the
+       RANGE edge included (45.3 % before the edge and from 1 us after it).
        The edge first took the branch to 20 % of rest; unit B's tail
        switches were made slower (design notes, note 21).
 
@@ -294,8 +297,8 @@ Figures marked as from the whole run are from the run named in the README.
      - pd bench at every corner: PD raised from the working state and from
        both latched states (row wake, at most 5 us; rows pd_idd_tt and
        pd_idd for the current in power-down).
-     - Made. Wake-up in at most WAKE_WORST us and power-down current at
-       most PD_WORST uA (ff_hot), PD_TT uA at tt, in the whole run.
+     - Made. Wake-up in at most 2.6 us and power-down current at
+       most 1.24 uA (ff_hot), 0.033 uA at tt, in the whole run.
    * - 16
      - A whole calibration of 32 768 reference cycles on transistors is
        over 30 CPU minutes a corner against a 10-minute budget.
@@ -319,6 +322,6 @@ Figures marked as from the whole run are from the run named in the README.
        itune64_pass) at every corner.
      - The filter's part is made: with ITUNE at 64 uA in the high range
        the filter starts and holds its working state at every corner
-       (ITUNE64_WORST us, whole run). The logic and DAC runs are not yet
+       (settled within 3.41 us, whole run). The logic and DAC runs are not yet
        made.
 
