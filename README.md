@@ -217,18 +217,24 @@ and `doc/datasheet.rst`.
 
 ## 5. Open items
 
-Every open item has a row in `signoff/pending` with its reason, which CI
-prints. In short:
+`signoff/pending` holds no row: every row of the four configurations is met
+and each planted fault is caught. The items below are outside the rows.
 
-- inphase_reject: over the whole sweep to 1 GHz the drawn cell's in-phase
-  rejection falls to 36.1 dB, under 40 dB, through the unequal wiring of
-  the a and b gates; up to 40 MHz (row inphase_band) it is met.
 - The plan's budget for the supply current at the highest setting is
   2.0 mA at tt; the filter draws 2.14 mA (the specification's 3.0 mA is
   met).
-- The crossing and bad-input runs of section 4 were made on the schematic
-  view before the cell was drawn and have not been repeated on the
-  extracted cell; the mismatch rows were not run at the crossings.
+- The plan's area budget for the whole IP (filter and tuner) is under
+  0.15 mm2; the drawn leaf blocks of the filter alone take 0.191 mm2, of
+  which ladder_rc is 0.050 mm2 for about 0.019 mm2 of MIM. The filter has
+  not been assembled and drawn as a whole.
+- The latch release at ss_cold with the source common mode 50 mV low takes
+  18.3 us against the 20 us row (design notes, note 28).
+- Several operating points of the ac, noise, im3 and accm benches need
+  ngspice's transient fallback (design notes, note 28).
+- The datasheet's tuning table and its response and noise plots are from
+  runs made before bias_gen and ladder_rc were drawn.
+- The on-chip tuning loop is not built (design review, findings 13, 14, 16
+  and the logic part of 17).
 
 The design review and the run that covers each finding are in
 `doc/design_review.rst`; each design failure and each attempt is in
@@ -239,8 +245,10 @@ The design review and the run that covers each finding are in
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem cells (plain, and with estimated wire loads and junction areas), draws gm_cell, runs every bench at typical with `signoff sim` and prints the table of results |
-| `make layout` | draws gm_cell in Magic from `layout/gm_cell.tcl` into `build/layout/gm_cell.gds` |
-| `make check` | runs the measurement tests (`tclsh tests/all.tcl`), the ideal-ladder check (`make ladder-check`), the model lint (`make model-lint`), `signoff run signoff/gm_cell.toml` and `signoff run signoff/derivedladder.toml`, then the model testbench on the model bench of that run |
+| `make layout` | draws gm_cell, bias_gen and ladder_rc in Magic from their scripts in `layout/` into `build/layout` |
+| `make check` | runs the measurement tests (`tclsh tests/all.tcl`), the ideal-ladder check (`make ladder-check`), the model lint (`make model-lint`), `signoff run` on `signoff/gm_cell.toml`, `signoff/bias_gen.toml`, `signoff/ladder_rc.toml` and `signoff/derivedladder.toml`, then the model testbench on the model bench of that run |
+| `make crossings` | runs every bench that has a row at the four crossings of the corner list, into `build/crossings` |
+| `make badinputs` | runs the bad-input bench at tt, ss_cold and ff_hot, into `build/badinputs` |
 | `make model` | runs the model bench at tt (block runs, model in Icarus, transistor ladder) into `build/model/bench` |
 | `make model-check` | after `make model`, runs the self-checking model testbench `tb/derivedladder_tb.sv` in Icarus at the four settings |
 | `make model-lint` | `verilator --lint-only -Wall` on the model, its testbench and the two bench harnesses |
@@ -252,15 +260,15 @@ The project needs `signoff`, the project's sign-off tool, which is installed
 on the machine and is not part of this repository. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. While rows or parts are open,
 a run ends in SIGNOFF OPEN, which lists them from `signoff/pending`.
-`signoff/gm_cell.toml` signs off the drawn cell (KLayout and Magic DRC, LVS
-against the plain schematic netlist, the capacitance extraction, one cell
-bench row and a planted layout fault); `signoff/derivedladder.toml` signs off
-the filter with the extracted cell.
+`signoff/gm_cell.toml`, `signoff/bias_gen.toml` and `signoff/ladder_rc.toml`
+sign off the drawn blocks (KLayout and Magic DRC, LVS against the plain
+schematic netlist, the capacitance extraction, one row on the block alone
+and a planted fault each); `signoff/derivedladder.toml` signs off the
+filter with every block extracted.
 
-On a clean clone on 8 cores the whole of `.ci/run` took 907 s (15.1
-minutes) on ecc3f17, with the model bench, the model testbench and the
-model fault, on 2026-12-23. The three runs before the model was added took
-1055 to 1263 s.
+On a clean clone on 8 cores the whole of `.ci/run` took 955 s (15.9
+minutes) on ce6bc45, with every block drawn, on 2026-12-23. The run before
+the blocks were drawn took 907 s.
 
 Other tools used: ngspice 45, xschem, Magic, netgen and KLayout with the
 kit's set-up, Icarus Verilog 13 and Verilator 5 for the model, tclsh 8.6
