@@ -496,8 +496,9 @@ model_reach_hi requires.
 --------------------------------
 
 The records below are too long for CI and use the model with the typical
-characterisation (``make model-im3``, run of 2026-12-23, Icarus, 167 s on
-four processes). Each point of the sweep settles for 5 us and is measured
+characterisation (``make model-im3``, run of 2026-12-23 on the
+characterisation of the extracted gm_cell, bias_gen and ladder_rc, Icarus,
+166 s on four processes). Each point of the sweep settles for 5 us and is measured
 over a whole number of cycles of both tones.
 
 The sweep takes 12 log-spaced ITUNE points from 5.5 to 50 uA in each range,
@@ -505,35 +506,39 @@ with two 50 mV peak tones, first at 5 and 6 MHz as in the specification's
 row and then at 5/14 and 6/14 of the point's own cut-off. The table below
 lists IM3 (the worse product, in dBc) at each point.
 
-==========  ==========  ==========  ==========  ==========  ==========  ==========
+==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 ITUNE (uA)  low fc      low, 5 and  low,        high fc     high, 5     high,
             (MHz)       6 MHz       scaled      (MHz)       and 6 MHz   scaled
 ==========  ==========  ==========  ==========  ==========  ==========  ==========
-5.50        2.62        -22.2       -46.0       5.26        -7.7        -45.6
-6.72        3.08        -8.8        -46.8       6.20        -9.5        -46.4
-8.22        3.62        -12.9       -47.6       7.28        -10.5       -47.2
-10.04       4.25        -11.1       -48.6       8.51        -20.3       -48.2
-12.27       4.93        -10.7       -49.7       9.88        -34.8       -49.3
-15.00       5.72        -12.7       -50.9       11.42       -43.8       -50.6
-18.33       6.58        -15.4       -52.3       13.11       -50.1       -52.0
-22.41       7.52        -19.9       -53.8       14.95       -55.4       -53.6
-27.39       8.56        -31.9       -55.5       16.95       -60.6       -55.4
-33.47       9.64        -42.7       -57.3       18.98       -65.4       -57.3
-40.91       10.82       -50.8       -59.4       21.18       -70.4       -59.5
-50.00       12.03       -57.0       -61.6       23.35       -75.3       -61.8
+5.50        2.56        -24.7       -46.0       5.15        -7.6        -45.7
+6.72        3.02        -7.6        -46.8       6.06        -9.3        -46.4
+8.22        3.55        -13.1       -47.6       7.12        -10.5       -47.3
+10.04       4.16        -11.5       -48.6       8.33        -18.3       -48.2
+12.27       4.83        -10.7       -49.7       9.66        -33.3       -49.4
+15.00       5.60        -12.5       -50.9       11.17       -42.9       -50.6
+18.33       6.44        -15.5       -52.3       12.83       -49.4       -52.0
+22.41       7.36        -19.0       -53.8       14.62       -54.9       -53.6
+27.39       8.38        -30.1       -55.5       16.58       -60.0       -55.4
+33.47       9.43        -41.4       -57.3       18.57       -64.8       -57.3
+40.91       10.59       -49.9       -59.4       20.72       -69.9       -59.5
+50.00       11.76       -56.3       -61.6       22.82       -74.7       -61.8
 ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
 Wherever the cut-off lies below about 9 MHz the 5 and 6 MHz tones sit near
 or above it. The output tones are then cut while the lower product at
 4 MHz still passes, so IM3 against the output tone reads as high as
--7.7 dBc. These points are outside the condition of the specification's
+-7.6 dBc. These points are outside the condition of the specification's
 row, which is the highest setting and, in the im3 bench, the 14 MHz
-setting. With the tones scaled to the cut-off, IM3 is -45.6 dBc or better
-over both whole ranges, worst at the lowest setting of the high range.
+setting. With the tones scaled to the cut-off, IM3 is -45.7 dBc or better
+over both whole ranges, worst at the lowest setting of the high range. In
+the plot below the 5 and 6 MHz points whose 6 MHz tone lies above the
+passband (a cut-off under 6 MHz times 1.0882, the ratio of the cut-off to
+the ripple edge) are drawn as bare markers, because they carry no IM3
+reading of the filter.
 
 .. image:: im3.png
 
-The long record is taken at the model's 14 MHz setting (ITUNE 20.2 uA in
+The long record is taken at the model's 14 MHz setting (ITUNE 20.9 uA in
 the high range, found by bisection on the model's cut-off, 14.00 MHz), with
 the specification's tones over 64 us after settling, so both tones fall on
 whole cycles and no window is needed. Its figures are listed below, in dBc
@@ -542,13 +547,13 @@ against the larger output tone.
 =====================================  ==========
 Figure                                 Value
 =====================================  ==========
-IM3, worse product                     -52.8
-IM5, worse product                     -96.9
-largest spur (2 f2 - f1, 7 MHz)        -52.9
+IM3, worse product                     -53.1
+IM5, worse product                     -97.4
+largest spur (2 f2 - f1, 7 MHz)        -53.2
 =====================================  ==========
 
-At the same setting at tt the transistor im3 bench gives -53.2 dBc, 0.4 dB
-from the model. The model's IM3 was not compared with the transistors at
+At the same setting at tt the transistor im3 bench gives -53.5 dBc, 0.4 dB
+from the model (whole run of section 4). The model's IM3 was not compared with the transistors at
 other corners.
 
 13.6 Limits of the model

@@ -460,7 +460,7 @@ proc datasheet::im3_script {terminal png data blocks} {
         "IM3 against cut-off setting (im3 sweep, real-number model)" \
         "Cut-off (MHz)" "IM3 (dBc)"]
     append text \n [join [list \
-        "set yrange \[-80:0\]" \
+        "set yrange \[-130:0\]" \
         "set key bottom left" \
         "set arrow from graph 0, first -36 to graph 1, first -36 nohead front dt 4 lw 1.5 lc rgb [quote #808080]" \
         "set label [quote {-36 dBc}] at graph 0.99, first -36 right offset 0,0.6 tc rgb [quote #606060]"] \n]

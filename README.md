@@ -213,7 +213,7 @@ and `doc/datasheet.rst`.
 | model bench at ss_hot, ss_cold, ff_cold and ff_hot | model against extracted gm_cell | 22 | cut-off error at most 0.32 % (ss_cold, highest setting) |
 | model bench on a copy with the ITUNE/4 reference at half width, tt | model against extracted gm_cell | 22 | model's highest cut-off 15.44 MHz, transistors' 15.43 MHz; both reach rows fail |
 | `make datasheet`: ac and noise benches, tuning bench at tt, ss_hot and ff_cold | extracted gm_cell | datasheet, sections 5 to 7 | the tuning law and the plots of the datasheet |
-| `make model-im3`: IM3 over both tuning ranges and a 64 us two-tone record, typical characterisation | model | datasheet, section 13.5 | -52.8 dBc at the model's 14 MHz setting (transistors -53.2 dBc); -45.6 dBc or better with tones scaled to the cut-off |
+| `make model-im3`: IM3 over both tuning ranges and a 64 us two-tone record, typical characterisation of every extracted block | model | datasheet, section 13.5 | -53.1 dBc at the model's 14 MHz setting (transistors -53.5 dBc); -45.7 dBc or better with tones scaled to the cut-off; the 5 and 6 MHz points with the 6 MHz tone above the passband are drawn apart |
 
 ## 5. Open items
 
