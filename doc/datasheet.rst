@@ -298,27 +298,32 @@ worst).
 11 Behaviour with bad inputs
 ============================
 
-The cases below were run once on the schematic view of gm_cell, with series
-resistors of 0.28 ns, before the cell was drawn, at tt, ss_cold and ff_hot
-(design notes, note 14). They have not been repeated on the extracted cell.
+Each case below was held for 6 us on the filter running at the highest
+setting with a 1 MHz tone, with every block extracted, at tt, ss_cold and
+ff_hot (``make badinputs``, run of 2026-12-23, design notes, note 29). The
+recovery is the time from the input becoming valid to an output common
+mode within 10 mV and a tone within 0.1 dB of their final values.
 
-======================  =============================================================
-Input                   Behaviour
-======================  =============================================================
-ITUNE at zero           no signal passes; the sink floor keeps the CMFB working and
-                        the outputs rest within 3 mV of VCM at 0.28 to 0.29 mA
-ITUNE at 100 uA         the tone passes at tt and ff_hot with the output common
-                        mode 80 to 145 mV above VCM; at ss_cold the high range
-                        latches, also from power-up
-IREF open               every bias current stops and the outputs float at a
-                        level set by leakage; the ITUNE pin then has no path to
-                        ground and rises to the source's compliance
-RANGE at 0.9 V          unit B runs part on at tt and fully on at ss_cold; at
-                        ff_hot the ladder latches, also from power-up
-======================  =============================================================
+=========================  ==============================================  ==========
+Input                      Behaviour while bad                             Recovery
+=========================  ==============================================  ==========
+ITUNE at zero              no signal passes (under 10 mV out); the          1.4 us
+                           outputs rest within 11 mV of VCM at 0.3 mA
+ITUNE at 100 uA            the tone passes at tt and ff_hot, the output     1.5 us
+                           CM 63 to 97 mV high; the ladder latches at
+                           ss_cold; 4.0 mA
+IREF open                  every bias current stops and the outputs         1.4 us
+                           float up to 304 mV above VCM
+RANGE at half the supply   the range in use is held (Schmitt trigger)       none
+source CM at VSS           no signal passes; 0.11 mA                        3.3 us
+source CM at VDD           the tone falls to 13 to 20 mV, the output CM     1.2 us
+                           up to 460 mV high
+1 MHz at 500 mV peak       passes, the output CM moves by up to 157 mV      3.7 us
+40 MHz at 500 mV peak      rejected; the 1 MHz tone is unchanged            none
+=========================  ==============================================  ==========
 
-Each latched state is left once the inputs are valid again, as the latch
-bench shows.
+With IREF open the ITUNE pin has no path to ground and rises to the
+source's compliance.
 
 12 Layout
 =========

@@ -1266,3 +1266,77 @@ drifts for about 16 us and then leaves within 1 us; every other start
 released within 3.3 us at every corner. A wake-up from power-down does not
 meet this state, because PD pulls every node to VSS first (pd bench). The
 release was not studied further.
+
+29. Bad inputs on the drawn blocks
+==================================
+
+The bad inputs of note 14 were run again with every leaf block extracted,
+with ``make badinputs`` (the badinput bench, ``signoff sim`` at tt, ss_cold
+and ff_hot, run of 2026-12-23 on the circuit of ce6bc45). Each case starts from the
+working state at the highest setting (ITUNE 50 uA, RANGE high) with a
+1 MHz tone of 50 mV peak, holds the bad input from 0.5 to 6.5 us, and then
+makes it valid again. The bench reads the output tone and the output common
+mode (against its final value) over the last microsecond of the bad span,
+the supply current over its last 2 us, and the recovery time from the
+moment the input is valid to the output common mode within 10 mV and the
+tone within 0.1 dB of their final values, as in the pd bench. The cases
+and their worst figures over the three corners are listed below.
+
+.. list-table:: Bad inputs, worst of tt, ss_cold and ff_hot
+   :header-rows: 1
+
+   * - Case
+     - Output tone while bad
+     - Output CM while bad
+     - Supply current while bad
+     - Recovery
+   * - ITUNE at zero
+     - 2.6 to 9.7 mV
+     - -11 to +1 mV
+     - 0.29 to 0.31 mA
+     - 1.4 us
+   * - ITUNE at 100 uA
+     - 0.01 mV at ss_cold (latched), 44 to 47 mV elsewhere
+     - +63 to +97 mV
+     - 3.7 to 4.0 mA
+     - 1.5 us
+   * - IREF open
+     - none
+     - +263 to +304 mV
+     - 0.76 to 0.85 mA
+     - 1.4 us
+   * - RANGE at half the supply
+     - 48.6 to 49.0 mV (the high range is held)
+     - 0 mV
+     - 2.12 to 2.17 mA
+     - none needed
+   * - source common mode at VSS
+     - none
+     - -964 to -1078 mV
+     - 0.10 to 0.11 mA
+     - 3.3 us (ss_cold)
+   * - source common mode at VDD
+     - 13 to 20 mV
+     - +356 to +460 mV
+     - 2.13 to 2.18 mA
+     - 1.2 us
+   * - in-band overload, 1 MHz at 500 mV peak
+     - 470 to 487 mV
+     - -157 mV (ss_cold) to +26 mV
+     - 2.04 to 2.14 mA
+     - 3.7 us (ss_cold)
+   * - out-of-band overload, 40 MHz at 500 mV peak
+     - 44 to 47 mV at 1 MHz
+     - under 0.2 mV
+     - 2.12 to 2.15 mA
+     - none needed
+
+The filter recovered from every case at every corner, in at most 3.7 us.
+ITUNE at twice its top still latches the ladder at ss_cold while it lasts,
+and IREF open stops every bias current; both leave no trace once the input
+is valid. With IREF open the bench's ideal ITUNE source drives its pin far
+above VDD, since the ITUNE input has no path to ground without VBNC; a real
+source stops at its own compliance. The power-up runs with bad inputs of
+note 14 were not repeated as such; the rangemid and itune64 benches start
+the filter from the supply ramp with RANGE at half the supply and with
+ITUNE at 64 uA at every corner, and both are rows.
