@@ -47,9 +47,14 @@ Port                Direction  Function
 IREF                input      10 uA into the pin (NMOS diode, 0.71 to 0.78 V)
 ITUNE               input      2 to 60 uA into the pin (NMOS diode, 0.45 to
                                0.74 V)
+RANGE               input      CMOS level, through a Schmitt trigger
+PD                  input      CMOS level, through a Schmitt trigger; 1 powers
+                               the filter down
 VCM                 output     0.6 VDD, about 43 kohm with 2 pF to VSS
 VBPC                output     PMOS cascode gate, VDD - 0.89 V at typical
 VBNC                output     NMOS cascode gate, 1.26 V at typical
+RSEL                output     RANGE to the cells, buffered
+PDOWN               output     PD to the cells, buffered
 ITUNE1 to ITUNE5    output     ITUNE/4 each, sourced into a cell node between
                                0.45 and 0.8 V
 IBIAS1 to IBIAS5    output     5 uA each (IREF/2), sourced into a cell node
@@ -93,6 +98,15 @@ RT                          res_high_po    0.69 / 17.5  8.6 kohm, VBPT is 0.13 V
                                                         the mirror saturated at the top
 RCM1 to RCM5                res_high_po    0.69 / 77    36 kohm units, 10 uA at 1.8 V
 CCM                         cap_mim_m3_1   31.5 / 31.5  2 pF, pole at 1.8 MHz with the divider
+MRS1 to MRS6, MPS1 to MPS6  pfet_01v8,     1, 0.5 and   Schmitt triggers of RANGE and PD, thresholds 0.72 and
+                            nfet_01v8      0.42 / 0.15  1.16 V at 1.8 V (feedback devices at 0.42)
+MRI1, MRI2, MPI1, MPI2      pfet_01v8,     1, 0.5 /     inverters after the Schmitt triggers, RSEL and PDOWN
+                            nfet_01v8      0.15
+MZIR, MZIT                  nfet_01v8      2 / 0.15     shunt IREF and ITUNE to VSS in power-down, 10 mV at
+                                                        60 uA
+MZBN, MZCM                  nfet_01v8      0.42 / 0.15  pull VBNC and VCM to VSS in power-down
+MZBP, MZGB, MZGT            pfet_01v8      0.42 / 0.15  pull VBPC and the IBIAS and ITUNE copy gates to VDD
+MSCM                        pfet_01v8      10 / 0.15    opens the VCM divider in power-down, 4 mV at 10 uA
 ==========================  =============  ===========  ======================================================
 
 An L = 2 mirror for the ITUNE copies gave a copy error of 1.4 % or more at

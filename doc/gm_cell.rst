@@ -59,6 +59,7 @@ ITUNE           input      tuning current, sunk by the replica branch
 IBIAS           input      5 uA bias current for the CMFB tails and the sink
                            floor
 RANGE           input      CMOS level, 1 enables unit B (upper range)
+PD              input      CMOS level, 1 powers the cell down
 VCM             input      common-mode reference, the sensed input common
                            mode in the ladder
 VBPC            input      PMOS cascode gate bias
@@ -158,6 +159,11 @@ Msdb                    pfet_01v8_lvt  40/2      1     unit B share diode, its o
 Mtgkn                   nfet_01v8      1/0.15    1     unit B sink switch, minimum size
 Mtgkp                   pfet_01v8      1/0.15    1     unit B sink switch, minimum size
 Mkoff                   nfet_01v8      1/0.15    1     holds the unit B sink off in the low range
+MPDI, MNDI              pfet, nfet     1, 0.5    1     PD inverter, makes pdb for the pull-ups
+                        _01v8          /0.15
+MZOP, MZON              nfet_01v8      0.42/0.15 1     output shunts to VSS in power-down, about 1 fF each
+MZIT, MZIB              nfet_01v8      0.42/0.15 1     pull ITUNE and IBIAS to VSS in power-down
+MZSA, MZSB, MZCM        pfet_01v8      0.42/0.15 1     pull the share gates and CMO to VDD in power-down
 ======================  =============  ========  ====  ==========================================================
 
 1.4 Layout
@@ -167,8 +173,9 @@ gm_cell is drawn by layout/gm_cell.tcl in Magic from the kit's device
 generators, one generator instance for every unit of every multiplier and
 no fingers, so the drawn devices are exactly the schematic's. The device
 table and the floorplan stand at the top of the script, and placement is
-computed from them. The cell measures 83.0 um by 260.8 um (21,766 um2); the
-40 um folding shares set its width.
+computed from them. The cell measures 83.4 um by 265.3 um (22,117 um2); the
+40 um folding shares set its width. The power-down devices sit in the rows
+that already carry their drain nets.
 
 Each matched group is mirrored about its centre with a dummy at each end,
 and a group over several rows rotates its order from row to row. The eight
@@ -178,10 +185,15 @@ has its own guard ring (substrate taps for NMOS, n-well taps for PMOS), and
 a row of devices taller than 20 um gets an n-tap strip in every gap. Each
 net runs on one metal2 track above and below each row, with metal1 straps
 from the terminals and metal3 columns between rows, and every port is
-labelled on its metal3 column. The cell has one VSS.
+labelled on its metal3 column. The cell has one VSS. The four input gate
+tracks share one span with VSS between them and VCM, and each tail track
+runs next to its devices with the folding nodes beyond it, so that the a and
+b paths of every tail see the same coupling to the folding nodes (design
+notes, note 25). The guard rings are drawn by layout/rings.tcl, which
+bias_gen shares.
 
 signoff/gm_cell.toml signs off the drawn cell: zero errors in the KLayout
-deck and in Magic's full rules, an LVS match of 69 devices and 16 ports
+deck and in Magic's full rules, an LVS match of 78 devices and 17 ports
 against the plain schematic netlist, and the DC gain of the extracted cell
 on bench bias (benches/gm_cell_alone.sp). The capacitance-only extraction
 is what every bench of the filter simulates in all five ladder positions.
