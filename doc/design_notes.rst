@@ -1340,3 +1340,108 @@ source stops at its own compliance. The power-up runs with bad inputs of
 note 14 were not repeated as such; the rangemid and itune64 benches start
 the filter from the supply ramp with RANGE at half the supply and with
 ITUNE at 64 uA at every corner, and both are rows.
+
+30. Every bench at the crossings, with every block drawn
+========================================================
+
+The crossing runs of note 14 were repeated on the extracted view of every
+leaf block with ``make crossings`` (``scripts/crossings.tcl``, which writes
+a configuration that includes signoff/derivedladder.toml and adds the four
+crossings A to D of note 14 as corners, then runs ``signoff sim`` on every
+bench with a row, mismatch samples left out; run of 2026-12-23 on the
+circuit of ce6bc45). Every row was met at every crossing, the power-down,
+wake-up, mid-supply RANGE and 64 uA rows included. The rows that the
+specification holds at tt alone were judged at the crossings as well. The
+one figure beyond a bar is again the noise stretch goal at the lowest
+setting at B (188 uV rms against 180 uV rms), which gates nothing. The
+figures nearest their limits are listed below.
+
+.. list-table:: Closest figures at the crossings
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - A
+     - B
+     - C
+     - D
+   * - fc_lo_min
+     - at most 4.0 MHz
+     - 2.44
+     - 2.58
+     - 2.50
+     - 3.16
+   * - fc_lo_max
+     - at least 7.5 MHz
+     - 11.20
+     - 11.81
+     - 11.76
+     - 15.09
+   * - fc_hi_min
+     - at most 7.0 MHz
+     - 4.88
+     - 5.19
+     - 5.00
+     - 6.35
+   * - fc_hi_max
+     - at least 14 MHz
+     - 21.40
+     - 23.17
+     - 22.44
+     - 29.36
+   * - ripple, worst setting
+     - at most 2.0 dB
+     - 1.13
+     - 1.84
+     - 1.11
+     - 1.71
+   * - attenuation, worst setting
+     - at least 30 dB
+     - 34.2
+     - 37.0
+     - 34.3
+     - 37.1
+   * - noise_lo_min
+     - at most 250 uV rms
+     - 138.3
+     - 188.3
+     - 133.4
+     - 158.5
+   * - im3_hi_max
+     - at most -36 dBc
+     - -53.5
+     - -54.6
+     - -52.2
+     - -48.8
+   * - integ_excess_hi_max
+     - at most 1.4 deg
+     - -1.58
+     - 1.06
+     - -1.55
+     - 0.48
+   * - sat_margin_hi_max
+     - at least 50 mV
+     - 158.5
+     - 96.7
+     - 77.3
+     - 159.3
+   * - latch_release
+     - at most 20 us
+     - 1.56
+     - 2.90
+     - 1.34
+     - 1.32
+   * - pd_idd
+     - at most 5 uA
+     - 0.071
+     - 0.043
+     - 0.063
+     - 0.035
+   * - wake
+     - at most 5 us
+     - 2.5
+     - 2.5
+     - 2.3
+     - 2.2
+
+The mismatch rows and the model bench were not run at the crossings.

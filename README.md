@@ -206,7 +206,8 @@ and `doc/datasheet.rst`.
 
 | Runs | View | Note | Outcome |
 |---|---|---|---|
-| every bench at four crossings of the specification's ranges (ss and ff, 1.62 and 1.98 V, -20 and 85 C, high and low R and C) | schematic gm_cell, lead resistors 0.28 ns | 14 | every row met; noise at the lowest setting 195 uV at ss 1.62 V 85 C low R and C (stretch 180 missed); at that crossing the source common mode 100 mV low loses the filter (printed, no row) |
+| every bench with a row at four crossings of the specification's ranges (ss and ff, 1.62 and 1.98 V, -20 and 85 C, high and low R and C), `make crossings` | extracted, every block | 30 | every row met, power-down and mode rows included; noise at the lowest setting 188 uV at ss 1.62 V 85 C low R and C (stretch 180 missed); mismatch rows and the model not run there |
+| first crossing runs: every bench at four crossings of the specification's ranges (ss and ff, 1.62 and 1.98 V, -20 and 85 C, high and low R and C) | schematic gm_cell, lead resistors 0.28 ns | 14 | every row met; noise at the lowest setting 195 uV at ss 1.62 V 85 C low R and C (stretch 180 missed); at that crossing the source common mode 100 mV low loses the filter (printed, no row) |
 | bias_gen's own deck at the four crossings | schematic | 14 | ITUNE copy error at most 1.15 % from 20 uA up; least cascode room 84 mV |
 | bad inputs held for 6 us from the working state: ITUNE at zero and at 100 uA, IREF open, RANGE at half the supply, the source common mode at either rail, 500 mV tones at 1 and 40 MHz, at tt, ss_cold and ff_hot (`make badinputs`) | extracted, every block | 29 | the filter recovers from every case in at most 3.7 us; ITUNE at 100 uA latches the ladder at ss_cold while it lasts |
 | first bad-input runs: ITUNE at zero and at 100 uA, IREF open, RANGE at 0.9 V, at tt, ss_cold and ff_hot, from a settled start and from power-up | schematic gm_cell, lead resistors 0.28 ns | 14 | ITUNE at zero holds the outputs at VCM with no signal; 100 uA latches the ladder at ss_cold in the high range; IREF open floats the outputs; RANGE at 0.9 V latches at ff_hot. Each latched state releases once the inputs are valid (latch bench) |
