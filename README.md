@@ -270,7 +270,9 @@ filter with every block extracted.
 
 On a clean clone on 8 cores the whole of `.ci/run` took 955 s (15.9
 minutes) on ce6bc45, with every block drawn, on 2026-12-23. The run before
-the blocks were drawn took 907 s.
+the blocks were drawn took 907 s. In that run the longest single bench run,
+one ngspice thread from its deck to its post script, took 225 s (im3 at
+ss_cold), within 5 CPU minutes a corner.
 
 Other tools used: ngspice 45, xschem, Magic, netgen and KLayout with the
 kit's set-up, Icarus Verilog 13 and Verilator 5 for the model, tclsh 8.6
