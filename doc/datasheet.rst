@@ -435,7 +435,7 @@ outputs hold. An unknown RANGE makes both outputs NaN, with a warning.
 
 The model reads one file per corner, written by ``meas/characterise.tcl``
 from short ngspice runs of the very netlists that the filter is signed off
-with (the extracted gm_cell and the bias_gen schematic, through signoff's
+with (the extracted gm_cell, bias_gen and ladder_rc, through signoff's
 corner header). The table below lists what each run gives.
 
 ===============================  ================================================================
@@ -449,9 +449,10 @@ third-order coefficient a_3      a and b driven with equal halves, a slow ramp o
                                  fit of g1 x + g3 x^3 + g5 x^5, a3 = -g3/g1
 cell input and output C          the same AC runs, mean over the points
 VCM ratio                        bias_gen's VCM over VDD
-MIM pairs, resistors, bridge     every kit device line of the ladder netlist, measured at the
-                                 corner in its own AC run; wire loads read from the netlist
-CM sense time constant           the sense arms and MIM of the ladder netlist
+MIM pairs, resistors, bridge     AC runs of the ladder_rc netlist at 100 MHz and 1 GHz, one
+                                 port driven at a time; wire loads of the level above read
+                                 from its netlist
+CM sense time constant           the same netlist with INP and INN driven together
 ===============================  ================================================================
 
 The figures of the typical characterisation at the bench endpoints, from
@@ -460,10 +461,10 @@ the model bench of the whole run of section 4, are listed below.
 ==================  ============  ============  ============  ============
 Figure              lo_min        lo_max        hi_min        hi_max
 ==================  ============  ============  ============  ============
-g_m (uS)            27.5          126.5         54.7          249.2
-tau (ns)            1.49          0.65          1.25          0.45
-g_o (uS)            0.11          0.48          0.17          1.03
-a_3 (1/V2)          6.59          1.16          6.58          1.19
+g_m (uS)            27.5          126.4         54.7          249.0
+tau (ns)            1.50          0.65          1.25          0.46
+g_o (uS)            0.11          0.48          0.17          1.04
+a_3 (1/V2)          6.59          1.16          6.58          1.20
 ==================  ============  ============  ============  ============
 
 13.4 Agreement with the transistors

@@ -246,7 +246,7 @@ The design review and the run that covers each finding are in
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem cells (plain, and with estimated wire loads and junction areas), draws gm_cell, runs every bench at typical with `signoff sim` and prints the table of results |
+| `make` | netlists the xschem cells (plain for LVS, and with estimated wire loads and junction areas), draws the three leaf blocks, runs every bench at typical with `signoff sim` and prints the table of results |
 | `make layout` | draws gm_cell, bias_gen and ladder_rc in Magic from their scripts in `layout/` into `build/layout` |
 | `make check` | runs the measurement tests (`tclsh tests/all.tcl`), the ideal-ladder check (`make ladder-check`), the model lint (`make model-lint`), `signoff run` on `signoff/gm_cell.toml`, `signoff/bias_gen.toml`, `signoff/ladder_rc.toml` and `signoff/derivedladder.toml`, then the model testbench on the model bench of that run |
 | `make crossings` | runs every bench that has a row at the four crossings of the corner list, into `build/crossings` |
