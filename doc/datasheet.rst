@@ -462,8 +462,8 @@ the model bench of the whole run of section 4, are listed below.
 Figure              lo_min        lo_max        hi_min        hi_max
 ==================  ============  ============  ============  ============
 g_m (uS)            27.5          126.4         54.7          249.0
-tau (ns)            1.50          0.65          1.25          0.46
-g_o (uS)            0.11          0.48          0.17          1.04
+tau (ns)            1.50          0.66          1.27          0.46
+g_o (uS)            0.11          0.49          0.17          1.04
 a_3 (1/V2)          6.59          1.16          6.58          1.20
 ==================  ============  ============  ============  ============
 
