@@ -476,21 +476,23 @@ settings, and runs the ac bench's deck on the transistor ladder at the same
 corner. Its cut-off is the -3 dB point of the Fourier transform of the step
 response against its value at 10 kHz. signoff holds the error to 3 % at tt.
 The bench was also run once at the other corners with ``signoff sim``, on
-2026-12-23, with the results below.
+2026-12-23, on the same circuit with every block extracted; the tt column
+is from the whole run of section 4.
 
 ==========  ==========  ==========  ==========  ==========  ==========
 Setting     tt          ss_hot      ss_cold     ff_cold     ff_hot
 ==========  ==========  ==========  ==========  ==========  ==========
-lo_min      0.10        0.15        0.09        0.08        0.13
-lo_max      0.17        0.17        0.23        0.16        0.09
-hi_min      0.18        0.19        0.18        0.23        0.20
-hi_max      0.20        0.28        0.32        0.12        0.10
+lo_min      0.17        0.23        0.16        0.19        0.21
+lo_max      0.11        0.15        0.25        0.07        0.02
+hi_min      0.26        0.27        0.25        0.32        0.30
+hi_max      0.17        0.23        0.30        0.06        0.05
 ==========  ==========  ==========  ==========  ==========  ==========
 
 All values are absolute errors in percent. The folding pole and the series
 resistors both matter: at the highest setting at tt, the model with its
 series resistors taken out reads 5.6 % high, and with ideal integrators
-(no pole and no resistor) 0.9 % low.
+(no pole and no resistor) 0.9 % low (trials on the earlier characterisation
+of design notes, note 22).
 
 The model's reach of each range is also held at tt, so that a slip in a
 characterised block shows in a figure of the model. With the ITUNE/4 copy

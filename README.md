@@ -212,7 +212,8 @@ and `doc/datasheet.rst`.
 | bad inputs held for 6 us from the working state: ITUNE at zero and at 100 uA, IREF open, RANGE at half the supply, the source common mode at either rail, 500 mV tones at 1 and 40 MHz, at tt, ss_cold and ff_hot (`make badinputs`) | extracted, every block | 29 | the filter recovers from every case in at most 3.7 us; ITUNE at 100 uA latches the ladder at ss_cold while it lasts |
 | first bad-input runs: ITUNE at zero and at 100 uA, IREF open, RANGE at 0.9 V, at tt, ss_cold and ff_hot, from a settled start and from power-up | schematic gm_cell, lead resistors 0.28 ns | 14 | ITUNE at zero holds the outputs at VCM with no signal; 100 uA latches the ladder at ss_cold in the high range; IREF open floats the outputs; RANGE at 0.9 V latches at ff_hot. Each latched state releases once the inputs are valid (latch bench) |
 | noise bench with the source common mode at VCM +-50 mV, ff_hot, before unit B's tail switches were resized (they carry no signal) | extracted gm_cell | review case 10 | lowest setting 191.2 / 191.6 uV rms, highest 160.4 / 158.8 uV rms (191.2 and 159.4 at VCM) |
-| model bench at ss_hot, ss_cold, ff_cold and ff_hot | model against extracted gm_cell | 22 | cut-off error at most 0.32 % (ss_cold, highest setting) |
+| model bench at ss_hot, ss_cold, ff_cold and ff_hot, every block extracted | model against extracted, every block | 27 | cut-off error at most 0.32 % (ff_cold, high range lowest setting) |
+| first model bench run at ss_hot, ss_cold, ff_cold and ff_hot | model against extracted gm_cell | 22, before bias_gen and ladder_rc were drawn | cut-off error at most 0.32 % (ss_cold, highest setting) |
 | model bench on a copy with the ITUNE/4 reference at half width, tt | model against extracted gm_cell | 22 | model's highest cut-off 15.44 MHz, transistors' 15.43 MHz; both reach rows fail |
 | `make datasheet`: ac and noise benches, tuning bench at tt, ss_hot and ff_cold | extracted gm_cell | datasheet, sections 5 to 7 | the tuning law and the plots of the datasheet |
 | `make model-im3`: IM3 over both tuning ranges and a 64 us two-tone record, typical characterisation of every extracted block | model | datasheet, section 13.5 | -53.1 dBc at the model's 14 MHz setting (transistors -53.5 dBc); -45.7 dBc or better with tones scaled to the cut-off; the 5 and 6 MHz points with the 6 MHz tone above the passband are drawn apart |
@@ -269,7 +270,8 @@ and a planted fault each); `signoff/derivedladder.toml` signs off the
 filter with every block extracted.
 
 On a clean clone on 8 cores the whole of `.ci/run` took 955 s (15.9
-minutes) on ce6bc45, with every block drawn, on 2026-12-23. The run before
+minutes) on ce6bc45, with every block drawn, on 2026-12-23, and 826 s on
+342d6d0, whose circuit is the same. The run before
 the blocks were drawn took 907 s. In that run the longest single bench run,
 one ngspice thread from its deck to its post script, took 225 s (im3 at
 ss_cold), within 5 CPU minutes a corner.
