@@ -1240,7 +1240,9 @@ the current that V1 drives into V3, and the sense time constant from a copy
 with INP and INN driven together. The first run used ``ac lin 2``, which
 ngspice turns into a single point; the sweep is now one point a decade. On
 the schematic block the model's cut-off agreed with the transistors within
-0.12 % at tt, and on the extracted block within 0.26 %.
+0.12 % at tt, and on the extracted block within 0.26 %. A run of the model
+bench at the other four corners with ``signoff sim`` on the same circuit
+gave at most 0.32 % (ff_cold, lowest setting of the high range).
 
 28. Operating points and the latch release after the drawn blocks
 =================================================================
