@@ -150,39 +150,11 @@ set poly_margin   40
 # Helpers
 # ----------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] rings.tcl]
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc via1_at {x y} {
-    global via1_size via1_pad
-    set h [expr {$via1_size / 2}]
-    set p [expr {$via1_pad / 2}]
-    paint_box metal1 [expr {$x - $h}] [expr {$y - $p}] [expr {$x + $h}] [expr {$y + $p}]
-    paint_box via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc via2_at {x y} {
-    set h [expr {$::via2_size / 2}]
-    paint_box via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 proc via3_at {x y} {
     set h [expr {$::via3_size / 2}]
     paint_box via3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# selection box of one layer inside an area of the edit cell
-proc layer_box {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    select clear
-    select area $layer
-    set found [select bbox]
-    select clear
-    return $found
 }
 
 proc centre {b} {

@@ -127,11 +127,7 @@ set bottom_level(right) 2860
 # Helpers
 # ----------------------------------------------------------------------------
 
-proc paint_box {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 proc square {layer x y size} {
     set h [expr {$size / 2}]
@@ -177,14 +173,6 @@ proc stack_from_m3 {x y top} {
 }
 
 # selection box of one layer inside an area of the loaded cell
-proc layer_box {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    select clear
-    select area $layer
-    set found [select bbox]
-    select clear
-    return $found
-}
 
 # a cell placed by its lower left corner; returns where it landed
 proc place {name x y args} {
