@@ -189,7 +189,7 @@ labelled on its metal3 column. The cell has one VSS. The four input gate
 tracks share one span with VSS between them and VCM, and each tail track
 runs next to its devices with the folding nodes beyond it, so that the a and
 b paths of every tail see the same coupling to the folding nodes (design
-notes, note 25). The guard rings are drawn by layout/rings.tcl, which
+notes, note 25). The guard rings are drawn by layout/draw.tcl, which
 bias_gen shares.
 
 signoff/gm_cell.toml signs off the drawn cell: zero errors in the KLayout
