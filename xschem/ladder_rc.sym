@@ -45,5 +45,8 @@ T {VCMI} 115 54 0 1 0.2 0.2 {}
 B 5 137.5 237.5 142.5 242.5 {name=VSS dir=inout}
 L 4 120 240 140 240 {}
 T {VSS} 115 234 0 1 0.2 0.2 {}
+B 5 137.5 97.5 142.5 102.5 {name=ISE dir=in}
+L 4 120 100 140 100 {}
+T {ISE} 115 94 0 1 0.2 0.2 {}
 T {@symname} -60 -45 0 0 0.3 0.3 {}
 T {@name} 120 -45 0 1 0.25 0.25 {}
