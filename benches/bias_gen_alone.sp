@@ -14,10 +14,11 @@ Vrng  rng  0 {vdd}
 Vpd   pd   0 0
 
 XDUT iref itune rng pd vcm vbpc vbnc rsel pdown
-+ t1 t2 t3 t4 t5 b1 b2 b3 b4 b5 vdd 0 bias_gen
++ t1 t2 t3 t4 t5 b1 b2 b3 b4 b5 vdd 0 ise bias_gen
 
 * every current output held at one cell-like node voltage
 Vout  vout 0 0.45
+Vse   ise  0 0.8
 VT1   t1 vout 0
 VT2   t2 vout 0
 VT3   t3 vout 0

@@ -7,17 +7,18 @@
 .include benches/sense.inc
 .param itv={itune_hi} rngv=0
 
-* One cell with its own bias generator, loaded per side by a lead resistor
-* of length rl and a MIM of width wc, as in the ladder. In the loop run only
+* One cell with its own bias generator, loaded per side by a MIM of width wc
+* on a series element of width we, biased from its own replica, as in the
+* ladder. In the loop run only
 * (Gsv at 1 S), a bench servo with a 0.1 mHz pole holds the output common
 * mode at vcm through cmo, so the CM loop is read at its balanced point even
 * if its sign is wrong instead of latching at a rail. From 1 kHz up the
 * servo is under 0.1 % of the CMFB path.
-.subckt cellrig dd rng vdd wc=34.42 rl=9.48
+.subckt cellrig dd rng vdd wc=34.42 we=24.68
 Vbias bsup 0 3.3
 Iit   bsup itune {itv}
 Iref  bsup iref  10u
-XB iref itune rng 0 vcm vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 bias_gen
+XB iref itune rng 0 vcm vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 ise bias_gen
 XMl2 it2 it2 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl3 it3 it3 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl4 it4 it4 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
@@ -35,19 +36,20 @@ Rsv sv 0 1
 Csv sv 0 1600
 Gsv 0 cmo sv 0 0
 XDUT inp inn vcm vcm outp outn cmo cmc it1 ib1 rsel pdown vcm vbpc vbnc vdd 0 gm_cell
-XRp outp cp sky130_fd_pr__res_generic_po W=2 L={rl}
-XRn outn cn sky130_fd_pr__res_generic_po W=2 L={rl}
-XCp cp 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
-XCn cn 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
+XCp outp bp sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
+XCn outn bn sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
+XEp bp ise 0 0 sky130_fd_pr__nfet_01v8 W={we} L=0.5 nf=8
+XEn bn ise 0 0 sky130_fd_pr__nfet_01v8 W={we} L=0.5 nf=8
+XER ise ise 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1
 .ends
 
 * one cell on the unit load with a and b driven in phase in the subtracting
 * sense, INAP with INBN and INAN with INBP, as the ladder drives them
-.subckt phaserig dd rng vdd wc=42.28 rl=5.2
+.subckt phaserig dd rng vdd wc=42.28 we=45
 Vbias bsup 0 3.3
 Iit   bsup itune {itv}
 Iref  bsup iref  10u
-XB iref itune rng 0 vcm vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 bias_gen
+XB iref itune rng 0 vcm vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 ise bias_gen
 XMl2 it2 it2 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl3 it3 it3 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl4 it4 it4 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
@@ -60,10 +62,11 @@ Esp inp vcm dd 0 0.5
 Esn inn vcm dd 0 -0.5
 Vloop cmc cmo dc 0 ac 0
 XDUT inp inn inn inp outp outn cmo cmc it1 ib1 rsel pdown vcm vbpc vbnc vdd 0 gm_cell
-XRp outp cp sky130_fd_pr__res_generic_po W=2 L={rl}
-XRn outn cn sky130_fd_pr__res_generic_po W=2 L={rl}
-XCp cp 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
-XCn cn 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
+XCp outp bp sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
+XCn outn bn sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
+XEp bp ise 0 0 sky130_fd_pr__nfet_01v8 W={we} L=0.5 nf=8
+XEn bn ise 0 0 sky130_fd_pr__nfet_01v8 W={we} L=0.5 nf=8
+XER ise ise 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1
 .ends
 
 * node 1 as in the ladder on C1 and the bridging pair: XDUT on (IN, -V1)
@@ -76,7 +79,7 @@ XCn cn 0 sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc} MF=1
 Vbias bsup 0 3.3
 Iit   bsup itune {itv}
 Iref  bsup iref  10u
-XB iref itune rng 0 vcm vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 bias_gen
+XB iref itune rng 0 vcm vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 ise bias_gen
 XMl3 it3 it3 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl4 it4 it4 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl5 it5 it5 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
@@ -93,10 +96,11 @@ Csv sv 0 1600
 Gsv 0 cmo sv 0 0
 XDUT  inp inn outn outp outp outn cmo cmc it1 ib1 rsel pdown vcm vbpc vbnc vdd 0 gm_cell
 XDUT2 inp inn vcm  vcm  outp outn cmo cmc it2 ib2 rsel pdown vcm vbpc vbnc vdd 0 gm_cell
-XRp outp cp sky130_fd_pr__res_generic_po W=2 L=4.74
-XRn outn cn sky130_fd_pr__res_generic_po W=2 L=4.74
-XCp cp 0 sky130_fd_pr__cap_mim_m3_1 W=44.33 L=44.33 MF=1
-XCn cn 0 sky130_fd_pr__cap_mim_m3_1 W=44.33 L=44.33 MF=1
+XCp outp bp sky130_fd_pr__cap_mim_m3_1 W=44.33 L=44.33 MF=1
+XCn outn bn sky130_fd_pr__cap_mim_m3_1 W=44.33 L=44.33 MF=1
+XEp bp ise 0 0 sky130_fd_pr__nfet_01v8 W=49.52 L=0.5 nf=8
+XEn bn ise 0 0 sky130_fd_pr__nfet_01v8 W=49.52 L=0.5 nf=8
+XER ise ise 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1
 XCbp outp 0 sky130_fd_pr__cap_mim_m3_1 W=20.21 L=20.21 MF=1
 XCbn outn 0 sky130_fd_pr__cap_mim_m3_1 W=20.21 L=20.21 MF=1
 .ends
@@ -113,11 +117,11 @@ Vrng rng 0 {rngv}
 Vd  dd 0 dc 0 ac 1
 
 * light: node 1 share (2.39 pF); heavy: node 3 (5.93 pF); unit: 2 C0 (3.6 pF)
-Xlight dd rng vdd cellrig wc=34.42 rl=9.48
-Xheavy dd rng vdd cellrig wc=54.30 rl=3.66
-Xunit  dd rng vdd cellrig wc=42.28 rl=5.2
+Xlight dd rng vdd cellrig wc=34.42 we=24.68
+Xheavy dd rng vdd cellrig wc=54.30 we=63.84
+Xunit  dd rng vdd cellrig wc=42.28 we=45
 Xnode1 dd rng vdd noderig
-Xphase dd rng vdd phaserig wc=42.28 rl=5.2
+Xphase dd rng vdd phaserig wc=42.28 we=45
 
 .control
 set num_threads=1
@@ -184,14 +188,36 @@ foreach name $settings
   wrdata cell_gain_{$name}_heavy.dat gain_db
   let gain_db = db(v(xunit.outp) - v(xunit.outn))
   let phase_deg = 180 / pi * cph(v(xunit.outp) - v(xunit.outn))
-  if k = 1
-    wrdata cell_integ.dat gain_db phase_deg
-  end
+  wrdata cell_integ_{$name}.dat gain_db phase_deg
 
   * in-phase drive against input a alone, both on the unit load
   let single = mag(v(xunit.outp) - v(xunit.outn))
   let inphase = mag(v(xphase.outp) - v(xphase.outn))
   wrdata cell_inphase_{$name}.dat single inphase
+  destroy all
+  let k = k + 1
+end
+
+* integrator on the unit load at the other two range ends
+set ends = ( lo_max hi_min )
+let it_end = vector(2) * 0
+let it_end[0] = itune_hi
+let it_end[1] = itune_lo
+let rng_end = vector(2) * 0
+let rng_end[1] = 1.8
+
+let k = 0
+foreach name $ends
+  let itv = it_end[k]
+  let rngv = rng_end[k]
+  alterparam itv = $&itv
+  alterparam rngv = $&rngv
+  reset
+  alter vd acmag = 1
+  ac dec 50 100k 1g
+  let gain_db = db(v(xunit.outp) - v(xunit.outn))
+  let phase_deg = 180 / pi * cph(v(xunit.outp) - v(xunit.outn))
+  wrdata cell_integ_{$name}.dat gain_db phase_deg
   destroy all
   let k = k + 1
 end

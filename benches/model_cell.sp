@@ -14,7 +14,7 @@ Iit   bsup itune {itv}
 Iref  bsup iref  10u
 
 * bias generator, the other cells' copies loaded by diodes
-XB iref itune rng 0 vcm vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 bias_gen
+XB iref itune rng 0 vcm vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 ise bias_gen
 XMl2 it2 it2 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl3 it3 it3 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl4 it4 it4 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
@@ -52,6 +52,21 @@ Von  outn on 0
 
 * cell, CMO tied to CMC as in the ladder
 XDUT inap inan bp bn outp outn cmo cmo it1 ib1 rsel pdown cm vbpc vbnc vdd 0 gm_cell
+
+* The passive block on bias_gen's series-element bias, every node port
+* driven from dl through its own source. The ports move together, so the
+* floating pair carries no current and each port reads its own MIM pair
+* behind its series element at this setting.
+Vl   dl  0 dc 0 ac 0
+Vl1p dl l1p 0
+Vl1n dl l1n 0
+Vl2p dl l2p 0
+Vl2n dl l2n 0
+Vl3p dl l3p 0
+Vl3n dl l3n 0
+Vl4p dl l4p 0
+Vl4n dl l4n 0
+XL l1p l1n l2p l2n l3p l3n l4p l4n 0 0 lcmi 0 ise ladder_rc
 
 .control
 set num_threads=1
@@ -126,6 +141,30 @@ foreach range 0 1
     let go_im = imag(go)
     let cout = imag(go) / (2 * pi * real(frequency))
     wrdata model_cell_{$range}_{$point}_go.dat go_re go_im cout
+    destroy all
+
+    * series elements, node ports driven together
+    alter vout acmag = 0
+    alter vl acmag = 1
+    ac dec 1 30meg 300meg
+    let y_v1p_re = real(i(vl1p))
+    let y_v1p_im = imag(i(vl1p))
+    let y_v1n_re = real(i(vl1n))
+    let y_v1n_im = imag(i(vl1n))
+    let y_i2p_re = real(i(vl2p))
+    let y_i2p_im = imag(i(vl2p))
+    let y_i2n_re = real(i(vl2n))
+    let y_i2n_im = imag(i(vl2n))
+    let y_v3p_re = real(i(vl3p))
+    let y_v3p_im = imag(i(vl3p))
+    let y_v3n_re = real(i(vl3n))
+    let y_v3n_im = imag(i(vl3n))
+    let y_outp_re = real(i(vl4p))
+    let y_outp_im = imag(i(vl4p))
+    let y_outn_re = real(i(vl4n))
+    let y_outn_im = imag(i(vl4n))
+    wrdata model_cell_{$range}_{$point}_rc.dat y_v1p_re y_v1p_im y_v1n_re y_v1n_im y_i2p_re y_i2p_im y_i2n_re y_i2n_im y_v3p_re y_v3p_im y_v3n_re y_v3n_im y_outp_re y_outp_im y_outn_re y_outn_im
+    alter vl acmag = 0
     destroy all
 
     * output current against x

@@ -88,10 +88,18 @@ set devices {
     MZGB    pfet_01v8      0.42  0.15  1   GIB     pdb    VDD
     MZGT    pfet_01v8      0.42  0.15  1   GIT     pdb    VDD
     MSCM    pfet_01v8      10    0.15  1   NCMT    PDOWN  VDD
+    MPT6    pfet_01v8_lvt  40    8     1   NT6     GIT    VDD
+    MPTC6   pfet_01v8_lvt  80    0.5   1   ISE     VBPT   NT6
+    MPT7    pfet_01v8_lvt  40    8     1   NT7     GIT    VDD
+    MPTC7   pfet_01v8_lvt  80    0.5   1   NSE7    VBPT   NT7
+    MSE7    pfet_01v8      1     0.15  1   ISE     rngb   NSE7
+    MPSF    pfet_01v8_lvt  24    8     1   NSF     GIB    VDD
+    MPSFC   pfet_01v8_lvt  16    1     1   ISE     VBPC   NSF
+    MZSE    nfet_01v8      0.42  0.15  1   ISE     PDOWN  VSS
 }
 
 set ports {IREF ITUNE RANGE PD VCM VBPC VBNC RSEL PDOWN ITUNE1 ITUNE2 ITUNE3
-           ITUNE4 ITUNE5 IBIAS1 IBIAS2 IBIAS3 IBIAS4 IBIAS5 VDD VSS}
+           ITUNE4 ITUNE5 IBIAS1 IBIAS2 IBIAS3 IBIAS4 IBIAS5 VDD VSS ISE}
 
 # ----------------------------------------------------------------------------
 # Floorplan, bottom row first
@@ -108,14 +116,14 @@ set floorplan {
     1  {{matched {MNBP MNIB MNREF1 MNREF2}} {matched {MNBPC MNIBC MNREFC1 MNREFC2}}
         {matched {MNTO MNTI1 MNTI2 MNTI3 MNTI4}}
         {matched {MNTOC MNTIC1 MNTIC2 MNTIC3 MNTIC4}}}
-    1  {{matched {MPIB0 MPIB1 MPIB2 MPIB3 MPIB4 MPIB5 MPNB}}
-        {matched {MPIBC0 MPIBC1 MPIBC2 MPIBC3 MPIBC4 MPIBC5 MPNBC}}}
-    1  {{matched {MPT0 MPT1 MPT2 MPT3 MPT4 MPT5}}
-        {matched {MPTC0 MPTC1 MPTC2 MPTC3 MPTC4 MPTC5}}}
+    1  {{matched {MPIB0 MPIB1 MPIB2 MPIB3 MPIB4 MPIB5 MPNB MPSF}}
+        {matched {MPIBC0 MPIBC1 MPIBC2 MPIBC3 MPIBC4 MPIBC5 MPNBC MPSFC}}}
+    1  {{matched {MPT0 MPT1 MPT2 MPT3 MPT4 MPT5 MPT6 MPT7}}
+        {matched {MPTC0 MPTC1 MPTC2 MPTC3 MPTC4 MPTC5 MPTC6 MPTC7}}}
     1  {{plain {MRS1 MRS2 MRS3 MRI1 MPS1 MPS2 MPS3 MPI1}}
-        {plain {MZBP MZGB MZGT MSCM}} {plain {MPBP1 MPBP2}}}
+        {plain {MZBP MZGB MZGT MSCM MSE7}} {plain {MPBP1 MPBP2}}}
     1  {{plain {MRS5 MRS4 MRS6 MRI2 MPS5 MPS4 MPS6 MPI2}}
-        {plain {MZIR MZIT MZBN MZCM}} {plain {MNBN1 MNBN2}}}
+        {plain {MZIR MZIT MZBN MZCM MZSE}} {plain {MNBN1 MNBN2}}}
     1  {{matched {RCM4 RCM1 RCM2 RCM3 RCM5}} {plain {RT}} {plain {CCM}}}
 }
 

@@ -17,12 +17,15 @@ namespace eval characterise {
     variable low_frequency  1e4
     variable high_frequency 2e7
 
-    # The passive block is measured at two frequencies, a decade either side
-    # of the series resistors' zero (near 330 MHz), where the fit is best
-    # conditioned.
+    # The passive block is measured at two frequencies a decade apart,
+    # across the series elements' zero (100 to 400 MHz over the settings).
+    # Above them the element's own drain capacitance would enter the fit.
+    # The block deck biases the elements with a fixed ISE; the element
+    # itself is read at every tuning point from the cell deck.
     variable block        ladder_rc
-    variable block_ports  {V1P V1N I2P I2N V3P V3N OUTP OUTN INP INN VCMI VSS}
-    variable fit_frequencies {1e8 1e9}
+    variable block_ports  {V1P V1N I2P I2N V3P V3N OUTP OUTN INP INN VCMI VSS ISE}
+    variable fit_frequencies {3e7 3e8}
+    variable block_ise    25e-6
 
     # node nets of each state at the level above, and the block's ports
     variable nodes {
@@ -34,7 +37,7 @@ namespace eval characterise {
 
     # keys of the characterisation file in the order they are written
     variable keys {
-        c1 c2 c3 c4 r1 r2 r3 r4 cbridge cwire1 cwire2 cwire3 cwire4
+        c1 c2 c3 c4 cbridge cwire1 cwire2 cwire3 cwire4
         cin_cell cout_cell vcm_ratio tau_cm
     }
 
@@ -231,6 +234,7 @@ proc characterise::block_deck {header library} {
     variable block
     variable block_ports
     variable fit_frequencies
+    variable block_ise
     set lines [list "* derivedladder model ladder bench" ".include $header" ".include $library" ""]
     set driven [lrange $block_ports 0 7]
     foreach port $driven {
@@ -242,6 +246,11 @@ proc characterise::block_deck {header library} {
                 continue
             }
             set node "${copy}_[string tolower $net]"
+            if {$net eq "ISE"} {
+                lappend nets $node
+                lappend lines [format "I%s 0 %s dc %g" $node $node $block_ise]
+                continue
+            }
             lappend nets $node
             set level [expr {$net eq $port ? 1 : 0}]
             lappend lines "V${copy}_[string tolower $net] $node 0 dc 0 ac $level"
@@ -249,7 +258,8 @@ proc characterise::block_deck {header library} {
         lappend lines "X$copy [join $nets] $block"
     }
     lappend lines "Vsense sense_in 0 dc 0 ac 1"
-    lappend lines "Xsense 0 0 0 0 0 0 0 0 sense_in sense_in sense_out 0 $block"
+    lappend lines [format "Isense_ise 0 sense_ise dc %g" $block_ise]
+    lappend lines "Xsense 0 0 0 0 0 0 0 0 sense_in sense_in sense_out 0 sense_ise $block"
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
     # ngspice's "ac lin 2" gives one point; a decade sweep of one point a
     # decade gives exactly the two frequencies, a decade apart
@@ -358,7 +368,6 @@ proc characterise::ladder_values {parts table} {
             set cw($side) [expr {$cw($side) + [dict get $wire $net]}]
         }
         dict set entries c$node [pair_capacitance $c(p) $c(n)]
-        dict set entries r$node [pair_resistance $r(p) $r(n)]
         dict set entries cwire$node [pair_capacitance $cw(p) $cw(n)]
     }
     dict set entries cbridge [pair_capacitance $bridge(p) $bridge(n)]
@@ -589,9 +598,47 @@ proc characterise::cell_point {folder range point itune} {
         lappend ratios [expr {$vcm / $supply}]
     }
 
-    return [dict create range $range itune $itune gm $gm tau $tau go $go a3 $a3 \
-                cin [dict get $low cin] cout [dict get $low_out cout] \
-                vcm_ratio [measure::mean $ratios]]
+    set cell [dict create range $range itune $itune gm $gm tau $tau go $go a3 $a3 \
+                  cin [dict get $low cin] cout [dict get $low_out cout] \
+                  vcm_ratio [measure::mean $ratios]]
+    return [dict merge $cell [element_point ${stem}_rc.dat $what]]
+}
+
+# Series element of each node at one tuning point, from the block driven on
+# every node port at once: {r1 r2 r3 r4} as differential values
+proc characterise::element_point {path what} {
+    variable nodes
+    variable fit_frequencies
+    set required {frequency}
+    dict for {node nets} $nodes {
+        foreach port [lrange $nets 2 3] {
+            lappend required y_[string tolower $port]_re y_[string tolower $port]_im
+        }
+    }
+    set table [measure::read_table $path $required 2]
+    set frequencies [measure::column $table frequency]
+    if {[dict get $table rows] != 2} {
+        measure::fail "$path: [dict get $table rows] rows, expected 2"
+    }
+    foreach frequency $frequencies expected $fit_frequencies {
+        if {abs($frequency - $expected) > 1e-6 * $expected} {
+            measure::fail "$path: frequency [format %g $frequency] Hz, expected [format %g $expected] Hz"
+        }
+    }
+    set result {}
+    dict for {node nets} $nodes {
+        foreach side {p n} port [lrange $nets 2 3] {
+            set copy [string tolower $port]
+            set admittances {}
+            foreach index {0 1} {
+                lappend admittances [list [lindex [measure::column $table y_${copy}_re] $index] \
+                                          [lindex [measure::column $table y_${copy}_im] $index]]
+            }
+            lassign [port_fit $frequencies $admittances "$what, port $port"] - - r($side)
+        }
+        dict set result r$node [pair_resistance $r(p) $r(n)]
+    }
+    return $result
 }
 
 # The point of one range at a bench endpoint, which must be characterised
@@ -663,10 +710,11 @@ proc characterise::write_characterisation {path entries cells comments} {
         }
         lappend lines [format "%-10s %.6e" $key [dict get $entries $key]]
     }
-    lappend lines [format "#     %-5s %-13s %-13s %-13s %-13s %s" \
-                       range "ITUNE (A)" "gm (S)" "tau (s)" "go (S)" "a3 (1/V2)"]
+    lappend lines [format "#     %-5s %-13s %-13s %-13s %-13s %-13s %-13s %-13s %-13s %s" \
+                       range "ITUNE (A)" "gm (S)" "tau (s)" "go (S)" "a3 (1/V2)" \
+                       "r1 (ohm)" "r2 (ohm)" "r3 (ohm)" "r4 (ohm)"]
     foreach cell $cells {
-        set values [lmap name {itune gm tau go a3} {format %.6e [dict get $cell $name]}]
+        set values [lmap name {itune gm tau go a3 r1 r2 r3 r4} {format %.6e [dict get $cell $name]}]
         lappend lines [format "point %-5d %s" [dict get $cell range] [join $values "  "]]
     }
     set channel [open $path w]
@@ -804,6 +852,9 @@ proc characterise::run {folder} {
     measure::figure gm_hi_max_us  [expr {[dict get $hi_max gm] * 1e6}]
     measure::figure tau_lo_min_ns [expr {[dict get $lo_min tau] * 1e9}]
     measure::figure tau_hi_max_ns [expr {[dict get $hi_max tau] * 1e9}]
+    foreach name {lo_min lo_max hi_min hi_max} {
+        measure::figure r1_${name}_ohm [dict get [set $name] r1]
+    }
     measure::figure go_hi_max_us  [expr {[dict get $hi_max go] * 1e6}]
     measure::figure a3_lo_min     [dict get $lo_min a3]
     measure::figure a3_hi_max     [dict get $hi_max a3]

@@ -33,10 +33,15 @@ module derivedladder #(
     real tune_tau     [$];
     real tune_go      [$];
     real tune_a3      [$];
+    real tune_r1      [$];
+    real tune_r2      [$];
+    real tune_r3      [$];
+    real tune_r4      [$];
     int  first_high;
 
     // Ladder, as differential values: a capacitor pair of C per side is C/2
-    // across, a resistor pair of R per side is 2 R
+    // across, a series element pair of R per side is 2 R. The series
+    // elements follow the tuning law.
     real c_node [1:4];
     real r_lead [1:4];
     real c_wire [1:4];
@@ -48,7 +53,7 @@ module derivedladder #(
     real tau_cm;
 
     // Ladder values in the order of ladder_value
-    localparam int VALUES = 17;
+    localparam int VALUES = 13;
     real ladder_value [VALUES];
 
     function automatic string value_name(input int index);
@@ -57,18 +62,14 @@ module derivedladder #(
             1:  return "c2";
             2:  return "c3";
             3:  return "c4";
-            4:  return "r1";
-            5:  return "r2";
-            6:  return "r3";
-            7:  return "r4";
-            8:  return "cbridge";
-            9:  return "cwire1";
-            10: return "cwire2";
-            11: return "cwire3";
-            12: return "cwire4";
-            13: return "cin_cell";
-            14: return "cout_cell";
-            15: return "vcm_ratio";
+            4:  return "cbridge";
+            5:  return "cwire1";
+            6:  return "cwire2";
+            7:  return "cwire3";
+            8:  return "cwire4";
+            9:  return "cin_cell";
+            10: return "cout_cell";
+            11: return "vcm_ratio";
             default: return "tau_cm";
         endcase
     endfunction
@@ -93,6 +94,7 @@ module derivedladder #(
         string key;
         real   value;
         real   current, gm_point, tau_point, go_point, a3_point;
+        real   r1_point, r2_point, r3_point, r4_point;
 
         file = $fopen(CHARACTERISATION, "r");
         if (file == 0)
@@ -104,13 +106,16 @@ module derivedladder #(
             if ($sscanf(line, "%s", key) != 1 || key.substr(0, 0) == "#")
                 continue;
 
-            // tuning point: range, ITUNE, gm, tau, go, a3
+            // tuning point: range, ITUNE, gm, tau, go, a3, series elements
             if (key == "point") begin
-                count = $sscanf(line, "%s %d %g %g %g %g %g", key, range_index,
-                                current, gm_point, tau_point, go_point, a3_point);
-                if (count != 7 || range_index < high_seen || range_index > 1
+                count = $sscanf(line, "%s %d %g %g %g %g %g %g %g %g %g", key, range_index,
+                                current, gm_point, tau_point, go_point, a3_point,
+                                r1_point, r2_point, r3_point, r4_point);
+                if (count != 11 || range_index < high_seen || range_index > 1
                         || !(current > 0.0 && gm_point > 0.0 && tau_point > 0.0
-                             && go_point >= 0.0 && a3_point >= 0.0))
+                             && go_point >= 0.0 && a3_point >= 0.0
+                             && r1_point > 0.0 && r2_point > 0.0
+                             && r3_point > 0.0 && r4_point > 0.0))
                     $fatal(1, "derivedladder: %s: bad point '%s'", CHARACTERISATION, line);
                 if (range_index == 1 && high_seen == 0) begin
                     high_seen = 1;
@@ -124,6 +129,10 @@ module derivedladder #(
                 tune_tau.push_back(tau_point);
                 tune_go.push_back(go_point);
                 tune_a3.push_back(a3_point);
+                tune_r1.push_back(r1_point);
+                tune_r2.push_back(r2_point);
+                tune_r3.push_back(r3_point);
+                tune_r4.push_back(r4_point);
                 continue;
             end
 
@@ -143,20 +152,19 @@ module derivedladder #(
                 $fatal(1, "derivedladder: %s lacks '%s'", CHARACTERISATION, value_name(k));
         for (int k = 1; k <= 4; k++) begin
             c_node[k] = ladder_value[k - 1];
-            r_lead[k] = ladder_value[k + 3];
-            c_wire[k] = ladder_value[k + 8];
+            c_wire[k] = ladder_value[k + 4];
         end
-        c_bridge   = ladder_value[8];
-        c_in_cell  = ladder_value[13];
-        c_out_cell = ladder_value[14];
-        vcm_ratio  = ladder_value[15];
-        tau_cm     = ladder_value[16];
+        c_bridge   = ladder_value[4];
+        c_in_cell  = ladder_value[9];
+        c_out_cell = ladder_value[10];
+        vcm_ratio  = ladder_value[11];
+        tau_cm     = ladder_value[12];
 
         if (high_seen == 0 || first_high < 2 || tune_current.size() - first_high < 2)
             $fatal(1, "derivedladder: %s needs two tuning points a range", CHARACTERISATION);
         for (int k = 1; k <= 4; k++)
-            if (!(c_node[k] > 0.0 && r_lead[k] > 0.0))
-                $fatal(1, "derivedladder: %s: node %0d needs a capacitor and a resistor",
+            if (!(c_node[k] > 0.0))
+                $fatal(1, "derivedladder: %s: node %0d needs a capacitor",
                        CHARACTERISATION, k);
         if (!(c_bridge > 0.0 && vcm_ratio > 0.0 && tau_cm > 0.0))
             $fatal(1, "derivedladder: %s: bridge, VCM ratio and CM time must be positive",
@@ -185,6 +193,7 @@ module derivedladder #(
             tau = tune_tau[low];
             go  = tune_go[low];
             a3  = tune_a3[low];
+            elements_at(low, low, 0.0);
             return;
         end
         if (current >= tune_current[last]) begin
@@ -192,6 +201,7 @@ module derivedladder #(
             tau = tune_tau[last];
             go  = tune_go[last];
             a3  = tune_a3[last];
+            elements_at(last, last, 0.0);
             return;
         end
         while (tune_current[low + 1] < current)
@@ -201,6 +211,14 @@ module derivedladder #(
         tau = between(tune_tau[low], tune_tau[low + 1], share);
         go  = between(tune_go[low],  tune_go[low + 1],  share);
         a3  = tune_a3[low] + share * (tune_a3[low + 1] - tune_a3[low]);
+        elements_at(low, low + 1, share);
+    endtask
+
+    task automatic elements_at(input int low, input int high, input real share);
+        r_lead[1] = between(tune_r1[low], tune_r1[high], share);
+        r_lead[2] = between(tune_r2[low], tune_r2[high], share);
+        r_lead[3] = between(tune_r3[low], tune_r3[high], share);
+        r_lead[4] = between(tune_r4[low], tune_r4[high], share);
     endtask
 
     function automatic real between(input real low, input real high, input real share);
@@ -276,10 +294,6 @@ module derivedladder #(
         c_total[3] = c_node[3] + c_wire[3] + c_out_cell + 2.0 * c_in_cell;
         c_total[4] = c_node[4];
         c_direct   = CLOAD / 2.0 + c_wire[4] + c_out_cell + 2.0 * c_in_cell;
-        k_mim1   = step_s / (c_total[1] * r_lead[1]);
-        k_mim2   = step_s / (c_total[2] * r_lead[2]);
-        k_mim3   = step_s / (c_total[3] * r_lead[3]);
-        k_mim4   = step_s / (c_total[4] * r_lead[4]);
         k_bridge = step_s / c_bridge;
         k_out    = step_s / c_direct;
         k_cm     = step_s / tau_cm;
@@ -301,11 +315,14 @@ module derivedladder #(
         shortest = tau_cm;
         foreach (tune_tau[k])
             shortest = tune_tau[k] < shortest ? tune_tau[k] : shortest;
-        for (int k = 1; k <= 4; k++)
-            shortest = c_total[k] * r_lead[k] < shortest ? c_total[k] * r_lead[k] : shortest;
-        shortest = c_bridge * (r_lead[1] + r_lead[3]) < shortest
-                 ? c_bridge * (r_lead[1] + r_lead[3]) : shortest;
-        shortest = c_direct * r_lead[4] < shortest ? c_direct * r_lead[4] : shortest;
+        foreach (tune_current[k]) begin
+            elements_at(k, k, 0.0);
+            for (int n = 1; n <= 4; n++)
+                shortest = c_total[n] * r_lead[n] < shortest ? c_total[n] * r_lead[n] : shortest;
+            shortest = c_bridge * (r_lead[1] + r_lead[3]) < shortest
+                     ? c_bridge * (r_lead[1] + r_lead[3]) : shortest;
+            shortest = c_direct * r_lead[4] < shortest ? c_direct * r_lead[4] : shortest;
+        end
         if (step_s > shortest / 5.0)
             $fatal(1, "derivedladder: STEP_NS %g is over a fifth of the shortest time constant, %g ns",
                    STEP_NS, shortest * 1.0e9);
@@ -326,6 +343,10 @@ module derivedladder #(
         if (!biased)
             go = 0.0;
         k_fold = step_s / tau;
+        k_mim1 = step_s / (c_total[1] * r_lead[1]);
+        k_mim2 = step_s / (c_total[2] * r_lead[2]);
+        k_mim3 = step_s / (c_total[3] * r_lead[3]);
+        k_mim4 = step_s / (c_total[4] * r_lead[4]);
         x_peak = a3 > 0.0 ? 1.0 / $sqrt(3.0 * a3) : 1.0e30;
         g1     = 2.0 * go + 1.0 / r_lead[1];
         g3     = go + 1.0 / r_lead[3];

@@ -4,7 +4,7 @@
 
 .subckt derivedladder INP INN OUTP OUTN ITUNE IREF RANGE PD VCM VDD VSS
 * bias, mode inputs, and five identical cells on the ten unit inputs
-XB IREF ITUNE RANGE PD VCM vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 VDD VSS bias_gen
+XB IREF ITUNE RANGE PD VCM vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 VDD VSS ise bias_gen
 * Each cell sums a and b, and each tail pairs a gate of a with a gate of b
 * that is in phase with it in the passband, so every subtracted state is
 * wired crossed. Node 1 takes (IN, -V1) and (IN, -I2), which is the doubled
@@ -19,5 +19,5 @@ XG5 v3p v3n OUTN OUTP OUTP OUTN cm5 cm5 it5 ib5 rsel pdown vcmi vbpc vbnc VDD VS
 * series resistor, the floating pair of C2 between nodes 1 and 3, and the
 * input common-mode sense (vcmi) that every CMFB and replica takes as its
 * reference, since the node-1 pairs compare the source with V1 and I2.
-XL v1p v1n i2p i2n v3p v3n OUTP OUTN INP INN vcmi VSS ladder_rc
+XL v1p v1n i2p i2n v3p v3n OUTP OUTN INP INN vcmi VSS ise ladder_rc
 .ends

@@ -76,11 +76,12 @@ test characterise-1.4 {the block deck drives one port of each copy} -body {
     list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] \
          [expr {"Vv1p_v1p v1p_v1p 0 dc 0 ac 1" in $lines}] \
          [expr {"Vv1p_v3p v1p_v3p 0 dc 0 ac 0" in $lines}] \
-         [expr {"Xoutn outn_v1p outn_v1n outn_i2p outn_i2n outn_v3p outn_v3n outn_outp outn_outn outn_inp outn_inn outn_vcmi 0 ladder_rc" in $lines}] \
-         [expr {"Xsense 0 0 0 0 0 0 0 0 sense_in sense_in sense_out 0 ladder_rc" in $lines}] \
+         [expr {"Xoutn outn_v1p outn_v1n outn_i2p outn_i2n outn_v3p outn_v3n outn_outp outn_outn outn_inp outn_inn outn_vcmi 0 outn_ise ladder_rc" in $lines}] \
+         [expr {"Ioutn_ise 0 outn_ise dc 2.5e-05" in $lines}] \
+         [expr {"Xsense 0 0 0 0 0 0 0 0 sense_in sense_in sense_out 0 sense_ise ladder_rc" in $lines}] \
          [expr {"let b_v1n_im = imag(i(vv1n_v3n))" in $lines}] \
-         [expr {"ac dec 1 1e+08 1e+09" in $lines}] [lindex $lines end-1]
-} -result {{* derivedladder model ladder bench} {.include /corner/header.spice} {.include /corner/cells.spice} 1 1 1 1 1 1 .end}
+         [expr {"ac dec 1 3e+07 3e+08" in $lines}] [lindex $lines end-1]
+} -result {{* derivedladder model ladder bench} {.include /corner/header.spice} {.include /corner/cells.spice} 1 1 1 1 1 1 1 .end}
 
 # ============================================================================
 # Netlist faults
@@ -96,7 +97,7 @@ test characterise-2.2 {a netlist without the ladder fails} -body {
 } -match glob -result "*no .subckt derivedladder"
 
 test characterise-2.3 {a ladder without its passive block fails} -body {
-    set path [ladder_variant ladder_no_block {"+ INP INN vcmi VSS ladder_rc" "+ INP INN vcmi VSS other"}]
+    set path [ladder_variant ladder_no_block {"+ INP INN vcmi VSS ise ladder_rc" "+ INP INN vcmi VSS ise other"}]
     fails {characterise::ladder_parts $path}
 } -match glob -result "*0 instances of ladder_rc in derivedladder, expected one"
 
@@ -106,9 +107,9 @@ test characterise-2.4 {the block on swapped nodes fails} -body {
 } -match glob -result "*ladder_rc is on v1p v1n v3p v3n i2p i2n OUTP OUTN, expected*"
 
 test characterise-2.5 {the block with a port missing fails} -body {
-    set path [ladder_variant ladder_short {"+ INP INN vcmi VSS ladder_rc" "+ INP INN VSS ladder_rc"}]
+    set path [ladder_variant ladder_short {"+ INP INN vcmi VSS ise ladder_rc" "+ INP INN VSS ise ladder_rc"}]
     fails {characterise::ladder_parts $path}
-} -match glob -result "*ladder_rc takes 12 nets, not 11"
+} -match glob -result "*ladder_rc takes 13 nets, not 12"
 
 test characterise-2.6 {garbled capacitor lines fail} -body {
     list [fails {characterise::ladder_parts [ladder_variant ladder_value {"i2n VSS 3f" "i2n VSS 3q"}]}] \
@@ -220,8 +221,8 @@ proc port_admittance {wire capacitance resistance frequency} {
                  [expr {$w * $wire + $w * $capacitance / $scale}]]
 }
 
-# Block table at 100 MHz and 1 GHz from the case values
-proc write_parts {folder {frequencies {1e8 1e9}}} {
+# Block table at 30 and 300 MHz from the case values
+proc write_parts {folder {frequencies {3e7 3e8}}} {
     global block_ports bridge_p bridge_n sense_tau
     set names frequency
     set columns [list $frequencies]
@@ -294,7 +295,7 @@ test characterise-4.5 {ladder entries from the block table and wire loads} -body
     lassign [port_values 7] w4n c4n r4n
     lassign [port_values 6] w4p c4p r4p
     list [within [dict get $entries c1] [expr {($c1p + $c1n) / 4}] 1e-7] \
-         [within [dict get $entries r2] [expr {$r2p + $r2n}] 1e-7] \
+         [within [dict get $entries c2] [expr {($c2p + $c2n) / 4}] 1e-7] \
          [within [dict get $entries cwire1] [expr {($w1p + 4e-15 + $w1n + 4e-15) / 4}] 1e-5] \
          [within [dict get $entries cwire3] [expr {($w3p + 2.5e-15 + 15e-15 + 3.5e-15) / 4}] 1e-5] \
          [within [dict get $entries cwire4] [expr {($w4p + $w4n) / 4}] 1e-5] \
@@ -308,7 +309,7 @@ test characterise-4.6 {a table at other frequencies fails} -body {
     write_parts $folder {1e7 1e9}
     set table [measure::read_table [file join $folder model_parts.dat] {frequency} 2]
     fails {characterise::ladder_values [characterise::ladder_parts $ladder_case] $table}
-} -result {block table: frequency 1e+07 Hz, expected 1e+08 Hz}
+} -result {block table: frequency 1e+07 Hz, expected 3e+07 Hz}
 
 # ============================================================================
 # Run folder without ngspice
@@ -336,6 +337,35 @@ proc write_point {folder range point gm tau go cin cout curve} {
     helpers::write_columns ${stem}_ramp.dat {time sweep iout vcm supply} \
         [list [lmap x $xs {expr {($x + 0.15) * 2e-3}}] $xs $ys \
              [lrepeat $count 1.08] [lrepeat $count 1.8]]
+    write_elements $stem [expr {1.0 + $range + 2.0 * $point}]
+}
+
+# Series element of each port at one point: the case's port values with
+# the resistance scaled, so that points and ports all differ
+proc element_resistance {index scale} {
+    return [expr {(150.0 + 10.0 * $index) * $scale}]
+}
+
+proc write_elements {stem scale {frequencies {3e7 3e8}}} {
+    global block_ports
+    set names frequency
+    set columns [list $frequencies]
+    set index 0
+    foreach port $block_ports {
+        lassign [port_values $index] wire capacitance
+        set resistance [element_resistance $index $scale]
+        set re {}
+        set im {}
+        foreach frequency $frequencies {
+            lassign [port_admittance $wire $capacitance $resistance $frequency] g b
+            lappend re $g
+            lappend im $b
+        }
+        lappend names y_[string tolower $port]_re y_[string tolower $port]_im
+        lappend columns $re $im
+        incr index
+    }
+    helpers::write_columns ${stem}_rc.dat $names $columns
 }
 
 # Two points a range; the second of range 1 has an expanding cubic
@@ -406,7 +436,7 @@ test characterise-5.3 {the written file holds every key and the points in order}
         [dict get $evaluation cells] {{corner test}}
     lassign [read_characterisation $path] keys points
     list $keys [lmap point $points {lrange $point 0 1}] [lindex $points 3 5]
-} -result {{c1 c2 c3 c4 r1 r2 r3 r4 cbridge cwire1 cwire2 cwire3 cwire4 cin_cell cout_cell vcm_ratio tau_cm} {{0 5.500000e-06} {0 5.000000e-05} {1 5.500000e-06} {1 5.000000e-05}} 0.000000e+00}
+} -result {{c1 c2 c3 c4 cbridge cwire1 cwire2 cwire3 cwire4 cin_cell cout_cell vcm_ratio tau_cm} {{0 5.500000e-06} {0 5.000000e-05} {1 5.500000e-06} {1 5.000000e-05}} 0.000000e+00}
 
 test characterise-5.4 {the bench endpoints must be points} -body {
     set folder [write_run [helpers::folder char_endpoint]]
@@ -482,5 +512,49 @@ test characterise-6.3 {bench endpoints read from the settings} -body {
                          [file join $helpers::root benches settings.inc] $name]
     }
 } -result {5.5e-06 5e-05}
+
+# ============================================================================
+# Series elements
+# ============================================================================
+
+test characterise-6.1 {series elements of each point, every node and point apart} -body {
+    set folder [write_run [helpers::folder char_elements]]
+    set cells [dict get [characterise::evaluate $folder \
+        [characterise::ladder_parts $ladder_case]] cells]
+    set result {}
+    foreach cell [list [lindex $cells 0] [lindex $cells 3]] scale {1.0 4.0} {
+        foreach node {1 2 3 4} {
+            set plus [element_resistance [expr {2 * ($node - 1)}] $scale]
+            set minus [element_resistance [expr {2 * $node - 1}] $scale]
+            lappend result [within [dict get $cell r$node] [expr {$plus + $minus}] 1e-6]
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1}
+
+test characterise-6.2 {the written points carry the series elements in node order} -body {
+    set folder [write_run [helpers::folder char_element_file]]
+    set evaluation [characterise::evaluate $folder [characterise::ladder_parts $ladder_case]]
+    set path [file join $folder derivedladder.char]
+    characterise::write_characterisation $path [dict get $evaluation entries] \
+        [dict get $evaluation cells] {}
+    lassign [read_characterisation $path] keys points
+    lmap value [lrange [lindex $points 1] 6 9] {format %.4g $value}
+} -result {930 1050 1170 1290}
+
+test characterise-6.3 {a missing, short or garbled element table fails} -body {
+    set folder [write_run [helpers::folder char_no_elements]]
+    file delete [file join $folder model_cell_1_0_rc.dat]
+    set missing [fails {characterise::evaluate $folder [characterise::ladder_parts $ladder_case]}]
+    set folder [write_run [helpers::folder char_element_frequency]]
+    write_elements [file join $folder model_cell_0_1] 3.0 {1e8 1e9}
+    set frequency [fails {characterise::evaluate $folder [characterise::ladder_parts $ladder_case]}]
+    set folder [write_run [helpers::folder char_element_garbled]]
+    helpers::replace_line [file join $folder model_cell_0_0_rc.dat] 2 " 3e7 x"
+    set garbled [fails {characterise::evaluate $folder [characterise::ladder_parts $ladder_case]}]
+    list [string match "*missing data file*model_cell_1_0_rc.dat*" $missing] \
+         [string match "*model_cell_0_1_rc.dat: frequency 1e+08 Hz, expected 3e+07 Hz" $frequency] \
+         [expr {$garbled ne ""}]
+} -result {1 1 1}
 
 cleanupTests

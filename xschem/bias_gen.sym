@@ -75,5 +75,8 @@ T {VDD} -115 254 0 0 0.2 0.2 {}
 B 5 -142.5 277.5 -137.5 282.5 {name=VSS dir=inout}
 L 4 -140 280 -120 280 {}
 T {VSS} -115 274 0 0 0.2 0.2 {}
+B 5 137.5 297.5 142.5 302.5 {name=ISE dir=out}
+L 4 120 300 140 300 {}
+T {ISE} 115 294 0 1 0.2 0.2 {}
 T {@symname} -60 -45 0 0 0.3 0.3 {}
 T {@name} 120 -45 0 1 0.25 0.25 {}
