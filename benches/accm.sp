@@ -30,6 +30,10 @@ XF  inp inn outp outn itune iref rng 0 vcm vdd 0 derivedladder
 Clp outp 0 1p
 Cln outn 0 1p
 
+* copy of node 1's series element, read in place of the drawn device
+.include benches/sense.inc
+Xelement xf.xl.b1p xf.ise copy_element
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -96,6 +100,44 @@ foreach name $cm_settings
   end
   let k = k + 1
 end
+
+* series-element gate and margin of the element below saturation, source
+* common mode 75 mV low and 100 mV high, at the lowest and highest setting
+set se_tags = ( m75 p100 )
+let se_offsets = vector(2) * 0
+let se_offsets[0] = -0.075
+let se_offsets[1] = 0.1
+let se_least = 1e3
+let k = 0
+foreach name $cm_settings
+  let j = 0
+  foreach tag $se_tags
+    let itv = cm_it[k]
+    let rngv = cm_rng[k]
+    let offset = se_offsets[j]
+    alterparam itv = $&itv
+    alterparam rngv = $&rngv
+    alterparam cmoff = $&offset
+    reset
+    op
+    let se_gate = v(xf.ise)
+    let se_vds = abs(v(xf.xl.b1p))
+    let se_vdsat = @m.xelement.xm.msky130_fd_pr__nfet_01v8[vdsat]
+    let se_margin = 1e3 * (se_vdsat - se_vds)
+    echo "se_gate_{$name}_{$tag}_v = $&se_gate"
+    echo "se_margin_{$name}_{$tag}_mv = $&se_margin"
+    set se_text = "$&se_margin"
+    destroy all
+    let se_value = $se_text
+    if se_value < se_least
+      let se_least = se_value
+    end
+    let j = j + 1
+  end
+  let k = k + 1
+end
+echo "se_triode_margin_mv = $&se_least"
+
 alterparam cmoff = 0
 alterparam itv = $&it_hi
 alterparam rngv = $&range_hi

@@ -45,3 +45,10 @@ Eg gc 0 g 0 1
 Ed dc 0 d 0 1
 XM dc gc sc 0 sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.5 nf=1 m=1
 .ends
+
+* series element ME1p of ladder_rc
+.subckt copy_element d g
+Eg gc 0 g 0 1
+Ed dc 0 d 0 1
+XM dc gc 0 0 sky130_fd_pr__nfet_01v8 W=49.52 L=0.5 nf=8
+.ends
