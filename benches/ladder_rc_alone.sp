@@ -5,34 +5,46 @@
 
 * Each copy has one ladder node driven and every other node held at 0 V by a
 * source, so the source currents give the node's own capacitance and, from
-* V1 into V3, the floating pair. The series resistors leave the 1 MHz
-* reading within 1e-5 of the capacitance.
+* V1 into V3, the floating pair. Each copy's replica takes 25 uA on ISE, so
+* its triode elements sit at 100 to 400 ohm, which leaves the 1 MHz reading
+* within 1e-4 of the capacitance.
+
+* bench rail for the ISE sources
+Vrail rail 0 dc 1.8
+Ise1  rail ise1 dc 25u
+Ise2  rail ise2 dc 25u
+Ise3  rail ise3 dc 25u
+Ise4  rail ise4 dc 25u
+Ise5  rail ise5 dc 25u
+Ise6  rail ise6 dc 25u
+Ise7  rail ise7 dc 25u
+Ise8  rail ise8 dc 25u
 
 * copy k drives node k at 1 V; the rest of its nodes sit at 0 V
 V11p d11p 0 dc 0 ac 1
 V11n d11n 0 dc 0
 V13p d13p 0 dc 0
 V13n d13n 0 dc 0
-X1 d11p d11n 0 0 d13p d13n 0 0 0 0 0 0 ladder_rc
+X1 d11p d11n 0 0 d13p d13n 0 0 0 0 0 0 ise1 ladder_rc
 
 V21p d21p 0 dc 0
 V21n d21n 0 dc 0 ac 1
 V23p d23p 0 dc 0
 V23n d23n 0 dc 0
-X2 d21p d21n 0 0 d23p d23n 0 0 0 0 0 0 ladder_rc
+X2 d21p d21n 0 0 d23p d23n 0 0 0 0 0 0 ise2 ladder_rc
 
 V32p d32p 0 dc 0 ac 1
-X3 0 0 d32p 0 0 0 0 0 0 0 0 0 ladder_rc
+X3 0 0 d32p 0 0 0 0 0 0 0 0 0 ise3 ladder_rc
 V42n d42n 0 dc 0 ac 1
-X4 0 0 0 d42n 0 0 0 0 0 0 0 0 ladder_rc
+X4 0 0 0 d42n 0 0 0 0 0 0 0 0 ise4 ladder_rc
 V53p d53p 0 dc 0 ac 1
-X5 0 0 0 0 d53p 0 0 0 0 0 0 0 ladder_rc
+X5 0 0 0 0 d53p 0 0 0 0 0 0 0 ise5 ladder_rc
 V63n d63n 0 dc 0 ac 1
-X6 0 0 0 0 0 d63n 0 0 0 0 0 0 ladder_rc
+X6 0 0 0 0 0 d63n 0 0 0 0 0 0 ise6 ladder_rc
 V74p d74p 0 dc 0 ac 1
-X7 0 0 0 0 0 0 d74p 0 0 0 0 0 ladder_rc
+X7 0 0 0 0 0 0 d74p 0 0 0 0 0 ise7 ladder_rc
 V84n d84n 0 dc 0 ac 1
-X8 0 0 0 0 0 0 0 d84n 0 0 0 0 ladder_rc
+X8 0 0 0 0 0 0 0 d84n 0 0 0 0 ise8 ladder_rc
 
 .control
 set num_threads=1

@@ -343,7 +343,7 @@ gm_cell    83.4 um x 265.3 um    common-centroid input pairs, interdigitated mir
                                  b gate tracks and the tail tracks on one span
 bias_gen   103.1 um x 295.1 um   common-centroid IREF, ITUNE and IBIAS groups with dummies,
                                  interdigitated VCM divider
-ladder_rc  290.5 um x 172.2 um   every capacitor from one 14.25 um unit MIM, p and n crossed
+ladder_rc  298.5 um x 168.4 um   every capacitor from one 14.25 um unit MIM, p and n crossed
                                  over a central spine, dummy ring
 =========  ====================  ==============================================================
 

@@ -48,7 +48,7 @@ the floating MIM pair between V1 and V3.
   INP, INN --> two 94 kohm res_high_po arms and a 2 pF MIM --> vcmi, the VCM pin of every cell
   IREF, ITUNE --> bias_gen --> ITUNE1..5, IBIAS1..5 (one each per cell), VBPC, VBNC, VCM (0.6 VDD)
   RANGE, PD --> Schmitt triggers in bias_gen --> RANGE and PD of every cell
-  ladder_rc: the MIM pairs with their series resistors, the floating pair and the common-mode sense
+  ladder_rc: the MIM pairs with their triode series elements, the floating pair and the common-mode sense
 ```
 
 | Node | State | Cells that drive it | Capacitor per side |
@@ -182,7 +182,7 @@ below.
 |---|---|---|---|---|---|
 | gm_cell | 83.4 um x 265.3 um (0.0221 mm2), five in the filter | DC gain on bench bias, highest setting, at least 40 dB | 44.3 dB (ff_hot) | guard rings without contacts (ring_without_mcon) | LVS |
 | bias_gen | 103.1 um x 295.1 um (0.0304 mm2) | ITUNE copy error, at most 3.5 % | 3.12 % (ff_hot, 5.5 uA) | ITUNE/4 reference at half width (itune_copy_halved) | its own row |
-| ladder_rc | 290.5 um x 172.2 um (0.0500 mm2) | capacitance ratio of each pair to C1 against the prototype, at most 1 % | 0.64 % (ff corners) | a C1 unit's top-plate via left out (c1p_unit_without_via4) | LVS |
+| ladder_rc | 298.5 um x 168.4 um (0.0502 mm2) | capacitance ratio of each pair to C1 against the prototype, at most 1 % | 0.57 % (ff corners) | a C1 unit's top-plate via left out (c1p_unit_without_via4) | LVS |
 
 Every block is clean in the KLayout deck and in Magic's full rules and
 matches its schematic in netgen. The filter's four planted faults, unit B's
