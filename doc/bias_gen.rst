@@ -33,6 +33,15 @@ reference and output sources sit at the same voltage at every setting. The
 reference branch is the only part of the ITUNE path that draws supply
 current.
 
+ISE biases the series elements of ladder_rc. Two more copies of the
+ITUNE/4 row source it, the second through MSE7, which conducts in the high
+range only, because the folding pole's time constant falls with the tail
+current, which RANGE doubles. A half-current copy of the IBIAS mirror adds a
+2.5 uA floor, which keeps the replica diode in ladder_rc in strong
+inversion at the lowest ITUNE. ISE is therefore ITUNE/4 plus 2.5 uA in the
+low range and ITUNE/2 plus 2.5 uA in the high range. In power-down every
+copy is off and MZSE pulls ISE to VSS.
+
 VCM is taken from five equal res_high_po units at 3/5 of VDD and is decoupled
 by a 2 pF cap_mim_m3_1.
 
@@ -60,6 +69,9 @@ ITUNE1 to ITUNE5    output     ITUNE/4 each, sourced into a cell node between
 IBIAS1 to IBIAS5    output     5 uA each (IREF/2), sourced into a cell node
                                between 0.45 and 0.8 V
 VDD, VSS            supply     1.62 to 1.98 V
+ISE                 output     series-element bias, ITUNE/4 (ITUNE/2 in the
+                               high range) plus 2.5 uA, sourced into the
+                               replica diode of ladder_rc between 0.6 and 1.1 V
 ==================  =========  ===============================================
 
 2.3 Device sizes
@@ -90,10 +102,15 @@ MNBN1                       nfet_01v8      0.85 / 8     triode drop, sets VBNC =
 MNTI1 to MNTI4, MNTO        nfet_01v8      10 / 2       ITUNE diode (four units) and ITUNE/4 sink (one unit),
                                                         ratio within 0.2 % at typical
 MNTIC1 to MNTIC4, MNTOC     nfet_01v8_lvt  5 / 0.5      cascodes on VBNC, 3 uA/um at the top
-MPT0 to MPT5                pfet_01v8_lvt  40 / 8       ITUNE/4 mirror, L = 8 holds the copy error under 1 % at
-                                                        0.5 uA, 320 um2 a device for matching
-MPTC0 to MPTC5              pfet_01v8_lvt  80 / 0.5     cascodes, 32 times the W/L of the mirror so that the
+MPT0 to MPT7                pfet_01v8_lvt  40 / 8       ITUNE/4 mirror, L = 8 holds the copy error under 1 % at
+                                                        0.5 uA, 320 um2 a device for matching; MPT6 and MPT7
+                                                        feed ISE
+MPTC0 to MPTC7              pfet_01v8_lvt  80 / 0.5     cascodes, 32 times the W/L of the mirror so that the
                                                         mirror keeps 0.2 V at 0.5 uA
+MSE7                        pfet_01v8      1 / 0.15     passes MPT7's copy into ISE in the high range, 20 mV
+                                                        at 12.5 uA
+MPSF                        pfet_01v8_lvt  24 / 8       ISE floor, the IBIAS unit at twice its L: 2.5 uA
+MPSFC                       pfet_01v8_lvt  16 / 1       floor cascode, same as MPIBC0
 RT                          res_high_po    0.69 / 17.5  8.6 kohm, VBPT is 0.13 V below GIT at 15 uA and keeps
                                                         the mirror saturated at the top
 RCM1 to RCM5                res_high_po    0.69 / 77    36 kohm units, 10 uA at 1.8 V
@@ -104,7 +121,7 @@ MRI1, MRI2, MPI1, MPI2      pfet_01v8,     1, 0.5 /     inverters after the Schm
                             nfet_01v8      0.15
 MZIR, MZIT                  nfet_01v8      2 / 0.15     shunt IREF and ITUNE to VSS in power-down, 10 mV at
                                                         60 uA
-MZBN, MZCM                  nfet_01v8      0.42 / 0.15  pull VBNC and VCM to VSS in power-down
+MZBN, MZCM, MZSE            nfet_01v8      0.42 / 0.15  pull VBNC, VCM and ISE to VSS in power-down
 MZBP, MZGB, MZGT            pfet_01v8      0.42 / 0.15  pull VBPC and the IBIAS and ITUNE copy gates to VDD
 MSCM                        pfet_01v8      10 / 0.15    opens the VCM divider in power-down, 4 mV at 10 uA
 ==========================  =============  ===========  ======================================================

@@ -1447,3 +1447,57 @@ figures nearest their limits are listed below.
      - 2.2
 
 The mismatch rows and the model bench were not run at the crossings.
+
+31. Series element that follows the folding pole
+================================================
+
+The fixed series resistors (0.48 ns over their capacitors) matched the
+folding pole at the highest settings only. On the unit load of the cell
+bench the resistance that zeroes the integrator's excess phase was read
+from two runs with an ideal resistor (a bench copy of the unit rig, 0 and
+200 ohm, extracted gm_cell and bias_gen). It is listed below in ohm for the
+3.6 pF unit pair.
+
+==========  ==========  ==========  ==========  ==========
+Corner      lo_min      lo_max      hi_min      hi_max
+==========  ==========  ==========  ==========  ==========
+tt          369         179         339         124
+ss_hot      341         178         329         126
+ss_cold     297         138         275         94
+ff_cold     376         176         339         122
+ff_hot      419         225         402         161
+==========  ==========  ==========  ==========  ==========
+
+The needed resistance falls about as the square root of the tuning current
+and doubles the tail current's effect in the high range, and it rises with
+temperature about as mobility to the power -0.5. A triode NMOS whose gate
+comes from a diode-connected replica of the same L tracks all three,
+because its conductance is the replica's source transconductance scaled by
+the width ratio. The element sits between each grounded MIM pair's bottom
+plate and VSS, where its source is at ground whatever the node's common
+mode. The replica is in ladder_rc beside the elements, and bias_gen feeds it
+the current ISE.
+
+Three trials on that bench copy, with the replica fed by an ideal current
+and the elements as nfet_01v8 of L = 0.5 um, set the sizes. The figures are
+the excess phase in degrees, least and largest over the four range ends and
+the five corners.
+
+=====================================================  ===========================
+Trial                                                  Excess phase
+=====================================================  ===========================
+ITUNE/4 (twice in the high range), W = 46 um, nf = 1    -1.27 to +0.38
+the same with a 2 uA floor current                      -0.28 to +0.53
+2 uA floor, W = 46 um as eight fingers                  -0.36 to +0.48
+=====================================================  ===========================
+
+Without a floor the replica (W/L = 2) reaches moderate inversion at the
+lowest ITUNE, where its conductance falls faster than the square root, and
+the lowest settings lead by up to 1.27 deg. The floor of about 2 uA holds
+it in strong inversion. The built element takes a 2.5 uA floor from IREF
+and W = 45 um on the unit pair, scaled with each node's capacitance:
+49.52 um for C1, 54.88 um for L2, 63.84 um for C3 and 36.08 um for L4,
+whose 1 pF load sits ahead of its element. With the ISE copies drawn in
+bias_gen the cell bench gives -0.43 to +0.42 deg over the four range ends
+and the five corners (runs of ``signoff sim`` on this circuit), against
+-1.56 to +1.15 deg at the highest setting alone with the resistors.
