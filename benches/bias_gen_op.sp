@@ -125,7 +125,7 @@ foreach itune 2 20 60
     let worst_b = 0
     foreach k 1 2 3 4 5
       let err_t = abs(i(VU{$k}) / quarter - 1) * 100
-      let err_b = abs(i(VC{$k}) / 5e-6 - 1) * 100
+      let err_b = abs(i(VC{$k}) / 5.5e-6 - 1) * 100
       if err_t gt worst_t
         let worst_t = err_t
       end

@@ -21,16 +21,16 @@ set devices {
     MPBP2   pfet_01v8_lvt  2.5   0.5   1   VBPC    VBPC   NPB
     MPIB0   pfet_01v8_lvt  24    4     1   NIB0    GIB    VDD
     MPIBC0  pfet_01v8_lvt  16    1     1   GIB     VBPC   NIB0
-    MPIB1   pfet_01v8_lvt  24    4     1   NIB1    GIB    VDD
-    MPIBC1  pfet_01v8_lvt  16    1     1   IBIAS1  VBPC   NIB1
-    MPIB2   pfet_01v8_lvt  24    4     1   NIB2    GIB    VDD
-    MPIBC2  pfet_01v8_lvt  16    1     1   IBIAS2  VBPC   NIB2
-    MPIB3   pfet_01v8_lvt  24    4     1   NIB3    GIB    VDD
-    MPIBC3  pfet_01v8_lvt  16    1     1   IBIAS3  VBPC   NIB3
-    MPIB4   pfet_01v8_lvt  24    4     1   NIB4    GIB    VDD
-    MPIBC4  pfet_01v8_lvt  16    1     1   IBIAS4  VBPC   NIB4
-    MPIB5   pfet_01v8_lvt  24    4     1   NIB5    GIB    VDD
-    MPIBC5  pfet_01v8_lvt  16    1     1   IBIAS5  VBPC   NIB5
+    MPIB1   pfet_01v8_lvt  26.4  4     1   NIB1    GIB    VDD
+    MPIBC1  pfet_01v8_lvt  17.6  1     1   IBIAS1  VBPC   NIB1
+    MPIB2   pfet_01v8_lvt  26.4  4     1   NIB2    GIB    VDD
+    MPIBC2  pfet_01v8_lvt  17.6  1     1   IBIAS2  VBPC   NIB2
+    MPIB3   pfet_01v8_lvt  26.4  4     1   NIB3    GIB    VDD
+    MPIBC3  pfet_01v8_lvt  17.6  1     1   IBIAS3  VBPC   NIB3
+    MPIB4   pfet_01v8_lvt  26.4  4     1   NIB4    GIB    VDD
+    MPIBC4  pfet_01v8_lvt  17.6  1     1   IBIAS4  VBPC   NIB4
+    MPIB5   pfet_01v8_lvt  26.4  4     1   NIB5    GIB    VDD
+    MPIBC5  pfet_01v8_lvt  17.6  1     1   IBIAS5  VBPC   NIB5
     MPNB    pfet_01v8_lvt  24    4     1   NIB6    GIB    VDD
     MPNBC   pfet_01v8_lvt  16    1     1   VBNC    VBPC   NIB6
     MNBN2   nfet_01v8_lvt  1.5   0.5   1   VBNC    VBNC   NNB
