@@ -15,7 +15,10 @@ nfet_01v8 with an nfet_01v8_lvt on top whose gate is tied to the same node.
 The low Vgs of the top device holds the lower device saturated, which gives
 the sinks a cascode-like output resistance without a cascode bias. One sink
 unit feeds the VBPC stack and one feeds the PMOS reference of the IBIAS
-copies.
+copies. The five IBIAS sources and their cascodes are 1.1 times as wide as
+the reference, so each cell receives 5.5 uA. The wider CMFB trim range that
+this gives every cell lets the ladder leave its latched state at ss_cold
+within the release time of the latch bench (design notes, note 32).
 
 VBPC comes from a diode replica of the cell's PMOS cascode under a triode
 pfet_01v8_lvt (W = 0.88 um, L = 0.75 um). VDD - VBPC is the
@@ -66,8 +69,8 @@ RSEL                output     RANGE to the cells, buffered
 PDOWN               output     PD to the cells, buffered
 ITUNE1 to ITUNE5    output     ITUNE/4 each, sourced into a cell node between
                                0.45 and 0.8 V
-IBIAS1 to IBIAS5    output     5 uA each (IREF/2), sourced into a cell node
-                               between 0.45 and 0.8 V
+IBIAS1 to IBIAS5    output     5.5 uA each (0.55 IREF), sourced into a cell
+                               node between 0.45 and 0.8 V
 VDD, VSS            supply     1.62 to 1.98 V
 ISE                 output     series-element bias, ITUNE/4 (ITUNE/2 in the
                                high range) plus 2.5 uA, sourced into the
@@ -93,9 +96,13 @@ MPBP1                       pfet_01v8_lvt  0.88 / 0.75  triode drop, sets VDD - 
                                                         shares the PMOS room of the cell between its shares at
                                                         the top and its cascodes at the lowest setting
 MPBP2                       pfet_01v8_lvt  2.5 / 0.5    diode replica of the cell's PMOS cascode at 2 uA/um
-MPIB0 to MPIB5, MPNB        pfet_01v8_lvt  24 / 4       IBIAS mirror, W/L = 6 at 5 uA, L = 4 for output
-                                                        resistance and matching
-MPIBC0 to MPIBC5, MPNBC     pfet_01v8_lvt  16 / 1       cascodes on VBPC, low Vsg leaves the mirror 0.3 V
+MPIB0, MPNB                 pfet_01v8_lvt  24 / 4       IBIAS reference and VBNC feed, W/L = 6 at 5 uA, L = 4
+                                                        for output resistance and matching
+MPIB1 to MPIB5              pfet_01v8_lvt  26.4 / 4     IBIAS copies, 1.1 times the reference for 5.5 uA and
+                                                        a wider CMFB trim range in the cells
+MPIBC0, MPNBC               pfet_01v8_lvt  16 / 1       cascodes on VBPC, low Vsg leaves the mirror 0.3 V
+MPIBC1 to MPIBC5            pfet_01v8_lvt  17.6 / 1     cascodes of the copies, 1.1 times MPIBC0 for the same
+                                                        Vsg
 MNBN2                       nfet_01v8_lvt  1.5 / 0.5    diode replica of the cell's NMOS cascode at 3.3 uA/um
 MNBN1                       nfet_01v8      0.85 / 8     triode drop, sets VBNC = 1.26 V at typical for the
                                                         cell's 2.5/8 um sinks
@@ -137,7 +144,7 @@ benches/bias_gen_op.sp runs two copies of bias_gen at ITUNE = 2, 20 and 60
 uA. The first copy is loaded as in the filter, with an nfet_01v8 diode (W =
 10, L = 1) on every current output and 3.2 pF on VBPC and VBNC. The second
 copy holds all ten outputs at 0.5 V and then at 0.8 V and reports the worst
-copy error against ITUNE/4 and against 5 uA, and the least Vds - Vdsat of
+copy error against ITUNE/4 and against 5.5 uA, and the least Vds - Vdsat of
 the twenty PMOS output devices. Two replica cascodes of the cell (pfet_01v8_lvt
 20/0.5 at 20 and 80 uA, nfet_01v8_lvt 10/0.5 at 10 and 80 uA) report the
 room left for the cell's sources and sinks. Supply current excludes the ten
@@ -156,7 +163,9 @@ The results below come from the schematic with estimated wire loads, run
 with the present MNBN1 and MPBP1. The error and margin columns are the worst
 over the three ITUNE settings and both output voltages. The ITUNE copy error
 is worst at 2 uA, below the tuning span (5.5 to 50 uA); at 20 and 60 uA it
-is at most 1.28 % (ff at 85 C).
+is at most 1.28 % (ff at 85 C). The table was taken with the IBIAS copies at
+the reference's size (5 uA). They are now 1.1 times as wide, and the bench
+reads their error against 5.5 uA, but it has not been run again since.
 
 ======  ====  ===  =========  =========  =====  ==========  =====  ======  ==========  ============
 Corner  VDD   T    ITUNEk     IBIASk     VCM    VDD - VBPC  VBNC   Supply  ITUNE path  Least margin

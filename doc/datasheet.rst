@@ -42,7 +42,7 @@ minus sign is a pair of crossed wires.
 
      V1: C1   I2: L2   V3: C3   I4: L4 with the 1 pF load   C2: floating, V1 to V3
      INP, INN -> 2 x 94 kohm and 2 pF -> sensed input common mode, the VCM pin of every cell
-     IREF, ITUNE -> bias_gen -> one ITUNE/4 copy and one 5 uA copy per cell, VBPC, VBNC, VCM
+     IREF, ITUNE -> bias_gen -> one ITUNE/4 copy and one 5.5 uA copy per cell, VBPC, VBNC, VCM
      RANGE, PD -> Schmitt triggers in bias_gen -> every cell
 
 2 Ports
@@ -341,7 +341,7 @@ Block      Size                  Matching
 =========  ====================  ==============================================================
 gm_cell    83.4 um x 265.3 um    common-centroid input pairs, interdigitated mirrors, the a and
                                  b gate tracks and the tail tracks on one span
-bias_gen   103.1 um x 295.1 um   common-centroid IREF, ITUNE and IBIAS groups with dummies,
+bias_gen   103.1 um x 297.5 um   common-centroid IREF, ITUNE and IBIAS groups with dummies,
                                  interdigitated VCM divider
 ladder_rc  298.5 um x 168.4 um   every capacitor from one 14.25 um unit MIM, p and n crossed
                                  over a central spine, dummy ring

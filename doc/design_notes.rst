@@ -1449,8 +1449,7 @@ figures nearest their limits are listed below.
 The mismatch rows and the model bench were not run at the crossings.
 
 31. Series element that follows the folding pole
-================================================
-
+=========================================
 The fixed series resistors (0.48 ns over their capacitors) matched the
 folding pole at the highest settings only. On the unit load of the cell
 bench the resistance that zeroes the integrator's excess phase was read
@@ -1501,3 +1500,185 @@ whose 1 pF load sits ahead of its element. With the ISE copies drawn in
 bias_gen the cell bench gives -0.43 to +0.42 deg over the four range ends
 and the five corners (runs of ``signoff sim`` on this circuit), against
 -1.56 to +1.15 deg at the highest setting alone with the resistors.
+=======
+32. Release from the latched state at ss_cold
+=============================================
+
+The runs of this note were made on the filter with its poly series
+resistors, before the elements of note 31 were added.
+
+The slow start of note 28 (state b of the latch bench, with node 2 and the
+output low and node 3 high, source common mode 50 mV below VCM, highest
+setting, ss_cold) was traced with
+copies of the latch bench that also save the bias outputs, the CMO nodes and
+the inner nodes of every cell. No bias node moves during the run. VBPC,
+VBNC, ITUNE1 to ITUNE5, IBIAS1 to IBIAS5 and the sensed input common mode
+stay within 1 mV of their final values from 0.1 us on. The ladder itself
+moves. Node 2 and the output rise from 0.25 to 0.78 V in the first 8 us while
+node 3 falls from 1.56 to 1.43 V. From 10 to 16 us they creep, node 2 by
+2.5 mV/us and node 3 by -8 mV/us, which is a net common-mode current of
+about 20 nA into node 2 and 80 nA out of node 3. The ladder then leaves
+within 1 us. Throughout the creep the tails of cell 4 sit at 0.06 to 0.08 V
+in triode, because both of its inputs are low, the tails of cells 3 and 5
+sit at 0.45 to 0.53 V under node 3, the CMFB of cells 3 and 5 is at the end
+of its trim range (CMO at 0.65 V) and that of cell 4 is off (CMO at
+1.35 V). This is the loop of note 17 just short of holding. There is no
+slow node and no time constant to shorten. The run spends its time passing
+the point at which state b ceases to exist, and that time grows without
+bound as the circuit approaches the point.
+
+The same start was run with each leaf block from its schematic (with
+estimated wire loads) or from its extraction, and on two older circuits with
+their own configurations. The results are listed below.
+
+.. list-table:: Release of the slow start by view and circuit, ss_cold
+   :header-rows: 1
+
+   * - Circuit
+     - gm_cell
+     - bias_gen
+     - ladder_rc
+     - Release
+   * - present
+     - schematic
+     - schematic
+     - schematic
+     - latched at 30 us
+   * - present
+     - extracted
+     - schematic
+     - schematic
+     - latched at 30 us
+   * - present
+     - extracted
+     - schematic
+     - extracted
+     - latched at 30 us
+   * - present
+     - extracted
+     - extracted
+     - schematic
+     - 17.98 us
+   * - present
+     - extracted
+     - extracted
+     - extracted
+     - 18.26 us
+   * - 676523a, before power-down
+     - extracted
+     - schematic
+     - hand-written
+     - 7.28 us
+   * - de29d01, power-down devices drawn
+     - extracted
+     - schematic
+     - hand-written
+     - latched at 30 us
+
+The power-down change therefore moved this start from about 7 us to
+latched. The drawn bias_gen then brought it back to 18.3 us, through VBPC
+2.7 mV higher than on its schematic (VBNC 0.7 mV lower, VCM 0.2 mV higher),
+and the drawn ladder_rc moved it by nothing measurable. Which of the
+power-down devices made the difference was not traced.
+
+Ideal sources placed in a copy of the top level, on the extracted blocks,
+showed which quantities move the release. The release times are listed
+below.
+
+.. list-table:: Release of the slow start with ideal offsets, ss_cold
+   :header-rows: 1
+
+   * - Change
+     - Release
+   * - none
+     - 18.26 us
+   * - VBPC -10 / +10 / +20 / +30 mV, every cell
+     - latched / 11.70 / 9.02 / 7.36 us
+   * - VBPC +10 mV, cell 3 / cell 4 / cell 5 / cells 1 and 2
+     - 13.48 / 21.80 / 13.48 / 18.26 us
+   * - VBNC -10 / +10 mV
+     - 18.28 / 18.24 us
+   * - 100 nA into each side of node 2 / of the output
+     - 12.82 / 12.82 us
+   * - 100 nA out of each side of node 3
+     - 16.62 us
+   * - IBIAS +0.25 / +0.5 uA, every cell
+     - 7.46 / 5.46 us
+   * - IBIAS +0.5 uA, cells 3 and 5 / cell 4
+     - 5.90 / 12.20 us
+
+IBIAS is the strongest lever. It sets the DDA tails, and with them the trim
+range, and it also sets the sink floor, so the trim and the floor scale
+together and the output common mode of the working state does not move.
+This is why the doubled DDA load of note 17 offset the outputs and a larger
+IBIAS does not. VBPC would need more than 30 mV for the same figure and
+would take that room from the folding shares at every corner.
+
+The five IBIAS copies of bias_gen (MPIB1 to MPIB5 and their cascodes
+MPIBC1 to MPIBC5) were made 1.1 times as wide as the reference, 26.4/4 and
+17.6/1 um, in the schematic and the layout script, so each cell receives
+5.5 uA. The VBNC feed MPNB keeps the reference size. The block grows to
+103.1 um by 297.5 um. This single attempt was enough, and its figures are
+listed below (latch bench, ``signoff sim`` at the five corners on the
+extracted blocks).
+
+.. list-table:: Slowest release with the IBIAS copies at 5.5 uA
+   :header-rows: 1
+
+   * - Corner
+     - Slowest start
+     - Release
+   * - tt
+     - node 2 low, 50 mV below VCM
+     - 1.08 us
+   * - ss_hot
+     - node 2 low, 50 mV below VCM
+     - 2.66 us
+   * - ss_cold
+     - node 2 low, 50 mV below VCM
+     - 5.44 us
+   * - ff_cold
+     - node 2 low, 50 mV below VCM
+     - 0.96 us
+   * - ff_hot
+     - node 2 low, 50 mV below VCM
+     - 0.98 us
+
+At ss_cold every other start released within 1.9 us, and the settled output
+common mode of every start moved by less than 0.3 mV. With the change,
+start-up settled in 2.71 us at ss_cold and 2.00 us at ff_hot, and the pd
+bench read 0.057 and 1.25 uA in power-down and a wake-up of 2.6 and 2.2 us
+at the same corners. bias_gen's own sign-off passed with the ITUNE copy
+error at 3.12 %, as before. The other rows that IBIAS can reach were run at
+their worst corner of the run of note 28 and are compared with it below.
+The cell's own bench keeps IBIAS at 5 uA.
+
+.. list-table:: Rows near IBIAS with the copies at 5.5 uA
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Run of note 28
+     - 5.5 uA
+   * - noise at the lowest setting
+     - ff_hot
+     - 194 uV rms
+     - 196.2 uV rms
+   * - cell DC gain, lowest / highest setting
+     - ff_hot
+     - 44.7 / 44.3 dB
+     - 44.1 / 44.2 dB
+   * - CM loop phase margin, lowest setting
+     - ff_hot
+     - 84.3 deg
+     - 84.3 deg
+   * - passband ripple, worst setting
+     - ff_hot
+     - 1.77 dB
+     - 1.68 dB
+   * - supply current, highest setting
+     - tt
+     - 2.14 mA
+     - 2.17 mA
+
+The rest of the sign-off was not run again on this change.

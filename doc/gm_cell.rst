@@ -56,8 +56,9 @@ CMO             output     CMFB amplifier output
 CMC             input      gate of the CMFB trim sources, tied to CMO outside
                            the cell
 ITUNE           input      tuning current, sunk by the replica branch
-IBIAS           input      5 uA bias current for the CMFB tails and the sink
-                           floor
+IBIAS           input      bias current for the CMFB tails and the sink
+                           floor, 5.5 uA from bias_gen in the filter and
+                           5 uA on the cell's own bench
 RANGE           input      CMOS level, 1 enables unit B (upper range)
 PD              input      CMOS level, 1 powers the cell down
 VCM             input      common-mode reference, the sensed input common

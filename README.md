@@ -174,6 +174,15 @@ and the drawn passives; the state drifts for 16 us before it leaves. Every
 other start released within 3.3 us. A wake-up from power-down never meets
 this state, since PD pulls every node to VSS first.
 
+Since that run the five IBIAS copies of bias_gen have been made 1.1 times
+as wide (5.5 uA a cell), which widens the CMFB trim range of every cell.
+The latch bench, run alone with `signoff sim` at the five corners, then gave
+a slowest release of 5.44 us at ss_cold and at most 2.66 us at the other
+corners (design notes, note 32). Of the other rows only those of the
+startup and pd benches (ss_cold and ff_hot), the noise and cell benches
+(ff_hot), the ac bench (ff_hot) and the supply bench (tt) were run again on
+this change.
+
 Each drawn block signs off on its own, and all four configurations of the
 run ended in SIGNOFF PASS. Each block's own row and planted fault are listed
 below.
@@ -181,7 +190,7 @@ below.
 | Block | Size | Own row | Worst | Planted fault | Caught by |
 |---|---|---|---|---|---|
 | gm_cell | 83.4 um x 265.3 um (0.0221 mm2), five in the filter | DC gain on bench bias, highest setting, at least 40 dB | 44.3 dB (ff_hot) | guard rings without contacts (ring_without_mcon) | LVS |
-| bias_gen | 103.1 um x 295.1 um (0.0304 mm2) | ITUNE copy error, at most 3.5 % | 3.12 % (ff_hot, 5.5 uA) | ITUNE/4 reference at half width (itune_copy_halved) | its own row |
+| bias_gen | 103.1 um x 297.5 um (0.0307 mm2) | ITUNE copy error, at most 3.5 % | 3.12 % (ff_hot, 5.5 uA) | ITUNE/4 reference at half width (itune_copy_halved) | its own row |
 | ladder_rc | 298.5 um x 168.4 um (0.0502 mm2) | capacitance ratio of each pair to C1 against the prototype, at most 1 % | 0.57 % (ff corners) | a C1 unit's top-plate via left out (c1p_unit_without_via4) | LVS |
 
 Every block is clean in the KLayout deck and in Magic's full rules and
