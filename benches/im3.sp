@@ -29,10 +29,12 @@ Rsn sn inn 1k
 
 * filter and ADC sampling load
 XF  inp inn outp outn itune iref rng 0 vcm vdd 0 derivedladder
-* Seed every state node at the common mode, so that the operating point
-* search starts on the working branch of the ladder.
+* Seed every state node at the common mode for ngspice's first Newton
+* attempt; gmin stepping drops the seeds, and the common-mode guide keeps it
+* on the working branch of the ladder (cm_guide.inc).
 .nodeset v(outp)={0.6*vdd} v(outn)={0.6*vdd} v(xf.v1p)={0.6*vdd} v(xf.v1n)={0.6*vdd}
 .nodeset v(xf.i2p)={0.6*vdd} v(xf.i2n)={0.6*vdd} v(xf.v3p)={0.6*vdd} v(xf.v3n)={0.6*vdd}
+.include benches/cm_guide.inc
 Clp outp 0 1p
 Cln outn 0 1p
 
@@ -60,6 +62,13 @@ let hi = ln(it_hi)
 alterparam itv = $&it_hi
 reset
 ac dec 50 1meg 100meg
+let guide = abs(@bcmg1p[i]) + abs(@bcmg2p[i]) + abs(@bcmg3p[i]) + abs(@bcmg4p[i])
+if guide > 0
+  echo "note: no working state within the common-mode guide at the highest setting; this run and the rest go without it"
+  alterparam guide_on = 0
+  reset
+  ac dec 50 1meg 100meg
+end
 let g = db(v(outp) - v(outn))
 let gref = g[0] - 3
 meas ac fc_top when g=gref cross=1
@@ -74,6 +83,13 @@ if $fc_top_value > f_target
     alterparam itv = $&itm
     reset
     ac dec 50 1meg 100meg
+    let guide = abs(@bcmg1p[i]) + abs(@bcmg2p[i]) + abs(@bcmg3p[i]) + abs(@bcmg4p[i])
+    if guide > 0
+      echo "note: no working state within the common-mode guide at ITUNE $&itm A; this run and the rest go without it"
+      alterparam guide_on = 0
+      reset
+      ac dec 50 1meg 100meg
+    end
     let g = db(v(outp) - v(outn))
     let gref = g[0] - 3
     meas ac fcm when g=gref cross=1
@@ -98,6 +114,13 @@ echo "it_14mhz_ua = $&it_14_ua"
 alterparam itv = $&it_14
 reset
 op
+let guide = abs(@bcmg1p[i]) + abs(@bcmg2p[i]) + abs(@bcmg3p[i]) + abs(@bcmg4p[i])
+if guide > 0
+  echo "note: no working state within the common-mode guide at the 14 MHz setting; this run and the rest go without it"
+  alterparam guide_on = 0
+  reset
+  op
+end
 let branch_fc14 = @m.xcasc_xg1_p.xm.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
 echo "branch_fc14_ua = $&branch_fc14"
 foreach cell $cells

@@ -23,10 +23,12 @@ Rsn sn inn 1k noisy=0
 
 * filter and ADC sampling load
 XF  inp inn outp outn itune iref rng 0 vcm vdd 0 derivedladder
-* Seed every state node at the common mode, so that the operating point
-* search starts on the working branch of the ladder.
+* Seed every state node at the common mode for ngspice's first Newton
+* attempt; gmin stepping drops the seeds, and the common-mode guide keeps it
+* on the working branch of the ladder (cm_guide.inc).
 .nodeset v(outp)={0.6*vdd} v(outn)={0.6*vdd} v(xf.v1p)={0.6*vdd} v(xf.v1n)={0.6*vdd}
 .nodeset v(xf.i2p)={0.6*vdd} v(xf.i2n)={0.6*vdd} v(xf.v3p)={0.6*vdd} v(xf.v3n)={0.6*vdd}
+.include benches/cm_guide.inc
 Clp outp 0 1p
 Cln outn 0 1p
 
@@ -56,6 +58,14 @@ foreach name $settings
 
   * cut-off of this run, the noise band ends there
   ac dec 100 10k 100meg
+  let guide = abs(@bcmg1p[i]) + abs(@bcmg2p[i]) + abs(@bcmg3p[i]) + abs(@bcmg4p[i])
+  if guide > 0
+    echo "note: no working state within the common-mode guide at $name; run again without it"
+    alterparam guide_on = 0
+    reset
+    ac dec 100 10k 100meg
+    alterparam guide_on = 1
+  end
   let gain_db = db(v(outp) - v(outn))
   let gain_ref = gain_db[0] - 3
   meas ac fc when gain_db=gain_ref cross=1
