@@ -138,6 +138,14 @@ foreach name $cm_settings
     alterparam cmoff = $&offset
     reset
     op
+    let guide = abs(@bcmg1p[i]) + abs(@bcmg2p[i]) + abs(@bcmg3p[i]) + abs(@bcmg4p[i])
+    if guide > 0
+      echo "note: no working state within the common-mode guide at $name $tag; run again without it"
+      alterparam guide_on = 0
+      reset
+      op
+      alterparam guide_on = 1
+    end
     let se_gate = v(xf.ise)
     let se_vds = abs(v(xf.xl.b1p))
     let se_vdsat = @m.xelement.xm.msky130_fd_pr__nfet_01v8[vdsat]

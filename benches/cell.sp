@@ -188,7 +188,9 @@ foreach name $settings
   wrdata cell_gain_{$name}_heavy.dat gain_db
   let gain_db = db(v(xunit.outp) - v(xunit.outn))
   let phase_deg = 180 / pi * cph(v(xunit.outp) - v(xunit.outn))
-  wrdata cell_integ_{$name}.dat gain_db phase_deg
+  if k = 1
+    wrdata cell_integ.dat gain_db phase_deg
+  end
 
   * in-phase drive against input a alone, both on the unit load
   let single = mag(v(xunit.outp) - v(xunit.outn))
@@ -196,30 +198,5 @@ foreach name $settings
   wrdata cell_inphase_{$name}.dat single inphase
   destroy all
   let k = k + 1
-end
-
-* integrator on the unit load at the other two range ends
-set ends = ( lo_max hi_min )
-let it_end = vector(2) * 0
-let it_end[0] = itune_hi
-let it_end[1] = itune_lo
-let rng_end = vector(2) * 0
-let rng_end[1] = 1.8
-
-let k = 0
-foreach name $ends
-  let itv = it_end[k]
-  let rngv = rng_end[k]
-  alterparam itv = $&itv
-  alterparam rngv = $&rngv
-  reset
-  alter vd acmag = 1
-  ac dec 50 100k 1g
-  let gain_db = db(v(xunit.outp) - v(xunit.outn))
-  let phase_deg = 180 / pi * cph(v(xunit.outp) - v(xunit.outn))
-  wrdata cell_integ_{$name}.dat gain_db phase_deg
-  destroy all
-  let k = k + 1
-end
-.endc
+end.endc
 .end

@@ -4,9 +4,8 @@
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-set settings       {lo_min hi_max}
-set loads          {light heavy}
-set integ_settings {lo_min lo_max hi_min hi_max}
+set settings {lo_min hi_max}
+set loads    {light heavy}
 
 # Phase margin at the first 0 dB crossing of the loop gain
 proc phase_margin {path} {
@@ -131,21 +130,18 @@ measure::main {
         lappend margin_loads node1
     }
 
-    # integrator phase at the cut-off of each range end
-    foreach setting $integ_settings {
-        set path [file join $folder cell_integ_${setting}.dat]
-        set table [measure::read_table $path {frequency phase_deg} 2]
-        set frequencies [measure::column $table frequency]
-        measure::check_frequencies $frequencies $path
-        if {[info exists ::env(DL_FC)]} {
-            lassign [measure::env_numbers DL_FC "" 1] cutoff
-        } else {
-            set cutoff [integrator_cutoff $table $path]
-        }
-        set phases [measure::unwrap_degrees [measure::column $table phase_deg]]
-        set integ($setting) [expr {-90.0 - [measure::interp_log $frequencies $phases \
-                                                $cutoff "$path at DL_FC"]}]
+    # integrator phase at the cut-off
+    set path [file join $folder cell_integ.dat]
+    set table [measure::read_table $path {frequency phase_deg} 2]
+    set frequencies [measure::column $table frequency]
+    measure::check_frequencies $frequencies $path
+    if {[info exists ::env(DL_FC)]} {
+        lassign [measure::env_numbers DL_FC "" 1] cutoff
+    } else {
+        set cutoff [integrator_cutoff $table $path]
     }
+    set phases [measure::unwrap_degrees [measure::column $table phase_deg]]
+    set integ_phase [measure::interp_log $frequencies $phases $cutoff "$path at DL_FC"]
 
     # in-phase drive of a and b
     foreach setting $settings {
@@ -172,10 +168,7 @@ measure::main {
             measure::figure gain_${setting}_${load}_db $gain($setting,$load)
         }
     }
-    measure::figure integ_excess_deg $integ(hi_max)
-    foreach setting $integ_settings {
-        measure::figure integ_excess_${setting}_deg $integ($setting)
-    }
+    measure::figure integ_excess_deg [expr {-90.0 - $integ_phase}]
     measure::figure inphase_reject_db \
         [tcl::mathfunc::min {*}[lmap setting $settings {set reject($setting)}]]
     foreach setting $settings {

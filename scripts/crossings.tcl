@@ -5,7 +5,7 @@
 
 set folder  build/crossings
 set config  $folder/crossings.toml
-set benches {ac accm noise im3 cell branch supply func startup latch pd rangemid itune64}
+set benches {ac accm noise im3 cell integ branch supply func startup latch pd rangemid itune64}
 set cores   4
 
 # process, supply, temperature and passives that the corner list leaves out

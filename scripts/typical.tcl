@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 
 set config  signoff/derivedladder.toml
-set benches {ac accm noise im3 cell branch supply func startup latch}
+set benches {ac accm noise im3 cell integ branch supply func startup latch}
 
 proc fail {message} {
     puts stderr "typical.tcl: $message"

@@ -23,12 +23,9 @@ set gains {
     hi_max,heavy 41.0
 }
 
-# Integrator at each range end: poles at 2 kHz and a second pole of its
-# own, so that a file read for the wrong setting shows; read at 14 MHz.
-# hi_max keeps 400 MHz for the tests that rewrite its file.
+# Integrator: poles at 2 kHz and 400 MHz, read at 14 MHz
 set integ_poles {2e3 400e6}
 set integ_fc    14e6
-set integ_second {lo_min 900e6 lo_max 250e6 hi_min 600e6 hi_max 400e6}
 
 # In-phase rejection in dB: least value and the frequency where it falls,
 # a point of the sweep
@@ -126,7 +123,7 @@ proc replace_field {path number index text} {
 }
 
 proc write_cell {folder {styles {}}} {
-    global loops gains integ_second rejects
+    global loops gains integ_poles rejects
     dict for {setting reject} $rejects {
         write_inphase [file join $folder cell_inphase_${setting}.dat] {*}$reject
     }
@@ -142,14 +139,12 @@ proc write_cell {folder {styles {}}} {
             [dict get $gains $key]
     }
     set frequencies [helpers::log_sweep 1e4 1e9 100]
-    dict for {setting pole} $integ_second {
-        set phases {}
-        foreach frequency $frequencies {
-            lappend phases [loop_phase $frequency [list 2e3 $pole]]
-        }
-        helpers::write_columns [file join $folder cell_integ_${setting}.dat] \
-            {frequency phase_deg} [list $frequencies $phases]
+    set phases {}
+    foreach frequency $frequencies {
+        lappend phases [loop_phase $frequency $integ_poles]
     }
+    helpers::write_columns [file join $folder cell_integ.dat] \
+        {frequency phase_deg} [list $frequencies $phases]
     return $folder
 }
 
@@ -173,7 +168,7 @@ proc expected_margin {dc_gain poles {style wrap}} {
 }
 
 proc expected_figures {{styles {}}} {
-    global loops gains integ_poles integ_fc integ_second rejects
+    global loops gains integ_poles integ_fc rejects
     dict for {key loop} $loops {
         set style wrap
         if {[dict exists $styles $key]} {
@@ -203,10 +198,6 @@ proc expected_figures {{styles {}}} {
     }
     lappend expected [list integ_excess_deg \
         [expr {-90.0 - [loop_phase $integ_fc $integ_poles]}] 0.01]
-    dict for {setting pole} $integ_second {
-        lappend expected [list integ_excess_${setting}_deg \
-            [expr {-90.0 - [loop_phase $integ_fc [list 2e3 $pole]]}] 0.01]
-    }
     set least [tcl::mathfunc::min {*}[lmap {setting reject} $rejects {lindex $reject 0}]]
     lappend expected [list inphase_reject_db $least 0.01]
     foreach setting {lo_min hi_max} {
@@ -298,10 +289,8 @@ test cell-1.6 {without DL_FC the cut-off follows the integrator's unity gain} -b
         lappend magnitudes [expr {20.0 * log10(10e6 / $frequency)}]
         lappend phases [expr {-90.0 + [loop_phase $frequency {400e6}]}]
     }
-    foreach setting {lo_min lo_max hi_min hi_max} {
-        helpers::write_columns [file join $folder cell_integ_${setting}.dat] \
-            {frequency gain_db phase_deg} [list $frequencies $magnitudes $phases]
-    }
+    helpers::write_columns [file join $folder cell_integ.dat] \
+        {frequency gain_db phase_deg} [list $frequencies $magnitudes $phases]
     set figures [helpers::figures [helpers::run cell.tcl $folder]]
     set expected [expr {atan(10.882e6 / 400e6) * 180.0 / $helpers::pi}]
     expr {abs([dict get $figures integ_excess_deg] - $expected) < 0.01}
@@ -351,9 +340,9 @@ test cell-2.7 {a missing gain or integrator file fails} -body {
     set first [helpers::failure [helpers::run cell.tcl $folder {DL_FC 14e6}] \
                    "*missing data file*cell_gain_lo_min_heavy.dat*"]
     set folder [write_cell [helpers::folder cell_missing_integ]]
-    file delete [file join $folder cell_integ_hi_min.dat]
+    file delete [file join $folder cell_integ.dat]
     list $first [helpers::failure [helpers::run cell.tcl $folder {DL_FC 14e6}] \
-                     "*missing data file*cell_integ_hi_min.dat*"]
+                     "*missing data file*cell_integ.dat*"]
 } -result {failed failed}
 
 

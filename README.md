@@ -10,7 +10,10 @@ moves each input pair's tail, its folding share and the output branch
 together with ITUNE, and the upper range switches only the bias of a second
 input unit, so no switch sits in the signal path. Each input tail holds two
 gates, one from each input of the cell, that are in phase in the passband,
-which keeps IM3 low at every setting.
+which keeps IM3 low at every setting. Each grounded MIM pair returns to VSS
+through a triode NMOS series element whose gate comes from a replica of the
+cell's tail current, so its zero follows the cell's folding pole over the
+tuning span, both ranges, the corners and temperature.
 
 Every block is on transistors and drawn in Magic: the Gm cell, the bias
 generator with the Schmitt-trigger mode inputs, and ladder_rc, the MIM pairs
@@ -47,21 +50,28 @@ the floating MIM pair between V1 and V3.
   V1: C1    I2: L2    V3: C3    I4: L4 and the 1 pF ADC load    C2: floating pair between V1 and V3
   INP, INN --> two 94 kohm res_high_po arms and a 2 pF MIM --> vcmi, the VCM pin of every cell
   IREF, ITUNE --> bias_gen --> ITUNE1..5, IBIAS1..5 (one each per cell), VBPC, VBNC, VCM (0.6 VDD)
+  IREF, ITUNE, RANGE --> bias_gen --> ISE (ITUNE/4, twice in the high range, plus 2.5 uA) --> replica diode in ladder_rc
   RANGE, PD --> Schmitt triggers in bias_gen --> RANGE and PD of every cell
-  ladder_rc: the MIM pairs with their triode series elements, the floating pair and the common-mode sense
+  ladder_rc: the MIM pairs, each bottom plate on a triode NMOS to VSS with its gate on the replica,
+             the floating pair and the common-mode sense
 ```
 
-| Node | State | Cells that drive it | Capacitor per side |
-|---|---|---|---|
-| 1 | V1 | G1, G2 (CMO and CMC of both tied into one loop) | C1 = 1.099: 3.96 pF, 119 ohm lead |
-| 2 | I2 | G3 | L2 = 1.219: 4.39 pF, 109 ohm lead |
-| 3 | V3 | G4 | C3 = 1.417: 5.10 pF, 93 ohm lead |
-| 4 | I4 = OUT | G5 | L4 = 1.297: 3.67 pF MIM + 1 pF load, 165 ohm lead |
-| 1 to 3 | | | C2 = 0.2304: 0.83 pF floating |
+The capacitors and series elements of each node are listed below. Each
+element's resistance is read from the model's characterisation at tt (model
+bench), per side, at the lowest and the highest setting.
 
-Every grounded pair is 2 x C0 x coefficient per side with C0 = 1.8 pF, and
-every lead resistor is 0.48 ns over its capacitor, the folding pole of the
-drawn cell at the highest setting.
+| Node | State | Cells that drive it | Capacitor per side | Series element per side |
+|---|---|---|---|---|
+| 1 | V1 | G1, G2 (CMO and CMC of both tied into one loop) | C1 = 1.099: 3.96 pF | nfet_01v8 49.52/0.5, 365 to 119 ohm |
+| 2 | I2 | G3 | L2 = 1.219: 4.39 pF | nfet_01v8 54.88/0.5, 326 to 106 ohm |
+| 3 | V3 | G4 | C3 = 1.417: 5.10 pF | nfet_01v8 63.84/0.5, 280 to 91 ohm |
+| 4 | I4 = OUT | G5 | L4 = 1.297: 3.67 pF MIM + 1 pF load | nfet_01v8 36.08/0.5, 514 to 167 ohm |
+| 1 to 3 | | | C2 = 0.2304: 0.83 pF floating | none |
+
+Every grounded pair is 2 x C0 x coefficient per side with C0 = 1.8 pF. Each
+element's width scales with its capacitor, so every node's zero sits at the
+same time constant, and the replica (nfet_01v8 1/0.5, on ISE) sets that time
+constant to the drawn cell's folding pole at every setting.
 
 Each Gm cell (`gm_cell`) holds the transconductor `gm_ota` (NMOS lvt input
 pairs, two units per input, PMOS folding shares and CMFB trim, PMOS and NMOS
