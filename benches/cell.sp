@@ -198,5 +198,6 @@ foreach name $settings
   wrdata cell_inphase_{$name}.dat single inphase
   destroy all
   let k = k + 1
-end.endc
+end
+.endc
 .end

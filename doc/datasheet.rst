@@ -10,8 +10,11 @@ the zero-IF baseband of a GNSS receiver, in SKY130 (sky130A) at 1.8 V. It
 simulates an equally terminated LC ladder with 0.5 dB design ripple and one
 notch at 1.73 times the cut-off. Five identical dual-input folded-cascode Gm
 cells (gm_cell) drive grounded cap_mim_m3_1 pairs, and one floating pair
-forms the notch. A poly resistor in series with every integrating capacitor
-cancels the lag of the cell's folding pole.
+forms the notch. Each grounded pair returns to VSS through a triode NMOS
+series element whose gate comes from a replica of the cell's tail current.
+The element's zero cancels the lag of the cell's folding pole at every
+setting, in both ranges and over the corners, because both follow the
+square root of the tail current and of the mobility.
 
 The cut-off follows the tuning current ITUNE continuously. A replica
 branch in every cell sets each input pair's tail, its folding share and the
@@ -26,8 +29,9 @@ node to VSS, so each wake-up starts from the same state as power-up.
 
 Every block is drawn in Magic from the kit's device generators: gm_cell,
 the bias generator bias_gen with the mode inputs, and ladder_rc, which holds
-the MIM pairs built from one unit MIM, their series resistors, the floating
-pair and the input common-mode sense. Each passes DRC and LVS in its own
+the MIM pairs built from one unit MIM, their series elements with the
+replica that biases them, the floating pair and the input common-mode
+sense. Each passes DRC and LVS in its own
 sign-off, and the filter is simulated from their capacitance extractions.
 
 The ladder and its cells are shown below. Each cell forms gm (a + b), and a
@@ -43,6 +47,7 @@ minus sign is a pair of crossed wires.
      V1: C1   I2: L2   V3: C3   I4: L4 with the 1 pF load   C2: floating, V1 to V3
      INP, INN -> 2 x 94 kohm and 2 pF -> sensed input common mode, the VCM pin of every cell
      IREF, ITUNE -> bias_gen -> one ITUNE/4 copy and one 5.5 uA copy per cell, VBPC, VBNC, VCM
+     IREF, ITUNE, RANGE -> bias_gen -> ISE -> replica diode -> gate of every series element
      RANGE, PD -> Schmitt triggers in bias_gen -> every cell
 
 2 Ports
@@ -388,7 +393,8 @@ IREF_MIN          5.0e-6                 IREF below which every bias current sto
 ================  =====================  ==============================================
 
 The step must be at most a fifth of the shortest time constant of the
-states (0.17 ns at tt, the bridging pair through its two series resistors),
+states (about 0.17 ns at tt, the bridging pair through its two series
+elements at the highest characterised point),
 and the model stops with a message otherwise. At 0.02 ns the cut-off reads
 0.2 % high at 40 MHz against a step of 5 ps. Icarus runs about 36 000
 steps a second, so one microsecond takes about 1.4 s.
@@ -397,8 +403,8 @@ steps a second, so one microsecond takes about 1.4 s.
 --------------
 
 The model integrates the ladder's state equations in differential form. A
-capacitor pair of C per side is C/2 across, and a resistor pair of R per
-side is 2R. Each cell k drives the current i_k of its folding pole,
+capacitor pair of C per side is C/2 across, and a series element pair of R
+per side is 2R. Each cell k drives the current i_k of its folding pole,
 
 .. math::
 
@@ -408,7 +414,7 @@ side is 2R. Each cell k drives the current i_k of its folding pole,
 where x is held at the peak of the cubic, 1/sqrt(3 a3), beyond it. The cell
 inputs are (IN, -V1) and (IN, -I2) for node 1, (V1, -V3) for I2, (I2, -I4)
 for V3 and (V3, -I4) for I4. Each node n holds its MIM pair C_n behind the
-series resistor R_n, together with the wire load and the cells' own input
+series element R_n, together with the wire load and the cells' own input
 and output capacitance, and the driving cells' output conductance g_o. The
 node voltage follows from
 
@@ -424,8 +430,9 @@ directly, without a resistor. The output common mode follows the sensed
 input common mode with the time constant of the sense network while IREF is
 present.
 
-The tuning law (g_m, tau, g_o and a_3 against ITUNE in each range) is
-interpolated in log-log between the characterised points. Below the first
+The tuning law (g_m, tau, g_o, a_3 and the four series elements R_1 to
+R_4 against ITUNE in each range) is interpolated in log-log between the
+characterised points. Below the first
 point g_m falls in proportion to ITUNE, and above the last it is held, with
 a warning printed once. With IREF under IREF_MIN every current stops and the
 outputs hold. An unknown RANGE makes both outputs NaN, with a warning.
@@ -449,9 +456,12 @@ third-order coefficient a_3      a and b driven with equal halves, a slow ramp o
                                  fit of g1 x + g3 x^3 + g5 x^5, a3 = -g3/g1
 cell input and output C          the same AC runs, mean over the points
 VCM ratio                        bias_gen's VCM over VDD
-MIM pairs, resistors, bridge     AC runs of the ladder_rc netlist at 100 MHz and 1 GHz, one
-                                 port driven at a time; wire loads of the level above read
-                                 from its netlist
+MIM pairs, bridge                AC runs of the ladder_rc netlist at 30 and 300 MHz, one port
+                                 driven at a time, ISE fixed at 25 uA; wire loads of the level
+                                 above read from its netlist
+series elements R_1 to R_4       the ladder_rc netlist on the same bias_gen's ISE at every
+                                 tuning point, its node ports driven together at 30 and 300 MHz,
+                                 R fitted per port
 CM sense time constant           the same netlist with INP and INN driven together
 ===============================  ================================================================
 
@@ -488,8 +498,10 @@ hi_min      0.26        0.27        0.25        0.32        0.30
 hi_max      0.17        0.23        0.30        0.06        0.05
 ==========  ==========  ==========  ==========  ==========  ==========
 
-All values are absolute errors in percent. The folding pole and the series
-resistors both matter: at the highest setting at tt, the model with its
+All values are absolute errors in percent. They are from the circuit with
+poly series resistors; the model with the series elements was compared at
+tt only (section 4 and design notes, note 31). The folding pole and the
+series part both matter: at the highest setting at tt, the model with its
 series resistors taken out reads 5.6 % high, and with ideal integrators
 (no pole and no resistor) 0.9 % low (trials on the earlier characterisation
 of design notes, note 22).

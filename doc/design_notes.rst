@@ -1682,3 +1682,40 @@ The cell's own bench keeps IBIAS at 5 uA.
      - 2.17 mA
 
 The rest of the sign-off was not run again on this change.
+
+33. Operating points without the transient fallback
+===================================================
+
+The fallback runs of note 28 were traced at ss_cold (ac bench, 50 uA, low
+range) with the fallback turned off, ngspice's debug output and a sweep of
+the shunt conductance. ngspice's first Newton attempt seldom converges on
+the whole filter (it throws mirror nodes of bias_gen and gm_ctrl tens of
+volts), so every operating point comes from gmin stepping. Stepping drops
+the .nodeset seeds and starts with 1 mS from every node to ground. The bias
+generator and the cells come alive only below about 1e-6 S a node, and by
+then the ladder sits in the latched common-mode state of note 11 (I2 and
+the output near 0.3 V, V3 near 1.55 V). Between about 2.4e-7 and 3e-7 S
+that state and the working state both exist. Stepping follows the latched
+one to its fold at 2.385e-7 S and stops, and true gmin and source stepping
+fail as well (source stepping at 87 % of the supply). The Schmitt triggers,
+the PD inverters and the pull devices stay at their logic levels along the
+whole path, and .nodeset on them changed nothing.
+
+The ac, noise, accm and im3 benches now include ``benches/cm_guide.inc``.
+On each state pair a behavioural source draws equal currents from both
+nodes while the pair's common mode is more than 0.1 V from the source
+common mode, with a square law, and nothing within 0.1 V. Working states
+lie within 21 mV of it, so at the operating point the guide carries no
+current and adds no conductance or noise, and it is open in a transient.
+Each bench checks the guide after every operating point and, where it
+conducts (no working state near the source common mode, as at accm's
+highest setting with the source 100 mV low at ss_cold and ss_hot, note 17),
+runs the point again without it. Every operating point of ac, noise and
+accm at the five corners, ac on 20 seeds at tt and im3 at ss_cold and
+ss_hot then converged by gmin stepping, on the circuit before the series
+elements. Runs that had used the fallback moved by up to 0.07 % in cut-off,
+to the values of an exact Newton solve from nodesets on every node with the
+guide off (0.12 dB at most in the response). The supply, func, branch,
+tuning and badinput benches do not include the guide and were not traced;
+the latch, pd, startup, rangemid and itune64 benches start from a supply
+ramp or from chosen states.

@@ -325,3 +325,156 @@ Figures marked as from the whole run are from the run named in the README.
        (settled within 3.41 us, whole run). The logic and DAC runs are not yet
        made.
 
+
+5 Review of the drawn filter before the tuning loop
+===================================================
+
+With power-down in place and every leaf block drawn, the landed filter was
+read and rerun, and a few held-out runs were made on its extracted view.
+Three findings bear on the tuning loop, which reuses the cell and adds
+latches, and one on the filter's own yield.
+
+.. list-table:: Findings on the drawn filter
+   :header-rows: 1
+   :widths: 4 30 7 25 17 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Status
+   * - 18
+     - Nothing showed that the master, two gm_cells in a loop with a
+       negative-conductance cell, starts. A master cell can sit in the
+       filter's second DC state, and a stopped master makes a zero count,
+       which a search reading it as too slow drives to the top code.
+     - high
+     - The master's start-up is shown from OSC_EN at either end code and
+       from forced-apart outputs at every corner, within 10 us; a zero
+       count is FAULT.
+     - Master start-up row at every corner; the logic bench's case with
+       MCLK stopped.
+     - Not yet made; the master is not built.
+   * - 19
+     - In 16 runs of the ac, noise, im3 and accm benches the operating
+       point converged only through ngspice's transient fallback, which
+       can leave a latch undecided in a bench with flip-flops.
+     - medium
+     - Trace the fallback; the loop bench starts from a converged point or
+       a supply ramp and says which.
+     - The trace and the record of which benches still fall back, in the
+       design notes (note 33); the loop bench's start.
+     - @CASE19@
+   * - 20
+     - The latch release at ss_cold rose from 6.4 to 18.3 us when bias_gen
+       and ladder_rc were drawn, against a 20 us row, with the cause not
+       studied; the master's cells meet the same state.
+     - medium
+     - Latch release under 10 us at every corner as a budget; the row
+       stays at 20 us.
+     - Row latch_release at every corner, with the cause and the attempt
+       in the design notes (note 32).
+     - @CASE20@
+   * - 21
+     - Ripple with mismatch was run at tt only. Held-out draws at ff_hot
+       gave 1.50 to 1.93 dB at the high range's lowest ITUNE, so about one
+       chip in a hundred would miss 2 dB. The cause is the untracked
+       folding pole, a lag of about 1.4 deg at the lowest settings that the
+       excess-phase row, held at the highest cut-off, does not see.
+     - high
+     - The series element that follows the folding pole, built before the
+       loop; ripple with mismatch also at ff_hot.
+     - Rows integ_phase_lo_min to integ_phase_hi_max (integ bench, within
+       0.7 deg either way at every corner); rows of ripple and attenuation
+       with mismatch on 10 seeds at ff_hot; the plan's goals (1.5 dB,
+       35 dB) printed as stretch rows.
+     - @CASE21@
+
+6 Second reading of the tuning loop and the assembly
+====================================================
+
+Before the loop was built, the plan's sections on the loop, the series
+element and the assembly were read again, hunting failures at limits,
+errors and mode changes and against the budgets, with the plan's own
+figures and the kit's rules.
+
+.. list-table:: Findings of the second reading of the loop and the assembly
+   :header-rows: 1
+   :widths: 4 30 7 25 17 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Status
+   * - 22
+     - The negative conductance was set by a slow amplitude loop while the
+       master's loss follows Gm. A search step from 24 to 12 uA grows the
+       envelope to 100 mV within one short window (2 to 5 % compression);
+       a step up lets it fall below the comparator's hysteresis. A linear
+       DAC's lowest code is 0 A, where no master starts.
+     - high
+     - The negative-conductance tail from the same ITUNE copy as the loss,
+       so the amplitude loop trims only their ratio; a count only after a
+       settle time or an amplitude-valid flag; a DAC floor current below
+       the lowest range end.
+     - Master step rows at every corner; the start-up row at the lowest
+       code; a real-number master with envelope dynamics.
+     - Not yet made; the master is not built.
+   * - 23
+     - A gated count reads either neighbour of the true count. With an
+       11-bit linear DAC one step moves the 14 MHz count by only 0.65 at
+       ss_hot, so a right code meets an exact lock test for some gate
+       phases only, and a plain binary search that decides wrongly near
+       the answer ends up to 9 codes off, neither locked nor at an end.
+     - high
+     - LOCKED within the larger of one step's count change and 2 counts;
+       the full-window part starts 2 short counts back (or sub-binary
+       steps); a search that ends outside the window retries once, then
+       raises FAULT.
+     - Logic bench with a random gate phase, TARGET swept in single counts
+       at the tt and ss_hot laws; the loop bench's last decision on the
+       full window.
+     - Not yet made; the logic is not built.
+   * - 24
+     - The 5 % lock budget did not close: up to 4.1 % from the integrators'
+       excess phase at a 14 MHz target, 1 % for the master and 0.1 % for
+       code and count. The planned cure could not be biased where the poly
+       resistor sits, because a triode NMOS there has its source at the
+       node's common mode.
+     - high
+     - The element is an NMOS between each grounded MIM's bottom plate and
+       VSS, its gate from a tail-current replica referenced to VSS, in the
+       ladder and in the master; the bridging pair keeps no series part.
+     - The integ bench at the four range ends and every corner; the gate
+       bias's operating point at ss_cold, 1.62 V, with the source common
+       mode 75 mV low and 100 mV high (row element_triode); the loop
+       bench's locked error.
+     - @CASE24@
+   * - 25
+     - A PD change restarted the search, so every wake-up swept ITUNE for
+       up to 2 ms and raised FAULT, because a search started at PD sees no
+       MCLK. The 1 uA hold budget also counted the DAC's output, which is
+       the filter's ITUNE.
+     - medium
+     - PD freezes the search and the code, holds LOCKED low and the DAC
+       off, and returns both at once when it falls; only RANGE, TARGET or
+       EN start a search; the hold budget excludes the DAC's output.
+     - Logic bench with PD pulses before, during and after a search; the
+       wake row with the tuner in hold; a hold-current row.
+     - Not yet made; the tuner is not built.
+   * - 26
+     - Seven gm_cells and bias_gen already take about 0.18 mm2, so the
+       filter and tuner cannot meet a 0.20 mm2 bound, and a MIM over the
+       drawn cell breaks the kit's capm rules, because gm_cell routes on
+       metal3 with via2.
+     - medium
+     - The assembled IP's bound is 0.30 mm2 with 0.20 mm2 as the goal; a
+       MIM over the cells first needs gm_cell rerouted without metal3, as
+       its own signed-off step.
+     - DRC of the assembled IP against the capm rules with its area; the
+       rerouted gm_cell's configuration.
+     - Not yet made; the IP is assembled and drawn after the loop. The
+       leaf blocks of the filter now take @AREA@ mm2.
