@@ -96,81 +96,85 @@ corner on ff.
 4 Results
 =========
 
-The table below gives each row of the specification, and the power-down
-rows, with the worst figure over the five corners, or over 20 mismatch
-seeds at tt where it says so. The transistor figures are from the whole run
-of ``signoff run signoff/derivedladder.toml`` in ``.ci/run`` on a clean
-clone of ce6bc45 on 2026-12-23, with every leaf block (gm_cell in all five
-ladder positions, bias_gen and ladder_rc) simulated from its Magic
-extraction, capacitance only, and estimated loads on the wires between
-them. The model figures are from the model bench of the same run, which
-signoff holds at tt only.
+The table below gives each row of the specification, the series element's
+rows and the power-down rows, with the worst figure over the five corners,
+or over the mismatch seeds where it says so. The transistor figures are
+from the whole run of ``signoff run signoff/derivedladder.toml`` in
+``.ci/run`` on a clean clone of @COMMIT@ on 2026-12-23, with every leaf
+block (gm_cell in all five ladder positions, bias_gen and ladder_rc)
+simulated from its Magic extraction, capacitance only, and estimated loads
+on the wires between them. The model figures are from the model bench of
+the same run, which signoff holds at tt only.
 
 =================================================  ===========  ==================  ==============================  =====================  ======
 Row                                                Limit        Worst               Where                           View                   Status
 =================================================  ===========  ==================  ==============================  =====================  ======
-cut-off, low range, lowest ITUNE                   <= 4.0 MHz   3.19 MHz            ff_cold                         extracted              met
-cut-off, low range, highest ITUNE                  >= 7.5 MHz   9.13 MHz            ss_hot                          extracted              met
-cut-off, high range, lowest ITUNE                  <= 7.0 MHz   6.41 MHz            ff_cold                         extracted              met
-cut-off, high range, highest ITUNE                 >= 14 MHz    17.6 MHz            ss_hot                          extracted              met
+cut-off, low range, lowest ITUNE                   <= 4.0 MHz   3.14 MHz            ff_cold                         extracted              met
+cut-off, low range, highest ITUNE                  >= 7.5 MHz   9.07 MHz            ss_hot                          extracted              met
+cut-off, high range, lowest ITUNE                  <= 7.0 MHz   6.29 MHz            ff_cold                         extracted              met
+cut-off, high range, highest ITUNE                 >= 14 MHz    17.8 MHz            ss_hot                          extracted              met
 ITUNE span within a range                          <= 12        9.09                every corner                    extracted              met
-passband ripple, four settings                     <= 2 dB      1.77 dB             ff_hot, high range lowest       extracted              met
-attenuation beyond 1.6 fc, four settings           >= 30 dB     34.2 dB             ss_cold, highest setting        extracted              met
-ripple with mismatch, lowest / highest             <= 2 dB      1.13 / 0.79 dB      20 seeds, tt                    extracted              met
-attenuation with mismatch, lowest / highest        >= 30 dB     37.0 / 36.6 dB      20 seeds, tt                    extracted              met
-input noise, lowest setting                        <= 250 uV    194 uV rms          ff_hot                          extracted              met
-input noise, highest setting                       <= 250 uV    162 uV rms          ff_hot                          extracted              met
-IM3, 5 and 6 MHz tones of 50 mV peak               <= -36 dBc   -48.6 dBc           ff_cold, 14 MHz setting         extracted              met
-CM loop phase margin, lowest / highest             >= 55 deg    84.3 / 86.3 deg     ff_hot / ff_cold                extracted              met
-cell DC gain, lowest / highest                     >= 40 dB     44.7 / 44.3 dB      ff_hot                          extracted              met
-supply current, highest setting                    <= 3.0 mA    2.14 mA             tt                              extracted              met
-function, 40 MHz reject / 1 MHz pass, tt           >= 30 / -6   54.5 / -0.38 dB     tt                              extracted              met
-function, 40 MHz reject / 1 MHz pass               >= 30 / -6   51.1 / -0.55 dB     ff_cold / ss_hot                extracted              met
-start-up from the supply ramp                      <= 20 us     2.74 us             ss_hot                          extracted              met
-power-down current, tt                             <= 1 uA      0.033 uA            tt                              extracted              met
+passband ripple, four settings                     <= 2 dB      1.14 dB             ff_hot, highest setting         extracted              met
+attenuation beyond 1.6 fc, four settings           >= 30 dB     36.5 dB             ss_hot, highest setting         extracted              met
+ripple with mismatch, lowest / highest             <= 2 dB      0.70 / 1.03 dB      20 seeds, tt                    extracted              met
+attenuation with mismatch, lowest / highest        >= 30 dB     36.5 / 36.2 dB      20 seeds, tt                    extracted              met
+ripple with mismatch, four settings                <= 2 dB      1.35 dB             10 seeds, ff_hot, highest       extracted              met
+input noise, lowest setting                        <= 250 uV    186 uV rms          ff_hot                          extracted              met
+input noise, highest setting                       <= 250 uV    163 uV rms          ff_hot                          extracted              met
+IM3, 5 and 6 MHz tones of 50 mV peak               <= -36 dBc   -49.4 dBc           ff_cold, 14 MHz setting         extracted              met
+CM loop phase margin, lowest / highest             >= 55 deg    85.7 / 86.3 deg     ff_cold                         extracted              met
+cell DC gain, lowest / highest                     >= 40 dB     44.1 / 44.2 dB      ff_hot                          extracted              met
+integrator excess phase, four range ends           +-0.7 deg    -0.45 deg           ss_hot, highest setting         extracted              met
+series element below saturation                    >= 50 mV     99.8 mV             ff_cold, lowest setting         extracted              met
+supply current, highest setting                    <= 3.0 mA    2.19 mA             tt                              extracted              met
+function, 40 MHz reject / 1 MHz pass, tt           >= 30 / -6   53.6 / -0.45 dB     tt                              extracted              met
+function, 40 MHz reject / 1 MHz pass               >= 30 / -6   50.5 / -0.65 dB     ff_cold / ss_hot                extracted              met
+start-up from the supply ramp                      <= 20 us     2.76 us             ss_hot                          extracted              met
+release from either latched state                  <= 20 us     5.4 us              ss_cold                         extracted              met
+power-down current, tt                             <= 1 uA      0.043 uA            tt                              extracted              met
 power-down current, every corner                   <= 5 uA      1.24 uA             ff_hot                          extracted              met
-wake-up from PD, working and latched starts        <= 5 us      2.6 us              ss_hot                          extracted              met
-model cut-off against transistors, lo_min          <= 3 %       0.17 %              tt                              model                  met
-model cut-off against transistors, lo_max          <= 3 %       0.11 %              tt                              model                  met
-model cut-off against transistors, hi_min          <= 3 %       0.26 %              tt                              model                  met
-model cut-off against transistors, hi_max          <= 3 %       0.17 %              tt                              model                  met
+wake-up from PD, working and latched starts        <= 5 us      2.7 us              ss_cold                         extracted              met
+model cut-off against transistors, lo_min          <= 3 %       0.20 %              tt                              model                  met
+model cut-off against transistors, lo_max          <= 3 %       0.62 %              tt                              model                  met
+model cut-off against transistors, hi_min          <= 3 %       0.24 %              tt                              model                  met
+model cut-off against transistors, hi_max          <= 3 %       0.65 %              tt                              model                  met
 =================================================  ===========  ==================  ==============================  =====================  ======
 
 The stretch rows are printed and gate nothing. IM3 of -42 dBc is met
-(-48.6 dBc), and noise of 180 uV rms is met at the highest setting (162 uV)
-and missed at the lowest (194 uV at ff_hot).
+(-49.4 dBc), and noise of 180 uV rms is met at the highest setting (163 uV)
+and missed at the lowest (186 uV at ff_hot). The plan's goals of 1.5 dB
+ripple and 35 dB attenuation are met at every corner and over both mismatch
+runs.
 
 5 Tuning law
 ============
 
 The cut-off is the -3 dB point against the gain at 10 kHz. The table below
 gives it against ITUNE in both ranges at tt and at the slowest and fastest
-corners, from the tuning bench (``make datasheet``, extracted gm_cell, run
-of 2026-12-23 at 50 points a decade, which reads 0.05 to 0.15 % below the
-ac bench's 100 points a decade). That run predates the drawn bias_gen and
-ladder_rc, which lowered the cut-off at tt by 2.1 to 2.3 % at the ends of
-the ranges (section 6), and has not been repeated.
+corners, from the tuning bench (``make datasheet``, run of 2026-12-23 on
+the circuit of section 4, every block extracted, 50 points a decade, which
+reads up to 0.15 % below the ac bench's 100 points a decade).
 
 ==========  =========  =========  =========  =========  =========  =========
 ITUNE (uA)  low, tt    low,       low,       high, tt   high,      high,
                        ss_hot     ff_cold               ss_hot     ff_cold
 ==========  =========  =========  =========  =========  =========  =========
-4.0         2.00       1.59       2.47       4.01       3.18       4.98
-5.5         2.61       2.08       3.24       5.25       4.17       6.52
-7.5         3.37       2.68       4.19       6.76       5.37       8.42
-10          4.23       3.36       5.28       8.46       6.72       10.58
-14          5.44       4.32       6.83       10.87      8.61       13.66
-20          6.99       5.53       8.83       13.90      10.98      17.59
-28          8.69       6.85       11.05      17.16      13.49      21.91
-40          10.69      8.39       13.71      20.97      16.34      26.93
-50          12.05      9.38       15.49      23.36      18.16      30.23
-60          13.16      10.21      16.99      25.28      19.51      32.79
+4.0         1.93       1.52       2.41       3.85       3.04       4.81
+5.5         2.52       1.99       3.14       5.03       3.98       6.29
+7.5         3.24       2.56       4.05       6.47       5.11       8.11
+10          4.06       3.21       5.10       8.11       6.41       10.20
+14          5.23       4.13       6.60       10.44      8.22       13.20
+20          6.71       5.29       8.53       13.38      10.53      17.03
+28          8.37       6.56       10.69      16.64      13.01      21.29
+40          10.33      8.06       13.31      20.45      15.94      26.41
+50          11.66      9.06       15.10      22.99      17.81      29.75
+60          12.78      9.89       16.61      25.02      19.33      32.47
 ==========  =========  =========  =========  =========  =========  =========
 
 All values are in MHz. Between neighbouring points the cut-off rises as
-ITUNE to the power 0.85 at 4 uA, where the input pairs are nearest weak
-inversion, falling to 0.43 to 0.49 at 60 uA. The high range runs 1.92 to
-2.01 times the low range at the same ITUNE at tt. Over the corners the
+ITUNE to the power 0.84 at 4 uA, where the input pairs are nearest weak
+inversion, falling to 0.46 to 0.50 at 60 uA. The high range runs 1.96 to
+2.00 times the low range at the same ITUNE at tt. Over the corners the
 cut-off at a fixed ITUNE spreads from 0.77 to 1.30 of tt, which sets the
 endpoints: 5.5 uA keeps ff_cold below the lower limit of each range, and
 50 uA keeps ss_hot above its upper limit.
@@ -181,8 +185,8 @@ endpoints: 5.5 uA keeps ff_cold below the lower limit of each range, and
 ====================
 
 The magnitude response at the four settings at tt is shown below (ac bench,
-extracted gm_cell, run by ``make datasheet`` on 2026-12-23, before bias_gen
-and ladder_rc were drawn). The notch sits at 1.73 times the cut-off and the stop
+every block extracted, run by ``make datasheet`` on 2026-12-23 on the
+circuit of section 4). The notch sits at 1.73 times the cut-off and the stop
 band returns to about -37 dB above it.
 
 .. image:: response.png
@@ -193,10 +197,10 @@ from the whole run of section 4, are listed below.
 ==========  ==========  ==========  ==========
 Setting     Cut-off     Ripple      Attenuation
 ==========  ==========  ==========  ==========
-lo_min      2.56 MHz    1.03 dB     37.6 dB
-lo_max      11.78 MHz   1.10 dB     37.3 dB
-hi_min      5.13 MHz    1.43 dB     37.2 dB
-hi_max      22.86 MHz   0.70 dB     37.1 dB
+lo_min      2.52 MHz    0.58 dB     37.0 dB
+lo_max      11.67 MHz   0.77 dB     37.2 dB
+hi_min      5.04 MHz    0.71 dB     37.6 dB
+hi_max      23.00 MHz   0.80 dB     37.1 dB
 ==========  ==========  ==========  ==========
 
 7 Noise
@@ -204,21 +208,22 @@ hi_max      22.86 MHz   0.70 dB     37.1 dB
 
 Input-referred noise is integrated from 10 kHz to the cut-off of the run,
 with the source's 2 kohm excluded, from .noise on the whole filter (noise
-bench, extracted gm_cell, whole run of section 4). The table below lists
-it at every corner.
+bench, every block extracted, whole run of section 4). The table below
+lists it at every corner.
 
 ==========  ========  ========  ========  ========  ========
 Setting     tt        ss_hot    ss_cold   ff_cold   ff_hot
 ==========  ========  ========  ========  ========  ========
-lo_min      160.1     169.9     139.6     156.1     194.0
-hi_max      131.5     143.8     115.8     127.5     161.6
+lo_min      163.0     172.7     134.5     150.4     186.4
+hi_max      138.7     143.0     114.3     127.3     162.5
 ==========  ========  ========  ========  ========  ========
 
-All values are in uV rms. The density at 1 MHz is 89.6 nV/rtHz at the
-lowest setting and 25.5 nV/rtHz at the highest at tt, and 104.8 and
+All values are in uV rms. The density at 1 MHz is 90.9 nV/rtHz at the
+lowest setting and 25.6 nV/rtHz at the highest at tt, and 106.2 and
 29.2 nV/rtHz at ff_hot, from the noise bench run by ``make datasheet`` on
-2026-12-23 before bias_gen and ladder_rc were drawn. The densities at both settings, at tt and ff_hot,
-are shown below, each up to the cut-off of its run.
+2026-12-23 on the circuit of section 4, every block extracted. The
+densities at both settings, at tt and ff_hot, are shown below, each up to
+the cut-off of its run.
 
 .. image:: noise.png
 
@@ -227,22 +232,22 @@ are shown below, each up to the cut-off of its run.
 
 IM3 is the worse of the two third-order products for two 50 mV peak
 differential tones at 5 and 6 MHz, against the output tone, from 1 us
-windows of a two-tone transient (im3 bench, extracted gm_cell, whole run of
-section 4). The table
+windows of a two-tone transient (im3 bench, every block extracted, whole
+run of section 4). The table
 below lists it at the highest setting and at the ITUNE that gives a 14 MHz
 cut-off, which the bench finds by bisection at each corner.
 
 ===============  ========  ========  ========  ========  ========
 Setting          tt        ss_hot    ss_cold   ff_cold   ff_hot
 ===============  ========  ========  ========  ========  ========
-14 MHz cut-off   -53.5     -59.3     -53.7     -48.6     -53.3
+14 MHz cut-off   -54.2     -59.6     -53.8     -49.4     -54.4
 ===============  ========  ========  ========  ========  ========
 
-All values are in dBc. At the highest setting IM3 is -68.4 dBc or better at
+All values are in dBc. At the highest setting IM3 is -68.3 dBc or better at
 every corner. Each input tail holds two gates that are in phase in the
 passband, so the pairs see only the difference of two nearly equal ladder
-signals. The tails keep at least 118 mV of saturation margin through the
-tones (ss_hot), and the folding cascodes keep 46.3 % of their rest current
+signals. The tails keep at least 117 mV of saturation margin through the
+tones (ss_hot), and the folding cascodes keep 47.6 % of their rest current
 with the tones and with a 100 mV, 40 MHz blocker (ss_cold).
 
 IM3 over the whole tuning span comes from the real-number model, because a
@@ -251,9 +256,10 @@ transistor sweep is too long for CI (section 13.5).
 9 Supply current
 ================
 
-The filter draws 2.14 mA from VDD at the highest setting at tt, taken from a
+The filter draws 2.19 mA from VDD at the highest setting at tt, taken from a
 transient (supply bench, whole run of section 4), against at most 3.0 mA,
-and 0.033 uA with PD = 1 (section 10). The output branch of each
+and 0.043 uA with PD = 1 (section 10). The series-element bias (ISE) takes
+27.5 uA of it at that setting. The output branch of each
 cell follows ITUNE, so the current falls at lower settings.
 
 10 Start-up, RANGE change and power-down
@@ -261,21 +267,21 @@ cell follows ITUNE, so the current falls at lower settings.
 
 The figures of this section are from the whole run of section 4. From a
 supply ramp that starts every node at 0 V, the output common mode and
-an in-band tone settle within 2.74 us at every corner (ss_hot worst). The
+an in-band tone settle within 2.76 us at every corner (ss_hot worst). The
 ladder has a second DC state, with one input pair cut off, that the CMFB
 trim alone cannot leave. Started in either latched state, with the source
 common mode at VCM and 50 mV each way, the filter leaves it and settles
-within 18.3 us (latch bench, ss_cold with the source common mode 50 mV low;
-every other start within 3.3 us).
+within 5.4 us (latch bench, ss_cold with the source common mode 50 mV low;
+every other start within 2.7 us at every corner).
 
 RANGE can be changed while the filter runs. In the func bench RANGE
 switches in the middle of a run at the lowest ITUNE with 1 MHz and 40 MHz
-tones applied. The output common mode moves by at most 41.7 mV (ss_hot)
-through the change, and every cell's folding cascode keeps at least 45.0 %
+tones applied. The output common mode moves by at most 40.6 mV (ss_hot)
+through the change, and every cell's folding cascode keeps at least 48.1 %
 of its rest current (ss_cold). RANGE enters through a Schmitt trigger
 (thresholds 0.72 and 1.16 V at 1.8 V), so a level held between them keeps
 the last range: held at half the supply from power-up, the filter starts
-in one range at every corner (settled in 2.74 us, 1 MHz gain -0.24 dB at
+in one range at every corner (settled in 2.76 us, 1 MHz gain -0.24 dB at
 worst).
 
 PD = 1 powers the filter down. IREF and ITUNE are shunted to VSS inside
@@ -289,15 +295,15 @@ states and held for 8 us.
 ==========================================  ===========  ===========  ======================
 Figure                                      Limit        Worst        Where
 ==========================================  ===========  ===========  ======================
-supply current with PD = 1, tt              <= 1 uA      0.033 uA     tt
+supply current with PD = 1, tt              <= 1 uA      0.043 uA     tt
 supply current with PD = 1                  <= 5 uA      1.24 uA      ff_hot
-wake-up: output CM within 10 mV, 1 MHz      <= 5 us      2.6 us       ss_hot
+wake-up: output CM within 10 mV, 1 MHz      <= 5 us      2.7 us       ss_cold
 gain within 0.1 dB, from PD falling
 ==========================================  ===========  ===========  ======================
 
 The tuning loop will drive ITUNE from a DAC of at most 48 uA. With ITUNE at
 64 uA in the high range the filter starts and holds its working state at
-every corner (itune64 bench, settled in 3.41 us, 1 MHz gain -0.33 dB at
+every corner (itune64 bench, settled in 3.03 us, 1 MHz gain -0.33 dB at
 worst).
 
 11 Behaviour with bad inputs
@@ -305,7 +311,9 @@ worst).
 
 Each case below was held for 6 us on the filter running at the highest
 setting with a 1 MHz tone, with every block extracted, at tt, ss_cold and
-ff_hot (``make badinputs``, run of 2026-12-23, design notes, note 29). The
+ff_hot (``make badinputs``, run of 2026-12-23, design notes, note 29). These
+runs were made on the circuit with poly series resistors and 5 uA IBIAS
+copies and have not been repeated. The
 recovery is the time from the input becoming valid to an output common
 mode within 10 mV and a tone within 0.1 dB of their final values.
 
@@ -339,17 +347,18 @@ the ``.ci/run`` of section 4, SIGNOFF PASS for each): no DRC error in the
 KLayout deck or in Magic's full rules, an LVS match with its schematic in
 netgen, a capacitance extraction and one row on the block alone. The
 blocks are listed below. The filter has not been assembled and drawn as a
-whole; the five cells and the two other blocks take 0.191 mm2.
+whole; the five cells and the two other blocks take 0.200 mm2.
 
 =========  ====================  ==============================================================
 Block      Size                  Matching
 =========  ====================  ==============================================================
 gm_cell    83.4 um x 265.3 um    common-centroid input pairs, interdigitated mirrors, the a and
                                  b gate tracks and the tail tracks on one span
-bias_gen   103.1 um x 297.5 um   common-centroid IREF, ITUNE and IBIAS groups with dummies,
-                                 interdigitated VCM divider
-ladder_rc  298.5 um x 168.4 um   every capacitor from one 14.25 um unit MIM, p and n crossed
-                                 over a central spine, dummy ring
+bias_gen   128.7 um x 302.9 um   common-centroid IREF, ITUNE and IBIAS groups with dummies, the
+                                 ISE copies in the ITUNE/4 row, interdigitated VCM divider
+ladder_rc  298.5 um x 168.3 um   every capacitor from one 14.25 um unit MIM, p and n crossed
+                                 over a central spine, dummy ring; the series elements of each
+                                 node side by side in one row, the replica between them
 =========  ====================  ==============================================================
 
 .. image:: gm_cell_layout.png
@@ -517,8 +526,8 @@ model_reach_hi requires.
 
 The records below are too long for CI and use the model with the typical
 characterisation (``make model-im3``, run of 2026-12-23 on the
-characterisation of the extracted gm_cell, bias_gen and ladder_rc, Icarus,
-166 s on four processes). Each point of the sweep settles for 5 us and is measured
+characterisation of the extracted gm_cell, bias_gen and ladder_rc with the
+series elements, Icarus, four processes). Each point of the sweep settles for 5 us and is measured
 over a whole number of cycles of both tones.
 
 The sweep takes 12 log-spaced ITUNE points from 5.5 to 50 uA in each range,
@@ -530,26 +539,26 @@ lists IM3 (the worse product, in dBc) at each point.
 ITUNE (uA)  low fc      low, 5 and  low,        high fc     high, 5     high,
             (MHz)       6 MHz       scaled      (MHz)       and 6 MHz   scaled
 ==========  ==========  ==========  ==========  ==========  ==========  ==========
-5.50        2.56        -24.7       -46.0       5.15        -7.6        -45.7
-6.72        3.02        -7.6        -46.8       6.06        -9.3        -46.4
-8.22        3.55        -13.1       -47.6       7.12        -10.5       -47.3
-10.04       4.16        -11.5       -48.6       8.33        -18.3       -48.2
-12.27       4.83        -10.7       -49.7       9.66        -33.3       -49.4
-15.00       5.60        -12.5       -50.9       11.17       -42.9       -50.6
-18.33       6.44        -15.5       -52.3       12.83       -49.4       -52.0
-22.41       7.36        -19.0       -53.8       14.62       -54.9       -53.6
-27.39       8.38        -30.1       -55.5       16.58       -60.0       -55.4
-33.47       9.43        -41.4       -57.3       18.57       -64.8       -57.3
-40.91       10.59       -49.9       -59.4       20.72       -69.9       -59.5
-50.00       11.76       -56.3       -61.6       22.82       -74.7       -61.8
+5.50        2.52        -24.6       -46.7       5.02        -9.0        -46.5
+6.72        2.96        -5.8        -47.5       5.91        -10.8       -47.3
+8.22        3.48        -13.6       -48.4       6.94        -12.3       -48.2
+10.04       4.07        -12.5       -49.4       8.12        -20.6       -49.2
+12.27       4.72        -12.1       -50.5       9.43        -34.0       -50.3
+15.00       5.47        -14.0       -51.7       10.91       -43.2       -51.5
+18.33       6.30        -17.2       -53.1       12.55       -49.6       -52.8
+22.41       7.21        -21.0       -54.6       14.34       -55.0       -54.3
+27.39       8.21        -31.4       -56.3       16.32       -60.2       -56.0
+33.47       9.26        -41.8       -58.0       18.36       -65.0       -57.7
+40.91       10.41       -50.1       -60.0       20.59       -70.0       -59.8
+50.00       11.60       -56.4       -62.1       22.85       -74.8       -61.8
 ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
 Wherever the cut-off lies below about 9 MHz the 5 and 6 MHz tones sit near
 or above it. The output tones are then cut while the lower product at
 4 MHz still passes, so IM3 against the output tone reads as high as
--7.6 dBc. These points are outside the condition of the specification's
+-5.8 dBc. These points are outside the condition of the specification's
 row, which is the highest setting and, in the im3 bench, the 14 MHz
-setting. With the tones scaled to the cut-off, IM3 is -45.7 dBc or better
+setting. With the tones scaled to the cut-off, IM3 is -46.5 dBc or better
 over both whole ranges, worst at the lowest setting of the high range. In
 the plot below the 5 and 6 MHz points whose 6 MHz tone lies above the
 passband (a cut-off under 6 MHz times 1.0882, the ratio of the cut-off to
@@ -558,7 +567,7 @@ reading of the filter.
 
 .. image:: im3.png
 
-The long record is taken at the model's 14 MHz setting (ITUNE 20.9 uA in
+The long record is taken at the model's 14 MHz setting (ITUNE 21.6 uA in
 the high range, found by bisection on the model's cut-off, 14.00 MHz), with
 the specification's tones over 64 us after settling, so both tones fall on
 whole cycles and no window is needed. Its figures are listed below, in dBc
@@ -567,23 +576,27 @@ against the larger output tone.
 =====================================  ==========
 Figure                                 Value
 =====================================  ==========
-IM3, worse product                     -53.1
-IM5, worse product                     -97.4
-largest spur (2 f2 - f1, 7 MHz)        -53.2
+IM3, worse product                     -54.0
+IM5, worse product                     -99.3
+largest spur (2 f2 - f1, 7 MHz)        -54.2
 =====================================  ==========
 
-At the same setting at tt the transistor im3 bench gives -53.5 dBc, 0.4 dB
-from the model (whole run of section 4). The model's IM3 was not compared with the transistors at
-other corners.
+At the same setting at tt the transistor im3 bench gives -54.2 dBc, 0.1 dB
+from the model (whole run of section 4). The model's IM3 was not compared
+with the transistors at other corners.
 
 13.6 Limits of the model
 ------------------------
 
 The model holds the differential small-signal ladder, its folding poles,
-series resistors and output conductance, and the cubic of the input pairs
+series elements (as resistors that follow the tuning law) and output
+conductance, and the cubic of the input pairs
 driven in the difference sense. It leaves out the in-phase swing of each
 tail and the common-mode difference between the two inputs of a cell, the
 cell's fifth and higher-order terms, and its input capacitance as a
 coupling between the two inputs. It has no noise, no supply or temperature
 dependence within a characterisation, no bias settling (ITUNE and RANGE act
-at once) and no second DC state. A characterisation holds one corner.
+at once) and no second DC state. A characterisation holds one corner. The
+capacitance of each bottom plate beside its element is left out. Whether it
+explains why the error at the highest settings rose from 0.2 to 0.6 % with
+the elements was not checked.

@@ -1497,9 +1497,41 @@ it in strong inversion. The built element takes a 2.5 uA floor from IREF
 and W = 45 um on the unit pair, scaled with each node's capacitance:
 49.52 um for C1, 54.88 um for L2, 63.84 um for C3 and 36.08 um for L4,
 whose 1 pF load sits ahead of its element. With the ISE copies drawn in
-bias_gen the cell bench gives -0.43 to +0.42 deg over the four range ends
-and the five corners (runs of ``signoff sim`` on this circuit), against
--1.56 to +1.15 deg at the highest setting alone with the resistors.
+bias_gen the cell bench gave -0.43 to +0.42 deg over the four range ends
+and the five corners (runs of ``signoff sim``), against -1.56 to +1.15 deg
+at the highest setting alone with the resistors. These rows were met at
+the first cut, so no attempt at them is recorded.
+
+A first whole run showed one fault of the bench rather than the circuit.
+The cell bench read the four range ends, and with the CMFB sense swapped
+(the planted fault cmfb_sense_swapped) the lowest setting's integrator never
+reached unity gain, so its post script stopped before the loop rows that
+catch that fault. The range ends moved to a bench of their own (integ),
+where a broken cell fails only the integrator rows.
+
+In the whole run of the README, with the IBIAS copies of note 32, the integ
+bench gives -0.45 to +0.37 deg. The worst ripple fell from 1.77 to
+1.14 dB, the least attenuation rose from 34.2 to 36.5 dB, and with
+mismatch the ripple at ff_hot is at most 1.35 dB on 10 seeds. The cut-off
+at the lowest setting of the high range at ff_cold, the row nearest its
+limit, moved from 6.41 to 6.29 MHz. The model now reads the elements at
+every tuning point (section 13.3 of the datasheet) and its cut-off error is
+at most 0.65 % at tt, up from 0.26 % with the resistors.
+
+bias_gen grew to 128.7 um by 302.9 um, because its ITUNE/4 copy row took
+the two ISE copies and the IBIAS row the floor copy, and ladder_rc to
+298.5 um by 168.3 um, because its spine carries the eight bottom-plate
+buses to the element row. Its ratio row stayed met at 0.57 %.
+
+The integ and ac benches were also run once at the four crossings of
+note 14 (A: ss, 1.98 V, -20 C, R and C high; B: ss, 1.62 V, 85 C, low;
+C: ff, 1.98 V, -20 C, high; D: ff, 1.62 V, -20 C, low), with
+``signoff sim`` on a configuration under build/ that adds them as corners.
+The excess phase stayed within -0.52 deg (C, highest setting) and +0.47 deg
+(B, highest setting), the ripple at most 1.21 dB (B), the attenuation at
+least 36.5 dB (C), and the cut-off rows held with 6.23 MHz (D) against
+7.0 MHz at the high range's lowest ITUNE. The other benches were not run at
+the crossings with the elements.
 =======
 32. Release from the latched state at ss_cold
 =============================================

@@ -2,18 +2,21 @@
 derivedladder design review
 =====================================
 
-The plan was reviewed four times by reading and hand calculation: before
+The plan was reviewed six times by reading and hand calculation: before
 design work began (section 1), in a second reading of the same plan
 (section 2), after the input pairs were changed to share each tail between
-two gates that are in phase in the passband (section 3), and when the plan
+two gates that are in phase in the passband (section 3), when the plan
 gained power-down, every block drawn and the on-chip tuning loop
-(section 4). Each table
+(section 4), on the drawn filter before the loop (section 5), and in a
+second reading of the loop, the series element and the assembly
+(section 6). Each table
 keeps the failing case, the fix taken and the run that covers it. The status
 column says whether that run has been made and what it gave.
 
-Unless a status says otherwise, the figures are from one whole run of
-``signoff run signoff/derivedladder.toml`` (a run of 2026-12-23 in
-``.ci/run`` on a clean clone of ce6bc45) at the five corners tt, ss_hot,
+Unless a status says otherwise, the figures of sections 5 and 6 are from
+one whole run of ``signoff run signoff/derivedladder.toml`` (a run of
+2026-12-23 in ``.ci/run`` on a clean clone of @COMMIT@), and those of the
+earlier sections from the run on a clean clone of ce6bc45, at the five corners tt, ss_hot,
 ss_cold, ff_cold and ff_hot, with every leaf block simulated from its
 capacitance extraction: gm_cell in all five ladder positions, bias_gen and
 ladder_rc.
@@ -365,7 +368,12 @@ latches, and one on the filter's own yield.
        a supply ramp and says which.
      - The trace and the record of which benches still fall back, in the
        design notes (note 33); the loop bench's start.
-     - @CASE19@
+     - Made. The fallback came from gmin stepping entering the ladder's
+       latched common-mode state before the bias came up, not from the
+       latches; a bench-only common-mode guide that carries no current at
+       the working point keeps it on the working branch. In the whole run
+       no operating point used the fallback (10 needed true gmin
+       stepping). The loop bench is not yet made.
    * - 20
      - The latch release at ss_cold rose from 6.4 to 18.3 us when bias_gen
        and ladder_rc were drawn, against a 20 us row, with the cause not
@@ -375,7 +383,10 @@ latches, and one on the filter's own yield.
        stays at 20 us.
      - Row latch_release at every corner, with the cause and the attempt
        in the design notes (note 32).
-     - @CASE20@
+     - Made. The ladder passes close to the point where the latched state
+       ceases to exist; no bias node is slow. With the five IBIAS copies at
+       5.5 uA the slowest release is 5.4 us (ss_cold) in the whole run,
+       against 18.3 us.
    * - 21
      - Ripple with mismatch was run at tt only. Held-out draws at ff_hot
        gave 1.50 to 1.93 dB at the high range's lowest ITUNE, so about one
@@ -389,7 +400,10 @@ latches, and one on the filter's own yield.
        0.7 deg either way at every corner); rows of ripple and attenuation
        with mismatch on 10 seeds at ff_hot; the plan's goals (1.5 dB,
        35 dB) printed as stretch rows.
-     - @CASE21@
+     - Made. Excess phase -0.45 to +0.37 deg over the four range ends and
+       the five corners; ripple with mismatch at ff_hot at most 1.35 dB on
+       10 seeds and 1.03 dB at tt on 20 seeds; least attenuation 36.2 dB;
+       every goal met, in the whole run.
 
 6 Second reading of the tuning loop and the assembly
 ====================================================
@@ -452,7 +466,13 @@ figures and the kit's rules.
        bias's operating point at ss_cold, 1.62 V, with the source common
        mode 75 mV low and 100 mV high (row element_triode); the loop
        bench's locked error.
-     - @CASE24@
+     - The element and its rows are made: excess phase within 0.45 deg
+       of zero at every range end and corner, and the element at least
+       99.8 mV below saturation at every corner (ff_cold). At ss_cold,
+       1.62 V, its gate sits at 0.79 V (lowest setting) and 1.01 V
+       (highest) with 112 mV of margin, the same with the source common
+       mode 75 mV low and 100 mV high, in the whole run. The loop bench's locked error is not yet
+       made.
    * - 25
      - A PD change restarted the search, so every wake-up swept ITUNE for
        up to 2 ms and raised FAULT, because a search started at PD sees no
@@ -477,4 +497,4 @@ figures and the kit's rules.
      - DRC of the assembled IP against the capm rules with its area; the
        rerouted gm_cell's configuration.
      - Not yet made; the IP is assembled and drawn after the loop. The
-       leaf blocks of the filter now take @AREA@ mm2.
+       leaf blocks of the filter now take 0.200 mm2.

@@ -200,8 +200,8 @@ on bench bias (benches/gm_cell_alone.sp). The capacitance-only extraction
 is what every bench of the filter simulates in all five ladder positions.
 Summed from the extracted netlist that ``signoff run signoff/gm_cell.toml``
 writes, it carries about 145 fF of wiring on each folding node and 50 fF on
-each output, which set the 0.48 ns series resistors of the ladder (design
-notes, note 19).
+each output, which set the folding pole that the ladder's series elements
+follow (design notes, notes 19 and 31).
 
 .. image:: gm_cell_layout.png
    :width: 140px

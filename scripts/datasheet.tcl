@@ -12,7 +12,7 @@ namespace eval datasheet {
     variable model  build/model/im3/im3_sweep.dat
     variable doc    doc
     variable plots  {response tuning noise im3}
-    variable view   "extracted gm_cell"
+    variable view   "every block extracted"
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
     # picture size in pixels

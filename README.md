@@ -30,8 +30,9 @@ section 5 and in `signoff/pending`.
 
 Each Gm cell forms gm (a + b) from its two differential inputs a and b; a
 minus sign below is a pair of crossed wires. The ladder states V1, I2, V3
-and I4 are each held on a grounded MIM pair with a poly lead resistor; C2 is
-the floating MIM pair between V1 and V3.
+and I4 are each held on a grounded MIM pair whose bottom plate returns to
+VSS through a triode series element; C2 is the floating MIM pair between V1
+and V3.
 
 ```
            +--------(-V1)---------+
@@ -110,10 +111,11 @@ law, the response, noise and linearity plots and the model's records.
 The tables below give the worst value of each row over the five corners
 (tt 1.80 V 27 C; ss_hot 1.62 V 85 C; ss_cold 1.62 V -20 C; ff_cold 1.98 V
 -20 C; ff_hot 1.62 V 85 C; resistors and capacitors at their high corner
-with ss and low with ff) or over 20 mismatch seeds at tt. Every figure is
-from one run of `signoff run signoff/derivedladder.toml` in `.ci/run` on a
-clean clone of ce6bc45 (2026-12-23). Every leaf block is simulated from its
-Magic extraction (capacitance only): gm_cell in all five ladder positions,
+with ss and low with ff) or over the mismatch seeds named (20 at tt, 10 at
+ff_hot). Every figure is from one run of
+`signoff run signoff/derivedladder.toml` in `.ci/run` on a clean clone of
+@COMMIT@ (2026-12-23). Every leaf block is simulated from its Magic
+extraction (capacitance only): gm_cell in all five ladder positions,
 bias_gen and ladder_rc. Only the wires of the level above, in
 `spice/derivedladder.spice`, carry estimated loads. The view column says
 "extracted" for that. The tuning endpoints are ITUNE = 5.5 uA and 50 uA in
@@ -124,74 +126,72 @@ Rows of the specification:
 
 | Row | Bench | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|---|
-| cut-off, low range, lowest ITUNE | ac | at most 4.0 MHz | 3.19 MHz | ff_cold | extracted | met |
-| cut-off, low range, highest ITUNE | ac | at least 7.5 MHz | 9.13 MHz | ss_hot | extracted | met |
-| cut-off, high range, lowest ITUNE | ac | at most 7.0 MHz | 6.41 MHz | ff_cold | extracted | met |
-| cut-off, high range, highest ITUNE | ac | at least 14 MHz | 17.6 MHz | ss_hot | extracted | met |
+| cut-off, low range, lowest ITUNE | ac | at most 4.0 MHz | 3.14 MHz | ff_cold | extracted | met |
+| cut-off, low range, highest ITUNE | ac | at least 7.5 MHz | 9.07 MHz | ss_hot | extracted | met |
+| cut-off, high range, lowest ITUNE | ac | at most 7.0 MHz | 6.29 MHz | ff_cold | extracted | met |
+| cut-off, high range, highest ITUNE | ac | at least 14 MHz | 17.8 MHz | ss_hot | extracted | met |
 | ITUNE span, each range | ac | at most 12 | 9.09 | all | extracted | met |
-| passband ripple, four settings | ac | at most 2 dB | 1.77 dB | ff_hot, high range lowest ITUNE | extracted | met |
-| attenuation beyond 1.6 fc, four settings | ac | at least 30 dB | 34.2 dB | ss_cold, highest setting | extracted | met |
-| ripple with mismatch, lowest / highest setting | ac | at most 2 dB | 1.13 / 0.79 dB | 20 seeds, tt | extracted | met |
-| attenuation with mismatch, lowest / highest setting | ac | at least 30 dB | 37.0 / 36.6 dB | 20 seeds, tt | extracted | met |
-| input noise, lowest setting | noise | at most 250 uV rms | 194 uV | ff_hot | extracted | met (stretch 180 uV missed) |
-| input noise, highest setting | noise | at most 250 uV rms | 162 uV | ff_hot | extracted | met (stretch 180 uV met) |
-| IM3, 5 and 6 MHz, 50 mV peak tones | im3 | at most -36 dBc | -48.6 dBc | ff_cold, 14 MHz setting | extracted | met (stretch -42 dBc met) |
-| CM loop phase margin, lowest / highest setting | cell | at least 55 deg | 84.3 / 86.3 deg | ff_hot / ff_cold | extracted | met |
-| cell DC gain, lowest / highest setting | cell | at least 40 dB | 44.7 / 44.3 dB | ff_hot | extracted | met |
-| supply current, highest setting | supply | at most 3.0 mA | 2.14 mA | tt | extracted | met |
-| function: reject / pass, typical | func | at least 30 dB / -6 dB | 54.5 / -0.38 dB | tt | extracted | met |
-| function: reject / pass, all corners | func | at least 30 dB / -6 dB | 51.1 / -0.55 dB | ff_cold / ss_hot | extracted | met |
-| start-up from the supply ramp | startup | at most 20 us | 2.74 us | ss_hot | extracted | met |
-| model cut-off against transistors, lo_min / lo_max / hi_min / hi_max | model | at most 3 % | 0.17 / 0.11 / 0.26 / 0.17 % | tt | model against extracted | met |
-
-In the same run signoff noted that some operating points of the ac, noise,
-im3 and accm benches (16 of their runs, at ss_cold, ss_hot, ff_hot and five
-mismatch seeds) converged only through ngspice's transient fallback, after
-gmin and source stepping failed. Every figure of those runs is within its
-row and close to its neighbours; the cause has not been traced (design
-notes, note 28).
+| passband ripple, four settings | ac | at most 2 dB | 1.14 dB | ff_hot, highest setting | extracted | met |
+| attenuation beyond 1.6 fc, four settings | ac | at least 30 dB | 36.5 dB | ss_hot, highest setting | extracted | met |
+| ripple with mismatch, lowest / highest setting | ac | at most 2 dB | 0.70 / 1.03 dB | 20 seeds, tt | extracted | met |
+| attenuation with mismatch, lowest / highest setting | ac | at least 30 dB | 36.5 / 36.2 dB | 20 seeds, tt | extracted | met |
+| input noise, lowest setting | noise | at most 250 uV rms | 186 uV | ff_hot | extracted | met (stretch 180 uV missed) |
+| input noise, highest setting | noise | at most 250 uV rms | 163 uV | ff_hot | extracted | met (stretch 180 uV met) |
+| IM3, 5 and 6 MHz, 50 mV peak tones | im3 | at most -36 dBc | -49.4 dBc | ff_cold, 14 MHz setting | extracted | met (stretch -42 dBc met) |
+| CM loop phase margin, lowest / highest setting | cell | at least 55 deg | 85.7 / 86.3 deg | ff_cold | extracted | met |
+| cell DC gain, lowest / highest setting | cell | at least 40 dB | 44.1 / 44.2 dB | ff_hot | extracted | met |
+| supply current, highest setting | supply | at most 3.0 mA | 2.19 mA | tt | extracted | met |
+| function: reject / pass, typical | func | at least 30 dB / -6 dB | 53.6 / -0.45 dB | tt | extracted | met |
+| function: reject / pass, all corners | func | at least 30 dB / -6 dB | 50.5 / -0.65 dB | ff_cold / ss_hot | extracted | met |
+| start-up from the supply ramp | startup | at most 20 us | 2.76 us | ss_hot | extracted | met |
+| model cut-off against transistors, lo_min / lo_max / hi_min / hi_max | model | at most 3 % | 0.20 / 0.62 / 0.24 / 0.65 % | tt | model against extracted | met |
 
 The project's own rows keep the runs that the design review asked for
-(`doc/design_review.rst`) and the power-down and mode-input runs:
+(`doc/design_review.rst`), the series element's rows and the power-down and
+mode-input runs:
 
 | Row | Bench | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|---|
-| cut-off shift, source common mode +-20 mV, highest setting | accm | at most 5 % | 0.18 % | ff_hot | extracted | met |
-| cut-off shift, source common mode +-50 mV, lowest / highest setting | accm | at most 3 % | 0.52 / 0.51 % | ff_cold / ff_hot | extracted | met |
-| ripple, source common mode +-50 mV, lowest / highest setting | accm | at most 2 dB | 1.20 / 1.65 dB | ff_hot | extracted | met |
-| branch current departure from the mean of the five cells | branch | at most 10 % | 4.2 % | 20 seeds, tt | extracted | met |
+| integrator excess phase on the unit load, low range, lowest / highest ITUNE (signed; negative is a lead) | integ | within 0.7 deg | -0.30 / 0.32 deg | ss_hot / ff_cold | extracted | met |
+| integrator excess phase on the unit load, high range, lowest / highest ITUNE | integ | within 0.7 deg | 0.22 / -0.45 deg | ff_cold / ss_hot | extracted | met |
+| series element below saturation, source CM 75 mV low and 100 mV high, lowest and highest setting | accm | at least 50 mV | 99.8 mV | ff_cold | extracted | met |
+| ripple with mismatch at ff_hot, lo_min / lo_max / hi_min / hi_max | ac | at most 2 dB | 0.67 / 1.05 / 0.88 / 1.35 dB | 10 seeds, ff_hot | extracted | met (goal 1.5 dB met) |
+| attenuation with mismatch at ff_hot, lo_max / hi_min | ac | at least 30 dB | 36.9 / 37.0 dB | 10 seeds, ff_hot | extracted | met (goal 35 dB met) |
+| cut-off shift, source common mode +-20 mV, highest setting | accm | at most 5 % | 0.17 % | ff_hot | extracted | met |
+| cut-off shift, source common mode +-50 mV, lowest / highest setting | accm | at most 3 % | 0.54 / 0.50 % | ff_cold / ff_hot | extracted | met |
+| ripple, source common mode +-50 mV, lowest / highest setting | accm | at most 2 dB | 0.70 / 1.16 dB | ff_cold / ff_hot | extracted | met |
+| branch current departure from the mean of the five cells | branch | at most 10 % | 6.9 % | 20 seeds, tt | extracted | met |
 | saturation margin of tails and replica, highest setting | cell | at least 50 mV | 78 mV | ff_cold | extracted | met |
-| integrator excess phase at the highest cut-off (signed; negative is a lead) | cell | at most 1.4 deg | 1.15 deg (-1.56 at ss_cold) | ff_hot | extracted | met |
-| release from either latched DC state | latch | at most 20 us | 18.3 us | ss_cold, node 2 low, source CM 50 mV low | extracted | met |
-| output CM step through the RANGE change | func | at most 50 mV | 41.7 mV | ss_hot | extracted | met |
+| integrator excess phase at the highest cut-off, cell bench rig | cell | at most 1.4 deg | 0.38 deg (-0.47 at ss_hot) | ff_cold | extracted | met |
+| release from either latched DC state | latch | at most 20 us | 5.4 us | ss_cold, node 2 low, source CM 50 mV low | extracted | met |
+| output CM step through the RANGE change | func | at most 50 mV | 40.6 mV | ss_hot | extracted | met |
 | in-phase rejection of a and b, up to 40 MHz | cell | at least 40 dB | 67.3 dB | ss_hot | extracted | met |
-| in-phase rejection of a and b, whole sweep to 1 GHz | cell | at least 40 dB | 50.8 dB | tt | extracted | met |
-| tail saturation margin over the two tones, 14 MHz setting | im3 | at least 0 mV | 118 mV | ss_hot | extracted | met |
-| folding cascode current, two tones and a 100 mV 40 MHz blocker, 14 MHz setting | im3 | at least 33 % of rest | 46.3 % | ss_cold | extracted | met |
-| folding cascode current in the func run, before the RANGE edge and from 1 us after it | func | at least 33 % of rest | 45.3 % | ss_cold | extracted | met |
-| folding cascode current in the whole func run, RANGE edge included | func | at least 33 % of rest | 45.0 % | ss_cold | extracted | met |
-| supply current with PD high, IREF and ITUNE driven, tt | pd | at most 1 uA | 0.033 uA | tt | extracted | met |
+| in-phase rejection of a and b, whole sweep to 1 GHz | cell | at least 40 dB | 51.1 dB | tt | extracted | met |
+| tail saturation margin over the two tones, 14 MHz setting | im3 | at least 0 mV | 117 mV | ss_hot | extracted | met |
+| folding cascode current, two tones and a 100 mV 40 MHz blocker, 14 MHz setting | im3 | at least 33 % of rest | 47.6 % | ss_cold | extracted | met |
+| folding cascode current in the func run, before the RANGE edge and from 1 us after it | func | at least 33 % of rest | 48.9 % | ss_cold | extracted | met |
+| folding cascode current in the whole func run, RANGE edge included | func | at least 33 % of rest | 48.1 % | ss_cold | extracted | met |
+| supply current with PD high, IREF and ITUNE driven, tt | pd | at most 1 uA | 0.043 uA | tt | extracted | met |
 | supply current with PD high, IREF and ITUNE driven, every corner | pd | at most 5 uA | 1.24 uA | ff_hot | extracted | met |
-| wake-up from PD, from the working state and both latched states | pd | at most 5 us | 2.6 us | ss_hot | extracted | met |
-| start-up with RANGE held at mid-supply: settling / 1 MHz gain | rangemid | at most 20 us / at least -2 dB | 2.74 us / -0.24 dB | ss_hot / ff_hot | extracted | met |
-| start-up in the high range with ITUNE at 64 uA: settling / 1 MHz gain | itune64 | at most 20 us / at least -2 dB | 3.41 us / -0.33 dB | ss_cold / ff_hot | extracted | met |
-| model's highest cut-off, low range (10 % reach left at ss_hot) | model | at least 10.6 MHz | 11.76 MHz | tt | model | met |
-| model's highest cut-off, high range (10 % reach left at ss_hot) | model | at least 19.8 MHz | 22.82 MHz | tt | model | met |
+| wake-up from PD, from the working state and both latched states | pd | at most 5 us | 2.7 us | ss_cold | extracted | met |
+| start-up with RANGE held at mid-supply: settling / 1 MHz gain | rangemid | at most 20 us / at least -2 dB | 2.76 us / -0.24 dB | ss_hot / ff_hot | extracted | met |
+| start-up in the high range with ITUNE at 64 uA: settling / 1 MHz gain | itune64 | at most 20 us / at least -2 dB | 3.03 us / -0.33 dB | ss_hot / ff_hot | extracted | met |
+| model's highest cut-off, low range (10 % reach left at ss_hot) | model | at least 10.6 MHz | 11.60 MHz | tt | model | met |
+| model's highest cut-off, high range (10 % reach left at ss_hot) | model | at least 19.8 MHz | 22.85 MHz | tt | model | met |
 
-The latch release at ss_cold with the source common mode 50 mV low, node 2
-and the output starting low, took 18.3 us, against 6.4 us before power-down
-and the drawn passives; the state drifts for 16 us before it leaves. Every
-other start released within 3.3 us. A wake-up from power-down never meets
-this state, since PD pulls every node to VSS first.
+The plan's goals of 1.5 dB ripple and 35 dB attenuation are printed as
+stretch rows at every corner and over both mismatch runs, and every one is
+met: the largest ripple is 1.35 dB (ff_hot, highest setting, 10 seeds) and
+the least attenuation 36.2 dB (tt, highest setting, 20 seeds).
 
-Since that run the five IBIAS copies of bias_gen have been made 1.1 times
-as wide (5.5 uA a cell), which widens the CMFB trim range of every cell.
-The latch bench, run alone with `signoff sim` at the five corners, then gave
-a slowest release of 5.44 us at ss_cold and at most 2.66 us at the other
-corners (design notes, note 32). Of the other rows only those of the
-startup and pd benches (ss_cold and ff_hot), the noise and cell benches
-(ff_hot), the ac bench (ff_hot) and the supply bench (tt) were run again on
-this change.
+The series element replaced the fixed poly resistors. With them the
+excess phase ran from -1.56 to +1.15 deg at the highest setting alone, the
+worst ripple was 1.77 dB (ff_hot, high range lowest ITUNE) and the least
+attenuation 34.2 dB. The slowest latch release, 18.3 us at ss_cold with
+those resistors, is 5.4 us now that the five IBIAS copies carry 5.5 uA
+(design notes, note 32). In this run no operating point used ngspice's
+transient fallback; 10 of them needed true gmin stepping (design notes,
+note 33).
 
 Each drawn block signs off on its own, and all four configurations of the
 run ended in SIGNOFF PASS. Each block's own row and planted fault are listed
@@ -200,17 +200,18 @@ below.
 | Block | Size | Own row | Worst | Planted fault | Caught by |
 |---|---|---|---|---|---|
 | gm_cell | 83.4 um x 265.3 um (0.0221 mm2), five in the filter | DC gain on bench bias, highest setting, at least 40 dB | 44.3 dB (ff_hot) | guard rings without contacts (ring_without_mcon) | LVS |
-| bias_gen | 103.1 um x 297.5 um (0.0307 mm2) | ITUNE copy error, at most 3.5 % | 3.12 % (ff_hot, 5.5 uA) | ITUNE/4 reference at half width (itune_copy_halved) | its own row |
-| ladder_rc | 298.5 um x 168.4 um (0.0502 mm2) | capacitance ratio of each pair to C1 against the prototype, at most 1 % | 0.57 % (ff corners) | a C1 unit's top-plate via left out (c1p_unit_without_via4) | LVS |
+| bias_gen | 128.7 um x 302.9 um (0.0390 mm2) | ITUNE copy error, at most 3.5 % | 3.12 % (ff_hot, 5.5 uA) | ITUNE/4 reference at half width (itune_copy_halved) | its own row |
+| ladder_rc | 298.5 um x 168.3 um (0.0502 mm2) | capacitance ratio of each pair to C1 against the prototype, at most 1 % | 0.57 % (ff corners) | a C1 unit's top-plate via left out (c1p_unit_without_via4) | LVS |
 
 Every block is clean in the KLayout deck and in Magic's full rules and
-matches its schematic in netgen. The filter's four planted faults, unit B's
+matches its schematic in netgen. The filter's five planted faults, unit B's
 range select inverted (caught by fc_hi_max), the CMFB sense swapped (caught
 by cm_pm_hi_max), bias_gen's ITUNE/4 reference drawn at half width (caught
-by the model's reach, model_reach_hi) and the VCM divider's power-down
-switch tied on (caught by pd_idd_tt), were all caught. The leaf blocks
-together take 0.191 mm2; the filter has not been assembled and drawn as a
-whole.
+by the model's reach, model_reach_hi), the VCM divider's power-down switch
+tied on (caught by pd_idd_tt) and the series-element bias's range switch
+driven from the wrong sense (caught by integ_phase_hi_max), were all
+caught. The leaf blocks together take 0.200 mm2; the filter has not been
+assembled and drawn as a whole.
 
 ![gm_cell layout](doc/gm_cell_layout.png) ![bias_gen layout](doc/bias_gen_layout.png)
 
@@ -225,17 +226,21 @@ and `doc/datasheet.rst`.
 
 | Runs | View | Note | Outcome |
 |---|---|---|---|
+| integ and ac benches at the four crossings of note 14 | extracted, every block | 31 | excess phase -0.52 to +0.47 deg, ripple at most 1.21 dB, attenuation at least 36.5 dB, every cut-off row met |
+| the series resistance that zeroes the integrator's excess phase, then three trials of a triode element on a bench copy of the unit rig, five corners | extracted gm_cell and bias_gen, ideal resistor and replica current | 31 | needed resistance 94 to 419 ohm over settings and corners; with a 2 uA floor the element held -0.36 to +0.48 deg |
+| the latch bench's slow start traced by view and circuit, with ideal offsets, then with the IBIAS copies at 5.5 uA at five corners | extracted and schematic, poly resistors | 32 | the power-down change and the drawn bias_gen set the release; 5.44 us at ss_cold with 5.5 uA |
+| operating points of the ac, noise, accm and im3 benches traced with the fallback off, then with the common-mode guide | extracted, poly resistors | 33 | no transient fallback with the guide; runs that had used it move by up to 0.07 % in cut-off |
 | every bench with a row at four crossings of the specification's ranges (ss and ff, 1.62 and 1.98 V, -20 and 85 C, high and low R and C), `make crossings` | extracted, every block | 30 | every row met, power-down and mode rows included; noise at the lowest setting 188 uV at ss 1.62 V 85 C low R and C (stretch 180 missed); mismatch rows and the model not run there |
 | first crossing runs: every bench at four crossings of the specification's ranges (ss and ff, 1.62 and 1.98 V, -20 and 85 C, high and low R and C) | schematic gm_cell, lead resistors 0.28 ns | 14 | every row met; noise at the lowest setting 195 uV at ss 1.62 V 85 C low R and C (stretch 180 missed); at that crossing the source common mode 100 mV low loses the filter (printed, no row) |
 | bias_gen's own deck at the four crossings | schematic | 14 | ITUNE copy error at most 1.15 % from 20 uA up; least cascode room 84 mV |
 | bad inputs held for 6 us from the working state: ITUNE at zero and at 100 uA, IREF open, RANGE at half the supply, the source common mode at either rail, 500 mV tones at 1 and 40 MHz, at tt, ss_cold and ff_hot (`make badinputs`) | extracted, every block | 29 | the filter recovers from every case in at most 3.7 us; ITUNE at 100 uA latches the ladder at ss_cold while it lasts |
 | first bad-input runs: ITUNE at zero and at 100 uA, IREF open, RANGE at 0.9 V, at tt, ss_cold and ff_hot, from a settled start and from power-up | schematic gm_cell, lead resistors 0.28 ns | 14 | ITUNE at zero holds the outputs at VCM with no signal; 100 uA latches the ladder at ss_cold in the high range; IREF open floats the outputs; RANGE at 0.9 V latches at ff_hot. Each latched state releases once the inputs are valid (latch bench) |
 | noise bench with the source common mode at VCM +-50 mV, ff_hot, before unit B's tail switches were resized (they carry no signal) | extracted gm_cell | review case 10 | lowest setting 191.2 / 191.6 uV rms, highest 160.4 / 158.8 uV rms (191.2 and 159.4 at VCM) |
-| model bench at ss_hot, ss_cold, ff_cold and ff_hot, every block extracted | model against extracted, every block | 27 | cut-off error at most 0.32 % (ff_cold, high range lowest setting) |
+| model bench at ss_hot, ss_cold, ff_cold and ff_hot, every block extracted, poly series resistors | model against extracted, every block | 27 | cut-off error at most 0.32 % (ff_cold, high range lowest setting) |
 | first model bench run at ss_hot, ss_cold, ff_cold and ff_hot | model against extracted gm_cell | 22, before bias_gen and ladder_rc were drawn | cut-off error at most 0.32 % (ss_cold, highest setting) |
 | model bench on a copy with the ITUNE/4 reference at half width, tt | model against extracted gm_cell | 22 | model's highest cut-off 15.44 MHz, transistors' 15.43 MHz; both reach rows fail |
-| `make datasheet`: ac and noise benches, tuning bench at tt, ss_hot and ff_cold | extracted gm_cell | datasheet, sections 5 to 7 | the tuning law and the plots of the datasheet |
-| `make model-im3`: IM3 over both tuning ranges and a 64 us two-tone record, typical characterisation of every extracted block | model | datasheet, section 13.5 | -53.1 dBc at the model's 14 MHz setting (transistors -53.5 dBc); -45.7 dBc or better with tones scaled to the cut-off; the 5 and 6 MHz points with the 6 MHz tone above the passband are drawn apart |
+| `make datasheet`: ac and noise benches, tuning bench at tt, ss_hot and ff_cold | extracted, every block, series elements | datasheet, sections 5 to 7 | the tuning law and the plots of the datasheet |
+| `make model-im3`: IM3 over both tuning ranges and a 64 us two-tone record, typical characterisation of every extracted block | model | datasheet, section 13.5 | -54.0 dBc at the model's 14 MHz setting (transistors -54.2 dBc); -46.5 dBc or better with tones scaled to the cut-off; the 5 and 6 MHz points with the 6 MHz tone above the passband are drawn apart |
 
 ## 5. Open items
 
@@ -243,20 +248,16 @@ and `doc/datasheet.rst`.
 and each planted fault is caught. The items below are outside the rows.
 
 - The plan's budget for the supply current at the highest setting is
-  2.0 mA at tt; the filter draws 2.14 mA (the specification's 3.0 mA is
-  met).
-- The plan's area budget for the whole IP (filter and tuner) is under
-  0.15 mm2; the drawn leaf blocks of the filter alone take 0.191 mm2, of
-  which ladder_rc is 0.050 mm2 for about 0.019 mm2 of MIM. The filter has
-  not been assembled and drawn as a whole.
-- The latch release at ss_cold with the source common mode 50 mV low takes
-  18.3 us against the 20 us row (design notes, note 28).
-- Several operating points of the ac, noise, im3 and accm benches need
-  ngspice's transient fallback (design notes, note 28).
-- The datasheet's tuning table and its response and noise plots are from
-  runs made before bias_gen and ladder_rc were drawn.
-- The on-chip tuning loop is not built (design review, findings 13, 14, 16
-  and the logic part of 17).
+  2.0 mA at tt; the filter draws 2.19 mA (the specification's 3.0 mA is
+  met). The series-element bias and the wider IBIAS copies added 0.05 mA.
+- The drawn leaf blocks of the filter take 0.200 mm2; the plan bounds the
+  whole IP (filter and tuner) at 0.30 mm2 with 0.20 mm2 as its goal. The
+  filter has not been assembled and drawn as a whole.
+- The crossing runs, the bad-input runs and the model bench at corners
+  other than tt have not been repeated with the series elements
+  (section 4 lists them on the circuit with poly resistors).
+- The on-chip tuning loop is not built (design review, cases 13, 14, 16,
+  17, 18, 22, 23 and 25).
 
 The design review and the run that covers each finding are in
 `doc/design_review.rst`; each design failure and each attempt is in
