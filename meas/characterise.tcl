@@ -325,21 +325,27 @@ proc characterise::port_fit {frequencies admittances what} {
     return [list $wire $capacitance $resistance]
 }
 
+# The two frequencies of a fit table, which must be the fit frequencies
+proc characterise::fit_frequencies_of {table what} {
+    variable fit_frequencies
+    if {[dict get $table rows] != 2} {
+        measure::fail "$what: [dict get $table rows] rows, expected 2"
+    }
+    set frequencies [measure::column $table frequency]
+    foreach frequency $frequencies expected $fit_frequencies {
+        if {abs($frequency - $expected) > 1e-6 * $expected} {
+            measure::fail "$what: frequency [format %g $frequency] Hz, expected [format %g $expected] Hz"
+        }
+    }
+    return $frequencies
+}
+
 # Ladder entries of the characterisation file from the block table and the
 # wire loads of the level above. The bridge pair is read from the current
 # that V1 drives into V3, and taken off both ports before the fit.
 proc characterise::ladder_values {parts table} {
     variable nodes
-    variable fit_frequencies
-    set frequencies [measure::column $table frequency]
-    if {[dict get $table rows] != 2} {
-        measure::fail "block table: [dict get $table rows] rows, expected 2"
-    }
-    foreach frequency $frequencies expected $fit_frequencies {
-        if {abs($frequency - $expected) > 1e-6 * $expected} {
-            measure::fail "block table: frequency [format %g $frequency] Hz, expected [format %g $expected] Hz"
-        }
-    }
+    set frequencies [fit_frequencies_of $table "block table"]
     set column {{name index} {upvar table table; lindex [measure::column $table $name] $index}}
 
     foreach side {p n} {
@@ -608,7 +614,6 @@ proc characterise::cell_point {folder range point itune} {
 # every node port at once: {r1 r2 r3 r4} as differential values
 proc characterise::element_point {path what} {
     variable nodes
-    variable fit_frequencies
     set required {frequency}
     dict for {node nets} $nodes {
         foreach port [lrange $nets 2 3] {
@@ -616,15 +621,7 @@ proc characterise::element_point {path what} {
         }
     }
     set table [measure::read_table $path $required 2]
-    set frequencies [measure::column $table frequency]
-    if {[dict get $table rows] != 2} {
-        measure::fail "$path: [dict get $table rows] rows, expected 2"
-    }
-    foreach frequency $frequencies expected $fit_frequencies {
-        if {abs($frequency - $expected) > 1e-6 * $expected} {
-            measure::fail "$path: frequency [format %g $frequency] Hz, expected [format %g $expected] Hz"
-        }
-    }
+    set frequencies [fit_frequencies_of $table $path]
     set result {}
     dict for {node nets} $nodes {
         foreach side {p n} port [lrange $nets 2 3] {
