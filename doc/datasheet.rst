@@ -100,7 +100,7 @@ The table below gives each row of the specification, the series element's
 rows and the power-down rows, with the worst figure over the five corners,
 or over the mismatch seeds where it says so. The transistor figures are
 from the whole run of ``signoff run signoff/derivedladder.toml`` in
-``.ci/run`` on a clean clone of @COMMIT@ on 2026-12-23, with every leaf
+``.ci/run`` on a clean clone of 60b08fa on 2026-12-23, with every leaf
 block (gm_cell in all five ladder positions, bias_gen and ladder_rc)
 simulated from its Magic extraction, capacitance only, and estimated loads
 on the wires between them. The model figures are from the model bench of

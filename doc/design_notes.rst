@@ -1751,3 +1751,13 @@ guide off (0.12 dB at most in the response). The supply, func, branch,
 tuning and badinput benches do not include the guide and were not traced;
 the latch, pd, startup, rangemid and itune64 benches start from a supply
 ramp or from chosen states.
+
+In the whole run of the README, on the circuit with the series elements, no
+operating point of any bench used the transient fallback. Ten needed true
+gmin stepping after dynamic gmin stepping failed: six mismatch seeds of the
+branch bench, which has no guide, three seeds of the ac bench and the
+accm bench's operating point of the series element at ss_hot (highest
+setting, source common mode 75 mV low), each with the guide quiet. The
+accm points with the source common mode 100 mV low at the highest setting
+of ss_hot and ss_cold again have no working state and run without the
+guide, as in note 17.

@@ -15,7 +15,7 @@ column says whether that run has been made and what it gave.
 
 Unless a status says otherwise, the figures of sections 5 and 6 are from
 one whole run of ``signoff run signoff/derivedladder.toml`` (a run of
-2026-12-23 in ``.ci/run`` on a clean clone of @COMMIT@), and those of the
+2026-12-23 in ``.ci/run`` on a clean clone of 60b08fa), and those of the
 earlier sections from the run on a clean clone of ce6bc45, at the five corners tt, ss_hot,
 ss_cold, ff_cold and ff_hot, with every leaf block simulated from its
 capacitance extraction: gm_cell in all five ladder positions, bias_gen and

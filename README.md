@@ -17,12 +17,13 @@ tuning span, both ranges, the corners and temperature.
 
 Every block is on transistors and drawn in Magic: the Gm cell, the bias
 generator with the Schmitt-trigger mode inputs, and ladder_rc, the MIM pairs
-and resistors of the ladder. Each passes DRC and LVS in its own sign-off,
-and their capacitance extractions are what the filter simulates, at five
-corners and on 20 mismatch seeds. PD powers the filter down to leakage with
+of the ladder with their series elements. Each passes DRC and LVS in its
+own sign-off, and their capacitance extractions are what the filter
+simulates, at five corners, on 20 mismatch seeds at tt and on 10 at
+ff_hot. PD powers the filter down to leakage with
 the reference currents still driven. A real-number
 SystemVerilog model (`rtl/derivedladder.sv`), characterised from block runs
-of the same netlists, follows the transistors' cut-off within 0.2 % at
+of the same netlists, follows the transistors' cut-off within 0.7 % at
 typical. The datasheet is `doc/datasheet.rst`; the open items are in
 section 5 and in `signoff/pending`.
 
@@ -114,7 +115,7 @@ The tables below give the worst value of each row over the five corners
 with ss and low with ff) or over the mismatch seeds named (20 at tt, 10 at
 ff_hot). Every figure is from one run of
 `signoff run signoff/derivedladder.toml` in `.ci/run` on a clean clone of
-@COMMIT@ (2026-12-23). Every leaf block is simulated from its Magic
+60b08fa (2026-12-23). Every leaf block is simulated from its Magic
 extraction (capacitance only): gm_cell in all five ladder positions,
 bias_gen and ladder_rc. Only the wires of the level above, in
 `spice/derivedladder.spice`, carry estimated loads. The view column says
@@ -289,12 +290,12 @@ schematic netlist, the capacitance extraction, one row on the block alone
 and a planted fault each); `signoff/derivedladder.toml` signs off the
 filter with every block extracted.
 
-On a clean clone on 8 cores the whole of `.ci/run` took 955 s (15.9
-minutes) on ce6bc45, with every block drawn, on 2026-12-23, and 826 s on
-342d6d0, whose circuit is the same. The run before
-the blocks were drawn took 907 s. In that run the longest single bench run,
-one ngspice thread from its deck to its post script, took 225 s (im3 at
-ss_cold), within 5 CPU minutes a corner.
+On a clean clone on 8 cores the whole of `.ci/run` took 1055 s (17.6
+minutes) on 60b08fa, with the series elements, the integ bench and the
+mismatch run at ff_hot, on 2026-12-23. The run on ce6bc45, before the series
+elements, took 955 s. In the run on 60b08fa the longest single bench run,
+one ngspice thread from its deck to its post log (file times), took 208 s
+(latch at ff_cold), within 5 CPU minutes a corner.
 
 Other tools used: ngspice 45, xschem, Magic, netgen and KLayout with the
 kit's set-up, Icarus Verilog 13 and Verilator 5 for the model, tclsh 8.6
@@ -308,7 +309,7 @@ and the sky130A kit under `$PDK_ROOT`.
 | `xschem/` | schematics and symbols of gm_ota, cmfb_dda, gm_ctrl, gm_cell, bias_gen and ladder_rc |
 | `spice/` | the hand-written level above the leaf blocks, `derivedladder` |
 | `layout/` | `gm_cell.tcl`, `bias_gen.tcl` and `ladder_rc.tcl`, the Magic scripts that draw the leaf blocks from the kit's device generators |
-| `benches/` | ngspice decks: ac, accm (source common mode), noise, im3, cell, supply, func, startup, branch (mismatch of the branch currents), latch (release from the latched states), pd (power-down and wake-up), rangemid (RANGE at mid-supply), itune64 (ITUNE at 64 uA), badinput (bad inputs and recovery), tuning (cut-off against ITUNE), gm_cell, bias_gen and ladder_rc alone, the ideal ladder, the bias_gen check and the model's cell characterisation, with the bench copies of sensed devices; the model's step-response and two-tone harnesses |
+| `benches/` | ngspice decks: ac, accm (source common mode), noise, im3, cell, integ (integrator excess phase at the range ends), supply, func, startup, branch (mismatch of the branch currents), latch (release from the latched states), pd (power-down and wake-up), rangemid (RANGE at mid-supply), itune64 (ITUNE at 64 uA), badinput (bad inputs and recovery), tuning (cut-off against ITUNE), gm_cell, bias_gen and ladder_rc alone, the ideal ladder, the bias_gen check and the model's cell characterisation, with the bench copies of sensed devices and the common-mode guide of the operating point; the model's step-response and two-tone harnesses |
 | `rtl/` | the real-number model `derivedladder.sv` |
 | `tb/` | the self-checking model testbench |
 | `meas/` | Tcl measurement scripts that the benches' post steps run |
