@@ -384,7 +384,10 @@ latches, and one on the filter's own yield.
      - Row latch_release at every corner, with the cause and the attempt
        in the design notes (note 32).
      - Made. The ladder passes close to the point where the latched state
-       ceases to exist; no bias node is slow. With the five IBIAS copies at
+       ceases to exist; no bias node is slow. The power-down devices, not
+       the drawing, moved this start to the edge (latched with a schematic
+       bias_gen), and the drawn bias_gen's 2.7 mV higher VBPC brought it
+       back to 18.3 us. With the five IBIAS copies at
        5.5 uA the slowest release is 5.4 us (ss_cold) in the whole run,
        against 18.3 us.
    * - 21
