@@ -23,7 +23,7 @@ ITUN1 0 itune1 dc 60u
 
 X1 iref1 itune1 0 0 vcm1 vbpc1 vbnc1 rsel1 pdown1
 + t1 t2 t3 t4 t5 b1 b2 b3 b4 b5
-+ vdd1 0 ise1 bias_gen
++ vdd1 0 ise1 0 mit61 mit71 mib61 mib71 mib81 gib1 bias_gen
 
 * series-element bias into a replica-like load
 VSE1 ise1 0 0.8
@@ -77,7 +77,7 @@ VOUT  vout 0 0.5
 
 X2 iref2 itune2 0 0 vcm2 vbpc2 vbnc2 rsel2 pdown2
 + u1 u2 u3 u4 u5 c1 c2 c3 c4 c5
-+ vdd2 0 ise2 bias_gen
++ vdd2 0 ise2 0 mit62 mit72 mib62 mib72 mib82 gib2 bias_gen
 VSE2 ise2 0 0.8
 
 VU1 u1 vout 0

@@ -18,7 +18,7 @@
 Vbias bsup 0 3.3
 Iit   bsup itune {itv}
 Iref  bsup iref  10u
-XB iref itune rng 0 vcm vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 ise bias_gen
+XB iref itune rng 0 vcm vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 ise 0 mit6 mit7 mib6 mib7 mib8 gib bias_gen
 XMl2 it2 it2 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl3 it3 it3 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl4 it4 it4 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
@@ -49,7 +49,7 @@ XER ise ise 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1
 Vbias bsup 0 3.3
 Iit   bsup itune {itv}
 Iref  bsup iref  10u
-XB iref itune rng 0 vcm vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 ise bias_gen
+XB iref itune rng 0 vcm vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 ise 0 mit6 mit7 mib6 mib7 mib8 gib bias_gen
 XMl2 it2 it2 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl3 it3 it3 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl4 it4 it4 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
@@ -79,7 +79,7 @@ XER ise ise 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1
 Vbias bsup 0 3.3
 Iit   bsup itune {itv}
 Iref  bsup iref  10u
-XB iref itune rng 0 vcm vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 ise bias_gen
+XB iref itune rng 0 vcm vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 ise 0 mit6 mit7 mib6 mib7 mib8 gib bias_gen
 XMl3 it3 it3 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl4 it4 it4 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl5 it5 it5 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1

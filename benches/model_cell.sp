@@ -14,7 +14,7 @@ Iit   bsup itune {itv}
 Iref  bsup iref  10u
 
 * bias generator, the other cells' copies loaded by diodes
-XB iref itune rng 0 vcm vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 ise bias_gen
+XB iref itune rng 0 vcm vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 vdd 0 ise 0 mit6 mit7 mib6 mib7 mib8 gib bias_gen
 XMl2 it2 it2 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl3 it3 it3 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 XMl4 it4 it4 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1

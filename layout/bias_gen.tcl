@@ -96,10 +96,29 @@ set devices {
     MPSF    pfet_01v8_lvt  24    8     1   NSF     GIB    VDD
     MPSFC   pfet_01v8_lvt  16    1     1   ISE     VBPC   NSF
     MZSE    nfet_01v8      0.42  0.15  1   ISE     PDOWN  VSS
+    MPT8    pfet_01v8_lvt  40    8     1   NT8     GIT    VDD
+    MPTC8   pfet_01v8_lvt  80    0.5   1   ITUNE6  VBPTM  NT8
+    MPT9    pfet_01v8_lvt  40    8     1   NT9     GIT    VDD
+    MPTC9   pfet_01v8_lvt  80    0.5   1   ITUNE7  VBPTM  NT9
+    MPIB6   pfet_01v8_lvt  26.4  4     1   NIM6    GIB    VDD
+    MPIBC6  pfet_01v8_lvt  17.6  1     1   IBIAS6  VBPCM  NIM6
+    MPIB7   pfet_01v8_lvt  26.4  4     1   NIM7    GIB    VDD
+    MPIBC7  pfet_01v8_lvt  17.6  1     1   IBIAS7  VBPCM  NIM7
+    MPIB8   pfet_01v8_lvt  26.4  4     1   NIM8    GIB    VDD
+    MPIBC8  pfet_01v8_lvt  17.6  1     1   IBIAS8  VBPCM  NIM8
+    MOI1    pfet_01v8      1     0.15  1   oscb    OSC_EN VDD
+    MOI2    nfet_01v8      0.5   0.15  1   oscb    OSC_EN VSS
+    MTN1    nfet_01v8      1     0.15  1   VBPT    OSC_EN VBPTM
+    MTP1    pfet_01v8      1     0.15  1   VBPTM   oscb   VBPT
+    MTN2    nfet_01v8      1     0.15  1   VBPC    OSC_EN VBPCM
+    MTP2    pfet_01v8      1     0.15  1   VBPCM   oscb   VBPC
+    MUT     pfet_01v8      0.42  0.15  1   VBPTM   OSC_EN VDD
+    MUC     pfet_01v8      0.42  0.15  1   VBPCM   OSC_EN VDD
 }
 
 set ports {IREF ITUNE RANGE PD VCM VBPC VBNC RSEL PDOWN ITUNE1 ITUNE2 ITUNE3
-           ITUNE4 ITUNE5 IBIAS1 IBIAS2 IBIAS3 IBIAS4 IBIAS5 VDD VSS ISE}
+           ITUNE4 ITUNE5 IBIAS1 IBIAS2 IBIAS3 IBIAS4 IBIAS5 VDD VSS ISE
+           OSC_EN ITUNE6 ITUNE7 IBIAS6 IBIAS7 IBIAS8 GIB}
 
 # ----------------------------------------------------------------------------
 # Floorplan, bottom row first
@@ -116,14 +135,17 @@ set floorplan {
     1  {{matched {MNBP MNIB MNREF1 MNREF2}} {matched {MNBPC MNIBC MNREFC1 MNREFC2}}
         {matched {MNTO MNTI1 MNTI2 MNTI3 MNTI4}}
         {matched {MNTOC MNTIC1 MNTIC2 MNTIC3 MNTIC4}}}
-    1  {{matched {MPIB0 MPIB1 MPIB2 MPIB3 MPIB4 MPIB5 MPNB MPSF}}
-        {matched {MPIBC0 MPIBC1 MPIBC2 MPIBC3 MPIBC4 MPIBC5 MPNBC MPSFC}}}
-    1  {{matched {MPT0 MPT1 MPT2 MPT3 MPT4 MPT5 MPT6 MPT7}}
-        {matched {MPTC0 MPTC1 MPTC2 MPTC3 MPTC4 MPTC5 MPTC6 MPTC7}}}
+    1  {{matched {MPIB0 MPIB6 MPIB7 MPIB1 MPIB2 MPIB3 MPIB4 MPIB5 MPNB MPSF MPIB8}}
+        {matched {MPIBC0 MPIBC6 MPIBC7 MPIBC1 MPIBC2 MPIBC3 MPIBC4 MPIBC5 MPNBC MPSFC
+                  MPIBC8}}}
+    1  {{matched {MPT0 MPT8 MPT9 MPT1 MPT2 MPT3 MPT4 MPT5 MPT6 MPT7}}
+        {matched {MPTC0 MPTC8 MPTC9 MPTC1 MPTC2 MPTC3 MPTC4 MPTC5 MPTC6 MPTC7}}}
     1  {{plain {MRS1 MRS2 MRS3 MRI1 MPS1 MPS2 MPS3 MPI1}}
         {plain {MZBP MZGB MZGT MSCM MSE7}} {plain {MPBP1 MPBP2}}}
     1  {{plain {MRS5 MRS4 MRS6 MRI2 MPS5 MPS4 MPS6 MPI2}}
         {plain {MZIR MZIT MZBN MZCM MZSE}} {plain {MNBN1 MNBN2}}}
+    1  {{plain {MOI2 MTN1 MTN2}}}
+    1  {{plain {MOI1 MTP1 MTP2 MUT MUC}}}
     1  {{matched {RCM4 RCM1 RCM2 RCM3 RCM5}} {plain {RT}} {plain {CCM}}}
 }
 
@@ -133,7 +155,7 @@ set floorplan {
 
 set device_gap    100
 set strip_gap     240
-set tall_device   4000
+set tall_device   3400
 set group_gap     300
 set track_width   68
 set track_pitch   120

@@ -4,7 +4,7 @@
 
 .subckt derivedladder INP INN OUTP OUTN ITUNE IREF RANGE PD VCM VDD VSS
 * bias, mode inputs, and five identical cells on the ten unit inputs
-XB IREF ITUNE RANGE PD VCM vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 VDD VSS ise bias_gen
+XB IREF ITUNE RANGE PD VCM vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 VDD VSS ise VSS it6 it7 ib6 ib7 ib8 gib bias_gen
 * Each cell sums a and b, and each tail pairs a gate of a with a gate of b
 * that is in phase with it in the passband, so every subtracted state is
 * wired crossed. Node 1 takes (IN, -V1) and (IN, -I2), which is the doubled

@@ -11,7 +11,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -120 -20 120 -20 120 320 -120 320 -120 -20 {}
+P 4 5 -120 -20 120 -20 120 440 -120 440 -120 -20 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=IREF dir=in}
 L 4 -140 0 -120 0 {}
 T {IREF} -115 -6 0 0 0.2 0.2 {}
@@ -78,5 +78,26 @@ T {VSS} -115 274 0 0 0.2 0.2 {}
 B 5 137.5 297.5 142.5 302.5 {name=ISE dir=out}
 L 4 120 300 140 300 {}
 T {ISE} 115 294 0 1 0.2 0.2 {}
+B 5 -142.5 297.5 -137.5 302.5 {name=OSC_EN dir=in}
+L 4 -140 300 -120 300 {}
+T {OSC_EN} -115 294 0 0 0.2 0.2 {}
+B 5 137.5 317.5 142.5 322.5 {name=ITUNE6 dir=out}
+L 4 120 320 140 320 {}
+T {ITUNE6} 115 314 0 1 0.2 0.2 {}
+B 5 137.5 337.5 142.5 342.5 {name=ITUNE7 dir=out}
+L 4 120 340 140 340 {}
+T {ITUNE7} 115 334 0 1 0.2 0.2 {}
+B 5 137.5 357.5 142.5 362.5 {name=IBIAS6 dir=out}
+L 4 120 360 140 360 {}
+T {IBIAS6} 115 354 0 1 0.2 0.2 {}
+B 5 137.5 377.5 142.5 382.5 {name=IBIAS7 dir=out}
+L 4 120 380 140 380 {}
+T {IBIAS7} 115 374 0 1 0.2 0.2 {}
+B 5 137.5 397.5 142.5 402.5 {name=IBIAS8 dir=out}
+L 4 120 400 140 400 {}
+T {IBIAS8} 115 394 0 1 0.2 0.2 {}
+B 5 137.5 417.5 142.5 422.5 {name=GIB dir=out}
+L 4 120 420 140 420 {}
+T {GIB} 115 414 0 1 0.2 0.2 {}
 T {@symname} -60 -45 0 0 0.3 0.3 {}
 T {@name} 120 -45 0 1 0.25 0.25 {}

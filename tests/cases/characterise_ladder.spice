@@ -9,7 +9,7 @@ Cwire1 v1p VSS 9f
 .ends
 
 .subckt derivedladder INP INN OUTP OUTN ITUNE IREF RANGE PD VCM VDD VSS
-XB IREF ITUNE RANGE PD VCM vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 VDD VSS ise bias_gen
+XB IREF ITUNE RANGE PD VCM vbpc vbnc rsel pdown it1 it2 it3 it4 it5 ib1 ib2 ib3 ib4 ib5 VDD VSS ise VSS it6 it7 ib6 ib7 ib8 gib bias_gen
 XG1 INP INN v1n v1p v1p v1n cm1 cm1 it1 ib1 rsel pdown vcmi vbpc vbnc VDD VSS gm_cell
 XG5 v3p v3n OUTN OUTP OUTP OUTN cm5 cm5 it5 ib5 rsel pdown vcmi vbpc vbnc VDD VSS gm_cell
 * passives, one line continued
