@@ -14,7 +14,8 @@ all: typical
 
 # xschem netlists, plain for LVS and with estimated wire loads for simulation,
 # and the hand-written ladder with its own wire-load estimate
-netlists: $(CELLS:%=$(NETLIST)/%.wl.spice) $(NETLIST)/derivedladder.wl.spice
+netlists: $(CELLS:%=$(NETLIST)/%.wl.spice) $(NETLIST)/derivedladder.wl.spice \
+          $(NETLIST)/derivedladder_tuned.wl.spice
 
 $(CELLS:%=$(NETLIST)/%.spice): $(NETLIST)/%.spice: $(SCHEMATICS) scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $*
@@ -27,6 +28,13 @@ $(NETLIST)/derivedladder.spice: spice/derivedladder.spice
 	cp $< $@
 
 $(NETLIST)/derivedladder.wl.spice: $(NETLIST)/derivedladder.spice scripts/wireload.tcl
+	tclsh scripts/wireload.tcl $<
+
+$(NETLIST)/derivedladder_tuned.spice: spice/derivedladder_tuned.spice
+	mkdir -p $(NETLIST)
+	cp $< $@
+
+$(NETLIST)/derivedladder_tuned.wl.spice: $(NETLIST)/derivedladder_tuned.spice scripts/wireload.tcl
 	tclsh scripts/wireload.tcl $<
 
 # whole filter at typical, one bench after another

@@ -1,0 +1,68 @@
+// ----------------------------------------------------------------------------
+// loop_wrap.sv   tune_ctrl on one input and one output vector
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+// d_cosim maps a vector's most significant bit to the first node of its
+// list. The DAC lines and the enables leave inverted, because each one is
+// restored by one kit inverter on its way into the analog blocks.
+module loop_wrap #(
+    parameter int TARGET       = 460,
+    parameter int RANGE        = 0,
+    parameter int SHORT_LOG2   = 8,
+    parameter int FULL_LOG2    = 8,
+    parameter int START_CODE   = 1024,
+    parameter int START_STEP   = 1,
+    parameter int FINE_STEP    = 32,
+    parameter int RETRY_STEP   = 16
+) (
+    input  wire [3:0]  in_bus,
+    output wire [36:0] out_bus
+);
+
+    logic        clk, rstn, mclk, amp_ok;
+    logic [10:0] code;
+    logic [14:0] dac_t;
+    logic [6:0]  dac_b;
+    logic        dac_en, osc_en, locked, fault;
+
+    assign {clk, rstn, mclk, amp_ok} = in_bus;
+
+    tune_ctrl #(
+        .SHORT_LOG2 (SHORT_LOG2),
+        .FULL_LOG2  (FULL_LOG2),
+        .START_CODE (START_CODE),
+        .START_STEP (START_STEP),
+        .FINE_STEP  (FINE_STEP),
+        .RETRY_STEP (RETRY_STEP)
+    ) ctrl (
+        .CLK    (clk),
+        .RSTN   (rstn),
+        .EN     (1'b1),
+        .RANGE  (RANGE[0]),
+        .PD     (1'b0),
+        .TARGET (12'(TARGET)),
+        .MCLK   (mclk),
+        .AMP_OK (amp_ok),
+        .CODE   (code),
+        .DAC_T  (dac_t),
+        .DAC_B  (dac_b),
+        .DAC_EN (dac_en),
+        .OSC_EN (osc_en),
+        .LOCKED (locked),
+        .FAULT  (fault)
+    );
+
+    // ngspice stalls at time zero when a d_cosim output starts at 1, so the
+    // vector stays at 0 until the first reference clock edge
+    logic started;
+
+    always @(posedge clk)
+        started <= 1'b1;
+
+    assign out_bus = (started === 1'b1)
+                     ? {~dac_t, ~dac_b, ~dac_en, ~osc_en, locked, fault, code}
+                     : '0;
+
+endmodule
