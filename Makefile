@@ -163,3 +163,31 @@ crossings: netlists layout
 # bad inputs for 6 us and the recovery after them, at tt, ss_cold and ff_hot
 badinputs: netlists layout
 	signoff sim $(CONFIG) badinput --corner tt,ss_cold,ff_hot -j 3 --out build/badinputs
+
+# ----------------------------------------------------------------------------
+# Tuning logic: testbenches in Icarus, lint, synthesis check and laws
+# ----------------------------------------------------------------------------
+
+LOGIC_RTL     := rtl/tune_sync.sv rtl/tune_mclk.sv rtl/tune_ctrl.sv
+LOGIC_BENCHES := sweep_tt sweep_ss_hot cases reset
+
+.PHONY: logic logic-lint logic-synth logic-laws
+
+# every part of both testbenches, into build/logic
+logic:
+	for bench in $(LOGIC_BENCHES); do tclsh meas/logic.tcl $$bench || exit 1; done
+
+logic-lint:
+	verilator --lint-only -Wall --top-module tune_ctrl $(LOGIC_RTL)
+	verilator --lint-only --timing -Wno-ZERODLY --top-module tune_ctrl_tb $(LOGIC_RTL) tb/tune_ctrl_tb.sv
+	verilator --lint-only --timing -Wno-ZERODLY --top-module tune_ctrl_reset_tb $(LOGIC_RTL) tb/tune_ctrl_reset_tb.sv
+
+# generic synthesis, failing on a latch or an undriven net
+logic-synth:
+	mkdir -p build/logic
+	yosys -q -p "read_verilog -sv $(LOGIC_RTL); synth -top tune_ctrl; check -assert; \
+	    select -assert-none t:\$$dlatch t:\$$_DLATCH_*; tee -o build/logic/synth.txt stat"
+
+# master laws for the testbench from the filter's tuning law
+logic-laws:
+	tclsh scripts/tune_laws.tcl
