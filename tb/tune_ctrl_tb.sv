@@ -859,8 +859,9 @@ module tune_ctrl_tb;
             retries();
         end
 
+        // counted with the first group that ran
         if (dac_errors != 0)
-            fail(cases ? CHANGES : SWEEP_TT,
+            fail(sweeps[0] ? SWEEP_TT : sweeps[1] ? SWEEP_SS_HOT : CHANGES,
                  $sformatf("%0d DAC_T values were not a thermometer", dac_errors));
 
         total_fails = 0;
