@@ -196,8 +196,9 @@ module tune_ctrl #(
                             : ((code < step) ? 11'd0 : code - step);
 
     // The search ends on the code nearest TARGET of all counted on the
-    // full window. The step's count change is that between the last two
-    // codes, which are one step apart.
+    // full window, so LOCKED may rest on a count a few windows old; the
+    // master does not drift in the 1 ms of a search. The step's count change
+    // is that between the last two codes, which are one step apart.
     assign error      = distance(measured, target_search);
     assign window     = (distance(measured, last_count) > 12'd2) ? distance(measured, last_count)
                                                                   : 12'd2;
