@@ -54,15 +54,6 @@ module loop_wrap #(
         .FAULT  (fault)
     );
 
-    // ngspice stalls at time zero when a d_cosim output starts at 1, so the
-    // vector stays at 0 until the first reference clock edge
-    logic started;
-
-    always @(posedge clk)
-        started <= 1'b1;
-
-    assign out_bus = (started === 1'b1)
-                     ? {~dac_t, ~dac_b, ~dac_en, ~osc_en, locked, fault, code}
-                     : '0;
+    assign out_bus = {~dac_t, ~dac_b, ~dac_en, ~osc_en, locked, fault, code};
 
 endmodule

@@ -1761,3 +1761,30 @@ setting, source common mode 75 mV low), each with the guide quiet. The
 accm points with the source common mode 100 mV low at the highest setting
 of ss_hot and ss_cold again have no working state and run without the
 guide, as in note 17.
+
+34. Master copies in bias_gen
+=============================
+
+The master's two ITUNE/4 copies and its three 5.5 uA copies (two cells and
+the comparator) sit in the filter's copy rows, the ITUNE/4 pair on either
+side of the diode MPT0 and the 5.5 uA pair on either side of MPIB0, so that
+their mean carries no linear gradient against the diode. The first cut
+switched each copy off with a PMOS after its cascode. Held at 0.45 V, as the
+copy bench holds every output, the switch had only its source voltage as
+overdrive, and the copies departed from the filter's by up to 5.8 % at
+ff_hot once its length was raised to 0.5 um to cut its leakage. An NMOS in
+the same place, with OSC_EN on its gate, held the copies at 0.45 V but cut
+them off at 0.8 V and 1.62 V (82 % at ss_cold). Nothing sits in the output
+path now: the copies' cascode gates (VBPTM, VBPCM) take VBPT and VBPC
+through transmission gates while OSC_EN is high and VDD while it is low.
+The copy bench reads the master's copies within 0.0003 % of the filter's
+mean at every corner (the extraction holds no mismatch, so this is the
+drawn rows' systematic part). With OSC_EN low the five copies carry at most
+28 nA (ss_hot), except 1.33 uA at ff_hot, where the lvt cascodes with their
+gates at VDD leak.
+
+The cascode devices of the 5.5 uA row (17.6 um wide) then sat more than
+15 um from a tap (LU.3), because the row grew by three copies, and the
+switch row's tracks had pushed its devices away from the ring. The layout
+script now draws a tap strip beside every transistor taller than 17 um,
+and the switches and the OSC_EN inverter have rows of their own.

@@ -78,6 +78,36 @@ proc loop::check_log {folder deck} {
     }
 }
 
+# ngspice's vlnggen script runs Verilator and builds the shared library that
+# d_cosim loads. It names the library after the first file ending in .v, so
+# with SystemVerilog sources it writes .so, which is renamed here.
+# (Icarus through ivlng crawls at a 1 ps step while an output bit is held
+# at 1, so the loop bench uses Verilator.)
+proc loop::build_logic {folder name parameters} {
+    variable root
+    set work [file join $folder logic_$name]
+    file delete -force $work
+    file mkdir $work
+    set sources [list [file join $root rtl tune_sync.sv] [file join $root rtl tune_mclk.sv] \
+                     [file join $root rtl tune_ctrl.sv] [file join $root benches loop_wrap.sv]]
+    set options [list --top-module loop_wrap -Wno-fatal]
+    foreach parameter $parameters {
+        lappend options -G$parameter
+    }
+    set here [pwd]
+    cd $work
+    set status [catch {exec ngspice -- vlnggen {*}$options {*}$sources < /dev/null \
+                           >& build.log} message]
+    cd $here
+    set built [file join $work .so]
+    if {$status || ![file isfile $built]} {
+        measure::fail "Verilator build of the logic for $name failed; see [file join $work build.log]"
+    }
+    set library [file join $work loop_$name.so]
+    file rename -force $built $library
+    return $library
+}
+
 # ============================================================================
 # Decks
 # ============================================================================
@@ -166,7 +196,7 @@ proc loop::dac_deck {header netlist vdd} {
 
 # Tuner and logic from a supply ramp: reset holds through the ramp, then
 # the logic enables the DAC at the preset code and starts the master
-proc loop::tran_deck {header netlist vdd range vvp} {
+proc loop::tran_deck {header netlist vdd range library} {
     variable f_ref
     variable tran_stop
     variable tran_step
@@ -199,7 +229,7 @@ proc loop::tran_deck {header netlist vdd range vvp} {
     for {set k 10} {$k >= 0} {incr k -1} {lappend watched c$k}
     lappend lines ".model tologic adc_bridge(in_low = $low in_high = $high)" \
         ".model toanalog dac_bridge(out_low = 0 out_high = $vdd t_rise = 0.2n t_fall = 0.2n)" \
-        ".model control d_cosim simulation = \"ivlng\" sim_args = \[\"$vvp\"\]" \
+        ".model control d_cosim simulation = \"$library\"" \
         "Ain \[clk rstn mclk amp_ok\] \[d_clk d_rstn d_mclk d_amp\] tologic"
     set outputs [concat [lmap n $driven {set n d_n_$n}] [lmap n $watched {set n d_$n}]]
     lappend lines "Actrl \[d_clk d_rstn d_mclk d_amp\] \[$outputs\] control"
@@ -319,8 +349,9 @@ proc loop::read_run {path vdd} {
     foreach name $watched {
         lappend last [lindex [measure::column $table $name] end]
     }
-    set locked [loopwave::logic_level [lindex $last 0] $vdd "LOCKED at the end"]
-    set fault [loopwave::logic_level [lindex $last 1] $vdd "FAULT at the end"]
+    # the run stops as LOCKED or FAULT crosses half the supply
+    set locked [expr {[lindex $last 0] > 0.5 * $vdd}]
+    set fault [expr {[lindex $last 1] > 0.5 * $vdd}]
     set code [loopwave::code_of [lrange $last 2 end] $vdd "CODE at the end"]
 
     # the count window that ended the search, less a margin for the read
@@ -370,18 +401,14 @@ proc loop::main {} {
                          "master's resonance against ITUNE, $name"]
         set code [preset_code $law $current]
 
-        # logic with the bench's window, from the preset code
-        set vvp [file join $folder loop_$name.vvp]
-        exec_logged $folder compile_$name.log iverilog -g2012 -o $vvp \
-            -Ploop_wrap.TARGET=$target -Ploop_wrap.RANGE=$range \
-            -Ploop_wrap.SHORT_LOG2=$window -Ploop_wrap.FULL_LOG2=$window \
-            -Ploop_wrap.START_CODE=$code -Ploop_wrap.START_STEP=1 \
-            {*}[glob -directory [file join $root rtl] tune_*.sv] \
-            [file join $root benches loop_wrap.sv]
+        # logic with the bench's window, from the preset code, built by
+        # Verilator for d_cosim
+        set library [build_logic $folder $name [list TARGET=$target RANGE=$range \
+            SHORT_LOG2=$window FULL_LOG2=$window START_CODE=$code START_STEP=1]]
 
         set deck tran_$name.sp
         characterise::write_file [file join $folder $deck] \
-            [tran_deck $header $netlist $vdd $range $vvp]
+            [tran_deck $header $netlist $vdd $range $library]
         characterise::run_ngspice $folder $deck
         check_log $folder $deck
         file rename -force [file join $folder loop_run.dat] [file join $folder loop_$name.dat]

@@ -104,6 +104,39 @@ The filter is the SPICE subcircuit `derivedladder` in `spice/derivedladder.spice
 | VCM | output | common-mode reference for the source stage, 0.6 VDD |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
+The filter with its tuning loop's analog blocks is the subcircuit
+`derivedladder_tuned` in `spice/derivedladder_tuned.spice`. It has the
+filter's ports and the logic-level ports below, which the tuning logic
+(`rtl/tune_ctrl.sv`) drives and reads. With DAC_EN and OSC_EN low the DAC
+and the master draw nothing and ITUNE takes an external current, as in
+`derivedladder`.
+
+| Port | Direction | Function |
+|---|---|---|
+| T14 .. T0 | input | DAC thermometer lines, T[k] = (CODE[10:7] > k) |
+| B6 .. B0 | input | DAC binary lines, CODE[6:0] |
+| DAC_EN | input | 1 turns the DAC on; its output sources ITUNE into the filter |
+| OSC_EN | input | 1 runs the master, its comparator and bias_gen's master copies |
+| MCLK | output | master clock from the comparator, f_osc = Gm / (2 pi C) |
+| AMP_OK | output | 1 while the master's amplitude is inside its 20 to 25 mV window |
+
+The tuning logic counts MCLK over a window of reference cycles and searches
+the DAC code until the count meets TARGET. Its ports are listed below.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | reference clock, 16.368 MHz |
+| RSTN | input | asynchronous reset, active low; leaves OSC_EN and DAC_EN low |
+| EN | input | 1 tunes the filter; 0 leaves ITUNE to an external current |
+| RANGE | input | the filter's range; a change restarts the search |
+| PD | input | freezes the search and the code; DAC and master off while high |
+| TARGET[11:0] | input | master cycles over the full window of 2048 CLK cycles |
+| MCLK, AMP_OK | input | from derivedladder_tuned |
+| CODE[10:0], DAC_T[14:0], DAC_B[6:0] | output | the DAC code, binary and as the DAC's lines |
+| DAC_EN, OSC_EN | output | to derivedladder_tuned |
+| LOCKED | output | 1 once the count is within max(2, one code step's change) of TARGET |
+| FAULT | output | 1 for a target out of reach, a stopped master or a stopped CLK |
+
 ## 3. Results
 
 The datasheet, `doc/datasheet.rst`, holds the same rows with the tuning
