@@ -163,3 +163,17 @@ crossings: netlists layout
 # bad inputs for 6 us and the recovery after them, at tt, ss_cold and ff_hot
 badinputs: netlists layout
 	signoff sim $(CONFIG) badinput --corner tt,ss_cold,ff_hot -j 3 --out build/badinputs
+
+# ----------------------------------------------------------------------------
+# Netlists of the tuner's analog leaf blocks
+# ----------------------------------------------------------------------------
+
+TUNER_CELLS := tune_dac tune_cmp
+
+netlists: $(TUNER_CELLS:%=$(NETLIST)/%.wl.spice)
+
+$(TUNER_CELLS:%=$(NETLIST)/%.spice): $(NETLIST)/%.spice: $(SCHEMATICS) scripts/netlist.tcl
+	tclsh scripts/netlist.tcl $*
+
+$(TUNER_CELLS:%=$(NETLIST)/%.wl.spice): $(NETLIST)/%.wl.spice: $(NETLIST)/%.spice scripts/wireload.tcl
+	tclsh scripts/wireload.tcl $<
