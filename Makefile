@@ -199,3 +199,17 @@ logic-synth:
 # master laws for the testbench from the filter's tuning law
 logic-laws:
 	tclsh scripts/tune_laws.tcl
+
+# ----------------------------------------------------------------------------
+# Netlists of the tuner's analog leaf blocks
+# ----------------------------------------------------------------------------
+
+TUNER_CELLS := tune_dac tune_cmp
+
+netlists: $(TUNER_CELLS:%=$(NETLIST)/%.wl.spice)
+
+$(TUNER_CELLS:%=$(NETLIST)/%.spice): $(NETLIST)/%.spice: $(SCHEMATICS) scripts/netlist.tcl
+	tclsh scripts/netlist.tcl $*
+
+$(TUNER_CELLS:%=$(NETLIST)/%.wl.spice): $(NETLIST)/%.wl.spice: $(NETLIST)/%.spice scripts/wireload.tcl
+	tclsh scripts/wireload.tcl $<
