@@ -196,9 +196,18 @@ logic-synth:
 	yosys -q -p "read_verilog -sv $(LOGIC_RTL); synth -top tune_ctrl; check -assert; \
 	    select -assert-none t:\$$dlatch t:\$$_DLATCH_*; tee -o build/logic/synth.txt stat"
 
-# master laws for the testbench from the filter's tuning law
-logic-laws:
-	tclsh scripts/tune_laws.tcl
+# master laws for the testbench from the loop bench's master runs
+logic-laws: netlists layout
+	signoff sim $(CONFIG) loop --corner tt,ss_hot --out build/laws
+	tclsh scripts/tune_laws.tcl tt build/laws/spec/loop/tt/command.log \
+	    ss_hot build/laws/spec/loop/ss_hot/command.log
+
+# k = fc / f_osc of the loop bench's targets, from its run at tt
+.PHONY: loop-k
+loop-k: netlists layout
+	signoff sim $(CONFIG) loop --corner tt --out build/loop_k
+	tclsh scripts/loop_k.tcl build/loop_k/spec/loop/tt/command.log > build/loop_k/loop_k.tab
+	mv build/loop_k/loop_k.tab benches/loop_k.tab
 
 # ----------------------------------------------------------------------------
 # Netlists of the tuner's analog leaf blocks

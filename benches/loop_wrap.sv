@@ -6,7 +6,11 @@
 
 // d_cosim maps a vector's most significant bit to the first node of its
 // list. The DAC lines and the enables leave inverted, because each one is
-// restored by one kit inverter on its way into the analog blocks.
+// restored by one kit inverter on its way into the analog blocks. The
+// output vector stays within 32 bits. With CODE in it as well (37 bits),
+// Icarus held ngspice at 1 ps steps and Verilator's library read three of
+// the upper thermometer lines as 0, so the bench reads the code from the
+// DAC lines instead.
 module loop_wrap #(
     parameter int TARGET       = 460,
     parameter int RANGE        = 0,
@@ -18,7 +22,7 @@ module loop_wrap #(
     parameter int RETRY_STEP   = 16
 ) (
     input  wire [3:0]  in_bus,
-    output wire [36:0] out_bus
+    output wire [25:0] out_bus
 );
 
     logic        clk, rstn, mclk, amp_ok;
@@ -54,6 +58,6 @@ module loop_wrap #(
         .FAULT  (fault)
     );
 
-    assign out_bus = {~dac_t, ~dac_b, ~dac_en, ~osc_en, locked, fault, code};
+    assign out_bus = {~dac_t, ~dac_b, ~dac_en, ~osc_en, locked, fault};
 
 endmodule

@@ -1788,3 +1788,52 @@ The cascode devices of the 5.5 uA row (17.6 um wide) then sat more than
 switch row's tracks had pushed its devices away from the ring. The layout
 script now draws a tap strip beside every transistor taller than 17 um,
 and the switches and the OSC_EN inverter have rows of their own.
+
+36. Tuning loop on transistors
+==============================
+
+The loop bench runs, at each corner, the tuner on transistors with the
+logic in d_cosim for the last decisions of a search, then the tuned filter
+at the final code. It first reads the DAC's law (operating points at codes
+0, 1024 and 2047) and the master's small-signal resonance at five currents
+in each range, and presets the code whose current puts the master on the
+target's count. The logic, compiled by Icarus with the bench's window of
+256 reference cycles in both phases and a first step of one code, starts
+from a supply ramp with reset held until 1.5 us, and the transient stops
+when LOCKED or FAULT rises. One ac deck then runs the tuned filter in hold
+at every final code, and a last deck the master's resonance at each final
+current. No operating point of the loop bench may come from ngspice's
+transient fallback; the transient itself starts from the ramp (uic).
+
+The first output vector carried CODE beside the DAC lines and the flags,
+37 bits in all. Through Icarus, ngspice then crawled at 1 ps steps while
+an output bit was high. Through Verilator the run went on, but three of the
+upper thermometer lines read 0 throughout, so code 273 drove 18.2 uA
+instead of 9.7 uA and the search walked away from its target (a count of
+88.7 against 57). The vector is now 26 bits, the bench reads the code from
+the DAC lines themselves, and Icarus runs the logic as planned: a 3 us
+check showed T1, T0, B4 and B0 high at code 273.
+
+The DAC's output current, read through a 0 V source, seemed to depend on
+its history: 9.42 uA at code 279 after code 280 (9.88 uA by operating
+point), 28.4 uA at code 1024 against 25.55 uA. The node voltages inside the
+DAC were those of the operating point. The branch current of the source
+rang by about 3 uA from point to point under the trapezoidal rule after each
+code step, while its mean stayed right (25.55 uA at code 1024); with gear
+integration the same deck read 25.555 uA at every time point. The bench
+reads the DAC's current across a 1 kohm resistor instead.
+
+The first transient took 16 to 20 s of CPU for each microsecond at tt. A
+deck spends about 30 s expanding the kit's models before its first point.
+Of the rest, the pulse source of the reference clock set four breakpoints a
+cycle and doubled the time points, XSPICE's devices cut trtol to 1, and each
+point took about 3.6 Newton iterations at 4 ms of device loading each. A
+sine source into the two kit inverters gives the same clock edges with no
+breakpoints; `set xtrtol=7` restores the default truncation tolerance; the
+maximum step is a fortieth of the master's period, at most 4 ns; and
+`.option bypass=1` skips devices whose voltages have not moved. Together
+these bring a 3 us check from 49 s to 11 s of transient time. The master's
+law needs an operating point for each current with the oscillator on: with
+the DAC in the same deck but switched off, its floating nodes sent every
+point to source stepping or to the transient fallback, so the law deck
+holds no DAC and starts each point from a reset.

@@ -13,10 +13,9 @@ namespace eval loop {
     variable k_table   benches/loop_k.tab
     variable targets   {lo_min 4.0e6 0 lo_max 7.5e6 0 hi_min 7.0e6 1 hi_max 14.0e6 1}
 
-    # master's small-signal sweep, and the transient's length and step
-    variable currents  {4e-6 5.5e-6 7.5e-6 10e-6 14e-6 20e-6 28e-6 38e-6 48e-6}
+    # master's small-signal sweep, and the transient's length
+    variable currents  {4e-6 8e-6 16e-6 30e-6 48e-6}
     variable tran_stop 52e-6
-    variable tran_step 2e-9
 }
 
 # ============================================================================
@@ -78,34 +77,24 @@ proc loop::check_log {folder deck} {
     }
 }
 
-# ngspice's vlnggen script runs Verilator and builds the shared library that
-# d_cosim loads. It names the library after the first file ending in .v, so
-# with SystemVerilog sources it writes .so, which is renamed here.
-# (Icarus through ivlng crawls at a 1 ps step while an output bit is held
-# at 1, so the loop bench uses Verilator.)
+# The logic for d_cosim's Icarus module, compiled with the bench's
+# parameters
 proc loop::build_logic {folder name parameters} {
     variable root
-    set work [file join $folder logic_$name]
-    file delete -force $work
-    file mkdir $work
-    set sources [list [file join $root rtl tune_sync.sv] [file join $root rtl tune_mclk.sv] \
-                     [file join $root rtl tune_ctrl.sv] [file join $root benches loop_wrap.sv]]
-    set options [list --top-module loop_wrap -Wno-fatal]
+    set vvp [file join $folder loop_$name.vvp]
+    set options {}
     foreach parameter $parameters {
-        lappend options -G$parameter
+        lappend options -Ploop_wrap.$parameter
     }
-    set here [pwd]
-    cd $work
-    set status [catch {exec ngspice -- vlnggen {*}$options {*}$sources < /dev/null \
-                           >& build.log} message]
-    cd $here
-    set built [file join $work .so]
-    if {$status || ![file isfile $built]} {
-        measure::fail "Verilator build of the logic for $name failed; see [file join $work build.log]"
+    set sources {}
+    foreach file {rtl/tune_sync.sv rtl/tune_mclk.sv rtl/tune_ctrl.sv benches/loop_wrap.sv} {
+        lappend sources [file join $root $file]
     }
-    set library [file join $work loop_$name.so]
-    file rename -force $built $library
-    return $library
+    exec_logged $folder compile_$name.log iverilog -g2012 -o $vvp {*}$options {*}$sources
+    if {![file isfile $vvp]} {
+        measure::fail "iverilog left no $vvp; see [file join $folder compile_$name.log]"
+    }
+    return $vvp
 }
 
 # ============================================================================
@@ -146,28 +135,6 @@ proc loop::dac_lines {out} {
     return $lines
 }
 
-# Master alone at fixed ITUNE: operating point, then a current into OSCP
-# against OSCN; the impedance peaks at the small-signal resonance Gm / 2 pi C
-proc loop::master_deck {header netlist vdd range} {
-    variable currents
-    set lines [list "* derivedladder loop bench, master small-signal sweep"]
-    lappend lines {*}[includes $header $netlist]
-    lappend lines "Vdd vdd 0 $vdd" "Vbias bsup 0 3.3" "Iref bsup iref 10u" \
-        ".param itv = 10u" "Iit bsup itune {itv}" "Vrng rng 0 [expr {$range * $vdd}]" \
-        "Ven osc_en 0 $vdd"
-    lappend lines {*}[bias_lines osc_en itune]
-    lappend lines "Iinj oscn oscp dc 0 ac 1u" ".control" "set num_threads=1" \
-        "set wr_singlescale" "set wr_vecnames" "save oscp oscn"
-    set index 0
-    foreach current $currents {
-        lappend lines "alterparam itv = $current" "reset" "ac dec 400 1meg 60meg" \
-            "let z = mag(v(oscp) - v(oscn))" "wrdata master_$index.dat z" "destroy all"
-        incr index
-    }
-    lappend lines "quit 0" ".endc" ".end"
-    return [join $lines \n]
-}
-
 # DAC into bias_gen's ITUNE pin at three codes
 proc loop::dac_deck {header netlist vdd} {
     set lines [list "* derivedladder loop bench, DAC law"]
@@ -181,12 +148,7 @@ proc loop::dac_deck {header netlist vdd} {
     for {set k 6} {$k >= 0} {incr k -1} {lappend lines "Vb$k b$k 0 0"}
     lappend lines ".control" "set num_threads=1" "save i(Vmi)"
     foreach {name code} {low 0 middle 1024 high 2047} {
-        for {set k 14} {$k >= 0} {incr k -1} {
-            lappend lines "alter Vt$k dc = [expr {($code >> 7) > $k ? $vdd : 0}]"
-        }
-        for {set k 6} {$k >= 0} {incr k -1} {
-            lappend lines "alter Vb$k dc = [expr {($code >> $k) & 1 ? $vdd : 0}]"
-        }
+        lappend lines {*}[code_alters $code $vdd]
         lappend lines "op" "let current = i(Vmi)" "echo \"dac_$name = \$&current\"" \
             "destroy all"
     }
@@ -194,27 +156,70 @@ proc loop::dac_deck {header netlist vdd} {
     return [join $lines \n]
 }
 
+# Master alone at fixed ITUNE, one point {tag range current} at a time:
+# operating point, then a current into OSCN against OSCP. Node B of the
+# master obeys (s C + g) vB = -Gm vA, so Gm / 2 pi C = f / Im(-vA / vB)
+# whatever the node's net loss g; it is read at the peak of the impedance
+# between OSCP and OSCN. Each point starts from a reset.
+proc loop::master_deck {header netlist vdd points} {
+    set lines [list "* derivedladder loop bench, master small-signal runs"]
+    lappend lines {*}[includes $header $netlist]
+    lappend lines "Vdd vdd 0 $vdd" "Vbias bsup 0 3.3" "Iref bsup iref 10u" \
+        ".param itv = 10u rngv = 0" "Iit bsup itune {itv}" "Vrng rng 0 {rngv}" \
+        "Ven osc_en 0 $vdd"
+    lappend lines {*}[bias_lines osc_en itune]
+    lappend lines "Iinj oscn oscp dc 0 ac 1u" ".control" "set num_threads=1" \
+        "set wr_singlescale" "set wr_vecnames" "save oscp oscn xo.bp xo.bn"
+    foreach point $points {
+        lassign $point tag range current
+        lappend lines "alterparam itv = $current" "alterparam rngv = [expr {$range * $vdd}]" \
+            "reset" "ac dec 400 1meg 60meg" "let z = mag(v(oscp) - v(oscn))" \
+            "let ratio = -(v(oscp) - v(oscn)) / (v(xo.bp) - v(xo.bn))" \
+            "let fgm = real(frequency) / imag(ratio)" "wrdata $tag.dat z fgm" "destroy all"
+    }
+    lappend lines "quit 0" ".endc" ".end"
+    return [join $lines \n]
+}
+
+proc loop::code_alters {code vdd} {
+    set lines {}
+    for {set k 14} {$k >= 0} {incr k -1} {
+        lappend lines "alter Vt$k dc = [expr {($code >> 7) > $k ? $vdd : 0}]"
+    }
+    for {set k 6} {$k >= 0} {incr k -1} {
+        lappend lines "alter Vb$k dc = [expr {($code >> $k) & 1 ? $vdd : 0}]"
+    }
+    return $lines
+}
+
 # Tuner and logic from a supply ramp: reset holds through the ramp, then
 # the logic enables the DAC at the preset code and starts the master
-proc loop::tran_deck {header netlist vdd range library} {
+proc loop::tran_deck {header netlist vdd range library step} {
     variable f_ref
     variable tran_stop
-    variable tran_step
     global env
-    set period [expr {1.0 / $f_ref}]
     set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     set lines [list "* derivedladder loop bench, transient"]
-    lappend lines {*}[includes $header $netlist] ".include $cells" ".option klu"
+    lappend lines {*}[includes $header $netlist] ".include $cells"
+
+    # bypass skips a device whose voltages have not moved since its last
+    # evaluation, which halves the load time of this deck
+    lappend lines ".option klu bypass=1"
     lappend lines "Vdd vdd 0 pwl(0 0 1u $vdd)" "Vbias bsup 0 pwl(0 0 1u 3.3)" \
         "Iref bsup iref pwl(0 0 1u 10u)" "Vrng rng 0 pwl(0 0 1u [expr {$range * $vdd}])" \
         "Vrst rstn 0 pwl(0 0 1.5u 0 1.51u $vdd)"
     lappend lines {*}[bias_lines osc_en itune]
-    lappend lines "XK oscp oscn mclk ib8 osc_en vdd 0 tune_cmp" "Vmi dacout itune 0"
+    # the DAC's current is read across a 1 kohm resistor: the trapezoidal
+    # rule leaves a voltage source's branch current ringing by several uA
+    # after each code step, while node voltages settle
+    lappend lines "XK oscp oscn mclk ib8 osc_en vdd 0 tune_cmp" "Rmi dacout itune 1k"
     lappend lines {*}[dac_lines dacout]
 
-    # reference clock through two kit inverters
-    lappend lines [format "Vclk clks 0 pulse(0 %s 0 0.3n 0.3n %.5gn %.5gn)" $vdd \
-                       [expr {$period / 2e-9 - 0.3}] [expr {$period / 1e-9}]] \
+    # reference clock through two kit inverters, which give it real edges;
+    # a sine source sets no breakpoints, and a pulse source's four a cycle
+    # doubled the deck's time points
+    lappend lines [format "Vclk clks 0 sin(%.4g %.4g %.6g)" [expr {$vdd / 2}] \
+                       [expr {$vdd / 2}] $f_ref] \
         "XC1 clks 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_1" \
         "XC2 clkb 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2"
 
@@ -224,12 +229,12 @@ proc loop::tran_deck {header netlist vdd range library} {
     set driven {}
     for {set k 14} {$k >= 0} {incr k -1} {lappend driven t$k}
     for {set k 6} {$k >= 0} {incr k -1} {lappend driven b$k}
+    set lines_read $driven
     lappend driven dac_en osc_en
     set watched {locked fault}
-    for {set k 10} {$k >= 0} {incr k -1} {lappend watched c$k}
     lappend lines ".model tologic adc_bridge(in_low = $low in_high = $high)" \
         ".model toanalog dac_bridge(out_low = 0 out_high = $vdd t_rise = 0.2n t_fall = 0.2n)" \
-        ".model control d_cosim simulation = \"$library\"" \
+        ".model control d_cosim simulation = \"ivlng\" sim_args = \[\"$library\"\]" \
         "Ain \[clk rstn mclk amp_ok\] \[d_clk d_rstn d_mclk d_amp\] tologic"
     set outputs [concat [lmap n $driven {set n d_n_$n}] [lmap n $watched {set n d_$n}]]
     lappend lines "Actrl \[d_clk d_rstn d_mclk d_amp\] \[$outputs\] control"
@@ -238,22 +243,26 @@ proc loop::tran_deck {header netlist vdd range library} {
         lappend lines "Xbuf_$name a_n_$name 0 0 vdd vdd $name sky130_fd_sc_hd__inv_1"
     }
 
-    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "save mclk oscp oscn amp_ok i(Vmi) [join $watched]" \
+    # XSPICE devices would cut trtol to 1 and the time step with it; the
+    # maximum step holds the master to 40 points a period instead
+    lappend lines ".control" "set num_threads=1" "set xtrtol=7" "set wr_singlescale" \
+        "set wr_vecnames" "save mclk oscp oscn amp_ok dacout itune [join $watched] [join $lines_read]" \
         "stop when v(locked) > [expr {0.5 * $vdd}]" \
         "stop when v(fault) > [expr {0.5 * $vdd}]" \
-        [format "tran %.4gn %.4gu 0 %.4gn uic" [expr {$tran_step / 1e-9}] \
-             [expr {$tran_stop / 1e-6}] [expr {$tran_step / 1e-9}]] \
-        "let osc = v(oscp) - v(oscn)" "let idac = i(Vmi)" \
-        "wrdata loop_run.dat mclk osc amp_ok idac [join $watched]" "quit 0" ".endc" ".end"
+        [format "tran %.4gn %.4gu 0 %.4gn uic" [expr {$step / 1e-9}] \
+             [expr {$tran_stop / 1e-6}] [expr {$step / 1e-9}]] \
+        "let osc = v(oscp) - v(oscn)" "let idac = (v(dacout) - v(itune)) / 1k" \
+        "wrdata loop_run.dat mclk osc amp_ok idac [join $watched] [join $lines_read]" "quit 0" ".endc" ".end"
     return [join $lines \n]
 }
 
-# The tuned filter in hold: the DAC at the final code drives ITUNE, the
-# master is off, and the ac run reads the cut-off
-proc loop::ac_deck {header netlist vdd range code} {
+# The tuned filter in hold at each final code: the DAC drives ITUNE, the
+# master is off, and the ac run reads the cut-off. A point where the
+# common-mode guide carries current is flagged, and the bench runs it again
+# alone without the guide.
+proc loop::post_deck {header netlist vdd runs guide} {
     variable root
-    set lines [list "* derivedladder loop bench, tuned filter at the final code" \
+    set lines [list "* derivedladder loop bench, tuned filter at the final codes" \
                    ".include $header" ".include $netlist"]
     foreach cell {tune_osc tune_cmp tune_dac derivedladder_tuned} {
         lappend lines ".include [file join $root build netlist $cell.wl.spice]"
@@ -261,25 +270,36 @@ proc loop::ac_deck {header netlist vdd range code} {
     set pins {}
     for {set k 14} {$k >= 0} {incr k -1} {
         lappend pins t$k
-        lappend lines "Vt$k t$k 0 [expr {($code >> 7) > $k ? $vdd : 0}]"
+        lappend lines "Vt$k t$k 0 0"
     }
     for {set k 6} {$k >= 0} {incr k -1} {
         lappend pins b$k
-        lappend lines "Vb$k b$k 0 [expr {($code >> $k) & 1 ? $vdd : 0}]"
+        lappend lines "Vb$k b$k 0 0"
     }
     lappend lines "Vdd vdd 0 $vdd" "Vbias bsup 0 3.3" "Iref bsup iref 10u" \
-        "Vrng rng 0 [expr {$range * $vdd}]" "Vden dac_en 0 $vdd" \
+        "Vrng rng 0 0" "Vden dac_en 0 $vdd" \
         "Vsp sp vcm dc 0 ac 0.5" "Vsn sn vcm dc 0 ac -0.5" "Rsp sp inp 1k" "Rsn sn inn 1k" \
         "XF inp inn outp outn itune iref rng 0 vcm" "+ $pins" \
         "+ dac_en 0 mclk amp_ok vdd 0 derivedladder_tuned" \
         ".nodeset v(outp)=[expr {0.6 * $vdd}] v(outn)=[expr {0.6 * $vdd}]" \
         ".include [file join $root benches cm_guide.inc]" "Clp outp 0 1p" "Cln outn 0 1p" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "save outp outn xf.itune" \
-        "ac dec 100 10k 300meg" \
-        "let guide = abs(@bcmg1p\[i\]) + abs(@bcmg2p\[i\]) + abs(@bcmg3p\[i\]) + abs(@bcmg4p\[i\])" \
-        "if guide > 0" "  alterparam guide_on = 0" "  reset" "  ac dec 100 10k 300meg" "end" \
-        "let gain_db = db(v(outp) - v(outn))" "wrdata loop_ac.dat gain_db" "quit 0" ".endc" ".end"
+        "save outp outn"
+    if {!$guide} {
+        lappend lines "alterparam guide_on = 0" "reset"
+    }
+    foreach run $runs {
+        lassign $run name range code
+        lappend lines {*}[code_alters $code $vdd]
+        lappend lines "alter Vrng dc = [expr {$range * $vdd}]"
+
+        # filter in hold
+        lappend lines "ac dec 100 10k 300meg" \
+            "let guide = abs(@bcmg1p\[i\]) + abs(@bcmg2p\[i\]) + abs(@bcmg3p\[i\]) + abs(@bcmg4p\[i\])" \
+            "echo \"guide_$name = \$&guide\"" \
+            "let gain_db = db(v(outp) - v(outn))" "wrdata ac_$name.dat gain_db" "destroy all"
+    }
+    lappend lines "quit 0" ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -287,23 +307,17 @@ proc loop::ac_deck {header netlist vdd range code} {
 # Steps
 # ============================================================================
 
-proc loop::master_law {folder header netlist vdd range} {
-    variable currents
-    set deck master_$range.sp
-    characterise::write_file [file join $folder $deck] [master_deck $header $netlist $vdd $range]
-    characterise::run_ngspice $folder $deck
-    check_log $folder $deck
-    set peaks {}
-    set index 0
-    foreach current $currents {
-        set path [file join $folder master_$index.dat]
-        set table [measure::read_table $path {frequency z} 10]
-        lappend peaks [loopwave::peak_frequency [measure::column $table frequency] \
-                           [measure::column $table z] "$path (ITUNE [format %.3g $current] A)"]
-        file rename -force $path [file join $folder master_${range}_$index.dat]
-        incr index
+# Gm / 2 pi C at the impedance peak
+proc loop::peak_of {path what} {
+    set table [measure::read_table $path {frequency z fgm} 10]
+    set frequencies [measure::column $table frequency]
+    set peak [loopwave::peak_frequency $frequencies [measure::column $table z] $what]
+    set ratio [measure::interp_log $frequencies [measure::column $table fgm] $peak $what]
+    if {$ratio < 0.5 * $peak || $ratio > 2.0 * $peak} {
+        measure::fail "$what: Gm / 2 pi C of [format %.4g $ratio] Hz is far from the\
+                       impedance peak at [format %.4g $peak] Hz"
     }
-    return $peaks
+    return $ratio
 }
 
 proc loop::dac_law {folder header netlist vdd} {
@@ -324,6 +338,20 @@ proc loop::dac_law {folder header netlist vdd} {
     return $law
 }
 
+# Resonance at each point {tag range current}, in the order given
+proc loop::master_runs {folder header netlist vdd deck points} {
+    characterise::write_file [file join $folder $deck] [master_deck $header $netlist $vdd $points]
+    characterise::run_ngspice $folder $deck
+    check_log $folder $deck
+    set peaks {}
+    foreach point $points {
+        lassign $point tag range current
+        lappend peaks [peak_of [file join $folder $tag.dat] \
+                           "$tag.dat (ITUNE [format %.3g $current] A)"]
+    }
+    return $peaks
+}
+
 proc loop::preset_code {law current} {
     set step [expr {([dict get $law high] - [dict get $law low]) / 2047.0}]
     if {$step <= 0} {
@@ -341,7 +369,8 @@ proc loop::read_run {path vdd} {
     variable f_ref
     variable window
     set watched {locked fault}
-    for {set k 10} {$k >= 0} {incr k -1} {lappend watched c$k}
+    for {set k 14} {$k >= 0} {incr k -1} {lappend watched t$k}
+    for {set k 6} {$k >= 0} {incr k -1} {lappend watched b$k}
     set table [measure::read_table $path [concat {time mclk osc amp_ok idac} $watched] 100]
     set times [measure::column $table time]
     set end [lindex $times end]
@@ -352,7 +381,8 @@ proc loop::read_run {path vdd} {
     # the run stops as LOCKED or FAULT crosses half the supply
     set locked [expr {[lindex $last 0] > 0.5 * $vdd}]
     set fault [expr {[lindex $last 1] > 0.5 * $vdd}]
-    set code [loopwave::code_of [lrange $last 2 end] $vdd "CODE at the end"]
+    set code [loopwave::dac_code [lrange $last 2 16] [lrange $last 17 end] $vdd \
+                  "DAC lines at the end"]
 
     # the count window that ended the search, less a margin for the read
     set span [expr {(1 << $window) / $f_ref}]
@@ -362,7 +392,7 @@ proc loop::read_run {path vdd} {
     set f_osc [loopwave::edge_frequency $edges $start $stop "MCLK in the last window"]
     set amplitude [loopwave::half_swing $times [measure::column $table osc] $start $stop \
                        "master swing in the last window"]
-    set currents [measure::slice $times [measure::column $table idac] [expr {$end - 1e-6}] $end]
+    set currents [measure::slice $times [measure::column $table idac] $start $stop]
     set current [expr {abs([measure::mean $currents])}]
     return [dict create locked $locked fault $fault code $code f_osc $f_osc \
                 amplitude $amplitude current $current end $end]
@@ -386,51 +416,106 @@ proc loop::main {} {
     set netlist [characterise::environment_file SIGNOFF_NETLIST]
     set vdd [measure::parse_number $env(SIGNOFF_VDD) SIGNOFF_VDD]
     set k [read_k [file join $root $k_table]]
-
     set law [dac_law $folder $header $netlist $vdd]
+    set points {}
     foreach range {0 1} {
-        set peaks($range) [master_law $folder $header $netlist $vdd $range]
+        set index 0
+        foreach current $currents {
+            lappend points [list master_${range}_$index $range $current]
+            incr index
+        }
+    }
+    set found [master_runs $folder $header $netlist $vdd master.sp $points]
+    set count [llength $currents]
+    dict set peaks 0 [lrange $found 0 [expr {$count - 1}]]
+    dict set peaks 1 [lrange $found $count end]
+
+    # the master's law, which the logic testbench's real-number master reads
+    set index 0
+    foreach current $currents low [dict get $peaks 0] high [dict get $peaks 1] {
+        measure::figure loop_law_${index}_itune_ua [expr {1e6 * $current}]
+        measure::figure loop_law_${index}_low_mhz [expr {1e-6 * $low}]
+        measure::figure loop_law_${index}_high_mhz [expr {1e-6 * $high}]
+        incr index
     }
 
+    # the last decisions of the search on transistors, one target a deck
+    set runs {}
+    set misses {}
     foreach {name cutoff range} $targets {
         set ratio [dict get $k $name]
         set target [expr {round($cutoff * (1 << $window) / ($ratio * $f_ref))}]
-        set commanded [expr {$ratio * $target * $f_ref / (1 << $window)}]
         set f_wanted [expr {$target * $f_ref / (1 << $window)}]
-        set current [loopwave::inverse_loglog $currents $peaks($range) $f_wanted \
+        set current [loopwave::inverse_loglog $currents [dict get $peaks $range] $f_wanted \
                          "master's resonance against ITUNE, $name"]
         set code [preset_code $law $current]
-
-        # logic with the bench's window, from the preset code, built by
-        # Verilator for d_cosim
         set library [build_logic $folder $name [list TARGET=$target RANGE=$range \
             SHORT_LOG2=$window FULL_LOG2=$window START_CODE=$code START_STEP=1]]
 
+        set step [expr {min(4e-9, 1.0 / (40.0 * $f_wanted))}]
         set deck tran_$name.sp
         characterise::write_file [file join $folder $deck] \
-            [tran_deck $header $netlist $vdd $range $library]
+            [tran_deck $header $netlist $vdd $range $library $step]
         characterise::run_ngspice $folder $deck
         check_log $folder $deck
         file rename -force [file join $folder loop_run.dat] [file join $folder loop_$name.dat]
         set run [read_run [file join $folder loop_$name.dat] $vdd]
+        measure::figure loop_preset_${name} $code
+        measure::figure loop_code_${name} [dict get $run code]
+        measure::figure loop_lock_${name}_us [expr {1e6 * [dict get $run end]}]
         if {![dict get $run locked] || [dict get $run fault]} {
-            measure::fail "$name: the loop ended without LOCKED at\
-                           [format %.3g [expr {[dict get $run end] * 1e6}]] us\
-                           (FAULT [dict get $run fault], code [dict get $run code])"
+            lappend misses "$name ended without LOCKED at\
+                [format %.3g [expr {[dict get $run end] * 1e6}]] us\
+                (FAULT [dict get $run fault], code [dict get $run code])"
+            continue
         }
+        dict set result $name [dict merge $run [dict create range $range target $target \
+            ratio $ratio cutoff $cutoff f_wanted $f_wanted]]
+        lappend runs [list $name $range [dict get $run code]]
+    }
+    if {$runs eq {}} {
+        measure::fail "no target locked: [join $misses {; }]"
+    }
 
-        # the filter at the final code's current
-        set deck ac_$name.sp
-        characterise::write_file [file join $folder $deck] \
-            [ac_deck $header $netlist $vdd $range [dict get $run code]]
-        characterise::run_ngspice $folder $deck
-        file rename -force [file join $folder loop_ac.dat] [file join $folder ac_$name.dat]
+    # the filter and the master at every final code, in one deck; a point
+    # that needed the common-mode guide runs again alone without it
+    set deck post.sp
+    characterise::write_file [file join $folder $deck] \
+        [post_deck $header $netlist $vdd $runs 1]
+    characterise::run_ngspice $folder $deck
+    set channel [open [file join $folder post.log] r]
+    set text [read $channel]
+    close $channel
+    foreach run $runs {
+        set name [lindex $run 0]
+        if {![regexp "guide_$name = (\\S+)" $text -> guide]} {
+            measure::fail "post.log holds no guide_$name"
+        }
+        if {[measure::parse_number $guide guide_$name] > 0} {
+            set deck post_$name.sp
+            characterise::write_file [file join $folder $deck] \
+                [post_deck $header $netlist $vdd [list $run] 0]
+            characterise::run_ngspice $folder $deck
+        }
+    }
+
+    # the master's small-signal resonance at each final current
+    set points {}
+    foreach run $runs {
+        lassign $run name range
+        lappend points [list resonance_$name $range [dict get $result $name current]]
+    }
+    set resonances [master_runs $folder $header $netlist $vdd resonance.sp $points]
+
+    foreach run $runs f_small $resonances {
+        set name [lindex $run 0]
+        set state [dict get $result $name]
+        set cutoff [dict get $state cutoff]
+        set ratio [dict get $state ratio]
+        set f_wanted [dict get $state f_wanted]
+        set f_osc [dict get $state f_osc]
+        set commanded [expr {$ratio * $f_wanted}]
         lassign [measure_setting [file join $folder ac_$name.dat] [edge_ratio]] fc
-
-        # small-signal resonance at the final current
-        set f_small [loopwave::inverse_loglog $peaks($range) $currents \
-                         [dict get $run current] "ITUNE against resonance, $name"]
-        set f_osc [dict get $run f_osc]
         set ratio_here [expr {$fc / $f_osc}]
 
         measure::figure loop_err_${name}_pct [expr {100.0 * abs($fc / $commanded - 1)}]
@@ -439,10 +524,10 @@ proc loop::main {} {
         measure::figure loop_fosc_err_${name}_pct [expr {100.0 * abs($f_osc / $f_small - 1)}]
         measure::figure loop_k_${name} $ratio_here
         measure::figure loop_k_shift_${name}_pct [expr {100.0 * abs($ratio_here / $ratio - 1)}]
-        measure::figure loop_amp_${name}_mv [expr {1e3 * [dict get $run amplitude]}]
-        measure::figure loop_code_${name} [dict get $run code]
-        measure::figure loop_preset_${name} $code
-        measure::figure loop_lock_${name}_us [expr {1e6 * [dict get $run end]}]
+        measure::figure loop_amp_${name}_mv [expr {1e3 * [dict get $state amplitude]}]
+    }
+    if {$misses ne {}} {
+        measure::fail [join $misses {; }]
     }
 }
 

@@ -74,6 +74,26 @@ proc loopwave::code_of {values vdd what} {
     return $code
 }
 
+# DAC code from its lines, T14 .. T0 then B6 .. B0; the T lines must be a
+# thermometer from T0 up
+proc loopwave::dac_code {thermometer binary vdd what} {
+    if {[llength $thermometer] != 15 || [llength $binary] != 7} {
+        measure::fail "$what: [llength $thermometer] T lines and [llength $binary] B lines, not 15 and 7"
+    }
+    set units 0
+    set index 14
+    foreach value $thermometer {
+        set level [logic_level $value $vdd "$what T$index"]
+        if {$level} {
+            incr units
+        } elseif {$units > 0} {
+            measure::fail "$what: T$index is low above a high line, no thermometer code"
+        }
+        incr index -1
+    }
+    return [expr {128 * $units + [code_of $binary $vdd "$what B"]}]
+}
+
 # Frequency of the largest magnitude, from a parabola through the highest
 # point and its neighbours in log frequency; a peak at either end fails
 proc loopwave::peak_frequency {frequencies magnitudes what} {

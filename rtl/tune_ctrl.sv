@@ -10,9 +10,11 @@ module tune_ctrl #(
     parameter int SHORT_LOG2   = 8,
     parameter int FULL_LOG2    = 11,
 
-    // Waits in CLK cycles before a count. After AMP_SETTLE cycles a high
-    // AMP_OK starts the count early, so the master must drop AMP_OK within
-    // AMP_SETTLE cycles of a code step that moves its amplitude.
+    // Waits in CLK cycles before a count. After AMP_SETTLE cycles, an
+    // AMP_OK that has been high for the last AMP_SETTLE cycles starts the
+    // count early, so the master must drop AMP_OK within AMP_SETTLE cycles
+    // of a code step that moves its amplitude. A master's start-up
+    // overshoot passes through the window briefly and starts no count.
     parameter int START_WAIT   = 256,   // master start-up from OSC_EN
     parameter int SETTLE       = 64,    // after each code change
     parameter int AMP_SETTLE   = 16,
@@ -170,6 +172,7 @@ module tune_ctrl #(
     logic [10:0] best_code;
     logic [11:0] best_error;
     logic [15:0] timer;
+    logic [15:0] amp_high;
     logic        seen_low;
     logic [3:0]  outputs;
 
@@ -276,6 +279,7 @@ module tune_ctrl #(
             best_code     <= FIRST;
             best_error    <= '1;
             timer         <= '0;
+            amp_high      <= '0;
             seen_low      <= 1'b0;
             gate          <= 1'b0;
             alive         <= '0;
@@ -283,6 +287,11 @@ module tune_ctrl #(
         end else begin
             alive   <= alive + 1'b1;
             outputs <= flags;
+
+            if (!amp_sync)
+                amp_high <= '0;
+            else if (amp_high != '1)
+                amp_high <= amp_high + 1'b1;
 
             case (control)
                 STOP: begin
@@ -324,7 +333,7 @@ module tune_ctrl #(
                     case (state)
                         START, SETTLING: begin
                             timer <= timer + 1'b1;
-                            if (timer == limit || (timer >= 16'(AMP_SETTLE) && amp_sync)) begin
+                            if (timer == limit || (timer >= 16'(AMP_SETTLE) && amp_high >= 16'(AMP_SETTLE))) begin
                                 state    <= COUNT;
                                 timer    <= '0;
                                 gate     <= 1'b1;

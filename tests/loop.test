@@ -80,6 +80,34 @@ test loop-2.3 {codes read most significant bit first} -body {
         [loopwave::code_of {1.8 0 0 0 0 0 0 0 0 0 1.8} 1.8 c]
 } -result {8 3 1025}
 
+# T14 .. T0 levels with the lowest units high
+proc thermometer {units} {
+    set levels {}
+    for {set k 14} {$k >= 0} {incr k -1} {
+        lappend levels [expr {$k < $units ? 1.8 : 0.0}]
+    }
+    return $levels
+}
+
+test loop-2.4 {DAC code from two units and binary 17} -body {
+    loopwave::dac_code [thermometer 2] {0 0 1.8 0 0 0 1.8} 1.8 lines
+} -result 273
+
+test loop-2.5 {DAC code at both ends} -body {
+    list [loopwave::dac_code [thermometer 0] {0 0 0 0 0 0 0} 1.8 lines] \
+        [loopwave::dac_code [thermometer 15] {1.8 1.8 1.8 1.8 1.8 1.8 1.8} 1.8 lines]
+} -result {0 2047}
+
+test loop-2.6 {a high T line above a low one fails} -body {
+    set levels [thermometer 2]
+    lset levels 11 1.8
+    fails {loopwave::dac_code $levels {0 0 0 0 0 0 0} 1.8 lines}
+} -match glob -result {lines: T2 is low above a high line*}
+
+test loop-2.7 {a missing line fails} -body {
+    fails {loopwave::dac_code [lrange [thermometer 2] 1 end] {0 0 0 0 0 0 0} 1.8 lines}
+} -match glob -result {lines: 14 T lines and 7 B lines*}
+
 # ============================================================================
 # Resonance and interpolation
 # ============================================================================
