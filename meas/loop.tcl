@@ -156,11 +156,13 @@ proc loop::dac_deck {header netlist vdd} {
     return [join $lines \n]
 }
 
-# Master alone at fixed ITUNE, one point {tag range current} at a time:
-# operating point, then a current into OSCN against OSCP. Node B of the
-# master obeys (s C + g) vB = -Gm vA, so Gm / 2 pi C = f / Im(-vA / vB)
-# whatever the node's net loss g; it is read at the peak of the impedance
-# between OSCP and OSCN. Each point starts from a reset.
+# Master with its comparator at fixed ITUNE, one point {tag range current}
+# at a time, each from a reset. Node A (OSCP, OSCN) obeys
+# (s C_A + g_A) vA = Gm6 vB + iA and node B obeys (s C_B + g_B) vB =
+# -Gm7 vA + iB, so a current into A alone gives Gm7 / C_B = w / Im(-vA / vB)
+# and one into B alone Gm6 / C_A = w / Im(vB / vA), whatever the nodes' net
+# losses; Gm / 2 pi C is their geometric mean over 2 pi, read at the peak
+# of the impedance at A. The comparator loads node A only.
 proc loop::master_deck {header netlist vdd points} {
     set lines [list "* derivedladder loop bench, master small-signal runs"]
     lappend lines {*}[includes $header $netlist]
@@ -168,14 +170,21 @@ proc loop::master_deck {header netlist vdd points} {
         ".param itv = 10u rngv = 0" "Iit bsup itune {itv}" "Vrng rng 0 {rngv}" \
         "Ven osc_en 0 $vdd"
     lappend lines {*}[bias_lines osc_en itune]
-    lappend lines "Iinj oscn oscp dc 0 ac 1u" ".control" "set num_threads=1" \
-        "set wr_singlescale" "set wr_vecnames" "save oscp oscn xo.bp xo.bn"
+    lappend lines "XK oscp oscn mclk ib8 osc_en vdd 0 tune_cmp" \
+        "Iinja oscn oscp dc 0 ac 1u" "Iinjb xo.bn xo.bp dc 0 ac 0" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "save oscp oscn xo.bp xo.bn"
     foreach point $points {
         lassign $point tag range current
         lappend lines "alterparam itv = $current" "alterparam rngv = [expr {$range * $vdd}]" \
-            "reset" "ac dec 400 1meg 60meg" "let z = mag(v(oscp) - v(oscn))" \
+            "reset" "alter @Iinja\[acmag\] = 1u" "alter @Iinjb\[acmag\] = 0" \
+            "ac dec 400 1meg 60meg" "let z = mag(v(oscp) - v(oscn))" \
             "let ratio = -(v(oscp) - v(oscn)) / (v(xo.bp) - v(xo.bn))" \
-            "let fgm = real(frequency) / imag(ratio)" "wrdata $tag.dat z fgm" "destroy all"
+            "let fb = real(frequency) / imag(ratio)" "wrdata ${tag}_a.dat z fb" "destroy all" \
+            "alter @Iinja\[acmag\] = 0" "alter @Iinjb\[acmag\] = 1u" \
+            "ac dec 400 1meg 60meg" \
+            "let ratio = (v(xo.bp) - v(xo.bn)) / (v(oscp) - v(oscn))" \
+            "let fa = real(frequency) / imag(ratio)" "wrdata ${tag}_b.dat fa" "destroy all"
     }
     lappend lines "quit 0" ".endc" ".end"
     return [join $lines \n]
@@ -307,17 +316,24 @@ proc loop::post_deck {header netlist vdd runs guide} {
 # Steps
 # ============================================================================
 
-# Gm / 2 pi C at the impedance peak
-proc loop::peak_of {path what} {
-    set table [measure::read_table $path {frequency z fgm} 10]
+# Gm / 2 pi C at the impedance peak, from a point's two runs
+proc loop::peak_of {tag folder what} {
+    set table [measure::read_table [file join $folder ${tag}_a.dat] {frequency z fb} 10]
     set frequencies [measure::column $table frequency]
     set peak [loopwave::peak_frequency $frequencies [measure::column $table z] $what]
-    set ratio [measure::interp_log $frequencies [measure::column $table fgm] $peak $what]
-    if {$ratio < 0.5 * $peak || $ratio > 2.0 * $peak} {
-        measure::fail "$what: Gm / 2 pi C of [format %.4g $ratio] Hz is far from the\
-                       impedance peak at [format %.4g $peak] Hz"
+    set node_b [measure::interp_log $frequencies [measure::column $table fb] $peak $what]
+    set table [measure::read_table [file join $folder ${tag}_b.dat] {frequency fa} 10]
+    if {[measure::column $table frequency] ne $frequencies} {
+        measure::fail "$what: the two runs of $tag have different sweeps"
     }
-    return $ratio
+    set node_a [measure::interp_log $frequencies [measure::column $table fa] $peak $what]
+    foreach value [list $node_a $node_b] {
+        if {$value < 0.5 * $peak || $value > 2.0 * $peak} {
+            measure::fail "$what: Gm / 2 pi C of a node, [format %.4g $value] Hz, is far\
+                           from the impedance peak at [format %.4g $peak] Hz"
+        }
+    }
+    return [expr {sqrt($node_a * $node_b)}]
 }
 
 proc loop::dac_law {folder header netlist vdd} {
@@ -346,8 +362,7 @@ proc loop::master_runs {folder header netlist vdd deck points} {
     set peaks {}
     foreach point $points {
         lassign $point tag range current
-        lappend peaks [peak_of [file join $folder $tag.dat] \
-                           "$tag.dat (ITUNE [format %.3g $current] A)"]
+        lappend peaks [peak_of $tag $folder "$tag (ITUNE [format %.3g $current] A)"]
     }
     return $peaks
 }

@@ -58,6 +58,24 @@ and V3.
              the floating pair and the common-mode sense
 ```
 
+The tuned filter, `derivedladder_tuned`, adds the tuning loop's analog
+blocks around the filter; the logic, `tune_ctrl`, runs on the reference
+clock outside it.
+
+```
+  IREF --> bias_gen --GIB, VBPC--> tune_dac <-- T14..T0, B6..B0, DAC_EN <-- tune_ctrl
+                                      |                                       ^  ^
+                                      +--> ITUNE --> bias_gen --> ITUNE1..5, IBIAS1..5 --> filter
+                                                         |
+                                                         +--> ITUNE6, ITUNE7, IBIAS6, IBIAS7 (OSC_EN) --> tune_osc
+                                                         +--> IBIAS8 (OSC_EN) --> tune_cmp
+  tune_osc: two gm_cells as lossless integrators on C0 pairs, fixed loss, negative conductance
+            trimmed by an amplitude loop --> OSCP, OSCN, AMP_OK -------------------------+--> AMP_OK
+  tune_cmp: preamplifier and latch with hysteresis --> MCLK -----------------------------+--> MCLK
+  tune_ctrl: counts MCLK over a window of CLK cycles, searches CODE until the count meets TARGET,
+             then holds CODE with LOCKED high and the master off
+```
+
 The capacitors and series elements of each node are listed below. Each
 element's resistance is read from the model's characterisation at tt (model
 bench), per side, at the lowest and the highest setting.
