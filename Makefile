@@ -213,3 +213,20 @@ $(TUNER_CELLS:%=$(NETLIST)/%.spice): $(NETLIST)/%.spice: $(SCHEMATICS) scripts/n
 
 $(TUNER_CELLS:%=$(NETLIST)/%.wl.spice): $(NETLIST)/%.wl.spice: $(NETLIST)/%.spice scripts/wireload.tcl
 	tclsh scripts/wireload.tcl $<
+
+# ----------------------------------------------------------------------------
+# Master oscillator of the tuning loop, simulated from its schematic
+# ----------------------------------------------------------------------------
+
+# gm_cell and its children come from the leaf block's own netlist or
+# extraction, so the copies that xschem writes under tune_osc are dropped.
+OSC_LEAVES := gm_cell gm_ota cmfb_dda gm_ctrl
+
+netlists: $(NETLIST)/tune_osc.wl.spice
+
+$(NETLIST)/tune_osc.spice: $(SCHEMATICS) scripts/netlist.tcl scripts/leafcut.tcl
+	tclsh scripts/netlist.tcl tune_osc
+	tclsh scripts/leafcut.tcl $@ $(OSC_LEAVES)
+
+$(NETLIST)/tune_osc.wl.spice: $(NETLIST)/tune_osc.spice scripts/wireload.tcl
+	tclsh scripts/wireload.tcl $<

@@ -1,0 +1,48 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -900 -700 0 0 {name=p1 lab=A}
+C {devices/opin.sym} -900 -660 0 0 {name=p2 lab=Y}
+C {devices/iopin.sym} -900 -620 0 0 {name=p3 lab=VDD}
+C {devices/iopin.sym} -900 -580 0 0 {name=p4 lab=VSS}
+T {inverter} -500 -800 0 0 0.4 0.4 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -700 0 0 {name=MP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -480 -670 0 1 {name=l1 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} -520 -700 0 0 {name=l2 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} -480 -730 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -480 -700 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {twice the nfet for a mid-supply threshold} -340 -722 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} -500 -560 0 0 {name=MN
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -480 -590 0 1 {name=l5 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} -520 -560 0 0 {name=l6 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} -480 -530 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -480 -560 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {minimum length} -340 -582 0 0 0.2 0.2 {layer=8}

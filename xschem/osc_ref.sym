@@ -1,0 +1,34 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -120 -20 120 -20 120 80 -120 80 -120 -20 {}
+B 5 -142.5 -2.5 -137.5 2.5 {name=VBP dir=in}
+L 4 -140 0 -120 0 {}
+T {VBP} -115 -6 0 0 0.2 0.2 {}
+B 5 137.5 -2.5 142.5 2.5 {name=R1L dir=out}
+L 4 120 0 140 0 {}
+T {R1L} 115 -6 0 1 0.2 0.2 {}
+B 5 137.5 17.5 142.5 22.5 {name=R1T dir=out}
+L 4 120 20 140 20 {}
+T {R1T} 115 14 0 1 0.2 0.2 {}
+B 5 137.5 37.5 142.5 42.5 {name=R1H dir=out}
+L 4 120 40 140 40 {}
+T {R1H} 115 34 0 1 0.2 0.2 {}
+B 5 137.5 57.5 142.5 62.5 {name=R2 dir=out}
+L 4 120 60 140 60 {}
+T {R2} 115 54 0 1 0.2 0.2 {}
+B 5 -142.5 17.5 -137.5 22.5 {name=VDD dir=inout}
+L 4 -140 20 -120 20 {}
+T {VDD} -115 14 0 0 0.2 0.2 {}
+B 5 -142.5 37.5 -137.5 42.5 {name=VSS dir=inout}
+L 4 -140 40 -120 40 {}
+T {VSS} -115 34 0 0 0.2 0.2 {}
+T {@symname} -60 50 0 0 0.3 0.3 {}
+T {@name} -60 -40 0 0 0.2 0.2 {}
