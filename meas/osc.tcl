@@ -112,9 +112,9 @@ proc osc::frequency {times values start stop what} {
 }
 
 # Time from start until the half-cycle peaks stay inside the window: the
-# first peak after the last one outside it. An amplitude that is still
-# outside the window at the end of the data is a failure, because no time
-# can be read from it.
+# first peak after the last one outside it. An amplitude that is outside
+# the window at the end of the data gives the whole run after start, which
+# is only a bound, with a note, so that the other starts are still read.
 proc osc::entry_time {times values start what} {
     variable window_low
     variable window_high
@@ -132,14 +132,16 @@ proc osc::entry_time {times values start what} {
             set entry $time
         }
     }
-    if {$last eq ""} {
-        measure::fail "$what: no oscillation after [format %.6g $start] s"
+    if {$entry ne ""} {
+        return [expr {$entry - $start}]
     }
-    if {$entry eq ""} {
-        measure::fail "$what: amplitude [format %.4g [expr {$last * 1e3}]] mV\
+    if {$last eq ""} {
+        measure::note "$what: no oscillation after [format %.6g $start] s"
+    } else {
+        measure::note "$what: amplitude [format %.4g [expr {$last * 1e3}]] mV\
                        at the end, outside the window"
     }
-    return [expr {$entry - $start}]
+    return [expr {[lindex $times end] - $start}]
 }
 
 # Time in [start, stop] during which a logic signal is low

@@ -279,11 +279,18 @@ test osc-2.4 {a missing simulator log fails} -body {
     helpers::failure [helpers::run osc.tcl $folder] "*missing simulator log*"
 } -result failed
 
-test osc-2.5 {a start that ends outside the window fails} -body {
+# A start that never settles reads as the whole run after its event, which
+# fails the row, and the other starts are still read.
+test osc-1.7 {a start that ends outside the window reads as its whole run} -body {
     set folder [write_starts osc_no_entry $start_answers]
     write_start $folder apart47 50e-9 0.0 20e-6 30e-3 1.8 0.0
-    helpers::failure [helpers::run osc.tcl $folder] "*amplitude 30 mV at the end, outside the window*"
-} -result failed
+    set result [helpers::run osc.tcl $folder]
+    list [helpers::check $result {
+        {osc_start_en4_us 2.55 0.003} {osc_start_en47_us 0.55 0.003}
+        {osc_start_apart4_us 7 0.003} {osc_start_apart47_us 11 0.003}
+        {osc_start_ok_end_pct 0 0.01} {osc_off_na 50 1e-6}}] \
+        [llength [helpers::notes $result "*amplitude 30 mV at the end, outside the window"]]
+} -result {{} 1}
 
 test osc-2.6 {a step run that ends early fails} -body {
     set folder [write_steps osc_short 3.98e6 5.05e6]
