@@ -1788,3 +1788,338 @@ The cascode devices of the 5.5 uA row (17.6 um wide) then sat more than
 switch row's tracks had pushed its devices away from the ring. The layout
 script now draws a tap strip beside every transistor taller than 17 um,
 and the switches and the OSC_EN inverter have rows of their own.
+
+35. Master oscillator
+=====================
+
+tune_osc is the tuning loop's master: two gm_cell instances (XG6, XG7)
+connected as lossless integrators, with their b inputs at VCMI, in a loop
+whose frequency is Gm / (2 pi q C0) with q = 1. Each integrator drives an
+osc_node, which holds the ladder's unit MIM pair (eight ladder_rc units and
+a 282 fF remainder, 3.600 pF a side) with the series element of note 31
+(W = 45 um as eight fingers, gate on VSE), so a master node carries the
+load of a ladder node. Both nodes also carry an osc_gm:
+
+- a fixed loss of 0.05 Gm, a diode-wired pair on an ITUNE/20 tail, larger
+  than the worst integrator lag;
+- two ITUNE/16 tail units, steered by a 4:1 pair in weak inversion from VC
+  against VSET, with a share f to a cross-coupled negative pair and 1 - f
+  to a diode-wired variable loss. f is 0.8 at VC = VSET.
+
+Every tail is a copy of the node's own ITUNE copy, with unit B switched in
+by RANGE as gm_ctrl switches it, so the net conductance of a node is a fixed
+share of Gm at every code and only f is trimmed. The amplitude loop has a
+preamplifier of gain 2 on each node, squarer bridges that add the squares
+of the two nodes (which are in quadrature, so the sum holds no ripple at
+2 f_osc) and compare them with taps of a reference divider built on
+k1 Vbe1 - k2 Vbe2, and an OTA integrator (1.24 pF, zero resistor MRI) whose
+output is VC. Two more bridges compare the same sum with taps 1.4 mV above
+and below the target, and AMP_OK is EN and above the bottom tap and not
+above the top one.
+
+A start runs as a sequence. While EN is low VC is preset to VSET and a
+1 pF delay capacitor is precharged; RUN rises about 0.8 us after EN and
+kicks the two nodes apart by about 20 mV through 31 fF capacitors
+(CK1, CK2, with CK3, CK4 the matching load on node B). A loop that winds up
+(f below 0.25 while the amplitude is below the window) presets VC again
+and repeats the kick. With EN low the cells, the steering and the
+comparators are off.
+
+The master's ports are listed below.
+
+==========  =========  ====================================================
+Port        Direction  Use
+==========  =========  ====================================================
+ITUNE6      input      ITUNE/4 copy of bias_gen for XG6 and its node's tails
+ITUNE7      input      ITUNE/4 copy of bias_gen for XG7 and its node's tails
+IBIAS6      input      5.5 uA copy for XG6 and the amplitude loop
+IBIAS7      input      5.5 uA copy for XG7 and the reference
+VBPC, VBNC  input      cascode gates of the cells, from bias_gen
+RANGE       input      RSEL of bias_gen, high for the high range
+VCMI        input      common-mode reference of the cells' b inputs
+VSE         input      gate of the series elements, from the ladder replica
+EN          input      OSC_EN; low draws no current
+OSCP, OSCN  output     node A, to the comparator
+AMP_OK      output     amplitude within 20 to 25 mV peak differential
+VDD, VSS    supply
+==========  =========  ====================================================
+
+Testbenches
+-----------
+
+The three benches take ITUNE6, ITUNE7, IBIAS6 and IBIAS7 from bias_gen
+with OSC_EN tied to the bench's EN, as the tuned filter wires them, and
+feed the master from its own source, so that the supply current printed is
+the master's alone (bias_gen's copies are excluded). The osc bench reads
+the amplitude (mean half-cycle peak) and f_osc over 5 to 7 us at the tt
+currents of the four range ends (9.8 and 23.7 uA in the low range, 8.3 and
+21.5 uA in the high range), with EN rising at 0.2 us. Gm / (2 pi C)
+comes from a small-signal run of the same master with VC held at its mean
+over that span and a 1 nA ac current into OSCP. Node B obeys (s C + g) vB = -Gm vA, so
+Gm / C = omega / Im(-vA / vB) whatever the node's net loss, and the sweep
+from 2 to 22 MHz is read at the transient's f_osc. The oscstart bench
+starts the master from EN at ITUNE 4 uA (low range) and 47 uA (high range),
+and from a converged operating point with EN high in which a 10 ns charge
+pulse forces the two outputs 0.3 V apart. A start that has not settled
+inside the window by the end of its run (11 us after the event) reads as
+11 us. The oscstep bench steps ITUNE from 24 to 12 uA at 6 us and to 18 uA
+at 26 us. Its rows follow the tuning logic's count: a window of 256 cycles
+of the 16.368 MHz reference (15.64 us), which starts 16 cycles after a code
+step if AMP_OK is high then, else when AMP_OK is back, and after 64 cycles
+at the latest. The reference for the count's f_osc is Gm / (2 pi C) at the
+new current from a small-signal run in the same deck.
+
+Results
+-------
+
+The figures below come from ``signoff sim`` of the three benches at the
+five corners on the first-cut schematic, with the extracted gm_cell and
+bias_gen. Amplitudes are in mV peak differential, f_osc errors in % of
+Gm / (2 pi C), times in us and currents in uA or nA. Rows missed are
+marked.
+
+.. list-table:: Master figures at the five corners
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - amplitude lo_min
+     - 21.89
+     - 22.77
+     - 20.79
+     - 21.91
+     - 21.07
+   * - amplitude lo_max
+     - 21.99
+     - 24.04
+     - 20.87
+     - 22.04
+     - 21.51
+   * - amplitude hi_min
+     - 22.01
+     - 22.80
+     - 20.04
+     - 22.02
+     - 21.63
+   * - amplitude hi_max
+     - 22.27
+     - 23.28
+     - 17.23, missed
+     - 22.36
+     - 21.97
+   * - f_osc error lo_min
+     - 0.19
+     - 0.18
+     - 0.62
+     - 0.25
+     - 0.13
+   * - f_osc error lo_max
+     - 0.11
+     - 0.11
+     - 0.42
+     - 0.15
+     - 0.07
+   * - f_osc error hi_min
+     - 0.18
+     - 0.14
+     - 0.21
+     - 0.24
+     - 0.14
+   * - f_osc error hi_max
+     - 0.09
+     - 0.07
+     - 2.38, missed
+     - 0.14
+     - 0.07
+   * - AMP_OK low, 5 to 7 us
+     - 0
+     - 1.38, missed
+     - 1.47, missed
+     - 0
+     - 0.66, missed
+   * - supply current (uA)
+     - 475
+     - 472
+     - 464
+     - 481
+     - 483
+   * - start, EN, 4 uA
+     - 3.52
+     - 11, missed
+     - 9.72
+     - 1.75
+     - 6.99
+   * - start, EN, 47 uA
+     - 2.28
+     - 7.46
+     - 11, missed
+     - 2.53
+     - 3.55
+   * - start, apart, 4 uA
+     - 6.91
+     - 11, missed
+     - 6.68
+     - 5.20
+     - 8.18
+   * - start, apart, 47 uA
+     - 4.53
+     - 9.81
+     - 10.95, missed
+     - 4.25
+     - 3.61
+   * - lowest AMP_OK at end (%)
+     - 99.98
+     - 0, missed
+     - 0, missed
+     - 99.99
+     - 0, missed
+   * - EN low supply (nA)
+     - 4.3
+     - 17.1
+     - 2.4
+     - 3.1
+     - 584, missed
+   * - step down, amplitude
+     - 21.9 to 22.6
+     - 21.8 to 23.7
+     - 13.9 to 25.3, missed
+     - 21.9 to 22.2
+     - 21.5 to 22.2
+   * - step down, f_osc error
+     - 0.04
+     - 0.03
+     - 0.26
+     - 0.01
+     - 0.26
+   * - step down, AMP_OK back
+     - 0
+     - 1.49
+     - 19.5
+     - 0
+     - 0
+   * - step up, amplitude
+     - 21.6 to 22.0
+     - 21.3 to 21.9
+     - 4.0 to 44.1, missed
+     - 21.9 to 22.0
+     - 21.2 to 21.6
+   * - step up, f_osc error
+     - 0.16
+     - 0.13
+     - 1.18, missed
+     - 0.22
+     - 0.17
+   * - step up, AMP_OK back
+     - 0
+     - 0
+     - 19.6
+     - 0
+     - 0
+
+The start rows read 11 us where no entry came within the run. The step's
+AMP_OK time is 0 where AMP_OK did not fall; at ss_cold it never came back
+inside the window, so the count started after 64 reference cycles. Over
+the 15.64 us straight after the down step, f_osc is 0.86 to 1.80 % off
+(the copy row's lag above). With EN low at ff_hot the master's own devices
+leak 584 nA, and bias_gen's master copies add the 1.33 uA of note 34 on
+bias_gen's supply; the row is kept at 100 nA.
+
+At tt the master meets every row. AMP_OK is low at the end of a start at
+ff_hot in the forced-apart start at 4 uA, where the amplitude settles at
+21.4 mV, close to AMP_OK's bottom tap at that corner.
+
+The planted fault osc_balance_cap_unit draws CK3 and CK4 as whole MIM
+units. On a patched copy the osc bench at tt gave f_osc errors of 4.73 to
+4.83 %, with the amplitudes unchanged (22.4 to 22.8 mV), so its row
+osc_freq_hi_min fails. Each bench took 180 to 420 CPU seconds a corner;
+the oscstart bench at ff_cold (368 s) and the oscstep bench at ss_cold,
+ss_hot, ff_cold and ff_hot (306 to 417 s) are over five minutes. The
+oscstep bench at ss_cold is the longest, because its envelope oscillates.
+``signoff run`` was not run as a whole, and the faults check was not run
+through signoff.
+
+Failures met
+------------
+
+The first osc bench stopped after its first transient, because ngspice 45
+has no sum() in its control language. The mean of VC for the small-signal
+run is now a ``meas tran ... avg``, and a failed measure leaves no vector,
+so the read that follows stops the run with an error.
+
+The first cut fed the master from ideal currents that followed ITUNE at
+once. With bias_gen's copies, a step of ITUNE from 24 to 12 uA moves f_osc
+to within 0.5 % of its new value only about 2.5 us later, against 0.5 us
+with ideal copies, and the mean over the 15.64 us straight after the step
+is 1.4 % high at tt. The lag is in bias_gen's ITUNE copy row, whose gates
+settle through the long mirror devices at the new current, and it is shared
+with the filter's copies. The tuning logic waits at least 16 reference
+cycles after a code step, and over the count window that it then opens the
+error is 0.04 % at tt. The figure from the step itself is still printed
+(osc_step_down_ferr_from_step_pct) and has no row. A shorter AMP_SETTLE in
+tune_ctrl would need a faster copy row in bias_gen.
+
+The start script first failed the whole bench when one start did not
+settle, so the other starts and the off current went unread. A start that
+ends outside the window now reads as the whole run after its event
+(11 us), which fails its row, with a note in the log.
+
+At ss_hot and ss_cold the amplitude loop does not hold the window at every
+setting. Two causes were found.
+
+- At ss_hot with ITUNE at 4 uA the master needs a steering share f below
+  0.25 to hold 20 to 25 mV, which the wind-up detector reads as a loop
+  wound up. It then presets VC to VSET (f = 0.8) and repeats the kick, and
+  the amplitude cycles between about 20 and 60 mV with a period of 2 to
+  3 us. AMP_OK rises only briefly.
+- MRI, the zero resistor of the loop integrator, is a pfet with its gate at
+  VSS and its source on the OTA input PT. It reads 0.9 MOhm at tt and
+  1.1 MOhm at ss_hot (PT at 0.74 V), but 7.8 MOhm at ss_cold, where PT sits
+  at 0.63 V and the threshold is higher. The loop's proportional gain is
+  then about eight times its tt value, and at ss_cold in the high range
+  the envelope oscillates with a period of about 0.6 us, between 8 and
+  27 mV at the range's highest setting.
+
+The attempts below were each run with ``signoff sim`` on the benches and
+corners named, at the figures given.
+
+.. list-table:: Attempts on the amplitude loop
+   :header-rows: 1
+
+   * - Change
+     - Runs
+     - Result
+   * - wind-up detector at f below 0.05 (MZH 1.3 units instead of 0.9)
+     - oscstart at ss_hot and ss_cold, osc at ss_cold
+     - the 4 uA start from EN at ss_hot settles at 7.6 us, but the
+       forced-apart starts at 4 uA no longer settle within 11 us at either
+       corner, because Z stays at 0.63 V with 0.1 unit of margin once VC
+       is at its rail. ss_cold in the high range unchanged (16.8 mV).
+   * - MRI replaced by 0.5 MOhm of res_high_po (W = 0.69 um, L = 1070 um),
+       with either detector threshold
+     - osc and oscstart at ss_hot and ss_cold
+     - ss_cold meets its osc rows (22.0 to 22.7 mV, f_osc within 0.69 %)
+       and starts from EN in 6.5 and 5.7 us, but the 4 uA forced-apart
+       start dies out. At ss_hot the loop settles more slowly: 23.1 to
+       28.0 mV over 5 to 7 us and no 4 uA start within 11 us.
+   * - 1 MOhm of res_high_po, W = 0.69 um, L = 2140 um
+     - osc at ss_hot and ss_cold
+     - the envelope oscillates at both corners: 11.2 to 15.1 mV at
+       ss_cold with f_osc 4.9 to 15.8 % off, 13.4 to 37.9 mV at ss_hot.
+       The resistor's 1500 um2 of poly over substrate put a pole into the
+       zero network.
+   * - 1 MOhm of res_high_po, W = 0.35 um, L = 1094 um
+     - osc at ss_hot and ss_cold
+     - 16.8 to 19.2 mV at ss_cold with f_osc up to 5.0 % off; 13.5 mV at
+       the lowest setting of ss_hot.
+
+None of them met the rows at both slow corners, so the schematic stays at
+its first cut and the rows that it misses are open in signoff/pending. The
+two causes point at the remedy: a loop whose gain does not follow f_osc,
+because the envelope moves at a rate proportional to Gm / C, about eleven
+times faster at 47 uA in the high range than at 4 uA, and a zero resistor
+that holds its value over the corners with little capacitance, for example
+a pfet whose gate follows a replica rather than VSS.
