@@ -1847,27 +1847,27 @@ VDD, VSS    supply
 Testbenches
 -----------
 
-The three benches take ITUNE6, ITUNE7, IBIAS6 and IBIAS7 from bias_gen
-with OSC_EN tied to the bench's EN, as the tuned filter wires them, and
-feed the master from its own source, so that the supply current printed is
-the master's alone (bias_gen's copies are excluded). The osc bench reads
-the amplitude (mean half-cycle peak) and f_osc over 5 to 7 us at the tt
-currents of the four range ends (9.8 and 23.7 uA in the low range, 8.3 and
-21.5 uA in the high range), with EN rising at 0.2 us. Gm / (2 pi C)
-comes from a small-signal run of the same master with VC held at its mean
-over that span and a 1 nA ac current into OSCP. Node B obeys (s C + g) vB = -Gm vA, so
-Gm / C = omega / Im(-vA / vB) whatever the node's net loss, and the sweep
-from 2 to 22 MHz is read at the transient's f_osc. The oscstart bench
-starts the master from EN at ITUNE 4 uA (low range) and 47 uA (high range),
-and from a converged operating point with EN high in which a 10 ns charge
-pulse forces the two outputs 0.3 V apart. A start that has not settled
-inside the window by the end of its run (11 us after the event) reads as
-11 us. The oscstep bench steps ITUNE from 24 to 12 uA at 6 us and to 18 uA
-at 26 us. Its rows follow the tuning logic's count: a window of 256 cycles
-of the 16.368 MHz reference (15.64 us), which starts 16 cycles after a code
-step if AMP_OK is high then, else when AMP_OK is back, and after 64 cycles
-at the latest. The reference for the count's f_osc is Gm / (2 pi C) at the
-new current from a small-signal run in the same deck.
+The three benches take ITUNE6, ITUNE7, IBIAS6 and IBIAS7 from bias_gen with
+OSC_EN tied to the bench's EN, as the tuned filter wires them, and feed the
+master from its own source, so that the supply current printed is the
+master's alone (bias_gen's copies are excluded). The osc bench reads the
+amplitude (mean half-cycle peak) and f_osc over 5 to 7 us at the tt currents
+of the four range ends (9.8 and 23.7 uA in the low range, 8.3 and 21.5 uA in
+the high range), with EN rising at 0.2 us. Gm / (2 pi C) comes from a
+small-signal run of the same master with VC held at its mean over that span
+and a 1 nA ac current into OSCP. Node B obeys (s C + g) vB = -Gm vA, so Gm /
+C = omega / Im(-vA / vB) whatever the node's net loss, and the sweep from 2
+to 22 MHz is read at the transient's f_osc. The oscstart bench starts the
+master from EN at ITUNE 4 uA (low range) and 47 uA (high range), and from a
+converged operating point with EN high in which a 10 ns charge pulse forces
+the two outputs 0.3 V apart. A start that has not settled inside the window
+by the end of its run (11 us after the event) reads as 11 us. The oscstep
+bench steps ITUNE from 24 to 12 uA at 6 us and to 18 uA at 26 us. Its rows
+follow the tuning logic's count: a window of 256 cycles of the 16.368 MHz
+reference (15.64 us), which starts 16 cycles after a code step if AMP_OK is
+high then, else when AMP_OK is back, and after 64 cycles at the latest. The
+reference for the count's f_osc is Gm / (2 pi C) at the new current from a
+small-signal run in the same deck.
 
 Results
 -------
