@@ -325,8 +325,15 @@ Figures marked as from the whole run are from the run named in the README.
        itune64_pass) at every corner.
      - The filter's part is made: with ITUNE at 64 uA in the high range
        the filter starts and holds its working state at every corner
-       (settled within 3.41 us, whole run). The logic and DAC runs are not yet
-       made.
+       (settled within 3.41 us, whole run). The logic bench is made with
+       ``signoff sim`` (commands logic_cases and logic_reset): RANGE, TARGET
+       and PD changes during and after a search, unreachable targets, MCLK
+       stopped and CLK stopped end with no failure over 88 runs, and the
+       reset test sees no unknown output in 1 017 540 samples. The DAC's
+       full scale is at most 48 uA in the dac bench (rows dac_full_scale
+       and dac_full_scale_mismatch). The loop bench from the top code at
+       ss_cold is the transistor calibration of the next step and is not
+       yet made.
 
 
 5 Review of the drawn filter before the tuning loop
@@ -454,7 +461,12 @@ figures and the kit's rules.
      - Logic bench with a random gate phase, TARGET swept in single counts
        at the tt and ss_hot laws; the loop bench's last decision on the
        full window.
-     - Not yet made; the logic is not built.
+     - Logic bench made (``signoff sim``, logic_sweep_tt and
+       logic_sweep_ss_hot): 3 211 and 2 490 searches, every one ending
+       LOCKED within the lock window or FAULT, the longest in 17 251
+       reference cycles. The loop bench makes its last decisions on a
+       256-cycle window, not on the full window, because a full window of
+       2048 cycles is 125 us of transient a decision.
    * - 24
      - The 5 % lock budget did not close: up to 4.1 % from the integrators'
        excess phase at a 14 MHz target, 1 % for the master and 0.1 % for
@@ -487,7 +499,10 @@ figures and the kit's rules.
        EN start a search; the hold budget excludes the DAC's output.
      - Logic bench with PD pulses before, during and after a search; the
        wake row with the tuner in hold; a hold-current row.
-     - Not yet made; the tuner is not built.
+     - The logic's part is made (logic_cases, 11 PD runs with no failure:
+       the code and LOCKED return at once when PD falls, with no new
+       search). The wake row with the tuner in hold and the hold-current
+       row come with the tuner's power rows in the next step.
    * - 26
      - Seven gm_cells and bias_gen already take about 0.18 mm2, so the
        filter and tuner cannot meet a 0.20 mm2 bound, and a MIM over the

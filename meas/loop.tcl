@@ -97,6 +97,31 @@ proc loop::build_logic {folder name parameters} {
     return $vvp
 }
 
+# The transient deck, whose log may hold d_cosim's time reversals, which
+# loopwave::check_reversals judges once the run's end is known
+proc loop::run_tran {folder deck} {
+    set log [file rootname $deck].log
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    set path [file join $folder $log]
+    if {$status} {
+        measure::fail "ngspice failed on $deck ($message), log in $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp {^Error: time reversal \(\S+->\S+\) in Icarus Shim VPI!$} $line]} {
+            continue
+        }
+        if {[regexp -nocase {\merror\M|\mfatal\M|timestep too small|singular matrix|no convergence} $line]} {
+            measure::fail "ngspice on $deck: [string trim $line] (log in $path)"
+        }
+    }
+}
+
 # ============================================================================
 # Decks
 # ============================================================================
@@ -170,7 +195,12 @@ proc loop::master_deck {header netlist vdd points} {
         ".param itv = 10u rngv = 0" "Iit bsup itune {itv}" "Vrng rng 0 {rngv}" \
         "Ven osc_en 0 $vdd"
     lappend lines {*}[bias_lines osc_en itune]
+    # The amplitude loop's integrator has no DC operating point of its own,
+    # which sent some points to ngspice's transient fallback, so its output
+    # VC is held at VSET, the steering's centre; the node equations above do
+    # not depend on the loss that VC sets.
     lappend lines "XK oscp oscn mclk ib8 osc_en vdd 0 tune_cmp" \
+        "Ghold 0 xo.vc xo.vset xo.vc 1m" \
         "Iinja oscn oscp dc 0 ac 1u" "Iinjb xo.bn xo.bp dc 0 ac 0" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "save oscp oscn xo.bp xo.bn"
@@ -471,10 +501,12 @@ proc loop::main {} {
         set deck tran_$name.sp
         characterise::write_file [file join $folder $deck] \
             [tran_deck $header $netlist $vdd $range $library $step]
-        characterise::run_ngspice $folder $deck
+        run_tran $folder $deck
         check_log $folder $deck
         file rename -force [file join $folder loop_run.dat] [file join $folder loop_$name.dat]
         set run [read_run [file join $folder loop_$name.dat] $vdd]
+        loopwave::check_reversals [file join $folder [file rootname $deck].log] \
+            [dict get $run end]
         measure::figure loop_preset_${name} $code
         measure::figure loop_code_${name} [dict get $run code]
         measure::figure loop_lock_${name}_us [expr {1e6 * [dict get $run end]}]

@@ -74,6 +74,33 @@ proc loopwave::code_of {values vdd what} {
     return $code
 }
 
+# Icarus cannot step back when ngspice rejects a time point after an event,
+# and says so. At the stop, where LOCKED or FAULT has just risen, that
+# changes nothing; anywhere earlier the logic may have seen a state that
+# the analog side then undid, so the run fails.
+proc loopwave::check_reversals {path end} {
+    if {![file isfile $path]} {
+        measure::fail "missing log $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {![string match "*time reversal*" $line]} {
+            continue
+        }
+        if {![regexp {^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!$} $line -> from to]} {
+            measure::fail "$path: unread time reversal '[string trim $line]'"
+        }
+        set from [measure::parse_number $from "time reversal in $path"]
+        set to [measure::parse_number $to "time reversal in $path"]
+        if {$to < $end - 0.1e-6} {
+            measure::fail "$path: d_cosim stepped back from [format %.6g $from] s to\
+                           [format %.6g $to] s, before the stop at [format %.6g $end] s"
+        }
+    }
+}
+
 # DAC code from its lines, T14 .. T0 then B6 .. B0; the T lines must be a
 # thermometer from T0 up
 proc loopwave::dac_code {thermometer binary vdd what} {

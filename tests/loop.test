@@ -108,6 +108,25 @@ test loop-2.7 {a missing line fails} -body {
     fails {loopwave::dac_code [lrange [thermometer 2] 1 end] {0 0 0 0 0 0 0} 1.8 lines}
 } -match glob -result {lines: 14 T lines and 7 B lines*}
 
+test loop-2.8 {a time reversal at the stop passes} -body {
+    set path [makeFile "x\nError: time reversal (2.352407e-05->2.352395906e-05) in Icarus Shim VPI!\ny" rev_end.log]
+    loopwave::check_reversals $path 23.53e-6
+} -result {}
+
+test loop-2.9 {a time reversal before the stop fails} -body {
+    set path [makeFile "Error: time reversal (1.2e-05->1.19e-05) in Icarus Shim VPI!" rev_early.log]
+    fails {loopwave::check_reversals $path 23.53e-6}
+} -match glob -result {*stepped back from 1.2e-05 s to 1.19e-05 s, before the stop*}
+
+test loop-2.10 {a garbled time reversal fails} -body {
+    set path [makeFile "Error: time reversal (abc->1e-6) in Icarus Shim VPI!" rev_bad.log]
+    fails {loopwave::check_reversals $path 23.53e-6}
+} -match glob -result {*time reversal in*}
+
+test loop-2.11 {a missing log fails} -body {
+    fails {loopwave::check_reversals /nonexistent/tran.log 23.53e-6}
+} -match glob -result {missing log*}
+
 # ============================================================================
 # Resonance and interpolation
 # ============================================================================
