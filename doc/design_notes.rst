@@ -2173,3 +2173,42 @@ law needs an operating point for each current with the oscillator on: with
 the DAC in the same deck but switched off, its floating nodes sent every
 point to source stepping or to the transient fallback, so the law deck
 holds no DAC and starts each point from a reset.
+
+At tt in the low range's top target, the first locked run read a master
+amplitude of 31.2 mV over its count window. The count had started at the
+first CLK edge with AMP_OK high, which came while the amplitude was still
+rising through the window after the code step, before the loop had caught
+it. The logic now starts a count early only when AMP_OK has been high for
+the last AMP_SETTLE cycles (16 cycles, 0.98 us); the same target then
+locked with 22.0 to 22.3 mV. The logic benches were run again on the
+change (logic_cases, logic_reset and both sweeps, with no failure).
+
+The master's frequency was first judged against the peak of its impedance
+with the comparator left off. On the bench, the comparator's input loads
+node A, and the two integrators no longer see the same capacitance: at tt
+and 9.84 uA, an injection at node A reads Gm7 / (2 pi C_B) = 3.630 MHz and
+one at node B reads Gm6 / (2 pi C_A) = 3.665 MHz. The transient's f_osc
+(3.621 to 3.628 MHz) is 0.6 % below their geometric mean, which the row
+now takes as Gm / (2 pi C), with the comparator in place. `.option
+bypass=1` left f_osc unchanged, and a maximum step of 2 ns instead of 4 ns
+moved it by 0.12 %.
+
+The small-signal runs of the master first solved its operating point with
+the amplitude loop free; with no oscillation the loop winds VC to a rail,
+and some points fell back to ngspice's transient operating point. A
+conductance now holds VC at VSET in those runs only (Ghold), so each point
+converges directly, and the steering share f is the one near lock.
+
+Icarus, run through d_cosim, prints "time reversal" when ngspice rejects a
+step and goes back in time after the logic has moved on. Such a line late
+in a run could mean the logic saw an event twice, so the bench reads the
+time of each reversal and fails the run if one lies more than 0.1 us
+before its end; the reversals seen lay within the last few steps, at the
+stop on LOCKED.
+
+At tt each corner's loop bench took 18 to 24 CPU minutes on its own: the
+master's law 94 s, each target's transient 2 to 4 minutes (the high
+range's top target longest) and the filter's ac deck about 2 minutes. This
+is over the 10 CPU minutes a corner that the plan sets; the time is in the
+transistor-level transients of bias_gen, the master, the comparator and
+the DAC with the logic in d_cosim, and in the filter's ac deck.

@@ -155,6 +155,16 @@ the DAC code until the count meets TARGET. Its ports are listed below.
 | LOCKED | output | 1 once the count is within max(2, one code step's change) of TARGET |
 | FAULT | output | 1 for a target out of reach, a stopped master or a stopped CLK |
 
+The count is taken over a window of 2048 CLK cycles, so the locked cut-off
+is fc = k x TARGET x f_ref / 2048, with k = fc / f_osc the ratio of the
+filter's cut-off to the master's frequency at the same ITUNE. k is measured
+at tt at each range end by the loop bench (`benches/loop_k.tab`, written by
+`make loop-k`) and interpolated linearly in fc between them within a range.
+A cut-off is chosen by TARGET = round(2048 x fc / (k x f_ref)); one count
+is 0.22 % at 4.0 MHz and 0.06 % at 14 MHz.
+
+K_TABLE_PLACEHOLDER
+
 ## 3. Results
 
 The datasheet, `doc/datasheet.rst`, holds the same rows with the tuning
