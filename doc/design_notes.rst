@@ -2116,13 +2116,147 @@ corners named, at the figures given.
      - 16.8 to 19.2 mV at ss_cold with f_osc up to 5.0 % off; 13.5 mV at
        the lowest setting of ss_hot.
 
-None of them met the rows at both slow corners, so the schematic stays at
-its first cut and the rows that it misses are open in signoff/pending. The
-two causes point at the remedy: a loop whose gain does not follow f_osc,
-because the envelope moves at a rate proportional to Gm / C, about eleven
-times faster at 47 uA in the high range than at 4 uA, and a zero resistor
-that holds its value over the corners with little capacitance, for example
-a pfet whose gate follows a replica rather than VSS.
+   * - MRI as two nfet_01v8 of W = 0.42 um, L = 11 um in series, gates at
+       VDD (the model takes no L of 20 um or more)
+     - osc, oscstart and oscstep at ss_hot and ss_cold
+     - osc and oscstep rows met at both corners (21.5 to 22.6 mV, f_osc
+       within 0.68 %, AMP_OK low 0 us); the forced-apart 4 uA start
+       missed at both. After a wind-up reset VC sat at VSET, but CX, the
+       node between CI and MRI, stayed about 0.35 V off PT, because MRI is
+       nearly off with its source near 1 V; at RUN CI's charge kicked VC
+       down, the detector reset again, and the amplitude cycled between
+       25 and 43 mV.
+   * - the same, and MPX / MPXP holding CX at PT during a reset
+     - osc, oscstart and oscstep at the five corners
+     - AMP_OK low over 5 to 7 us at tt (1.13 us), ff_cold (1.67 us),
+       ff_hot (1.69 us) and ss_cold (0.58 us); the 47 uA starts from EN
+       did not settle at tt and ff_cold. In the high range at 47 uA the
+       envelope oscillated at about 31 mV with a period near 1 us, with
+       or without MPX (one debug run at tt each): the two series devices'
+       9 um2 of gate capacitance to VDD put a pole into the zero network
+       where the loop's crossover, which grows with ITUNE, is highest.
+   * - one MRI device of L = 11 um (about half the resistance and a
+       quarter of the gate capacitance), and MB3 / MB4 eight times wider,
+       so that VSET holds when a reset connects VC and CI to it
+     - osc, oscstart and oscstep at the five corners
+     - every osc and oscstep row met at every corner; starts from EN in
+       1.5 to 3.8 us; forced-apart starts at 47 uA in 1.3 to 7.4 us. The
+       forced-apart start at 4 uA missed at ss_cold and ff_cold, and
+       AMP_OK was low at the end of a start at ss_hot, ss_cold and
+       ff_cold. At ss_cold VC crept towards VSET for about 5 us during a
+       reset: with VDD at 1.62 V the standard reset pairs, W = 0.42 um,
+       are both nearly off near 0.8 V.
+   * - the six reset switches (MPS, MPSP, MPQ, MPQP, MPX, MPXP) as lvt
+       pairs of W = 1 um (pfet L = 0.35 um)
+     - osc, oscstart and oscstep at the five corners
+     - every osc and oscstep row met at every corner (table below); the
+       forced-apart 4 uA start settles at ss_cold in 8.41 us, but not at
+       ff_cold, and AMP_OK is low at the end of a start at ss_hot and
+       ff_cold.
+
+The present schematic is the last row. Its figures, from ``signoff sim`` of
+the three benches at the five corners, are below; amplitudes in mV peak
+differential, f_osc errors in % of Gm / (2 pi C), times in us.
+
+.. list-table:: Master figures at the five corners, present schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - amplitude, four range ends
+     - 22.0 to 22.3
+     - 21.9 to 22.3
+     - 21.8 to 22.3
+     - 22.0 to 22.4
+     - 21.7 to 22.2
+   * - f_osc error, worst range end
+     - 0.19
+     - 0.17
+     - 0.67
+     - 0.25
+     - 0.14
+   * - AMP_OK low, 5 to 7 us
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - supply current (uA)
+     - 480
+     - 476
+     - 469
+     - 486
+     - 488
+   * - start, EN, 4 / 47 uA
+     - 1.80 / 1.94
+     - 1.48 / 2.51
+     - 2.33 / 2.90
+     - 1.76 / 2.59
+     - 1.45 / 2.06
+   * - start, apart, 4 / 47 uA
+     - 6.55 / 1.52
+     - 9.16 / 1.72
+     - 8.41 / 4.92
+     - 11, missed / 2.25
+     - 3.32 / 1.31
+   * - lowest AMP_OK at end (%)
+     - 99.97
+     - 0, missed
+     - 99.89
+     - 0, missed
+     - 99.99
+   * - EN low supply (nA)
+     - 4.3
+     - 17.1
+     - 2.4
+     - 3.1
+     - 584, missed
+   * - step down, amplitude
+     - 22.0 to 22.5
+     - 21.9 to 23.2
+     - 21.7 to 23.1
+     - 22.0 to 22.1
+     - 21.7 to 22.1
+   * - step down, f_osc error
+     - 0.03
+     - 0.11
+     - 0.08
+     - 0.01
+     - 0.25
+   * - step up, amplitude
+     - 21.8 to 22.1
+     - 21.3 to 22.0
+     - 21.4 to 22.1
+     - 22.0 to 22.1
+     - 21.5 to 21.8
+   * - step up, f_osc error
+     - 0.16
+     - 0.13
+     - 0.15
+     - 0.22
+     - 0.17
+
+AMP_OK did not fall after either step at any corner. What is left open:
+
+- At ff_cold the forced-apart start at 4 uA ends in a slow envelope cycle
+  of 30 to 65 mV: the loop brings VC to its rail to damp the 0.3 V start,
+  the wind-up detector then resets it, and the restart overshoots again.
+  At ss_hot the same start enters the window at 9.16 us and is still above
+  AMP_OK's top tap (24.5 mV) at the end of the run. Both are the 4 uA end,
+  where the envelope moves about eleven times slower than at 47 uA, so a
+  loop fast enough there is close to its limit at 47 uA. A loop gain that
+  does not follow ITUNE (for example the bridge's output current scaled
+  against the master's ITUNE copy) is the remedy, not yet tried.
+- With EN low at ff_hot the master leaks 584 nA. An operating point with
+  EN low puts 4 x 85 nA in the output clamps of the two gm_cells, fed by
+  their own output devices' leakage, and 3 x 28 nA in three inverters of
+  the start sequence; the rest is spread. The gm_cells are the filter's
+  drawn cell, and the architecture's hold budget (1 uA of analog current
+  at tt) is met at tt with 4.3 nA.
 
 
 36. Tuning loop on transistors
