@@ -97,14 +97,24 @@ proc loop::build_logic {folder name parameters} {
     return $vvp
 }
 
-# The transient deck, whose log may hold d_cosim's time reversals, which
+# The transient decks run side by side, one ngspice process each; a
+# deck's log may hold d_cosim's time reversals, which
 # loopwave::check_reversals judges once the run's end is known
-proc loop::run_tran {folder deck} {
+proc loop::start_tran {folder deck} {
     set log [file rootname $deck].log
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $deck >& $log} message]
+    set status [catch {open "|ngspice -b $deck >& $log" r} channel]
     cd $here
+    if {$status} {
+        measure::fail "ngspice could not start on $deck ($channel)"
+    }
+    return $channel
+}
+
+proc loop::finish_tran {folder deck channel} {
+    set log [file rootname $deck].log
+    set status [catch {close $channel} message]
     set path [file join $folder $log]
     if {$status} {
         measure::fail "ngspice failed on $deck ($message), log in $path"
@@ -233,7 +243,7 @@ proc loop::code_alters {code vdd} {
 
 # Tuner and logic from a supply ramp: reset holds through the ramp, then
 # the logic enables the DAC at the preset code and starts the master
-proc loop::tran_deck {header netlist vdd range library step} {
+proc loop::tran_deck {header netlist vdd range library step data} {
     variable f_ref
     variable tran_stop
     global env
@@ -291,7 +301,7 @@ proc loop::tran_deck {header netlist vdd range library step} {
         [format "tran %.4gn %.4gu 0 %.4gn uic" [expr {$step / 1e-9}] \
              [expr {$tran_stop / 1e-6}] [expr {$step / 1e-9}]] \
         "let osc = v(oscp) - v(oscn)" "let idac = (v(dacout) - v(itune)) / 1k" \
-        "wrdata loop_run.dat mclk osc amp_ok idac [join $watched] [join $lines_read]" "quit 0" ".endc" ".end"
+        "wrdata $data mclk osc amp_ok idac [join $watched] [join $lines_read]" "quit 0" ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -484,9 +494,9 @@ proc loop::main {} {
         incr index
     }
 
-    # the last decisions of the search on transistors, one target a deck
-    set runs {}
-    set misses {}
+    # the last decisions of the search on transistors, one target a deck,
+    # the four decks in parallel
+    set started {}
     foreach {name cutoff range} $targets {
         set ratio [dict get $k $name]
         set target [expr {round($cutoff * (1 << $window) / ($ratio * $f_ref))}]
@@ -500,10 +510,16 @@ proc loop::main {} {
         set step [expr {min(4e-9, 1.0 / (40.0 * $f_wanted))}]
         set deck tran_$name.sp
         characterise::write_file [file join $folder $deck] \
-            [tran_deck $header $netlist $vdd $range $library $step]
-        run_tran $folder $deck
+            [tran_deck $header $netlist $vdd $range $library $step loop_$name.dat]
+        lappend started [list $name $cutoff $range $ratio $target $f_wanted $code $deck \
+                             [start_tran $folder $deck]]
+    }
+    set runs {}
+    set misses {}
+    foreach entry $started {
+        lassign $entry name cutoff range ratio target f_wanted code deck channel
+        finish_tran $folder $deck $channel
         check_log $folder $deck
-        file rename -force [file join $folder loop_run.dat] [file join $folder loop_$name.dat]
         set run [read_run [file join $folder loop_$name.dat] $vdd]
         loopwave::check_reversals [file join $folder [file rootname $deck].log] \
             [dict get $run end]
