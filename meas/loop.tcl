@@ -104,7 +104,7 @@ proc loop::start_tran {folder deck} {
     set log [file rootname $deck].log
     set here [pwd]
     cd $folder
-    set status [catch {open "|ngspice -b $deck >& $log" r} channel]
+    set status [catch {open "|ngspice -b $deck >& $log" w} channel]
     cd $here
     if {$status} {
         measure::fail "ngspice could not start on $deck ($channel)"
