@@ -243,7 +243,7 @@ proc loop::code_alters {code vdd} {
 
 # Tuner and logic from a supply ramp: reset holds through the ramp, then
 # the logic enables the DAC at the preset code and starts the master
-proc loop::tran_deck {header netlist vdd range library step data} {
+proc loop::tran_deck {header netlist vdd range library step data xtrtol} {
     variable f_ref
     variable tran_stop
     global env
@@ -294,7 +294,7 @@ proc loop::tran_deck {header netlist vdd range library step data} {
 
     # XSPICE devices would cut trtol to 1 and the time step with it; the
     # maximum step holds the master to 40 points a period instead
-    lappend lines ".control" "set num_threads=1" "set xtrtol=7" "set wr_singlescale" \
+    lappend lines ".control" "set num_threads=1" "set xtrtol=$xtrtol" "set wr_singlescale" \
         "set wr_vecnames" "save mclk oscp oscn amp_ok dacout itune [join $watched] [join $lines_read]" \
         "stop when v(locked) > [expr {0.5 * $vdd}]" \
         "stop when v(fault) > [expr {0.5 * $vdd}]" \
@@ -510,19 +510,51 @@ proc loop::main {} {
         set step [expr {min(4e-9, 1.0 / (40.0 * $f_wanted))}]
         set deck tran_$name.sp
         characterise::write_file [file join $folder $deck] \
-            [tran_deck $header $netlist $vdd $range $library $step loop_$name.dat]
+            [tran_deck $header $netlist $vdd $range $library $step loop_$name.dat 7]
         lappend started [list $name $cutoff $range $ratio $target $f_wanted $code $deck \
-                             [start_tran $folder $deck]]
+                             $library $step [start_tran $folder $deck]]
     }
-    set runs {}
-    set misses {}
+
+    # A time reversal of d_cosim well before the stop means that ngspice
+    # rejected a step after the logic had moved on; such a target runs
+    # again with XSPICE's own truncation tolerance of 1, which rejects
+    # fewer steps, and must then be free of them
+    set finished {}
+    set again {}
     foreach entry $started {
+        lassign $entry name cutoff range ratio target f_wanted code deck library step channel
+        finish_tran $folder $deck $channel
+        check_log $folder $deck
+        set run [read_run [file join $folder loop_$name.dat] $vdd]
+        set early [loopwave::early_reversal [file join $folder [file rootname $deck].log] \
+                       [dict get $run end]]
+        if {$early eq ""} {
+            measure::figure loop_retried_${name} 0
+            lappend finished [list $name $cutoff $range $ratio $target $f_wanted $code $run]
+            continue
+        }
+        measure::note "$name: $early; run again with xtrtol 1"
+        set deck tran_${name}_trtol1.sp
+        characterise::write_file [file join $folder $deck] \
+            [tran_deck $header $netlist $vdd $range $library $step loop_$name.dat 1]
+        lappend again [list $name $cutoff $range $ratio $target $f_wanted $code $deck \
+                           [start_tran $folder $deck]]
+    }
+    foreach entry $again {
         lassign $entry name cutoff range ratio target f_wanted code deck channel
         finish_tran $folder $deck $channel
         check_log $folder $deck
         set run [read_run [file join $folder loop_$name.dat] $vdd]
         loopwave::check_reversals [file join $folder [file rootname $deck].log] \
             [dict get $run end]
+        measure::figure loop_retried_${name} 1
+        lappend finished [list $name $cutoff $range $ratio $target $f_wanted $code $run]
+    }
+
+    set runs {}
+    set misses {}
+    foreach entry $finished {
+        lassign $entry name cutoff range ratio target f_wanted code run
         measure::figure loop_preset_${name} $code
         measure::figure loop_code_${name} [dict get $run code]
         measure::figure loop_lock_${name}_us [expr {1e6 * [dict get $run end]}]

@@ -78,7 +78,7 @@ proc loopwave::code_of {values vdd what} {
 # and says so. At the stop, where LOCKED or FAULT has just risen, that
 # changes nothing; anywhere earlier the logic may have seen a state that
 # the analog side then undid, so the run fails.
-proc loopwave::check_reversals {path end} {
+proc loopwave::early_reversal {path end} {
     if {![file isfile $path]} {
         measure::fail "missing log $path"
     }
@@ -95,9 +95,17 @@ proc loopwave::check_reversals {path end} {
         set from [measure::parse_number $from "time reversal in $path"]
         set to [measure::parse_number $to "time reversal in $path"]
         if {$to < $end - 0.1e-6} {
-            measure::fail "$path: d_cosim stepped back from [format %.6g $from] s to\
-                           [format %.6g $to] s, before the stop at [format %.6g $end] s"
+            return "d_cosim stepped back from [format %.6g $from] s to\
+                    [format %.6g $to] s, before the stop at [format %.6g $end] s"
         }
+    }
+    return ""
+}
+
+proc loopwave::check_reversals {path end} {
+    set found [early_reversal $path $end]
+    if {$found ne ""} {
+        measure::fail "$path: $found"
     }
 }
 

@@ -127,6 +127,17 @@ test loop-2.11 {a missing log fails} -body {
     fails {loopwave::check_reversals /nonexistent/tran.log 23.53e-6}
 } -match glob -result {missing log*}
 
+test loop-2.12 {the first early reversal is named, a late one is not} -body {
+    set path [makeFile "Error: time reversal (2.352407e-05->2.352395906e-05) in Icarus Shim VPI!\nError: time reversal (1.834989e-06->1.834967286e-06) in Icarus Shim VPI!" rev_both.log]
+    list [loopwave::early_reversal $path 23.53e-6] \
+        [loopwave::early_reversal [makeFile "Error: time reversal (2.352407e-05->2.352395906e-05) in Icarus Shim VPI!" rev_late.log] 23.53e-6]
+} -result {{d_cosim stepped back from 1.83499e-06 s to 1.83497e-06 s, before the stop at 2.353e-05 s} {}}
+
+test loop-2.13 {the stop decides: 0.1 us before it is late enough, 0.2 us is not} -body {
+    set path [makeFile "Error: time reversal (2.345e-05->2.344e-05) in Icarus Shim VPI!" rev_edge.log]
+    list [loopwave::early_reversal $path 23.53e-6] [expr {[loopwave::early_reversal $path 23.65e-6] ne ""}]
+} -result {{} 1}
+
 # ============================================================================
 # Resonance and interpolation
 # ============================================================================
