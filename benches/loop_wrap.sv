@@ -11,6 +11,14 @@
 // Icarus held ngspice at 1 ps steps and Verilator's library read three of
 // the upper thermometer lines as 0, so the bench reads the code from the
 // DAC lines instead.
+//
+// When ngspice cuts back a step in which an input crossed its threshold,
+// d_cosim hands Icarus the crossing, the old level and the crossing again,
+// 0.3 to 2 ns apart: on the bench, 28 doubled CLK edges in 23 us cut a
+// 256-cycle count window short (191 counts against 202 MCLK edges in the
+// analog waveform). Icarus cannot go back, so the wrapper takes a level
+// only once it has held for HOLD_OFF after the last change it took; the
+// clocks' half periods are at least 25 ns.
 module loop_wrap #(
     parameter int TARGET       = 460,
     parameter int RANGE        = 0,
@@ -31,7 +39,22 @@ module loop_wrap #(
     logic [6:0]  dac_b;
     logic        dac_en, osc_en, locked, fault;
 
-    assign {clk, rstn, mclk, amp_ok} = in_bus;
+    localparam realtime HOLD_OFF = 10.0;
+    realtime taken [4];
+    logic [3:0] level = 4'b0000;
+
+    initial foreach (taken[i]) taken[i] = -1.0e9;
+
+    for (genvar i = 0; i < 4; i++) begin : deglitch
+        always @(in_bus[i]) begin
+            if (in_bus[i] !== level[i] && $realtime - taken[i] >= HOLD_OFF) begin
+                level[i] = in_bus[i];
+                taken[i] = $realtime;
+            end
+        end
+    end
+
+    assign {clk, rstn, mclk, amp_ok} = level;
 
     tune_ctrl #(
         .SHORT_LOG2 (SHORT_LOG2),

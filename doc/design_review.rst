@@ -277,7 +277,12 @@ Figures marked as from the whole run are from the run named in the README.
        hysteresis under a quarter of that.
      - Loop bench: master amplitude and f_osc against Gm / (2 pi q C0) at
        the four range ends and every corner.
-     - Not yet made; the master is not built.
+     - Made on the master's schematic (tune_osc, with the extracted
+       gm_cell and bias_gen): the osc bench holds 21.7 to 22.4 mV at the
+       four range ends and every corner, with f_osc within 0.67 % of
+       Gm / (2 pi C) (ss_cold) and AMP_OK high throughout (``signoff sim``
+       at the five corners, design notes, note 35). The loop bench's
+       amplitude and f_osc rows are in the README's results.
    * - 14
      - The loop locks Gm / C, but the cut-off also moves 1.4 to 2.2 % a
        degree of integrator excess phase, which spans about 2.7 deg over
@@ -365,7 +370,16 @@ latches, and one on the filter's own yield.
        count is FAULT.
      - Master start-up row at every corner; the logic bench's case with
        MCLK stopped.
-     - Not yet made; the master is not built.
+     - Partly made (oscstart bench, ``signoff sim`` at the five corners,
+       design notes, note 35): from OSC_EN at the lowest and highest DAC
+       currents (4 and 47 uA) the amplitude enters its window in 1.45 to
+       2.90 us at every corner, and from outputs forced 0.3 V apart at
+       47 uA in at most 4.92 us (ss_cold). From outputs forced apart at
+       4 uA it enters in 3.32 to 9.16 us, except at ff_cold, where the
+       wind-up reset and restart cycle the envelope between 30 and 65 mV;
+       that row and AMP_OK at the end of a start (ss_hot, ff_cold) are open
+       in signoff/pending. A stopped MCLK ends in FAULT in the logic bench
+       (logic_cases).
    * - 19
      - In 16 runs of the ac, noise, im3 and accm benches the operating
        point converged only through ngspice's transient fallback, which
@@ -446,7 +460,14 @@ figures and the kit's rules.
        the lowest range end.
      - Master step rows at every corner; the start-up row at the lowest
        code; a real-number master with envelope dynamics.
-     - Not yet made; the master is not built.
+     - Made on the master's schematic, except the real-number master's
+       envelope, which comes with the calibration on the model. After
+       ITUNE steps of 24 to 12 uA and 12 to 18 uA the amplitude stays
+       within 21.3 to 23.2 mV over the count window and f_osc within
+       0.25 % at every corner, and AMP_OK does not fall (oscstep bench,
+       ``signoff sim`` at the five corners). The master, its negative
+       conductance and its loss run from the same ITUNE copy. The DAC's
+       floor current is a row of the dac bench (dac_floor).
    * - 23
      - A gated count reads either neighbour of the true count. With an
        11-bit linear DAC one step moves the 14 MHz count by only 0.65 at

@@ -99,7 +99,7 @@ proc loop::build_logic {folder name parameters} {
 
 # The transient decks run side by side, one ngspice process each; a
 # deck's log may hold d_cosim's time reversals, which
-# loopwave::check_reversals judges once the run's end is known
+# loopwave::reversals counts once the run's end is known
 proc loop::start_tran {folder deck} {
     set log [file rootname $deck].log
     set here [pwd]
@@ -243,7 +243,7 @@ proc loop::code_alters {code vdd} {
 
 # Tuner and logic from a supply ramp: reset holds through the ramp, then
 # the logic enables the DAC at the preset code and starts the master
-proc loop::tran_deck {header netlist vdd range library step data xtrtol} {
+proc loop::tran_deck {header netlist vdd range library step data} {
     variable f_ref
     variable tran_stop
     global env
@@ -294,7 +294,7 @@ proc loop::tran_deck {header netlist vdd range library step data xtrtol} {
 
     # XSPICE devices would cut trtol to 1 and the time step with it; the
     # maximum step holds the master to 40 points a period instead
-    lappend lines ".control" "set num_threads=1" "set xtrtol=$xtrtol" "set wr_singlescale" \
+    lappend lines ".control" "set num_threads=1" "set xtrtol=7" "set wr_singlescale" \
         "set wr_vecnames" "save mclk oscp oscn amp_ok dacout itune [join $watched] [join $lines_read]" \
         "stop when v(locked) > [expr {0.5 * $vdd}]" \
         "stop when v(fault) > [expr {0.5 * $vdd}]" \
@@ -510,44 +510,21 @@ proc loop::main {} {
         set step [expr {min(4e-9, 1.0 / (40.0 * $f_wanted))}]
         set deck tran_$name.sp
         characterise::write_file [file join $folder $deck] \
-            [tran_deck $header $netlist $vdd $range $library $step loop_$name.dat 7]
+            [tran_deck $header $netlist $vdd $range $library $step loop_$name.dat]
         lappend started [list $name $cutoff $range $ratio $target $f_wanted $code $deck \
                              $library $step [start_tran $folder $deck]]
     }
 
-    # A time reversal of d_cosim well before the stop means that ngspice
-    # rejected a step after the logic had moved on; such a target runs
-    # again with XSPICE's own truncation tolerance of 1, which rejects
-    # fewer steps, and must then be free of them
     set finished {}
-    set again {}
     foreach entry $started {
         lassign $entry name cutoff range ratio target f_wanted code deck library step channel
         finish_tran $folder $deck $channel
         check_log $folder $deck
         set run [read_run [file join $folder loop_$name.dat] $vdd]
-        set early [loopwave::early_reversal [file join $folder [file rootname $deck].log] \
-                       [dict get $run end]]
-        if {$early eq ""} {
-            measure::figure loop_retried_${name} 0
-            lappend finished [list $name $cutoff $range $ratio $target $f_wanted $code $run]
-            continue
-        }
-        measure::note "$name: $early; run again with xtrtol 1"
-        set deck tran_${name}_trtol1.sp
-        characterise::write_file [file join $folder $deck] \
-            [tran_deck $header $netlist $vdd $range $library $step loop_$name.dat 1]
-        lappend again [list $name $cutoff $range $ratio $target $f_wanted $code $deck \
-                           [start_tran $folder $deck]]
-    }
-    foreach entry $again {
-        lassign $entry name cutoff range ratio target f_wanted code deck channel
-        finish_tran $folder $deck $channel
-        check_log $folder $deck
-        set run [read_run [file join $folder loop_$name.dat] $vdd]
-        loopwave::check_reversals [file join $folder [file rootname $deck].log] \
-            [dict get $run end]
-        measure::figure loop_retried_${name} 1
+        lassign [loopwave::reversals [file join $folder [file rootname $deck].log] \
+                     [dict get $run end]] all early
+        measure::figure loop_reversals_${name} $all
+        measure::figure loop_reversals_early_${name} $early
         lappend finished [list $name $cutoff $range $ratio $target $f_wanted $code $run]
     }
 
@@ -558,6 +535,7 @@ proc loop::main {} {
         measure::figure loop_preset_${name} $code
         measure::figure loop_code_${name} [dict get $run code]
         measure::figure loop_lock_${name}_us [expr {1e6 * [dict get $run end]}]
+        measure::figure loop_locked_${name} [expr {[dict get $run locked] && ![dict get $run fault]}]
         if {![dict get $run locked] || [dict get $run fault]} {
             lappend misses "$name ended without LOCKED at\
                 [format %.3g [expr {[dict get $run end] * 1e6}]] us\
@@ -621,8 +599,10 @@ proc loop::main {} {
         measure::figure loop_k_shift_${name}_pct [expr {100.0 * abs($ratio_here / $ratio - 1)}]
         measure::figure loop_amp_${name}_mv [expr {1e3 * [dict get $state amplitude]}]
     }
-    if {$misses ne {}} {
-        measure::fail [join $misses {; }]
+    # a target that did not lock is a result, not a failed run: its rows
+    # are left without a figure, so they fail
+    foreach miss $misses {
+        measure::note $miss
     }
 }
 

@@ -74,17 +74,20 @@ proc loopwave::code_of {values vdd what} {
     return $code
 }
 
-# Icarus cannot step back when ngspice rejects a time point after an event,
-# and says so. At the stop, where LOCKED or FAULT has just risen, that
-# changes nothing; anywhere earlier the logic may have seen a state that
-# the analog side then undid, so the run fails.
-proc loopwave::early_reversal {path end} {
+# Icarus cannot step back when ngspice cuts back a step after an input
+# crossed its threshold, and says so when the step is over its 1 ns tick.
+# The logic's wrapper takes each crossing once (loop_wrap.sv), so the
+# reversals are counted, all of them and those more than 0.1 us before
+# the stop, and printed.
+proc loopwave::reversals {path end} {
     if {![file isfile $path]} {
         measure::fail "missing log $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    set all 0
+    set early 0
     foreach line [split $text \n] {
         if {![string match "*time reversal*" $line]} {
             continue
@@ -94,19 +97,12 @@ proc loopwave::early_reversal {path end} {
         }
         set from [measure::parse_number $from "time reversal in $path"]
         set to [measure::parse_number $to "time reversal in $path"]
+        incr all
         if {$to < $end - 0.1e-6} {
-            return "d_cosim stepped back from [format %.6g $from] s to\
-                    [format %.6g $to] s, before the stop at [format %.6g $end] s"
+            incr early
         }
     }
-    return ""
-}
-
-proc loopwave::check_reversals {path end} {
-    set found [early_reversal $path $end]
-    if {$found ne ""} {
-        measure::fail "$path: $found"
-    }
+    return [list $all $early]
 }
 
 # DAC code from its lines, T14 .. T0 then B6 .. B0; the T lines must be a

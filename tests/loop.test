@@ -108,35 +108,28 @@ test loop-2.7 {a missing line fails} -body {
     fails {loopwave::dac_code [lrange [thermometer 2] 1 end] {0 0 0 0 0 0 0} 1.8 lines}
 } -match glob -result {lines: 14 T lines and 7 B lines*}
 
-test loop-2.8 {a time reversal at the stop passes} -body {
-    set path [makeFile "x\nError: time reversal (2.352407e-05->2.352395906e-05) in Icarus Shim VPI!\ny" rev_end.log]
-    loopwave::check_reversals $path 23.53e-6
-} -result {}
+test loop-2.8 {reversals are counted, early ones apart} -body {
+    set path [makeFile "x\nError: time reversal (2.352407e-05->2.352395906e-05) in Icarus Shim VPI!\ny\nError: time reversal (1.834989e-06->1.834967286e-06) in Icarus Shim VPI!" rev_both.log]
+    loopwave::reversals $path 23.53e-6
+} -result {2 1}
 
-test loop-2.9 {a time reversal before the stop fails} -body {
-    set path [makeFile "Error: time reversal (1.2e-05->1.19e-05) in Icarus Shim VPI!" rev_early.log]
-    fails {loopwave::check_reversals $path 23.53e-6}
-} -match glob -result {*stepped back from 1.2e-05 s to 1.19e-05 s, before the stop*}
+test loop-2.9 {the stop decides: 0.1 us before it is late, 0.2 us is early} -body {
+    set path [makeFile "Error: time reversal (2.345e-05->2.344e-05) in Icarus Shim VPI!" rev_edge.log]
+    list [loopwave::reversals $path 23.53e-6] [loopwave::reversals $path 23.65e-6]
+} -result {{1 0} {1 1}}
 
 test loop-2.10 {a garbled time reversal fails} -body {
     set path [makeFile "Error: time reversal (abc->1e-6) in Icarus Shim VPI!" rev_bad.log]
-    fails {loopwave::check_reversals $path 23.53e-6}
+    fails {loopwave::reversals $path 23.53e-6}
 } -match glob -result {*time reversal in*}
 
 test loop-2.11 {a missing log fails} -body {
-    fails {loopwave::check_reversals /nonexistent/tran.log 23.53e-6}
+    fails {loopwave::reversals /nonexistent/tran.log 23.53e-6}
 } -match glob -result {missing log*}
 
-test loop-2.12 {the first early reversal is named, a late one is not} -body {
-    set path [makeFile "Error: time reversal (2.352407e-05->2.352395906e-05) in Icarus Shim VPI!\nError: time reversal (1.834989e-06->1.834967286e-06) in Icarus Shim VPI!" rev_both.log]
-    list [loopwave::early_reversal $path 23.53e-6] \
-        [loopwave::early_reversal [makeFile "Error: time reversal (2.352407e-05->2.352395906e-05) in Icarus Shim VPI!" rev_late.log] 23.53e-6]
-} -result {{d_cosim stepped back from 1.83499e-06 s to 1.83497e-06 s, before the stop at 2.353e-05 s} {}}
-
-test loop-2.13 {the stop decides: 0.1 us before it is late enough, 0.2 us is not} -body {
-    set path [makeFile "Error: time reversal (2.345e-05->2.344e-05) in Icarus Shim VPI!" rev_edge.log]
-    list [loopwave::early_reversal $path 23.53e-6] [expr {[loopwave::early_reversal $path 23.65e-6] ne ""}]
-} -result {{} 1}
+test loop-2.12 {a log with no reversal counts none} -body {
+    loopwave::reversals [makeFile "ngspice-45 done" rev_none.log] 23.53e-6
+} -result {0 0}
 
 # ============================================================================
 # Resonance and interpolation
