@@ -2346,3 +2346,107 @@ range's top target longest) and the filter's ac deck about 2 minutes. This
 is over the 10 CPU minutes a corner that the plan sets; the time is in the
 transistor-level transients of bias_gen, the master, the comparator and
 the DAC with the logic in d_cosim, and in the filter's ac deck.
+
+With the master of note 35's last attempt, the loop bench at ss_cold and
+ff_hot ended three of its high-range targets without LOCKED at the end of
+the 52 us transient, although the MCLK edges of the analog waveform gave
+the target's count at the preset code (201.9 against 201 at ff_hot, top
+target). A copy of the wrapper that printed the logic's counts read 191 and
+195. Icarus had seen 28 CLK edges doubled within 23 us, 0.3 to 2 ns apart:
+when ngspice cuts back a step in which an input crossed its threshold,
+d_cosim hands Icarus the crossing, the old level and the crossing again,
+and Icarus cannot go back. Each doubled CLK edge shortens the count window
+by one reference cycle. Setting xtrtol back to 1 did not remove them
+(24 doubled edges in 12 us) and slowed the run about threefold. The
+printed "time reversal" lines are the cases over Icarus' 1 ns tick. The
+wrapper (loop_wrap.sv) now takes an input level only once it has held
+10 ns after the last level it took; the clocks' half periods are at least
+25 ns. On the same deck the logic then saw no CLK edge closer than 50 ns.
+Time reversals are counted and printed for each target, those more than
+0.1 us before the stop apart, and no longer fail the run.
+
+The four targets' transients now run as four ngspice processes side by
+side, so a corner's wall time is the longest target's rather than the sum.
+A target that does not lock is a result, not a failed run: its
+loop_locked figure is 0 and its rows are left without a figure, so they
+fail.
+
+With the wrapper's fix, the loop bench locked all four targets at every
+corner (``signoff sim`` of the loop bench at the five corners, with the
+k table still at the prototype's 1.0882, so the targets sat about 2 %
+below the range ends and the locked error against that table carries the
+difference). The figures below are given as lo_min / lo_max / hi_min /
+hi_max; k is fc / f_osc at the final code, the master's error is f_osc
+against the target's frequency, and f_osc's error is against
+Gm / (2 pi C) from the short small-signal run.
+
+.. list-table:: Loop bench at the five corners, k table at 1.0882
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - k
+     - 1.1066 / 1.1113 / 1.1152 / 1.1200
+     - 1.1051 / 1.1063 / 1.1126 / 1.1117
+     - 1.1091 / 1.1112 / 1.1166 / 1.1165
+     - 1.1066 / 1.1133 / 1.1159 / 1.1254
+     - 1.1053 / 1.1114 / 1.1126 / 1.1225
+   * - master error (%)
+     - 0.20 / 0.22 / 0.34 / 0.42
+     - 0.25 / 0.25 / 0.35 / 0.14
+     - 0.06 / 0.04 / 0.11 / 0.26
+     - 0.31 / 0.15 / 0.14 / 0.39
+     - 0.05 / 0.37 / 0.20 / 0.41
+   * - f_osc against Gm / (2 pi C) (%)
+     - 0.39 / 0.32 / 0.45 / 0.33
+     - 0.26 / 0.23 / 0.35 / 0.20
+     - 0.46 / 0.37 / 0.57 / 0.36
+     - 0.50 / 0.44 / 0.60 / 0.48
+     - 0.46 / 0.30 / 0.43 / 0.33
+   * - amplitude (mV)
+     - 22.0 / 22.1 / 22.2 / 22.6
+     - 22.0 / 22.2 / 22.2 / 22.6
+     - 22.7 / 22.2 / 22.3 / 22.6
+     - 22.0 / 22.1 / 22.1 / 22.4
+     - 22.2 / 21.8 / 21.9 / 22.4
+   * - final code
+     - 281 / 975 / 215 / 876
+     - 457 / 1547 / 367 / 1377
+     - 319 / 1080 / 249 / 972
+     - 161 / 624 / 116 / 557
+     - 257 / 894 / 196 / 800
+   * - preset code
+     - 281 / 976 / 215 / 876
+     - 457 / 1547 / 367 / 1377
+     - 319 / 1080 / 249 / 973
+     - 160 / 624 / 116 / 556
+     - 257 / 895 / 195 / 800
+   * - LOCKED at (us)
+     - 26.9 / 42.3 / 25.4 / 23.5
+     - 29.1 / 29.3 / 26.8 / 27.8
+     - 29.9 / 28.2 / 26.3 / 43.9
+     - 41.5 / 23.8 / 24.0 / 39.8
+     - 24.2 / 40.9 / 40.8 / 22.9
+   * - time reversals
+     - 0 / 2 / 0 / 0
+     - 0 / 0 / 0 / 0
+     - 0 / 0 / 0 / 0
+     - 0 / 1 / 1 / 0
+     - 0 / 0 / 0 / 0
+
+k spans 1.1051 to 1.1254 over the range ends and corners; the table is
+now the tt column (``make loop-k``), so that the locked error at tt is the
+master's error alone and at the other corners the change of k from tt
+(at most 0.74 %, hi_max at ss_hot) with the master's error (at most
+0.42 %). The search ended within one code of its preset everywhere, and
+the logic's laws in tb/laws were written again from the same runs at tt
+and ss_hot (``scripts/tune_laws.tcl``). With the five corners at once on
+8 cores (20 transients), a corner took 16 to 20 minutes of wall time; by
+the file times at tt, the master's law took 2 minutes, the four
+transients 9 to 12.5 minutes side by side at about half a core each, and
+the filter's ac deck 1.6 minutes. That is about 20 CPU minutes a corner,
+twice the plan's 10 CPU minutes.

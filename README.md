@@ -163,7 +163,18 @@ at tt at each range end by the loop bench (`benches/loop_k.tab`, written by
 A cut-off is chosen by TARGET = round(2048 x fc / (k x f_ref)); one count
 is 0.22 % at 4.0 MHz and 0.06 % at 14 MHz.
 
-K_TABLE_PLACEHOLDER
+The k table below is `benches/loop_k.tab`, from the loop bench at tt
+(`signoff sim`, extracted filter blocks with the master, comparator and DAC
+on their schematics, run on 441d836 on 2026-12-24); TARGET is for
+the full window of 2048 CLK cycles. Over the five corners k moved by at most
+0.74 % from these values at the range ends (loop bench, same run).
+
+| Range end | RANGE | fc (MHz) | k at tt | TARGET | one count |
+|---|---|---|---|---|---|
+| lo min | 0 | 4.0 | 1.1066 | 452 | 0.221 % |
+| lo max | 0 | 7.5 | 1.1113 | 844 | 0.118 % |
+| hi min | 1 | 7.0 | 1.1152 | 785 | 0.127 % |
+| hi max | 1 | 14.0 | 1.1200 | 1564 | 0.064 % |
 
 ## 3. Results
 
