@@ -120,7 +120,7 @@ test logic-2.4 {a garbled law row stops the search testbench} -body {
     set channel [open [file join $helpers::root tb laws tt.law] r]
     set text [read $channel]
     close $channel
-    regsub {\n10 } $text "\n1O " text
+    regsub {\n([0-9]+) } $text "\n\\1O " text
     makeFile $text tt.law $folder
     list [failure_of {run_changed cases plusargs [list +laws=$folder +group=cases] $folder}] \
         [string match "*garbled row*" [read_text [file join $folder tune_ctrl_tb.log]]]

@@ -27,6 +27,16 @@ of the same netlists, follows the transistors' cut-off within 0.7 % at
 typical. The datasheet is `doc/datasheet.rst`; the open items are in
 section 5 and in `signoff/pending`.
 
+The on-chip tuning loop is built on transistors as a first cut on
+schematics: a master oscillator made of two of the filter's own cells on
+the ladder's capacitor unit (tune_osc), a comparator (tune_cmp), a current
+DAC into ITUNE (tune_dac), the master's copies in bias_gen, and the
+synthesisable search logic `rtl/tune_ctrl.sv`. The loop bench runs the
+logic's last decisions through d_cosim (Icarus) with the tuner on
+transistors and locks all four range ends at every corner. The tuner's
+blocks are not yet drawn; its flow, calibration on the model, power rows
+and datasheet section are the next step.
+
 ## 1. Block diagram
 
 Each Gm cell forms gm (a + b) from its two differential inputs a and b; a
@@ -314,6 +324,9 @@ and `doc/datasheet.rst`.
 | model bench on a copy with the ITUNE/4 reference at half width, tt | model against extracted gm_cell | 22 | model's highest cut-off 15.44 MHz, transistors' 15.43 MHz; both reach rows fail |
 | `make datasheet`: ac and noise benches, tuning bench at tt, ss_hot and ff_cold | extracted, every block, series elements | datasheet, sections 5 to 7 | the tuning law and the plots of the datasheet |
 | `make model-im3`: IM3 over both tuning ranges and a 64 us two-tone record, typical characterisation of every extracted block | model | datasheet, section 13.5 | -54.0 dBc at the model's 14 MHz setting (transistors -54.2 dBc); -46.5 dBc or better with tones scaled to the cut-off; the 5 and 6 MHz points with the 6 MHz tone above the passband are drawn apart |
+| osc, oscstart and oscstep benches at the five corners for each change to the master's amplitude loop and reset (`signoff sim`) | master on its schematic, extracted gm_cell and bias_gen | 35 | last change: every osc and oscstep row met; starts from OSC_EN in 1.45 to 2.90 us; three start rows open (section 5) |
+| loop bench at the five corners with the k table at the prototype's 1.0882, before `make loop-k` (`signoff sim`) | tuner on schematics, extracted filter blocks, logic in Icarus | 36 | all four targets locked at every corner; k 1.1051 to 1.1254; master within 0.42 % of its target |
+| a copy of the loop bench's deck at ff_hot, top target, with a wrapper that prints the logic's counts and clock edges | as the loop bench | 36 | 191 and 195 counts against 202 MCLK edges, from 28 doubled CLK edges in 23 us; with the wrapper's 10 ns hold-off no edge closer than 50 ns |
 
 ## 5. Open items
 
@@ -329,8 +342,19 @@ and each planted fault is caught. The items below are outside the rows.
 - The crossing runs, the bad-input runs and the model bench at corners
   other than tt have not been repeated with the series elements
   (section 4 lists them on the circuit with poly resistors).
-- The on-chip tuning loop is not built (design review, cases 13, 14, 16,
-  17, 18, 22, 23 and 25).
+- Three rows of the master are open in `signoff/pending`: the start from
+  outputs forced apart at 4 uA does not settle at ff_cold, AMP_OK is low
+  at the end of that start at ss_hot and ff_cold, and the master leaks
+  584 nA with EN low at ff_hot against its own 100 nA row (design notes,
+  note 35).
+- The loop bench takes about 20 CPU minutes a corner against the plan's
+  10 (design notes, note 36). It runs the last decisions of the search on
+  a 256-cycle window from a preset code, not the full window.
+- The tuner's blocks are first cuts on schematics, not drawn. The logic's
+  OpenROAD flow, the whole calibration on the model with its rows, the
+  match of master and filter over seeds, the tuner's supply rows, the
+  model's tuner and the datasheet's tuner section are the next step
+  (design review, case 16).
 
 The design review and the run that covers each finding are in
 `doc/design_review.rst`; each design failure and each attempt is in
@@ -349,6 +373,10 @@ The design review and the run that covers each finding are in
 | `make model-check` | after `make model`, runs the self-checking model testbench `tb/derivedladder_tb.sv` in Icarus at the four settings |
 | `make model-lint` | `verilator --lint-only -Wall` on the model, its testbench and the two bench harnesses |
 | `make model-im3` | the records made with the model: IM3 over both tuning ranges and a 64 us two-tone spectrum, into `build/model/im3` |
+| `make logic` | runs the tuning logic's bench and reset test in Icarus (the logic_* benches of the sign-off run the same) |
+| `make logic-lint`, `make logic-synth` | Verilator lint of the logic and its benches; Yosys synthesis of tune_ctrl with no latch |
+| `make loop-k` | runs the loop bench at tt and writes the k table `benches/loop_k.tab` |
+| `make logic-laws` | runs the loop bench at tt and ss_hot and writes the logic bench's laws in `tb/laws/` |
 | `make datasheet` | runs the ac, noise and tuning benches and the model records, and draws the datasheet's plots into `doc/` (`make datasheet-plots` draws from existing runs; needs gnuplot) |
 | `.ci/run` | installs the packages it uses, builds from a clean tree and runs `make check`, with an empty HOME as well |
 
@@ -378,15 +406,15 @@ and the sky130A kit under `$PDK_ROOT`.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | schematics and symbols of gm_ota, cmfb_dda, gm_ctrl, gm_cell, bias_gen and ladder_rc |
-| `spice/` | the hand-written level above the leaf blocks, `derivedladder` |
+| `xschem/` | schematics and symbols of gm_ota, cmfb_dda, gm_ctrl, gm_cell, bias_gen and ladder_rc; of the tuner, tune_osc with its osc_* parts, tune_cmp, tune_dac and tune_dac_unit |
+| `spice/` | the hand-written levels above the leaf blocks, `derivedladder` and the tuned filter `derivedladder_tuned` |
 | `layout/` | `gm_cell.tcl`, `bias_gen.tcl` and `ladder_rc.tcl`, the Magic scripts that draw the leaf blocks from the kit's device generators |
-| `benches/` | ngspice decks: ac, accm (source common mode), noise, im3, cell, integ (integrator excess phase at the range ends), supply, func, startup, branch (mismatch of the branch currents), latch (release from the latched states), pd (power-down and wake-up), rangemid (RANGE at mid-supply), itune64 (ITUNE at 64 uA), badinput (bad inputs and recovery), tuning (cut-off against ITUNE), gm_cell, bias_gen and ladder_rc alone, the ideal ladder, the bias_gen check and the model's cell characterisation, with the bench copies of sensed devices and the common-mode guide of the operating point; the model's step-response and two-tone harnesses |
-| `rtl/` | the real-number model `derivedladder.sv` |
-| `tb/` | the self-checking model testbench |
-| `meas/` | Tcl measurement scripts that the benches' post steps run |
+| `benches/` | ngspice decks: ac, accm (source common mode), noise, im3, cell, integ (integrator excess phase at the range ends), supply, func, startup, branch (mismatch of the branch currents), latch (release from the latched states), pd (power-down and wake-up), rangemid (RANGE at mid-supply), itune64 (ITUNE at 64 uA), badinput (bad inputs and recovery), tuning (cut-off against ITUNE), gm_cell, bias_gen and ladder_rc alone, the ideal ladder, the bias_gen check and the model's cell characterisation, with the bench copies of sensed devices and the common-mode guide of the operating point; the model's step-response and two-tone harnesses; of the tuner, dac, cmp, osc, oscstart and oscstep, the logic's d_cosim wrapper `loop_wrap.sv` and the k table `loop_k.tab` (generated by `make loop-k`) |
+| `rtl/` | the real-number model `derivedladder.sv`; the tuning logic `tune_ctrl.sv` with `tune_mclk.sv` and `tune_sync.sv` |
+| `tb/` | the self-checking model testbench; the tuning logic's bench `tune_ctrl_tb.sv` with the master's laws in `tb/laws/` (generated by `scripts/tune_laws.tcl`), and its reset test `tune_ctrl_reset_tb.sv` |
+| `meas/` | Tcl measurement scripts that the benches' post steps and commands run, among them the loop bench (`loop.tcl`, `loop_wave.tcl`) and the logic benches (`logic.tcl`) |
 | `ladder/` | the prototype derivation and the ideal-ladder check |
-| `scripts/` | netlisting, wire-load estimate, the typical run, the crossing runs, the layout pictures, the datasheet's plots and the model testbench runner |
+| `scripts/` | netlisting, wire-load estimate, the typical run, the crossing runs, the layout pictures, the datasheet's plots, the model testbench runner, and the generators of the k table (`loop_k.tcl`) and of the logic's laws (`tune_laws.tcl`) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | tcltest cases, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | datasheet and its plots, design review, design notes, cell and bias generator sections, the layout picture |
