@@ -1821,9 +1821,9 @@ A start runs as a sequence. While EN is low VC is preset to VSET and a
 1 pF delay capacitor is precharged; RUN rises about 0.8 us after EN and
 kicks the two nodes apart by about 20 mV through 31 fF capacitors
 (CK1, CK2, with CK3, CK4 the matching load on node B). A loop that winds up
-(f below 0.25 while the amplitude is below the window) presets VC again
-and repeats the kick. With EN low the cells, the steering and the
-comparators are off.
+(f below 0.25 while the amplitude is below the window, held for 0.4 to
+0.6 us) presets VC again and repeats the kick. With EN low the cells, the
+steering and the comparators are off.
 
 The master's ports are listed below.
 
@@ -2149,10 +2149,33 @@ corners named, at the figures given.
    * - the six reset switches (MPS, MPSP, MPQ, MPQP, MPX, MPXP) as lvt
        pairs of W = 1 um (pfet L = 0.35 um)
      - osc, oscstart and oscstep at the five corners
-     - every osc and oscstep row met at every corner (table below); the
-       forced-apart 4 uA start settles at ss_cold in 8.41 us, but not at
-       ff_cold, and AMP_OK is low at the end of a start at ss_hot and
-       ff_cold.
+     - every osc and oscstep row met at every corner; the forced-apart
+       4 uA start settles at ss_cold in 8.41 us, but not at ff_cold, and
+       AMP_OK is low at the end of a start at ss_hot and ff_cold.
+   * - a wind-up filter: the detector's condition (Z high and the
+       amplitude below the window) is WRAW, and a reset comes only once
+       WRAW has held low while a 0.5 uA sink (MWI, W = 0.42 um, as MDI)
+       discharges a 1 pF gate capacitor (MWC) to an inverter's threshold;
+       WRAW's end recharges it at once
+     - oscstart at ff_cold on a hand copy of the bench's deck with VC, Z,
+       WINDB and RUN saved, then osc, oscstart and oscstep at the five
+       corners
+     - the copy showed the cause at ff_cold: after the 0.3 V start the
+       envelope falls through the window with f still near 0, the
+       detector fired within 0.1 us, the restart from VSET overshot to
+       60 mV and the loop wound up again. With the filter no reset comes
+       at ff_cold and the start settles at 9.40 us. Every osc and oscstep
+       row met; the forced-apart 4 uA start at ss_cold, where the loop
+       winds VC to 0.11 V and needs the reset, now settles at 10.64 us,
+       because the filter delays that reset by about 1.2 us, and AMP_OK is
+       low at the end there.
+   * - the filter's sink twice as wide (MWI, W = 0.84 um, about 1 uA), so
+       that a reset comes 0.4 to 0.6 us after its condition
+     - oscstart at ss_cold and ff_cold on the hand copies, then osc,
+       oscstart and oscstep at the five corners
+     - every osc, oscstep and start row met at every corner (table
+       below). The conditions at ff_cold that the filter must ride
+       through last 0.25 to 0.6 us and leave the capacitor above 1.2 V.
 
 The present schematic is the last row. Its figures, from ``signoff sim`` of
 the three benches at the five corners, are below; amplitudes in mV peak
@@ -2193,28 +2216,28 @@ differential, f_osc errors in % of Gm / (2 pi C), times in us.
      - 488
    * - start, EN, 4 / 47 uA
      - 1.80 / 1.94
-     - 1.48 / 2.51
-     - 2.33 / 2.90
-     - 1.76 / 2.59
-     - 1.45 / 2.06
+     - 1.81 / 2.51
+     - 1.68 / 2.90
+     - 1.76 / 2.75
+     - 1.45 / 2.09
    * - start, apart, 4 / 47 uA
-     - 6.55 / 1.52
-     - 9.16 / 1.72
-     - 8.41 / 4.92
-     - 11, missed / 2.25
-     - 3.32 / 1.31
+     - 7.70 / 1.52
+     - 5.97 / 1.72
+     - 9.62 / 5.94
+     - 9.41 / 2.25
+     - 4.44 / 1.31
    * - lowest AMP_OK at end (%)
+     - 99.88
+     - 99.98
+     - 99.84
+     - 99.94
      - 99.97
-     - 0, missed
-     - 99.89
-     - 0, missed
-     - 99.99
    * - EN low supply (nA)
-     - 4.3
-     - 17.1
+     - 5.0
+     - 18.9
      - 2.4
-     - 3.1
-     - 584, missed
+     - 3.6
+     - 636, missed
    * - step down, amplitude
      - 22.0 to 22.5
      - 21.9 to 23.2
@@ -2223,9 +2246,9 @@ differential, f_osc errors in % of Gm / (2 pi C), times in us.
      - 21.7 to 22.1
    * - step down, f_osc error
      - 0.03
-     - 0.11
+     - 0.10
      - 0.08
-     - 0.01
+     - 0.02
      - 0.25
    * - step up, amplitude
      - 21.8 to 22.1
@@ -2237,26 +2260,26 @@ differential, f_osc errors in % of Gm / (2 pi C), times in us.
      - 0.16
      - 0.13
      - 0.15
-     - 0.22
+     - 0.21
      - 0.17
 
-AMP_OK did not fall after either step at any corner. What is left open:
+AMP_OK did not fall after either step at any corner. Every start row is
+met, with the least margin in the forced-apart 4 uA start at ss_cold
+(9.62 us) and ff_cold (9.41 us) against 10 us. At ss_cold the loop winds
+VC to 0.11 V, 0.74 V below VSET, and the reset and its kick bring it back;
+at ff_cold the loop recovers without a reset. Both are the 4 uA end, where
+the envelope moves about eleven times slower than at 47 uA; a loop gain
+that does not follow ITUNE would give these starts more room and has not
+been tried. What is left open:
 
-- At ff_cold the forced-apart start at 4 uA ends in a slow envelope cycle
-  of 30 to 65 mV: the loop brings VC to its rail to damp the 0.3 V start,
-  the wind-up detector then resets it, and the restart overshoots again.
-  At ss_hot the same start enters the window at 9.16 us and is still above
-  AMP_OK's top tap (24.5 mV) at the end of the run. Both are the 4 uA end,
-  where the envelope moves about eleven times slower than at 47 uA, so a
-  loop fast enough there is close to its limit at 47 uA. A loop gain that
-  does not follow ITUNE (for example the bridge's output current scaled
-  against the master's ITUNE copy) is the remedy, not yet tried.
-- With EN low at ff_hot the master leaks 584 nA. An operating point with
-  EN low puts 4 x 85 nA in the output clamps of the two gm_cells, fed by
-  their own output devices' leakage, and 3 x 28 nA in three inverters of
-  the start sequence; the rest is spread. The gm_cells are the filter's
-  drawn cell, and the architecture's hold budget (1 uA of analog current
-  at tt) is met at tt with 4.3 nA.
+- With EN low at ff_hot the master leaks 636 nA (584 nA before the
+  wind-up filter, whose three inverters add their leakage). An operating
+  point with EN low puts 4 x 85 nA in the output clamps of the two
+  gm_cells, fed by their own output devices' leakage, and about 28 nA in
+  each inverter of the start sequence; the rest is spread. The gm_cells
+  are the filter's drawn cell, and the architecture's hold budget (1 uA of
+  analog current at tt) is met at tt with 5.0 nA. A switch in the
+  master's supply would remove the leakage and has not been tried.
 
 
 36. Tuning loop on transistors
