@@ -2473,3 +2473,17 @@ the file times at tt, the master's law took 2 minutes, the four
 transients 9 to 12.5 minutes side by side at about half a core each, and
 the filter's ac deck 1.6 minutes. That is about 20 CPU minutes a corner,
 twice the plan's 10 CPU minutes.
+
+In ``.ci/run`` on a clean clone of 5615bd5 the filter's sign-off took
+2771 s for its rows and 855 s for its planted faults, and the whole of CI
+3775 s, against the plan's 30 minutes; on ce5ced4, earlier the same day,
+CI took 2137 s. By the run folders' file times, signoff runs eight bench
+runs at a time, in the order of the configuration's rows rather than of
+its bench list: with the loop bench listed first it still started after
+the filter's benches, at 953 s, and each of its five corners took 17 to
+22 minutes of wall time while its four transients and the other runs
+shared the cores (about 23 processes on 8). The planted faults run one
+after another, each at every corner of its row. A separate
+``signoff run`` of the filter's configuration on ce5ced4 measured
+18 577 CPU seconds for rows and faults together, so on 8 cores it cannot
+finish in under about 39 minutes; the loop bench is about a third of it.

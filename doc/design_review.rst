@@ -280,9 +280,10 @@ Figures marked as from the whole run are from the run named in the README.
      - Made on the master's schematic (tune_osc, with the extracted
        gm_cell and bias_gen): the osc bench holds 21.7 to 22.4 mV at the
        four range ends and every corner, with f_osc within 0.67 % of
-       Gm / (2 pi C) (ss_cold) and AMP_OK high throughout (``signoff sim``
-       at the five corners, design notes, note 35). The loop bench's
-       amplitude and f_osc rows are in the README's results.
+       Gm / (2 pi C) (ss_cold) and AMP_OK high throughout (run on
+       5615bd5, design notes, note 35). In the loop bench the master holds
+       21.94 to 22.67 mV over the last count window with f_osc within
+       0.58 % of Gm / (2 pi C) at every range end and corner.
    * - 14
      - The loop locks Gm / C, but the cut-off also moves 1.4 to 2.2 % a
        degree of integrator excess phase, which spans about 2.7 deg over
@@ -293,8 +294,13 @@ Figures marked as from the whole run are from the run named in the README.
        and printed against a 2 % goal, with the split between the master
        and the change of k.
      - Loop bench at every corner.
-     - Not yet made. The excess phase on the present drawn cell spans
-       -1.56 deg (ss_cold) to 1.15 deg (ff_hot) in the cell bench.
+     - Made (loop bench in the run on 5615bd5 named in the README). k is
+       taken at tt for each range end (``make loop-k``); over the five
+       corners it spans 1.1050 to 1.1250. The locked error is at most
+       0.85 % (ff_hot, hi_min) against the 5 % row and the 2 % goal; of
+       it, the master's own error against its target is at most 0.53 %
+       and the change of k from tt at most 0.74 % (ss_hot, hi_max), both
+       printed for each target.
    * - 15
      - PD pulled only the outputs and VCM, so V1, I2 and V3 kept a latched
        charge and a wake-up could start latched and take up to 7.3 us.
@@ -336,9 +342,10 @@ Figures marked as from the whole run are from the run named in the README.
        stopped and CLK stopped end with no failure over 88 runs, and the
        reset test sees no unknown output in 1 017 540 samples. The DAC's
        full scale is at most 48 uA in the dac bench (rows dac_full_scale
-       and dac_full_scale_mismatch). The loop bench from the top code at
-       ss_cold is the transistor calibration of the next step and is not
-       yet made.
+       and dac_full_scale_mismatch). The loop bench runs from a preset code
+       near each target, not from the top code; the whole calibration on
+       transistors from the top code at ss_cold is the make target of the
+       next step and is not yet made.
 
 
 5 Review of the drawn filter before the tuning loop
@@ -370,16 +377,16 @@ latches, and one on the filter's own yield.
        count is FAULT.
      - Master start-up row at every corner; the logic bench's case with
        MCLK stopped.
-     - Partly made (oscstart bench, ``signoff sim`` at the five corners,
-       design notes, note 35): from OSC_EN at the lowest and highest DAC
-       currents (4 and 47 uA) the amplitude enters its window in 1.45 to
-       2.90 us at every corner, and from outputs forced 0.3 V apart at
-       47 uA in at most 4.92 us (ss_cold). From outputs forced apart at
-       4 uA it enters in 3.32 to 9.16 us, except at ff_cold, where the
-       wind-up reset and restart cycle the envelope between 30 and 65 mV;
-       that row and AMP_OK at the end of a start (ss_hot, ff_cold) are open
-       in signoff/pending. A stopped MCLK ends in FAULT in the logic bench
-       (logic_cases).
+     - Made (oscstart bench in the run on 5615bd5, design notes,
+       note 35): from OSC_EN at the lowest and highest DAC currents (4 and
+       47 uA) the amplitude enters its window in 1.45 to 2.90 us at every
+       corner, and from outputs forced 0.3 V apart in 4.44 to 9.62 us at
+       4 uA (slowest ss_cold) and 1.31 to 5.94 us at 47 uA, with AMP_OK
+       high at the end of every start. The forced-apart 4 uA start first
+       cycled at ff_cold, because the wind-up reset fired while the
+       envelope passed through the window; a reset now needs its
+       condition for 0.4 to 0.6 us. A stopped MCLK ends in FAULT in the
+       logic bench (logic_cases).
    * - 19
      - In 16 runs of the ac, noise, im3 and accm benches the operating
        point converged only through ngspice's transient fallback, which
@@ -392,9 +399,13 @@ latches, and one on the filter's own yield.
      - Made. The fallback came from gmin stepping entering the ladder's
        latched common-mode state before the bias came up, not from the
        latches; a bench-only common-mode guide that carries no current at
-       the working point keeps it on the working branch. In the whole run
+       the working point keeps it on the working branch. In the run on 60b08fa
        no operating point used the fallback (10 needed true gmin
-       stepping). The loop bench is not yet made.
+       stepping); in the run on 5615bd5 one point of the branch bench
+       (mismatch seeds, no latch) did, not yet traced. The loop bench's
+       transients start from a supply ramp (uic) with reset held through
+       it, and the bench fails if the log of its DAC law, master law or
+       any transient shows the fallback.
    * - 20
      - The latch release at ss_cold rose from 6.4 to 18.3 us when bias_gen
        and ladder_rc were drawn, against a 20 us row, with the cause not
@@ -487,7 +498,9 @@ figures and the kit's rules.
        LOCKED within the lock window or FAULT, the longest in 17 251
        reference cycles. The loop bench makes its last decisions on a
        256-cycle window, not on the full window, because a full window of
-       2048 cycles is 125 us of transient a decision.
+       2048 cycles is 125 us of transient a decision; in the run on
+       5615bd5 it locked all four range ends at every corner, each within
+       one code of its preset.
    * - 24
      - The 5 % lock budget did not close: up to 4.1 % from the integrators'
        excess phase at a 14 MHz target, 1 % for the master and 0.1 % for
@@ -507,8 +520,8 @@ figures and the kit's rules.
        99.8 mV below saturation at every corner (ff_cold). At ss_cold,
        1.62 V, its gate sits at 0.79 V (lowest setting) and 1.01 V
        (highest) with 112 mV of margin, the same with the source common
-       mode 75 mV low and 100 mV high, in the whole run. The loop bench's locked error is not yet
-       made.
+       mode 75 mV low and 100 mV high, in the whole run. The loop bench's locked error is at most
+       0.85 % at every range end and corner (run on 5615bd5).
    * - 25
      - A PD change restarted the search, so every wake-up swept ITUNE for
        up to 2 ms and raised FAULT, because a search started at PD sees no

@@ -195,9 +195,10 @@ The tables below give the worst value of each row over the five corners
 (tt 1.80 V 27 C; ss_hot 1.62 V 85 C; ss_cold 1.62 V -20 C; ff_cold 1.98 V
 -20 C; ff_hot 1.62 V 85 C; resistors and capacitors at their high corner
 with ss and low with ff) or over the mismatch seeds named (20 at tt, 10 at
-ff_hot). Every figure is from one run of
-`signoff run signoff/derivedladder.toml` in `.ci/run` on a clean clone of
-60b08fa (2026-12-23). Every leaf block is simulated from its Magic
+ff_hot). Every figure in this section is from one run of `.ci/run` on a
+clean clone of 5615bd5 (2026-12-24), which runs
+`signoff run signoff/derivedladder.toml` and the three drawn blocks'
+configurations. Every leaf block is simulated from its Magic
 extraction (capacitance only): gm_cell in all five ladder positions,
 bias_gen and ladder_rc. Only the wires of the level above, in
 `spice/derivedladder.spice`, carry estimated loads. The view column says
@@ -216,8 +217,8 @@ Rows of the specification:
 | ITUNE span, each range | ac | at most 12 | 9.09 | all | extracted | met |
 | passband ripple, four settings | ac | at most 2 dB | 1.14 dB | ff_hot, highest setting | extracted | met |
 | attenuation beyond 1.6 fc, four settings | ac | at least 30 dB | 36.5 dB | ss_hot, highest setting | extracted | met |
-| ripple with mismatch, lowest / highest setting | ac | at most 2 dB | 0.70 / 1.03 dB | 20 seeds, tt | extracted | met |
-| attenuation with mismatch, lowest / highest setting | ac | at least 30 dB | 36.5 / 36.2 dB | 20 seeds, tt | extracted | met |
+| ripple with mismatch, lowest / highest setting | ac | at most 2 dB | 0.85 / 1.08 dB | 20 seeds, tt | extracted | met |
+| attenuation with mismatch, lowest / highest setting | ac | at least 30 dB | 36.4 / 36.4 dB | 20 seeds, tt | extracted | met |
 | input noise, lowest setting | noise | at most 250 uV rms | 186 uV | ff_hot | extracted | met (stretch 180 uV missed) |
 | input noise, highest setting | noise | at most 250 uV rms | 163 uV | ff_hot | extracted | met (stretch 180 uV met) |
 | IM3, 5 and 6 MHz, 50 mV peak tones | im3 | at most -36 dBc | -49.4 dBc | ff_cold, 14 MHz setting | extracted | met (stretch -42 dBc met) |
@@ -226,7 +227,7 @@ Rows of the specification:
 | supply current, highest setting | supply | at most 3.0 mA | 2.19 mA | tt | extracted | met |
 | function: reject / pass, typical | func | at least 30 dB / -6 dB | 53.6 / -0.45 dB | tt | extracted | met |
 | function: reject / pass, all corners | func | at least 30 dB / -6 dB | 50.5 / -0.65 dB | ff_cold / ss_hot | extracted | met |
-| start-up from the supply ramp | startup | at most 20 us | 2.76 us | ss_hot | extracted | met |
+| start-up from the supply ramp | startup | at most 20 us | 2.79 us | ss_hot | extracted | met |
 | model cut-off against transistors, lo_min / lo_max / hi_min / hi_max | model | at most 3 % | 0.20 / 0.62 / 0.24 / 0.65 % | tt | model against extracted | met |
 
 The project's own rows keep the runs that the design review asked for
@@ -238,63 +239,115 @@ mode-input runs:
 | integrator excess phase on the unit load, low range, lowest / highest ITUNE (signed; negative is a lead) | integ | within 0.7 deg | -0.30 / 0.32 deg | ss_hot / ff_cold | extracted | met |
 | integrator excess phase on the unit load, high range, lowest / highest ITUNE | integ | within 0.7 deg | 0.22 / -0.45 deg | ff_cold / ss_hot | extracted | met |
 | series element below saturation, source CM 75 mV low and 100 mV high, lowest and highest setting | accm | at least 50 mV | 99.8 mV | ff_cold | extracted | met |
-| ripple with mismatch at ff_hot, lo_min / lo_max / hi_min / hi_max | ac | at most 2 dB | 0.67 / 1.05 / 0.88 / 1.35 dB | 10 seeds, ff_hot | extracted | met (goal 1.5 dB met) |
-| attenuation with mismatch at ff_hot, lo_max / hi_min | ac | at least 30 dB | 36.9 / 37.0 dB | 10 seeds, ff_hot | extracted | met (goal 35 dB met) |
+| ripple with mismatch at ff_hot, lo_min / lo_max / hi_min / hi_max | ac | at most 2 dB | 0.66 / 1.02 / 0.87 / 1.21 dB | 10 seeds, ff_hot | extracted | met (goal 1.5 dB met) |
+| attenuation with mismatch at ff_hot, lo_max / hi_min | ac | at least 30 dB | 37.0 / 36.8 dB | 10 seeds, ff_hot | extracted | met (goal 35 dB met) |
 | cut-off shift, source common mode +-20 mV, highest setting | accm | at most 5 % | 0.17 % | ff_hot | extracted | met |
 | cut-off shift, source common mode +-50 mV, lowest / highest setting | accm | at most 3 % | 0.54 / 0.50 % | ff_cold / ff_hot | extracted | met |
 | ripple, source common mode +-50 mV, lowest / highest setting | accm | at most 2 dB | 0.70 / 1.16 dB | ff_cold / ff_hot | extracted | met |
-| branch current departure from the mean of the five cells | branch | at most 10 % | 6.9 % | 20 seeds, tt | extracted | met |
+| branch current departure from the mean of the five cells | branch | at most 10 % | 5.3 % | 20 seeds, tt | extracted | met |
 | saturation margin of tails and replica, highest setting | cell | at least 50 mV | 78 mV | ff_cold | extracted | met |
 | integrator excess phase at the highest cut-off, cell bench rig | cell | at most 1.4 deg | 0.38 deg (-0.47 at ss_hot) | ff_cold | extracted | met |
 | release from either latched DC state | latch | at most 20 us | 5.4 us | ss_cold, node 2 low, source CM 50 mV low | extracted | met |
-| output CM step through the RANGE change | func | at most 50 mV | 40.6 mV | ss_hot | extracted | met |
+| output CM step through the RANGE change | func | at most 50 mV | 40.5 mV | ss_hot | extracted | met |
 | in-phase rejection of a and b, up to 40 MHz | cell | at least 40 dB | 67.3 dB | ss_hot | extracted | met |
 | in-phase rejection of a and b, whole sweep to 1 GHz | cell | at least 40 dB | 51.1 dB | tt | extracted | met |
 | tail saturation margin over the two tones, 14 MHz setting | im3 | at least 0 mV | 117 mV | ss_hot | extracted | met |
 | folding cascode current, two tones and a 100 mV 40 MHz blocker, 14 MHz setting | im3 | at least 33 % of rest | 47.6 % | ss_cold | extracted | met |
-| folding cascode current in the func run, before the RANGE edge and from 1 us after it | func | at least 33 % of rest | 48.9 % | ss_cold | extracted | met |
-| folding cascode current in the whole func run, RANGE edge included | func | at least 33 % of rest | 48.1 % | ss_cold | extracted | met |
-| supply current with PD high, IREF and ITUNE driven, tt | pd | at most 1 uA | 0.043 uA | tt | extracted | met |
+| folding cascode current in the func run, before the RANGE edge and from 1 us after it | func | at least 33 % of rest | 48.7 % | ss_cold | extracted | met |
+| folding cascode current in the whole func run, RANGE edge included | func | at least 33 % of rest | 48.0 % | ss_cold | extracted | met |
+| supply current with PD high, IREF and ITUNE driven, tt | pd | at most 1 uA | 0.042 uA | tt | extracted | met |
 | supply current with PD high, IREF and ITUNE driven, every corner | pd | at most 5 uA | 1.24 uA | ff_hot | extracted | met |
-| wake-up from PD, from the working state and both latched states | pd | at most 5 us | 2.7 us | ss_cold | extracted | met |
-| start-up with RANGE held at mid-supply: settling / 1 MHz gain | rangemid | at most 20 us / at least -2 dB | 2.76 us / -0.24 dB | ss_hot / ff_hot | extracted | met |
-| start-up in the high range with ITUNE at 64 uA: settling / 1 MHz gain | itune64 | at most 20 us / at least -2 dB | 3.03 us / -0.33 dB | ss_hot / ff_hot | extracted | met |
+| wake-up from PD, from the working state and both latched states | pd | at most 5 us | 3.0 us | ss_cold | extracted | met |
+| start-up with RANGE held at mid-supply: settling / 1 MHz gain | rangemid | at most 20 us / at least -2 dB | 3.0 us / -0.24 dB | ss_cold / ff_hot | extracted | met |
+| start-up in the high range with ITUNE at 64 uA: settling / 1 MHz gain | itune64 | at most 20 us / at least -2 dB | 3.01 us / -0.33 dB | ss_hot / ff_hot | extracted | met |
 | model's highest cut-off, low range (10 % reach left at ss_hot) | model | at least 10.6 MHz | 11.60 MHz | tt | model | met |
 | model's highest cut-off, high range (10 % reach left at ss_hot) | model | at least 19.8 MHz | 22.85 MHz | tt | model | met |
 
 The plan's goals of 1.5 dB ripple and 35 dB attenuation are printed as
 stretch rows at every corner and over both mismatch runs, and every one is
-met: the largest ripple is 1.35 dB (ff_hot, highest setting, 10 seeds) and
-the least attenuation 36.2 dB (tt, highest setting, 20 seeds).
+met: the largest ripple is 1.21 dB (ff_hot, highest setting, 10 seeds) and
+the least attenuation 36.4 dB (tt, highest setting, 20 seeds).
 
 The series element replaced the fixed poly resistors. With them the
 excess phase ran from -1.56 to +1.15 deg at the highest setting alone, the
 worst ripple was 1.77 dB (ff_hot, high range lowest ITUNE) and the least
 attenuation 34.2 dB. The slowest latch release, 18.3 us at ss_cold with
 those resistors, is 5.4 us now that the five IBIAS copies carry 5.5 uA
-(design notes, note 32). In this run no operating point used ngspice's
-transient fallback; 10 of them needed true gmin stepping (design notes,
-note 33).
+(design notes, note 32). In this run signoff noted one operating point of
+the branch bench, which has no latch, that converged only through ngspice's
+transient fallback; the loop bench checks its own logs and used none
+(design notes, note 33).
 
-Each drawn block signs off on its own, and all four configurations of the
-run ended in SIGNOFF PASS. Each block's own row and planted fault are listed
-below.
+Each drawn block signs off on its own: gm_cell, bias_gen and ladder_rc
+each ended in SIGNOFF PASS in this run, and the filter's configuration in
+SIGNOFF OPEN, with 143 of its 144 rows met and the one row of
+`signoff/pending` (osc_off) missed. Each block's own rows and planted fault
+are listed below.
 
 | Block | Size | Own row | Worst | Planted fault | Caught by |
 |---|---|---|---|---|---|
-| gm_cell | 83.4 um x 265.3 um (0.0221 mm2), five in the filter | DC gain on bench bias, highest setting, at least 40 dB | 44.3 dB (ff_hot) | guard rings without contacts (ring_without_mcon) | LVS |
-| bias_gen | 128.7 um x 302.9 um (0.0390 mm2) | ITUNE copy error, at most 3.5 % | 3.12 % (ff_hot, 5.5 uA) | ITUNE/4 reference at half width (itune_copy_halved) | its own row |
-| ladder_rc | 298.5 um x 168.3 um (0.0502 mm2) | capacitance ratio of each pair to C1 against the prototype, at most 1 % | 0.57 % (ff corners) | a C1 unit's top-plate via left out (c1p_unit_without_via4) | LVS |
+| gm_cell | 83.4 um x 265.2 um (0.0221 mm2), five in the filter, two in the master | DC gain on bench bias, highest setting, at least 40 dB | 44.3 dB (ff_hot) | guard rings without contacts (ring_without_mcon) | LVS |
+| bias_gen | 154.2 um x 331.0 um (0.0511 mm2), with the master's copies | ITUNE copy error, at most 3.5 %; the master's copies against the filter's, at most 0.5 % | 3.06 % (ff_hot, 5.5 uA); 0.0003 % (ff_hot) | ITUNE/4 reference at half width (itune_copy_halved) | its own row |
+| ladder_rc | 298.5 um x 168.3 um (0.0502 mm2) | capacitance ratio of each pair to C1 against the prototype, at most 1 % | 0.57 % (ff_cold) | a C1 unit's top-plate via left out (c1p_unit_without_via4) | LVS |
 
 Every block is clean in the KLayout deck and in Magic's full rules and
-matches its schematic in netgen. The filter's five planted faults, unit B's
-range select inverted (caught by fc_hi_max), the CMFB sense swapped (caught
-by cm_pm_hi_max), bias_gen's ITUNE/4 reference drawn at half width (caught
-by the model's reach, model_reach_hi), the VCM divider's power-down switch
-tied on (caught by pd_idd_tt) and the series-element bias's range switch
-driven from the wrong sense (caught by integ_phase_hi_max), were all
-caught. The leaf blocks together take 0.200 mm2; the filter has not been
-assembled and drawn as a whole.
+matches its schematic in netgen. The filter's configuration plants seven
+faults, and all were caught: unit B's range select inverted (by fc_hi_max),
+the CMFB sense swapped (by cm_pm_hi_max), bias_gen's ITUNE/4 reference
+drawn at half width (by the model's reach, model_reach_hi), the VCM
+divider's power-down switch tied on (by pd_idd_tt), the series-element
+bias's range switch driven from the wrong sense (by integ_phase_hi_max),
+the search's comparison inverted in tune_ctrl (by logic_range_end_fail)
+and the master's node-B balance capacitors drawn as whole MIM units (by
+osc_freq_hi_min, 4.67 to 4.78 % against 1 %). The filter's leaf blocks
+together take 0.212 mm2; the filter and tuner have not been assembled and
+drawn as a whole.
+
+The tuning loop's rows, from the same run, are below. The master, the
+comparator and the DAC are on their schematics (netlists with estimated
+wire loads), with the extracted gm_cell, bias_gen and ladder_rc; the
+logic runs in Icarus, through d_cosim in the loop bench. The logic rows
+run once, with the laws of `tb/laws`.
+
+| Row | Bench | Limit | Worst | Where | View | Status |
+|---|---|---|---|---|---|---|
+| locked cut-off against the target, lo_min / lo_max / hi_min / hi_max | loop | at most 5 % (goal 2 %) | 0.31 / 0.41 / 0.85 / 0.81 % | ff_cold / ff_hot / ff_hot / ss_hot | schematic tuner, extracted filter blocks | met (goal met) |
+| master amplitude over the last count window, four range ends | loop | 20 to 25 mV | 21.94 to 22.67 mV | ff_cold, ss_hot | schematic tuner, extracted filter blocks | met |
+| master f_osc against Gm / (2 pi C) at the final current, four range ends | loop | at most 1 % | 0.58 % | ff_cold, hi_min | schematic tuner, extracted filter blocks | met |
+| master amplitude, four range ends, 5 to 7 us | osc | 20 to 25 mV | 21.73 to 22.41 mV | ff_hot, ff_cold | schematic master, extracted cells | met |
+| master f_osc against Gm / (2 pi C), four range ends | osc | at most 1 % | 0.67 % | ss_cold, lo_min | schematic master, extracted cells | met |
+| AMP_OK low over 5 to 7 us | osc | 0 us | 0 us | all | schematic master, extracted cells | met |
+| start from EN, 4 uA / 47 uA | oscstart | at most 10 us | 1.81 / 2.90 us | ss_hot / ss_cold | schematic master, extracted cells | met |
+| start from outputs forced 0.3 V apart, 4 uA / 47 uA | oscstart | at most 10 us | 9.62 / 5.94 us | ss_cold | schematic master, extracted cells | met |
+| lowest AMP_OK over the last microsecond of the four starts | oscstart | at least 90 % | 99.84 % | ss_cold | schematic master, extracted cells | met |
+| master supply current with EN low | oscstart | at most 100 nA | 636 nA | ff_hot | schematic master, extracted cells | missed (pending) |
+| amplitude over the count window after ITUNE 2:1 down / 1.5:1 up | oscstep | 20 to 25 mV | 21.69 to 23.22 / 21.31 to 22.14 mV | ss_cold, ss_hot | schematic master, extracted cells | met |
+| f_osc over the count window after the step down / up | oscstep | at most 1 % | 0.25 / 0.21 % | ff_hot / ff_cold | schematic master, extracted cells | met |
+| DAC full scale, nominal / with mismatch | dac | at most 48 uA | 47.20 / 47.75 uA | ff_hot / tt seed 2 | schematic | met |
+| DAC floor at code 0 | dac | at most 6.0 uA | 4.02 uA | ff_hot | schematic | met |
+| DAC largest step from 5 uA up, nominal / with mismatch | dac | at most 0.7 % | 0.42 / 0.50 % | ff_hot / tt seed 4 | schematic | met |
+| DAC smallest step, nominal / with mismatch | dac | at least 0 LSB | 0.97 / 0.71 LSB | ss_cold / tt seed 3 | schematic | met |
+| DAC output current, output moved 0.5 to 1.0 V | dac | at most 0.2 % | 0.094 % | ff_cold | schematic | met |
+| DAC output and supply current with EN low | dac | at most 10 nA | 0.48 / 0.68 nA | ss_hot / ff_hot | schematic | met |
+| comparator hysteresis | cmp | 0.3 to 5 mV | 2.40 to 3.26 mV | ff_hot | schematic | met |
+| MCLK duty cycle, edges per cycle, 4 and 26 MHz | cmp | 40 to 60 %, one edge each way | 48.5 %, 1 | ss_hot | schematic | met |
+| MCLK rise / fall into an inv_1 | cmp | at most 1 ns | 0.092 / 0.064 ns | ss_hot | schematic | met |
+| comparator supply current / with EN low | cmp | at most 100 uA / 10 nA | 45.7 uA / 0.12 nA | ff_cold / ff_hot | schematic | met |
+| sweep at the tt / ss_hot law: searches, FAULT inside the reach, LOCKED outside the window, failed checks | logic_sweep | at least 3000 / 2300 searches, no failure | 3141 / 2454 searches, 0 failures | laws | RTL in Icarus | met |
+| longest calibration from reset, sweep / cases | logic | at most 32 768 cycles | 17 262 / 29 835 cycles | ss_hot law / cases | RTL in Icarus | met |
+| range ends, RANGE / TARGET / EN changes, PD pulses, unreachable targets, MCLK stopped, CLK stopped, retry | logic_cases | no failure | 0 failures | both laws | RTL in Icarus | met |
+| MCLK cycles from CLK stopping to OSC_EN low | logic_cases | at most 256 | 130 | both laws | RTL in Icarus | met |
+| outputs unknown after reset / off their reset value during reset, in 1 017 540 samples | logic_reset | none | 0 / 0 | | RTL in Icarus | met |
+
+The loop bench locked all four range-end targets at every corner, each
+within one code of its preset (LOCKED 22.7 to 45.0 us into the transient),
+and the time reversals that d_cosim printed more than 0.1 us before a
+run's end were one or two in the high range's top target at every corner
+and one in its lowest at ff_cold (the wrapper takes each input crossing
+once; design notes, note 36). Over the corners k
+spans 1.1050 to 1.1250; the master's own error against its target is at
+most 0.53 % (ff_hot, hi_min) and the change of k from the tt table at most
+0.74 % (ss_hot, hi_max), which is the split of design review case 14.
 
 ![gm_cell layout](doc/gm_cell_layout.png) ![bias_gen layout](doc/bias_gen_layout.png)
 
@@ -324,32 +377,38 @@ and `doc/datasheet.rst`.
 | model bench on a copy with the ITUNE/4 reference at half width, tt | model against extracted gm_cell | 22 | model's highest cut-off 15.44 MHz, transistors' 15.43 MHz; both reach rows fail |
 | `make datasheet`: ac and noise benches, tuning bench at tt, ss_hot and ff_cold | extracted, every block, series elements | datasheet, sections 5 to 7 | the tuning law and the plots of the datasheet |
 | `make model-im3`: IM3 over both tuning ranges and a 64 us two-tone record, typical characterisation of every extracted block | model | datasheet, section 13.5 | -54.0 dBc at the model's 14 MHz setting (transistors -54.2 dBc); -46.5 dBc or better with tones scaled to the cut-off; the 5 and 6 MHz points with the 6 MHz tone above the passband are drawn apart |
-| osc, oscstart and oscstep benches at the five corners for each change to the master's amplitude loop and reset (`signoff sim`) | master on its schematic, extracted gm_cell and bias_gen | 35 | last change: every osc and oscstep row met; starts from OSC_EN in 1.45 to 2.90 us; three start rows open (section 5) |
+| osc, oscstart and oscstep benches at the five corners for each change to the master's amplitude loop and reset (`signoff sim`) | master on its schematic, extracted gm_cell and bias_gen | 35 | last change (the wind-up filter's sink at 1 uA): every osc, oscstep and start row met; starts from OSC_EN in 1.45 to 2.90 us, from outputs forced apart in 1.31 to 9.62 us; the EN-low current at ff_hot open (section 5) |
+| hand copies of the oscstart deck, forced-apart 4 uA start only, at ff_cold and ss_cold, with the amplitude loop's nodes saved, for each trial of the wind-up filter | master on its schematic, extracted gm_cell and bias_gen | 35 | the reset firing while the envelope passed through the window made the ff_cold cycle; with a 1 uA filter sink both corners settle |
+| `signoff run signoff/derivedladder.toml` alone on a clone of ce5ced4, timed | as CI | 36 | 18 577 CPU s for rows and faults, 3123 s of wall time (with other runs on the machine) |
 | loop bench at the five corners with the k table at the prototype's 1.0882, before `make loop-k` (`signoff sim`) | tuner on schematics, extracted filter blocks, logic in Icarus | 36 | all four targets locked at every corner; k 1.1051 to 1.1254; master within 0.42 % of its target |
 | a copy of the loop bench's deck at ff_hot, top target, with a wrapper that prints the logic's counts and clock edges | as the loop bench | 36 | 191 and 195 counts against 202 MCLK edges, from 28 doubled CLK edges in 23 us; with the wrapper's 10 ns hold-off no edge closer than 50 ns |
 
 ## 5. Open items
 
-`signoff/pending` holds no row: every row of the four configurations is met
-and each planted fault is caught. The items below are outside the rows.
+`signoff/pending` holds one row: the master leaks 636 nA with EN low at
+ff_hot against its own 100 nA row; 340 nA of it flows in the output clamps
+of its two gm_cells in power-down, and at tt it draws 5.0 nA (design
+notes, note 35). Every other row of the four configurations is met and
+each planted fault is caught. The items below are outside the rows.
 
+- CI takes longer than the plan's 30 minutes: 3775 s (62.9 minutes) on
+  5615bd5, with the filter's sign-off taking 2771 s for its rows and 855 s
+  for its planted faults (section 6).
+- The loop bench takes about 20 CPU minutes a corner against the plan's
+  10 (design notes, note 36). It runs the last decisions of the search on
+  a 256-cycle window from a preset code, not the full window.
+- One operating point of the branch bench (mismatch seeds at tt) came from
+  ngspice's transient fallback in the run on 5615bd5; it has not been
+  traced.
 - The plan's budget for the supply current at the highest setting is
   2.0 mA at tt; the filter draws 2.19 mA (the specification's 3.0 mA is
   met). The series-element bias and the wider IBIAS copies added 0.05 mA.
-- The drawn leaf blocks of the filter take 0.200 mm2; the plan bounds the
+- The drawn leaf blocks of the filter take 0.212 mm2; the plan bounds the
   whole IP (filter and tuner) at 0.30 mm2 with 0.20 mm2 as its goal. The
   filter has not been assembled and drawn as a whole.
 - The crossing runs, the bad-input runs and the model bench at corners
   other than tt have not been repeated with the series elements
   (section 4 lists them on the circuit with poly resistors).
-- Three rows of the master are open in `signoff/pending`: the start from
-  outputs forced apart at 4 uA does not settle at ff_cold, AMP_OK is low
-  at the end of that start at ss_hot and ff_cold, and the master leaks
-  584 nA with EN low at ff_hot against its own 100 nA row (design notes,
-  note 35).
-- The loop bench takes about 20 CPU minutes a corner against the plan's
-  10 (design notes, note 36). It runs the last decisions of the search on
-  a 256-cycle window from a preset code, not the full window.
 - The tuner's blocks are first cuts on schematics, not drawn. The logic's
   OpenROAD flow, the whole calibration on the model with its rows, the
   match of master and filter over seeds, the tuner's supply rows, the
@@ -390,12 +449,19 @@ schematic netlist, the capacitance extraction, one row on the block alone
 and a planted fault each); `signoff/derivedladder.toml` signs off the
 filter with every block extracted.
 
-On a clean clone on 8 cores the whole of `.ci/run` took 1055 s (17.6
-minutes) on 60b08fa, with the series elements, the integ bench and the
-mismatch run at ff_hot, on 2026-12-23. The run on ce6bc45, before the series
-elements, took 955 s. In the run on 60b08fa the longest single bench run,
-one ngspice thread from its deck to its post log (file times), took 208 s
-(latch at ff_cold), within 5 CPU minutes a corner.
+On a clean clone on 8 cores, with an empty HOME, the whole of `.ci/run`
+took 3775 s (62.9 minutes) on 5615bd5 on 2026-12-24: the filter's
+sign-off 2771 s for its rows and 855 s for its seven planted faults, the
+rest about 150 s. The same command on ce5ced4, earlier the same day, took
+2137 s; the two commits differ in the master's wind-up filter and in where
+the loop bench is listed in the configuration (which did not change when
+it started), and the cause of the difference in time has not been traced. From the run folders' file times,
+signoff runs eight bench runs at a time; each of the loop bench's five
+corners runs four ngspice transients at once, so during the loop bench
+about 23 processes share the 8 cores, and each loop corner took 17 to 22
+minutes of wall time. The planted faults run one after another, each at
+every corner of its row. Before the tuning loop, the run on 60b08fa took
+1055 s (17.6 minutes).
 
 Other tools used: ngspice 45, xschem, Magic, netgen and KLayout with the
 kit's set-up, Icarus Verilog 13 and Verilator 5 for the model, tclsh 8.6
