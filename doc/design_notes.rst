@@ -2478,9 +2478,9 @@ In ``.ci/run`` on a clean clone of 5615bd5 the filter's sign-off took
 2771 s for its rows and 855 s for its planted faults, and the whole of CI
 3775 s, against the plan's 30 minutes; on ce5ced4, earlier the same day,
 CI took 2137 s. By the run folders' file times, signoff runs eight bench
-runs at a time, in the order of the configuration's rows rather than of
-its bench list: with the loop bench listed first it still started after
-the filter's benches, at 953 s, and each of its five corners took 17 to
+runs at a time, not in the order of its bench list: with the loop bench
+listed first it still started after the filter's benches, whose rows come
+first in the configuration, at 953 s, and each of its five corners took 17 to
 22 minutes of wall time while its four transients and the other runs
 shared the cores (about 23 processes on 8). The planted faults run one
 after another, each at every corner of its row. A separate

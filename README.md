@@ -391,8 +391,9 @@ of its two gm_cells in power-down, and at tt it draws 5.0 nA (design
 notes, note 35). Every other row of the four configurations is met and
 each planted fault is caught. The items below are outside the rows.
 
-- CI takes longer than the plan's 30 minutes: 3775 s (62.9 minutes) on
-  5615bd5, with the filter's sign-off taking 2771 s for its rows and 855 s
+- CI takes longer than the plan's 30 minutes: 2573 s (42.9 minutes) on
+  94efccb, where the filter's sign-off took 1818 s for its rows and 628 s
+  for its faults, and 3775 s (62.9 minutes) on 5615bd5, with the filter's sign-off taking 2771 s for its rows and 855 s
   for its planted faults (section 6).
 - The loop bench takes about 20 CPU minutes a corner against the plan's
   10 (design notes, note 36). It runs the last decisions of the search on
