@@ -276,13 +276,14 @@ every other start within 2.7 us at every corner).
 
 RANGE can be changed while the filter runs. In the func bench RANGE
 switches in the middle of a run at the lowest ITUNE with 1 MHz and 40 MHz
-tones applied. The output common mode moves by at most 40.6 mV (ss_hot)
-through the change, and every cell's folding cascode keeps at least 48.1 %
-of its rest current (ss_cold). RANGE enters through a Schmitt trigger
-(thresholds 0.72 and 1.16 V at 1.8 V), so a level held between them keeps
-the last range: held at half the supply from power-up, the filter starts
-in one range at every corner (settled in 2.76 us, 1 MHz gain -0.24 dB at
-worst).
+tones applied. Switched from the low to the high range, the output common
+mode moves by at most 40.6 mV (ss_hot) and every cell's folding cascode
+keeps at least 48.1 % of its rest current (ss_cold). Switched from the high
+to the low range, the output common mode moves by more than 50 mV. RANGE
+enters through a Schmitt trigger (thresholds 0.72 and 1.16 V at 1.8 V), so
+a level held between them keeps the last range: held at half the supply
+from power-up, the filter starts in one range at every corner (settled in
+2.76 us, 1 MHz gain -0.24 dB at worst).
 
 PD = 1 powers the filter down. IREF and ITUNE are shunted to VSS inside
 the IP, so a source that keeps driving them spends its own current. The

@@ -123,7 +123,8 @@ ladder_rc.
      - func bench (rows function_*, range_cm_step); fault
        range_select_inverted against fc_hi_max.
      - Made. Reject at least 51.1 dB, pass at least -0.55 dB, CM step
-       at most 41.7 mV, and the fault is caught.
+       at most 41.7 mV with RANGE rising (over 50 mV when it falls), and
+       the fault is caught.
 
 2 Second reading of the plan
 ============================

@@ -35,7 +35,7 @@ pulled to VSS, so its pairs and sinks carry no current, and its share diode
 idles at a fraction of a microampere from IBIAS, so its shares carry about
 four times that. That
 keeps SHAREB near its on voltage and the output common mode within 50 mV
-through a RANGE change.
+when RANGE rises. When RANGE falls, it moves by more than 50 mV.
 
 cmfb_dda compares OUTP and OUTN with VCM in two NMOS pairs and drives CMO.
 CMO is not connected to CMC inside the cell. The ladder ties the two, and the

@@ -248,13 +248,13 @@ mode-input runs:
 | saturation margin of tails and replica, highest setting | cell | at least 50 mV | 78 mV | ff_cold | extracted | met |
 | integrator excess phase at the highest cut-off, cell bench rig | cell | at most 1.4 deg | 0.38 deg (-0.47 at ss_hot) | ff_cold | extracted | met |
 | release from either latched DC state | latch | at most 20 us | 5.4 us | ss_cold, node 2 low, source CM 50 mV low | extracted | met |
-| output CM step through the RANGE change | func | at most 50 mV | 40.5 mV | ss_hot | extracted | met |
+| output CM step, RANGE low to high | func | at most 50 mV | 40.5 mV | ss_hot | extracted | met |
 | in-phase rejection of a and b, up to 40 MHz | cell | at least 40 dB | 67.3 dB | ss_hot | extracted | met |
 | in-phase rejection of a and b, whole sweep to 1 GHz | cell | at least 40 dB | 51.1 dB | tt | extracted | met |
 | tail saturation margin over the two tones, 14 MHz setting | im3 | at least 0 mV | 117 mV | ss_hot | extracted | met |
 | folding cascode current, two tones and a 100 mV 40 MHz blocker, 14 MHz setting | im3 | at least 33 % of rest | 47.6 % | ss_cold | extracted | met |
-| folding cascode current in the func run, before the RANGE edge and from 1 us after it | func | at least 33 % of rest | 48.7 % | ss_cold | extracted | met |
-| folding cascode current in the whole func run, RANGE edge included | func | at least 33 % of rest | 48.0 % | ss_cold | extracted | met |
+| folding cascode current in the func run (RANGE low to high), before the RANGE edge and from 1 us after it | func | at least 33 % of rest | 48.7 % | ss_cold | extracted | met |
+| folding cascode current in the whole func run (RANGE low to high), RANGE edge included | func | at least 33 % of rest | 48.0 % | ss_cold | extracted | met |
 | supply current with PD high, IREF and ITUNE driven, tt | pd | at most 1 uA | 0.042 uA | tt | extracted | met |
 | supply current with PD high, IREF and ITUNE driven, every corner | pd | at most 5 uA | 1.24 uA | ff_hot | extracted | met |
 | wake-up from PD, from the working state and both latched states | pd | at most 5 us | 3.0 us | ss_cold | extracted | met |
@@ -262,6 +262,9 @@ mode-input runs:
 | start-up in the high range with ITUNE at 64 uA: settling / 1 MHz gain | itune64 | at most 20 us / at least -2 dB | 3.01 us / -0.33 dB | ss_hot / ff_hot | extracted | met |
 | model's highest cut-off, low range (10 % reach left at ss_hot) | model | at least 10.6 MHz | 11.60 MHz | tt | model | met |
 | model's highest cut-off, high range (10 % reach left at ss_hot) | model | at least 19.8 MHz | 22.85 MHz | tt | model | met |
+
+With RANGE switched from high to low, the output common mode moves by more
+than 50 mV. The func bench switches RANGE upward only.
 
 The plan's goals of 1.5 dB ripple and 35 dB attenuation are printed as
 stretch rows at every corner and over both mismatch runs, and every one is
